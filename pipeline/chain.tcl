@@ -23,14 +23,18 @@
 #           (not built yet: blocks/chains*; chain_block below).
 #
 # Launch and capture (`launch` key):
-#   ideal   the documented fallback, the default of `make sweep` (PIPE_LAUNCH in pipeline/pipeline.mk): the
-#           data source drives stage 1 directly and changes TCQ after CLK1's fall (the launch edge: stage 1
-#           precharging); the harness reads stage 10 at CLK1's rise (the capture edge: stage 10 still
-#           evaluating whenever the phases overlap).  Stage 10 drives an inv_1 input standing for the flop's D.
-#   dfbbp   two dfbbp_1 (RC extraction, SET_B and RESET_B tied high by the conb_1): the launch flop is clocked
-#           by CLK1's inverse (rising at CLK1's fall), its D from the data source, its Q into stage 1; the
-#           capture flop is clocked by CLK1 (rising edge), D from stage 10, and the harness reads its Q half a
-#           period after the edge.  Stage 10 then drives the flop's D instead of the inv_1.
+#   dfbbp   the default: two dfbbp_1 (RC extraction, SET_B and RESET_B tied high by the conb_1).  The launch
+#           flop F0: D from the data source, Q into stage 1, clocked by CLKL, a 50 % clock of the chain's
+#           period whose rising edge is placed (pipeline/sim.tcl, LTCQ) so that its Q crosses 50 % in the
+#           middle of stage 1's precharge (CLK1 low).  The capture flop F1: D
+#           from stage 10, clocked by CLKC, a 50 % clock rising CAPD after CLK2's fall, the end of stage
+#           10's evaluation: the flop (negative hold: it samples D before its edge) sees the whole of stage
+#           10's output pulse.  Neither flop is clocked by CLK1 or CLK2 themselves, whose short phase at high
+#           duty (1 - D) T would be shorter than the flop's minimum pulse; their own 50 % clocks keep every
+#           flop phase at T/2 whatever the duty and skew.  Stage 10 drives F1's D (no dummy inv_1).
+#   ideal   the fallback (PIPE_LAUNCH=ideal): the data source drives stage 1 directly and changes TCQ after
+#           CLK1's fall; the harness reads stage 10 at CLK1's rise.  Stage 10 drives an inv_1 input
+#           standing for the flop's D.
 set LIB sky130_lp_sc_12t
 set FAMILY {
     dom {S dom_buf_1 C dom_ao21_1 out X}
@@ -68,6 +72,7 @@ proc ch_stage {fam k} {
 #   subst    (cells) dict CELL -> netlist path replacing that cell's extraction
 #   celldir  (cells) build/cells
 #   clk1 clk2 in   the nets of the clocks and of the data entering stage 1
+#   clkl clkc d    (dfbbp) the launch and capture clocks and the launch flop's D
 # Returns a dict: text (subckts and instances), out (list of stage output nets), dyn (list of DYN nodes),
 # cells (the netlists used).
 proc chain_netlist {spec} {
@@ -120,12 +125,12 @@ proc chain_netlist {spec} {
     append text [ch_inst $defs conb_1 x${tag}T [dict create HI ${tag}_hi LO ${tag}_lo]]
     set q ""
     if {$launch eq "dfbbp"} {
-        # launch: clocked by CLK1's inverse (its rising edge is CLK1's fall), D from the data source
-        append text [ch_inst $defs dfbbp_1 x${tag}F0 [dict create CLK [dict get $spec clk1b] D [dict get $spec d] \
+        # launch: clocked by CLKL, D from the data source
+        append text [ch_inst $defs dfbbp_1 x${tag}F0 [dict create CLK [dict get $spec clkl] D [dict get $spec d] \
             SET_B ${tag}_hi RESET_B ${tag}_hi Q [dict get $spec in] Q_N ${tag}_qn0]]
-        # capture: clocked by CLK1 (its rise), D from stage 10
+        # capture: clocked by CLKC, D from stage 10
         set q ${tag}_q
-        append text [ch_inst $defs dfbbp_1 x${tag}F1 [dict create CLK [dict get $spec clk1] D ${tag}_o$::NSTAGE \
+        append text [ch_inst $defs dfbbp_1 x${tag}F1 [dict create CLK [dict get $spec clkc] D ${tag}_o$::NSTAGE \
             SET_B ${tag}_hi RESET_B ${tag}_hi Q $q Q_N ${tag}_qn1]]
     }
     dict create text $text out $out dyn $dyn cells $used q $q launch $launch

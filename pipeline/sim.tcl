@@ -25,7 +25,24 @@
 set CORNERS {tt {1.80 25} ss {1.60 100}}
 set TRAN_TIMEOUT 240
 set NRETRY 0
-set P [dict create SLEW 30e-12 TSTEP 20e-12 HI 0.80 LO 0.25 PRE 0.90 LATENCY 5 TCQ 50e-12]
+# SLEW: clock and data edges (0-100 %); TSTEP: tran step; HI/LO/PRE: levels (x VDD) of the judgement;
+# LATENCY: cycles from launch to capture; TCQ: the ideal source's delay after CLK1's fall (ideal launch only)
+# The dfbbp_1 launch and capture (see chain.tcl for the circuit):
+#   LTCQ   the launch flop's CLK-to-Q (50 %) measured in the chain by `calibrate`, per corner: the launch
+#          clock CLKL rises LTCQ + (1 - D) T/2 before CLK1's rise (both at 50 %), so that the launch flop's
+#          Q crosses 50 % in the middle of stage 1's precharge (CLK1 low), (1 - D) T long.
+#   CAPD   the capture clock CLKC rises CAPD after CLK2's fall, or half-way through CLK2's low phase if
+#          that comes first (the edge stays inside stage 10's precharge: measured, an edge at the next CLK2
+#          rise lost a 1 at 85 % duty): stage 10 (a CLK2 stage) holds its output until it precharges after
+#          CLK2's fall, and the flop's hold is negative (it samples D before its edge), so the edge goes
+#          late to give the flop's setup the whole of stage 10's output pulse.  Set per corner by
+#          `calibrate`: the latest edge that still captures, less MARGIN.
+#   DHOLD  the launch flop's D changes DHOLD after the previous launch edge (its hold is negative): a whole
+#          period less DHOLD is left for its setup
+#   QREAD  the capture flop's Q is read QREAD after its edge: its measured CLK-to-Q (90 %) plus 30 ps
+# CLKL and CLKC are 50 % duty clocks of the chain's period (no short phase at any duty of CLK1/CLK2).
+set P [dict create SLEW 30e-12 TSTEP 20e-12 HI 0.80 LO 0.25 PRE 0.90 LATENCY 5 TCQ 50e-12 \
+    LTCQ 0 CAPD 0 DHOLD 100e-12 QREAD 0 MARGIN 50e-12]
 # data: WARMUP zeros (simulated, not judged: the chains start from the DC operating point, where the complex
 # stages' inner stack nodes are not where a running pipeline leaves them), then the judged sequence SEQ:
 # groups of consecutive ones and zeros, then 10 bits of PRBS7 (x^7 + x^6 + 1, the bits shifted in from the
@@ -48,65 +65,92 @@ proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 proc fmt_ps {t} { format %.1f [expr {$t * 1e12}] }
 
-# ------------------------------------------------------------------ the deck: chains and their sources
-# chains: list of chain specs (pipeline/chain.tcl), each with its own clocks and data source
+# ------------------------------------------------------------------ the decks: one circuit per chain
+# Each chain is its own circuit (deck_<tag>.cir) with its own sources, all loaded into the one session of the
+# corner (`source`, then `setcirc` before each point): a point simulates only its own chain, so it repeats bit
+# for bit whatever ran before (a marginal Domino point read 1.09 V alone and 0.50 V at stage 10 with the ILP
+# chain switching in the same tran), and the matrix holds one chain (half the time of both in one circuit).
 proc write_deck {dir corner chains} {
     lassign [dict get $::CORNERS $corner] vdd temp
-    set d "* two-phase chains, corner $corner ($vdd V, $temp C), written by pipeline/sweep.tcl\n"
-    append d ".include [file normalize $::MODELS/$corner.spice]\n.temp $temp\n.options klu noinit\nVdd vdd 0 DC $vdd\n"
-    set ::VECS {}; set ::CHAINS [dict create]
+    set ::VECS [dict create]; set ::CHAINS [dict create]
     foreach spec $chains {
         set tag [dict get $spec tag]
-        dict set spec clk1 ${tag}_c1; dict set spec clk2 ${tag}_c2; dict set spec in ${tag}_in
-        dict set spec clk1b ${tag}_c1b; dict set spec d ${tag}_d
+        foreach {k s} {clk1 c1 clk2 c2 clkl cl clkc cc in in d d} { dict set spec $k ${tag}_$s }
         set c [chain_netlist $spec]
+        set d "* chain_$tag, corner $corner ($vdd V, $temp C), written by pipeline/sweep.tcl\n"
+        append d ".include [file normalize $::MODELS/$corner.spice]\n.temp $temp\n.options klu noinit\nVdd vdd 0 DC $vdd\n"
         append d [dict get $c text]
-        # sources start idle (clocks low, data low); every point alters them.  The data source drives stage
-        # 1 (ideal launch) or the launch flop's D (dfbbp); CLK1B clocks the launch flop.
+        # sources start idle (clocks and data low); every point alters them.  The data source drives stage
+        # 1 (ideal launch) or the launch flop's D (dfbbp).
         set launch [dict get $c launch]
         set dnode [expr {$launch eq "dfbbp" ? "${tag}_d" : "${tag}_in"}]
-        foreach s {c1 c2 c1b} { append d "V${tag}$s ${tag}_$s 0 PULSE(0 0 0 [p SLEW] [p SLEW] 1e-9 2e-9)\n" }
-        append d "V${tag}in $dnode 0 PWL([pwl_data {} 1e-9 0.5 0 0 ideal])\n"
+        foreach s {c1 c2 cl cc} { append d "V${tag}$s ${tag}_$s 0 PULSE(0 0 0 [p SLEW] [p SLEW] 1e-9 2e-9)\n" }
+        append d "V${tag}in $dnode 0 PWL([pwl_data {} 1e-9 0.5 0 ideal])\n"
         set vecs [concat [dict get $c out] [dict get $c dyn] [list ${tag}_in]]
         if {[dict get $c q] ne ""} { lappend vecs [dict get $c q] }
-        foreach v $vecs { lappend ::VECS [string tolower "v($v)"] }
+        set vecs [lmap v $vecs {string tolower "v($v)"}]
+        append d ".save [join $vecs]\n.end\n"
+        dict set ::VECS $tag $vecs
+        spit $dir/deck_$tag.cir $d
         dict set ::CHAINS $tag [dict merge $spec [dict create out [dict get $c out] dyn [dict get $c dyn] \
             cells [dict get $c cells] q [dict get $c q] launch $launch]]
     }
-    append d ".end\n"
-    spit $dir/deck.cir $d
     spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 }
 
+# the launch clock's rising 50 % crossing for bit n (dfbbp)
+proc t_launch {T n D} {
+    expr {$T + $n * $T - [p LTCQ] - (1 - $D) * $T / 2}
+}
+# the capture clock's rising 50 % crossing for bit n (dfbbp): stage 10 evaluates bit n in cycle n + 4
+proc t_capture {pt n} {
+    dict with pt { expr {$T + ($n + 4) * $T + $T / 2 + $s + $D * $T + min([p CAPD], (1 - $D) * $T / 2)} }
+}
 # PWL of the data: a fixed number of points (2 per bit) so that `alter` can replace it.
 #   ideal: stage 1's input; bit n (n >= 1) crosses 50 % TCQ after CLK1's fall in cycle n-1
-#   dfbbp: the launch flop's D; bit n (n >= 1) crosses 50 % at CLK1's rise in cycle n-1, half a cycle from
-#          the flop's edge (CLK1's fall) on either side at 50 % duty: D is held DT before and (1-D)T after it
-proc pwl_data {bits T D vone t0 launch} {
+#   dfbbp: the launch flop's D; bit n (n >= 1) crosses 50 % DHOLD after the launch edge of bit n-1
+# (times at or before 0, possible for the warm-up zeros, are moved to tiny increasing times)
+proc pwl_data {bits T D vone launch} {
     set n [expr {$::WARMUP + [llength $::SEQ]}]
     if {![llength $bits]} { set bits [lrepeat $n 0] }
     set v [lmap b $bits {expr {$b * $vone}}]
     set pts [list 0 [lindex $v 0]]
+    set last 0
     for {set i 1} {$i < $n} {incr i} {
         if {$launch eq "dfbbp"} {
-            set tl [expr {$t0 + ($i - 1) * $T - [p SLEW] / 2}]
+            set tl [expr {[t_launch $T [expr {$i - 1}] $D] + [p DHOLD] - [p SLEW] / 2}]
         } else {
-            set tl [expr {$t0 + ($i - 1) * $T + $D * $T + [p TCQ] - [p SLEW] / 2}]
+            set tl [expr {$T + ($i - 1) * $T + $D * $T + [p TCQ] - [p SLEW] / 2}]
         }
-        lappend pts [format %.5g $tl] [lindex $v $i-1] [format %.5g [expr {$tl + [p SLEW]}]] [lindex $v $i]
+        if {$tl <= $last} {
+            if {$i > $::WARMUP} { error "bit [expr {$i - $::WARMUP}] of the data would start at or before t = 0" }
+            set tl [expr {$last + 1e-15}]
+        }
+        set t2 [expr {$tl + [p SLEW]}]
+        lappend pts [format %.6g $tl] [lindex $v $i-1] [format %.6g $t2] [lindex $v $i]
+        set last $t2
     }
     join $pts " "
 }
 
 # ------------------------------------------------------------------ the session
 proc ng_open {dir} {
-    set cmd [list sh -c "cd '$dir' && exec ngspice -p deck.cir 2>>ngspice.err"]
+    set cmd [list sh -c "cd '$dir' && exec ngspice -p 2>>ngspice.err"]
     set ::NG [open |$cmd r+]
     fconfigure $::NG -buffering line -blocking 0
     set ::NGDIR $dir
     close [open $dir/ngspice.err a]; set ::NGERR [file size $dir/ngspice.err]
     if {![info exists ::NGLOG]} { set ::NGLOG [open $dir/ngspice.log a] }
     ng_cmd "echo session" 60
+    # every chain's circuit, then its number in the session (`setcirc` lists them, newest first)
+    dict for {tag -} $::CHAINS { ng_cmd "source deck_$tag.cir" 120 }
+    set ::CIRC [dict create]
+    foreach line [ng_cmd "setcirc" 60] {
+        if {[regexp {^\S*\s+(\d+)\s+\*?\s*chain_(\S+),} $line -> num tag]} { dict set ::CIRC $tag $num }
+    }
+    dict for {tag -} $::CHAINS {
+        if {![dict exists $::CIRC [string tolower $tag]]} { error "ngspice did not load the circuit of chain $tag (see $dir/ngspice.log)" }
+    }
 }
 # one command; waits for its end (an echoed marker), at most `timeout` seconds when given
 proc ng_cmd {c {timeout 0}} {
@@ -140,7 +184,7 @@ proc ng_readable {} {
     }
     if {[eof $::NG]} { set ::NGSTATE eof }
 }
-# a session that hangs is killed (its own process id) and started again from the deck
+# a session that hangs is killed (its own process id) and started again from the decks
 proc ng_restart {} {
     catch { exec kill [pid $::NG] }
     catch { close $::NG }
@@ -155,44 +199,39 @@ proc ng_close {} {
 }
 
 # ------------------------------------------------------------------ one point
-# pts: dict tag -> point {T D s ?bits? ?one?}; chains not in pts idle.  Returns dict tag -> judgement.
-proc run_point {corner pts} {
+# One chain (tag) at one point q {T D s ?bits? ?one?}: alter its circuit's sources, tran, judge.
+proc run_point {corner tag q} {
     lassign [dict get $::CORNERS $corner] vdd
-    set tstop 0
-    set idle "\[ 0 0 0 [p SLEW] [p SLEW] 1e-9 2e-9 \]"
-    set cmds {}
-    dict for {tag ch} $::CHAINS {
-        set launch [dict get $ch launch]
-        if {![dict exists $pts $tag]} {
-            foreach s {c1 c2 c1b} { lappend cmds "alter @V${tag}$s\[pulse\] = $idle" }
-            lappend cmds "alter @V${tag}in\[pwl\] = \[ [pwl_data {} 1e-9 0.5 0 0 ideal] \]"
-            continue
+    set ch [dict get $::CHAINS $tag]
+    set launch [dict get $ch launch]
+    set pt [point_defaults $q $vdd]
+    set sl [p SLEW]
+    set cmds [list "setcirc [dict get $::CIRC [string tolower $tag]]"]
+    dict with pt {
+        set pw [expr {$D * $T - $sl}]
+        if {$pw <= 0 || $D >= 1} { error "duty [expr {$D * 100}] % leaves no pulse at the slew $sl" }
+        set td2 [expr {$T + $T / 2 + $s - $sl / 2}]
+        if {$td2 < 0} { error "skew [fmt_ps $s] ps is beyond half a period" }
+        lappend cmds "alter @V${tag}c1\[pulse\] = \[ 0 $vdd [expr {$T - $sl / 2}] $sl $sl $pw $T \]"
+        lappend cmds "alter @V${tag}c2\[pulse\] = \[ 0 $vdd $td2 $sl $sl $pw $T \]"
+        set tstop [expr {$T + ([llength $full] + [p LATENCY]) * $T}]
+        if {$launch eq "dfbbp"} {
+            # CLKL: 50 % duty, its first edge the first one after t = 0 (bits before it are warm-up zeros)
+            set n0 0
+            while {[t_launch $T $n0 $D] - $sl / 2 < 0} { incr n0 }
+            if {$n0 >= $::WARMUP} { error "the launch edge leaves no launch edge for the first bit" }
+            set hp [expr {$T / 2 - $sl}]
+            lappend cmds "alter @V${tag}cl\[pulse\] = \[ 0 $vdd [expr {[t_launch $T $n0 $D] - $sl / 2}] $sl $sl $hp $T \]"
+            lappend cmds "alter @V${tag}cc\[pulse\] = \[ 0 $vdd [expr {[t_capture $pt 0] - $sl / 2}] $sl $sl $hp $T \]"
+            set tstop [expr {max($tstop, [t_capture $pt [expr {[llength $full] - 1}]] + [p QREAD] + 50e-12)}]
+        } else {
+            set idle "\[ 0 0 0 $sl $sl 1e-9 2e-9 \]"
+            lappend cmds "alter @V${tag}cl\[pulse\] = $idle" "alter @V${tag}cc\[pulse\] = $idle"
         }
-        set pt [point_defaults [dict get $pts $tag] $vdd]
-        dict set pts $tag $pt
-        dict with pt {
-            set t0 $T
-            set pw [expr {$D * $T - [p SLEW]}]
-            if {$pw <= 0 || $D >= 1} { error "duty [expr {$D * 100}] % leaves no pulse at the slew [p SLEW]" }
-            set td2 [expr {$t0 + $T / 2 + $s - [p SLEW] / 2}]
-            if {$td2 < 0} { error "skew [fmt_ps $s] ps is beyond half a period" }
-            lappend cmds "alter @V${tag}c1\[pulse\] = \[ 0 $vdd [expr {$t0 - [p SLEW] / 2}] [p SLEW] [p SLEW] $pw $T \]"
-            lappend cmds "alter @V${tag}c2\[pulse\] = \[ 0 $vdd $td2 [p SLEW] [p SLEW] $pw $T \]"
-            if {$launch eq "dfbbp"} {
-                # CLK1's inverse: rises at every fall of CLK1 from cycle -1 on (the launch of bit 0)
-                set pwb [expr {(1 - $D) * $T - [p SLEW]}]
-                if {$pwb <= 0} { error "duty [expr {$D * 100}] % leaves no low phase at the slew [p SLEW]" }
-                lappend cmds "alter @V${tag}c1b\[pulse\] = \[ 0 $vdd [expr {$t0 - $T + $D * $T - [p SLEW] / 2}] [p SLEW] [p SLEW] $pwb $T \]"
-            } else {
-                lappend cmds "alter @V${tag}c1b\[pulse\] = $idle"
-            }
-            lappend cmds "alter @V${tag}in\[pwl\] = \[ [pwl_data $full $T $D $one $t0 $launch] \]"
-            set tstop [expr {max($tstop, $t0 + ([llength $full] + [p LATENCY]) * $T)}]
-        }
+        lappend cmds "alter @V${tag}in\[pwl\] = \[ [pwl_data $full $T $D $one $launch] \]"
     }
-    lappend cmds "save time [join $::VECS]"
     # a tran that hangs (no answer in TRAN_TIMEOUT s) or stops on an error is run again, in a fresh session,
-    # with half the step; if that fails too, every chain of the point gets a `simulator` failure
+    # with half the step; if that fails too, the point gets a `simulator` failure
     set why {}
     foreach ts [list [p TSTEP] [expr {[p TSTEP] / 2}]] {
         if {[catch {
@@ -207,22 +246,16 @@ proc run_point {corner pts} {
         }
         file delete -force $::NGDIR/wave.txt
         ng_cmd "set wr_singlescale"
-        ng_cmd "wrdata wave.txt [join $::VECS]" 120
+        ng_cmd "wrdata wave.txt [join [dict get $::VECS $tag]]" 120
         ng_cmd "destroy all" 60
-        set w [read_wave $::NGDIR/wave.txt]
-        set res [dict create]
-        dict for {tag pt} $pts {
-            dict set res $tag [judge [dict get $::CHAINS $tag] $pt $w $vdd]
-            if {[llength $why]} { dict set res $tag note [join $why {; }] }
-        }
-        return $res
+        set w [read_wave $::NGDIR/wave.txt [dict get $::VECS $tag]]
+        set r [judge $ch $pt $w $vdd]
+        set ::LASTWAVE $w
+        if {[llength $why]} { dict set r note [join $why {; }] }
+        return $r
     }
-    set res [dict create]
-    dict for {tag pt} $pts {
-        set f [list 0 simulator simulator 0 "no simulation: [join $why {; }]"]
-        dict set res $tag [dict create pass 0 fails [list $f] first [dict create simulator $f] cap {} m {} note [join $why {; }]]
-    }
-    return $res
+    set f [list 0 simulator simulator 0 "no simulation: [join $why {; }]"]
+    return [dict create pass 0 fails [list $f] first [dict create simulator $f] cap {} m {} note [join $why {; }]]
 }
 
 proc point_defaults {pt vdd} {
@@ -235,9 +268,9 @@ proc point_defaults {pt vdd} {
 }
 
 # wave: dict with t (list) and each vector name -> list
-proc read_wave {file} {
+proc read_wave {file vecs} {
     if {![file exists $file]} { error "ngspice wrote no $file" }
-    set cols [concat [list t] $::VECS]
+    set cols [concat [list t] $vecs]
     set n [llength $cols]
     set w [dict create]
     set rows [split [string trim [slurp $file]] \n]
@@ -324,34 +357,41 @@ proc judge {ch pt w vdd} {
             dict set m $k $n [dict create tr $tr tf $tf peak $peak up $up dn $dn lup $lup width $width dpre $dpre dmin $dmin o0 $o0 e $e]
         }
     }
-    # capture: ideal, stage 10 at CLK1's rise; dfbbp, the capture flop's Q half a period after that edge
+    # capture: ideal, stage 10 at CLK1's rise; dfbbp, the capture flop's Q QREAD after its edge.  A wrong
+    # capture where stage 10 itself was right for that bit is the flop's failure (class capture); where
+    # stage 10 was wrong, stage 10's own failure names it first.
     set cap {}
     set dff [expr {[dict get $ch q] ne ""}]
     set o10 [dict get $w [string tolower "v([lindex [dict get $ch out] end])"]]
     if {$dff} { set qv [dict get $w [string tolower "v([dict get $ch q])"]] }
     for {set n $W} {$n < $nb} {incr n} {
-        set ts [expr {$T + ($n + [p LATENCY]) * $T}]
         if {$dff} {
-            set v [at $tl $qv [expr {$ts + $T / 2}]]
-            set src "the capture flop's Q at [fmt_ps [expr {$T / 2}]] ps after its edge"
+            set ts [expr {[t_capture $pt $n] + [p QREAD]}]
+            set v [at $tl $qv $ts]
+            set src "the capture flop's Q [fmt_ps [p QREAD]] ps after its edge"
         } else {
+            set ts [expr {$T + ($n + [p LATENCY]) * $T}]
             set v [at $tl $o10 $ts]
             set src "stage 10 at the capture edge"
         }
         lappend cap [expr {$v > $h}]
         if {[lindex $cap end] != [lindex $bits $n]} {
-            lappend fails [list $ts evaluation capture $n [format "bit %d: captured %d, launched %d (%.2f V, %s)" [expr {$n - $W}] [lindex $cap end] [lindex $bits $n] $v $src]]
+            set x [dict get $m 10 $n]
+            set ok10 [expr {[dict get $x e] ? [dict get $x peak] >= [p HI] * $vdd : [dict get $x peak] <= [p LO] * $vdd}]
+            lappend fails [list $ts [expr {$dff && $ok10 ? "capture" : "evaluation"}] capture $n [format "bit %d: captured %d, launched %d (%.2f V, %s)" [expr {$n - $W}] [lindex $cap end] [lindex $bits $n] $v $src]]
         }
     }
-    # launch: stage 1's input must hold its bit when stage 1's clock rises (a late launch flop would let
-    # stage 1 evaluate the previous bit)
+    # launch: stage 1's input must hold its bit through stage 1's evaluation (CLK1 high, both 50 % points):
+    # a launch flop too late or too early would let stage 1 evaluate two bits in one window
     set il [dict get $w [string tolower "v([dict get $ch in])"]]
     set one [dict get $pt one]
     for {set n $W} {$n < $nb} {incr n} {
         set tr [t_rise $pt 1 $n]
-        set v [at $tl $il $tr]
-        if {abs($v - [lindex $bits $n] * $one) > [p LO] * $vdd} {
-            lappend fails [list $tr launch launch $n [format "bit %d: stage 1's input at %.2f V when its clock rose (launched %d)" [expr {$n - $W}] $v [lindex $bits $n]]]
+        lassign [window $tl $il $tr [expr {$tr + $D * $T}] $h] mx mn
+        set want [expr {[lindex $bits $n] * $one}]
+        set dev [expr {max(abs($mx - $want), abs($mn - $want))}]
+        if {$dev > [p LO] * $vdd} {
+            lappend fails [list $tr launch launch $n [format "bit %d: stage 1's input between %.2f and %.2f V while CLK1 was high (launched %d)" [expr {$n - $W}] $mn $mx [lindex $bits $n]]]
         }
     }
     for {set k 1} {$k <= 10} {incr k} {
@@ -421,54 +461,91 @@ proc fail_order {a b} {
     expr {$ta < $tb ? -1 : ($ta > $tb)}
 }
 
-# ------------------------------------------------------------------ the launch/capture flop's preflight
-# dfbbp_1 alone (its RC netlist; SET_B, RESET_B high), clocked at 1 GHz, high for PW (+ one 30 ps slew between
-# the 50 % points; default 470 ps), with D = 1 1 1 0 0 0 1 0 1: after each
-# rising CLK edge Q must settle on D's value (within 25 % of VDD) by 400 ps after the edge.  A separate small
-# ngspice run (not the sweep's session).  Returns {ok detail minhigh} (minhigh: see flop_min_high).
-proc flop_check {corner dir netlist {pw 0.44e-9}} {
-    lassign [dict get $::CORNERS $corner] vdd temp
-    if {![file exists $netlist]} { return [list 0 "no dfbbp_1 RC netlist $netlist" ""] }
-    set bits {1 1 1 0 0 0 1 0 1}
-    set pts "0 [expr {[lindex $bits 0] * $vdd}]"
-    for {set i 1} {$i < [llength $bits]} {incr i} {
-        # D changes half a period before the edge of cycle i (edges at i+0.5 ns)
-        set t [expr {$i * 1e-9 - 0.015e-9}]
-        append pts " $t [expr {[lindex $bits $i-1] * $vdd}] [expr {$t + 0.03e-9}] [expr {[lindex $bits $i] * $vdd}]"
+# ------------------------------------------------------------------ placing the flops' clock edges
+# In the chain, at this corner, in this session (dfbbp launch only); sets LTCQ, QREAD and CAPD in P and
+# returns a dict of what it measured.
+#  1. Launch: the Domino chain at the lower frequency, 60 % duty, with CLKL at CLK2's rise (the launch flop's
+#     Q then lands in stage 1's precharge for any CLK-to-Q under T/2 - (D - 1/2) T).  From the launch flop's
+#     Q (stage 1's input) at every change of the data: the CLK-to-Q at 50 % (LTCQ = the mean of the
+#     earliest and the latest), and the swing's start (10 % rising, 90 % falling) and end (90 % rising, 10 %
+#     falling).  Every point then puts CLKL's edge LTCQ + (1 - D) T/2 before CLK1's rise, so that Q
+#     crosses 50 % in the middle of stage 1's precharge (CLK1 low): its whole swing stays inside that phase
+#     while (1 - D) T exceeds it (the judgement's launch class checks stage 1's input through every
+#     evaluation).  QREAD (the capture flop is the same cell) = the latest swing end + 30 ps.
+#  2. Capture: each family at the lower frequency and a duty where it passes with CAPD = 0 (tried in the
+#     order 65 60 70 55 75 %); the latest CAPD (bisection to 10 ps in 0..320 ps, under half of CLK2's low
+#     phase there) at which it still passes; CAPD = the smaller of the two families' latest, less MARGIN.
+proc calibrate {corner Tlow} {
+    lassign [dict get $::CORNERS $corner] vdd
+    set out [dict create]
+    set D 0.6
+    dict set ::P LTCQ [expr {$D * $Tlow / 2}]; dict set ::P CAPD 0; dict set ::P QREAD [expr {$Tlow / 2}]
+    set pt [point_defaults [dict create T $Tlow D $D s 0.0] $vdd]
+    set r [cal_run $corner dom $pt]
+    set w $::LASTWAVE
+    set tl [dict get $w t]; set il [dict get $w v(dom_in)]
+    set full [dict get $pt full]
+    set ends {}; set starts {}; set mids {}
+    for {set n 1} {$n < [llength $full]} {incr n} {
+        set b [lindex $full $n]
+        if {$b == [lindex $full $n-1]} continue
+        set te [t_launch $Tlow $n $D]
+        set tb [expr {$te + $Tlow}]
+        lassign [window $tl $il $te $tb [expr {0.9 * $vdd}] [expr {0.1 * $vdd}]] - - u90 - u10
+        lassign [window $tl [lmap x $il {expr {$vdd - $x}}] $te $tb [expr {0.9 * $vdd}] [expr {0.1 * $vdd}]] - - d10 - d90
+        lassign [window $tl $il $te $tb [expr {0.5 * $vdd}]] - - u50
+        lassign [window $tl [lmap x $il {expr {$vdd - $x}}] $te $tb [expr {0.5 * $vdd}]] - - d50
+        if {$b} { set e $u90; set s $u10; set m $u50 } else { set e $d10; set s $d90; set m $d50 }
+        if {$e eq "" || $s eq "" || $m eq ""} { error "calibration: the launch flop's Q did not follow bit [expr {$n - $::WARMUP}] (see [file join $::NGDIR deck_dom.cir])" }
+        lappend ends [expr {$e - $te}]; lappend starts [expr {$s - $te}]; lappend mids [expr {$m - $te}]
     }
-    file mkdir $dir
-    set d "* dfbbp_1 preflight ($corner)\n.include [file normalize $::MODELS/$corner.spice]\n.include [file normalize $netlist]\n"
-    append d ".temp $temp\n.options klu\nVdd vdd 0 $vdd\nVc clk 0 PULSE(0 $vdd 0.485n 30p 30p $pw 1n)\nVd d 0 PWL($pts)\n"
-    append d "X1 clk d vdd vdd q qn vdd 0 vdd 0 ${::LIB}__dfbbp_1\n.control\ntran 5p [expr {[llength $bits] + 1}]n\n"
-    set meas {}
-    for {set i 0} {$i < [llength $bits]} {incr i} {
-        set te [expr {($i + 0.5) * 1e-9}]
-        append d "meas tran q$i find v(q) at=[expr {$te + 0.4e-9}]\n"
+    set tend [tcl::mathfunc::max {*}$ends]; set tstart [tcl::mathfunc::min {*}$starts]
+    dict set out tcq_min [tcl::mathfunc::min {*}$mids]; dict set out tcq_max [tcl::mathfunc::max {*}$mids]
+    dict set out q_start $tstart; dict set out q_end $tend
+    dict set ::P LTCQ [expr {([dict get $out tcq_min] + [dict get $out tcq_max]) / 2}]
+    dict set ::P QREAD [expr {$tend + 30e-12}]
+    dict set out ltcq [p LTCQ]; dict set out qread [p QREAD]
+    if {![dict get $r pass]} { dict set out launch_run [verdict_line $r] }
+    puts [format "== %s: launch flop CLK-to-Q %.1f..%.1f ps (50 %%), swing %.1f..%.1f ps: LTCQ %.1f ps, QREAD %.1f ps" \
+        $corner [expr {[dict get $out tcq_min] * 1e12}] [expr {[dict get $out tcq_max] * 1e12}] [expr {$tstart * 1e12}] \
+        [expr {$tend * 1e12}] [expr {[p LTCQ] * 1e12}] [expr {[p QREAD] * 1e12}]]
+    # 2. the capture edge
+    set late {}
+    foreach tag {dom ilp} {
+        set Dok ""
+        dict set ::P CAPD 0
+        foreach Dt {0.65 0.60 0.70 0.55 0.75} {
+            set r [cal_run $corner $tag [point_defaults [dict create T $Tlow D $Dt s 0.0] $vdd]]
+            if {[dict get $r pass]} { set Dok $Dt; break }
+        }
+        if {$Dok eq ""} { error "calibration: the $tag chain passes at no duty of 55..75 % at [format %.2f [expr {1e-9 / $Tlow}]] GHz with the capture edge at CLK2's fall" }
+        set lo 0.0; set hi 320e-12
+        dict set ::P CAPD $hi
+        if {[dict get [cal_run $corner $tag [point_defaults [dict create T $Tlow D $Dok s 0.0] $vdd]] pass]} {
+            set lo $hi
+        } else {
+            while {$hi - $lo > 10.1e-12} {
+                set mid [expr {($lo + $hi) / 2}]
+                dict set ::P CAPD $mid
+                if {[dict get [cal_run $corner $tag [point_defaults [dict create T $Tlow D $Dok s 0.0] $vdd]] pass]} { set lo $mid } else { set hi $mid }
+            }
+        }
+        puts [format "== %s: %s chain at %.0f %% duty captures with the edge up to %.1f ps after CLK2's fall" $corner $tag [expr {$Dok * 100}] [expr {$lo * 1e12}]]
+        dict set out capd_$tag $lo; dict set out capd_duty_$tag $Dok
+        lappend late $lo
     }
-    append d "quit\n.endc\n.end\n"
-    spit $dir/flop.cir $d
-    spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    catch {exec sh -c "cd '$dir' && ngspice -b flop.cir" > $dir/flop.log 2>@1}
-    set got {}
-    foreach line [split [slurp $dir/flop.log] \n] {
-        if {[regexp {^q(\d+)\s*=\s*(\S+)} $line -> i v] && [string is double -strict $v]} { dict set got $i $v }
-    }
-    set bad {}
-    for {set i 0} {$i < [llength $bits]} {incr i} {
-        if {![dict exists $got $i]} { return [list 0 "dfbbp_1 preflight: no result (see $dir/flop.log)" ""] }
-        set v [dict get $got $i]
-        if {abs($v - [lindex $bits $i] * $vdd) > [p LO] * $vdd} { lappend bad [format "edge %d: Q %.2f V for D %d" $i $v [lindex $bits $i]] }
-    }
-    if {[llength $bad]} { return [list 0 "dfbbp_1 ($netlist) does not capture D: [join $bad {, }]" ""] }
-    return [list 1 "dfbbp_1 captures D at every edge (Q within [p LO] x VDD 400 ps after the edge)" ""]
+    dict set ::P CAPD [expr {max(0.0, [tcl::mathfunc::min {*}$late] - [p MARGIN])}]
+    dict set out capd [p CAPD]
+    puts [format "== %s: CAPD %.1f ps" $corner [expr {[p CAPD] * 1e12}]]
+    return $out
 }
-# the shortest clock-high time (50 % to 50 %, ps, from the list) at which dfbbp_1 still captures
-proc flop_min_high {corner dir netlist} {
-    set best ""
-    foreach hi {470 370 300 250 200 150 100} {
-        set r [flop_check $corner $dir/$hi $netlist [expr {($hi - 30) * 1e-12}]]
-        if {![lindex $r 0]} break
-        set best $hi
-    }
-    return $best
+# one calibration point (counted as a run); returns the judgement with the waveform
+proc cal_run {corner tag pt} {
+    set t0 [clock milliseconds]
+    set r [run_point $corner $tag $pt]
+    incr ::NRUN
+    puts [format "%s calibration run %d (%.1f s): %s D %.0f %% LTCQ %.1f CAPD %.1f ps: %s" $corner $::NRUN \
+        [expr {([clock milliseconds] - $t0) / 1000.0}] $tag [expr {[dict get $pt D] * 100}] [expr {[p LTCQ] * 1e12}] \
+        [expr {[p CAPD] * 1e12}] [expr {[dict get $r pass] ? "PASS" : [verdict_line $r]}]]
+    return $r
 }

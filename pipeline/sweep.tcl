@@ -76,7 +76,7 @@ proc lockstep {corner jobs} {
             if {[dict exists $pt bits]} { dict set q bits [dict get $pt bits] }
             if {[dict exists $pt one]} { dict set q one [dict get $pt one] }
             set t0 [clock milliseconds]
-            set r [dict get [run_point $corner [dict create $tag $q]] $tag]
+            set r [run_point $corner $tag $q]
             incr ::NRUN
             puts [format "%s run %d (%.1f s): %s %.2f GHz D %s %% s %+.1f ps %s" $corner $::NRUN \
                 [expr {([clock milliseconds] - $t0) / 1000.0}] $tag [expr {1e-9 / [dict get $pt T]}] \
