@@ -6,11 +6,10 @@
 #                corner; the Domino chain beyond its maximum overlap must be reported as sliding; the ILP chain
 #                built with the cut NAND-to-CLK gate must fail
 #   build/pipeline/sweep_<corner>/   deck.cir, ngspice.log, progress.log, result.tcl
-# Launch/capture: ideal (the documented fallback) until dfbbp_1 launches and captures in the chains.  Its RC
-# netlist captures at 50 % duty (the sweep's preflight) but not with the launch clock's short high phase at
-# high duty (CLK1's inverse, high (1-D)T: about 0.2 ns needed at tt), so it would bound the duty window, not
-# the chain.  `make sweep PIPE_LAUNCH=dfbbp` runs with the flops.
-PIPE_LAUNCH ?= ideal
+# Launch/capture: dfbbp_1 launches into each chain and captures from it, on their own clocks (pipeline/sim.tcl,
+# chain.tcl: placed from the flop's CLK-to-Q measured in the chain, so that the flops are not the limit of any
+# window).  PIPE_LAUNCH=ideal (an ideal source and sampler) is the fallback, kept for comparison.
+PIPE_LAUNCH ?= dfbbp
 export PIPE_LAUNCH
 PIPE_CELLS  := dom_buf_1 dom_ao21_1 ilp_inv_1 ilp_aoi21_1 inv_1 conb_1 $(filter dfbbp_1,$(CELLS))
 PIPE_SRC    := pipeline/sweep.tcl pipeline/sim.tcl pipeline/chain.tcl pipeline/report.tcl

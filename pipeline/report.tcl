@@ -43,13 +43,13 @@ proc report {out args} {
     }
     lappend L "| chains | ten stages S C S C S C S C S C; odd stages on CLK1, even on CLK2; Domino S = dom_buf_1, C = dom_ao21_1; ILP S = ilp_inv_1, C = ilp_aoi21_1 |" \
         "| complex stages | data on A1 (the top nfet of the A1-over-A2 series stack: the series, worst path), A2 tied high and B1 tied low by one conb_1 per chain |" \
-        "| load | each S stage drives the next C stage and the A input of a dummy inv_1 (fan-out 2); each C stage drives only the next S stage; stage 10 drives an inv_1 input standing for the capture flop's D |" \
+        "| load | each S stage drives the next C stage and the A input of a dummy inv_1 (fan-out 2); each C stage drives only the next S stage; stage 10 drives [expr {[dict get $c0 launch] eq "dfbbp" ? "the capture flop's D" : "an inv_1 input standing for the capture flop's D"}] |" \
         "| netlist | [dict get $c0 source]: [expr {[dict get $c0 source] eq "cells" ? "each cell's Magic RC extraction (build/cells/<c>/*.rc.spice), joined at the ports with no wiring R or C (the routed chain block's extraction will replace it: PIPE_SOURCE=block)" : "the routed chain block's extraction"}] |" \
         "| launch / capture | [launch_text $R] |" \
         "| clocks | ideal PULSE sources, linear edges of [fmt_ps [dict get $c0 slew]] ps (0-100 %); duty cycle and skew at the 50 % crossings; skew moves CLK2 (+ delayed, - advanced) |" \
-        "| data | [dict get $c0 warmup] warm-up zeros (simulated from the DC operating point, not judged), then the [llength [dict get $c0 seq]] judged bits: groups of consecutive ones and zeros, then 10 bits of PRBS7 (x^7+x^6+1, shifted in from the seed 0110011): [join [dict get $c0 seq] {}] |" \
+        "| data | [dict get $c0 warmup] warm-up zeros (simulated from the DC operating point, not judged), then the [llength [dict get $c0 seq]] judged bits: groups of consecutive ones and zeros, then [expr {[llength [dict get $c0 seq]] - [llength $::GROUPS]}] bits of PRBS7 (x^7+x^6+1, shifted in from the seed 0110011): [join [dict get $c0 seq] {}] |" \
         "| pass | the captured sequence equals the launched one, and in every stage's evaluation of every bit a 1 peaks at >= [dict get $c0 hi] x VDD and a 0 stays <= [dict get $c0 lo] x VDD (ILP stages invert: odd stages carry the inverse bit) |" \
-        "| classes | precharge: DYN < [dict get $c0 pre] x VDD or the output still > LO x VDD when the stage's clock rose; sliding: a stage evaluated data meant for the next phase (Domino: a false 1 rising after the previous stage began the next bit and passed it a 1; ILP: a 1 cut short by the next bit during the overlap so the next stage missed it); evaluation: a 1 too weak or late, a 0 that rose for another reason, or stage 10 not settled at the capture edge; launch: stage 1's input not at its bit when its clock rose. The named stage is where the earliest failing bit first fails (bit order, then stage order) |" \
+        "| classes | precharge: DYN < [dict get $c0 pre] x VDD or the output still > LO x VDD when the stage's clock rose; sliding: a stage evaluated data meant for the next phase (Domino: a false 1 rising after the previous stage began the next bit and passed it a 1; ILP: a 1 cut short by the next bit during the overlap so the next stage missed it); evaluation: a 1 too weak or late, a 0 that rose for another reason, or stage 10 not settled at the capture edge; launch: stage 1's input off its bit by more than LO x VDD while CLK1 was high (the launch flop moved during stage 1's evaluation); capture: the capture flop took the wrong bit although stage 10 carried the right one. The named stage is where the earliest failing bit first fails (bit order, then stage order) |" \
         "| resolution | duty [format %.1f [expr {[dict get $c0 du] * 100}]] %, skew [fmt_ps [dict get $c0 su]] ps: each edge is a passing point and a failing point one step apart (coarse 5 % duty grid, then bisection; skew by doubling steps from 0, then bisection) |" \
         "| best duty | the duty with the largest symmetric skew tolerance min(delayed, advanced): from the duty window's centre in 2 % then 1 % steps, skew edges to 10 ps during that search, then to the stated resolution at the best duty (table \"Best-duty search\") |" \
         "| simulator | ngspice [ngver], KLU, tran step [fmt_ps [dict get $c0 tstep]] ps with truncation-error control; [acc_text $R] |" ""
@@ -77,20 +77,36 @@ proc report {out args} {
     }
     lappend L "" [claim $R]
     # ---- frequency limit
-    lappend L "" "## Frequency limit (why the test frequency)" "" \
-        "Coarse duty scan (5 % steps, zero skew): P = passes, . = fails." ""
+    set lm [dict get [lindex [dict values $R] 0] limit launch]
+    lappend L "" "## Frequency limit of each chain" "" \
+        "Each chain's highest clock frequency at 50 % duty or more: a frequency passes when any duty of [join [lmap u $::LIMIT_DUTY {pct $u}] {, }] % (tried in that order) passes at zero skew; the grid [join [lmap f $::LIMIT_F {format %.2f [expr {$f / 1e9}]}] {, }] GHz upwards until a failure, then bisection to [format %.0f [expr {$::LIMIT_RES / 1e6}]] MHz. Launch and capture: [expr {$lm eq "ideal" ? "ideal (the chain's own limit: the dfbbp_1 alone stops working at a lower frequency, below)" : $lm}]." "" \
+        "| chain | corner | highest passing f (GHz) | lowest failing f (GHz) | duty that passed at the highest f (%) | scan: f (GHz) = first passing duty (%) or fail |" "|---|---|---|---|---|---|"
+    foreach f {dom ilp} {
+        dict for {c r} $R {
+            set x [dict get $r limit $f]
+            set g [dict get $x grid]
+            set fm [dict get $x fmax]; set ff [dict get $x ffail]
+            set scan [lmap k [lsort -real [dict keys $g]] {format "%.2f = %s" [expr {$k / 1e9}] [expr {[dict get $g $k] eq "" ? "fail" : [pct [dict get $g $k]]}]}]
+            lappend L "| [fam $f] | $c | [expr {$fm eq "" ? "below the grid" : [format %.2f [expr {$fm / 1e9}]]}] | [expr {$ff eq "" ? "above the grid" : [format %.2f [expr {$ff / 1e9}]]}] | [expr {$fm eq "" ? "-" : [pct [dict get $g $fm]]}] | [join $scan {; }] |"
+        }
+    }
+    lappend L "" "The launch/capture flop alone (dfbbp_1 RC netlist, Q into 2 fF, its clock high [format %.0f [expr {[dict get $c0 floph] * 100}]] % of the period as in the chains, D changing [fmt_ps [dict get $c0 dhold]] ps after each edge; it works at a frequency when Q holds every captured bit at the next edge):" "" \
+        "| corner | highest working f (GHz) | lowest failing f (GHz) |" "|---|---|---|"
+    dict for {c r} $R {
+        set x [dict get $r flop]
+        lappend L "| $c | [expr {[dict get $x fmax] eq "" ? "below the grid" : [format %.2f [expr {[dict get $x fmax] / 1e9}]]}] | [expr {[dict get $x ffail] eq "" ? "above the grid" : [format %.2f [expr {[dict get $x ffail] / 1e9}]]}] |"
+    }
+    lappend L "" "Coarse duty grid of the windows' search (zero skew, [launch_short $R] launch and capture): P = passes, . = fails." ""
     set hdr "| family | corner | f (GHz) |"; set sep "|---|---|---|"
-    foreach u $::COARSE { append hdr " [pct $u] |"; append sep "---|" }
+    set us [lsort -integer -unique [concat {*}[lmap {c r} $R {concat {*}[lmap n {test low} {concat {*}[lmap f {dom ilp} {dict keys [dict get $r freq $n $f duty grid]}]}]}]]]
+    foreach u $us { append hdr " [pct $u] |"; append sep "---|" }
     lappend L $hdr $sep
     foreach f {dom ilp} {
         dict for {c r} $R {
-            set rows [list [list [dict get $::FREQ low] [dict get $r freq low $f duty grid]] \
-                [list [dict get $::FREQ test] [dict get $r freq test $f duty grid]]]
-            dict for {pf pr} [dict get $r probe] { lappend rows [list $pf [dict get $pr $f grid]] }
-            foreach row [lsort -real -index 0 $rows] {
-                lassign $row fq g
-                set line "| [fam $f] | $c | [format %.2f [expr {$fq / 1e9}]] |"
-                foreach u $::COARSE { append line " [expr {[dict exists $g $u] ? ([dict get $g $u] ? "P" : ".") : " "}] |" }
+            foreach n {low test} {
+                set g [dict get $r freq $n $f duty grid]
+                set line "| [fam $f] | $c | [format %.2f [expr {[dict get $::FREQ $n] / 1e9}]] |"
+                foreach u $us { append line " [expr {[dict exists $g $u] ? ([dict get $g $u] ? "P" : ".") : " "}] |" }
                 lappend L $line
             }
         }
@@ -143,6 +159,8 @@ proc report {out args} {
         set p [dict get $::PAPER $f]
         lappend L "| [fam $f] (paper, for comparison only) | [dict get $p lo] | [dict get $p hi] | +/-[dict get $p skew] ps | [dict get $p pct] % |"
     }
+    # ---- flop clocks
+    if {[dict get $c0 launch] eq "dfbbp"} { lappend L "" {*}[flop_table $R] }
     # ---- edges
     lappend L "" "## Edges (read back by make test)" "" \
         "Each edge: the last passing and the first failing point, one resolution step apart, and the verdict of the failing one." "" \
@@ -208,24 +226,27 @@ proc cls {v e} {
 }
 
 proc npass {g} { set n 0; dict for {u p} $g { incr n $p }; return $n }
+proc launch_short {R} { dict get [lindex [dict values $R] 0] conditions launch }
+# why the test frequency: measured, not assumed; the statement is checked against this run
 proc freq_why {R} {
-    set s "Why this frequency: it is the highest of the scanned frequencies ([join [lmap f [lsort -real [concat [dict values $::FREQ] $::PROBE]] {format %.2f [expr {$f / 1e9}]}] {, }] GHz) at which both families pass at least $::FREQ_MIN_PASS points of the coarse 5 % duty grid (a duty window about [expr {5 * ($::FREQ_MIN_PASS - 1)}] % wide or more) at every corner (table \"Frequency limit\" below), so that both windows have room to be measured and compared; above it the Domino chain's window closes first."
-    # measured, not assumed: the statement is checked against this run's scans
-    set ok 1
+    set ft [dict get $::FREQ test]
+    set ok 1; set notes {}
+    set fl {}; set lims {}
     dict for {c r} $R {
-        foreach f {dom ilp} { if {[npass [dict get $r freq test $f duty grid]] < $::FREQ_MIN_PASS} { set ok 0 } }
-    }
-    set first [dict get [lindex [dict values $R] 0] probe]
-    dict for {pf -} $first {
-        set all 1; set domfirst 1
-        dict for {c r} $R {
-            set nd [npass [dict get $r probe $pf dom grid]]; set ni [npass [dict get $r probe $pf ilp grid]]
-            if {$nd < $::FREQ_MIN_PASS || $ni < $::FREQ_MIN_PASS} { set all 0 }
-            if {$ni < $::FREQ_MIN_PASS && $nd >= $::FREQ_MIN_PASS} { set domfirst 0 }
+        foreach f {dom ilp} {
+            set np [npass [dict get $r freq test $f duty grid]]
+            if {$np < $::FREQ_MIN_PASS} { set ok 0; lappend notes "[fam $f] $c passes only $np coarse duty points" }
+            set fm [dict get $r limit $f fmax]
+            lappend lims "[fam $f] $c [expr {$fm eq "" ? "-" : [format %.2f [expr {$fm / 1e9}]]}]"
+            if {$fm eq "" || $fm < $ft} { set ok 0; lappend notes "[fam $f] $c fails at the test frequency in the limit scan" }
         }
-        if {$all || !$domfirst} { set ok 0 }
+        set x [dict get $r flop fmax]
+        lappend fl "$c [expr {$x eq "" ? "-" : [format %.2f [expr {$x / 1e9}]]}]"
+        if {[launch_short $R] eq "dfbbp" && ($x eq "" || $x < $ft)} { set ok 0; lappend notes "the dfbbp_1 alone fails at the test frequency at $c" }
     }
-    if {!$ok} { set s "NOTE: this run does not support the stated choice of the test frequency (see the table \"Frequency limit\"): revisit FREQ in pipeline/sweep.tcl." }
+    set s [format "Why %.2f GHz: the launch and capture dfbbp_1 must work there at both corners, and alone they work up to (GHz) %s, the slow one's master latch needing about 60 %% of a period to write at ss; the chains themselves go faster (their limits, below, in GHz: %s), and at %.2f GHz each family still passes at least %d points of the coarse duty grid at every corner, so both windows are measured whole. The paper's 4 GHz is out of reach of these cells in this process." \
+        [expr {$ft / 1e9}] [join $fl {, }] [join $lims {, }] [expr {$ft / 1e9}] $::FREQ_MIN_PASS]
+    if {!$ok} { set s "NOTE: this run does not support the choice of the test frequency ([join $notes {; }]): revisit FREQ in pipeline/sweep.tcl." }
     return $s
 }
 
@@ -322,6 +343,7 @@ proc confirm {corner dir report} {
         }
     }
     file mkdir $dir
+    need_flop_clocks $report $corner
     write_deck $dir $corner [list [chain_spec dom dom {}] [chain_spec ilp ilp {}]]
     ng_open $dir
     set ::CACHE [dict create]; set ::NRUN 0
@@ -389,6 +411,7 @@ proc run_case {file dir report} {
         dict lappend want $tag [list [dict get $q expect] "$ch chain, duty [dict get $q duty] = [pct $du] %, skew [dict get $q skew] ps"]
     }
     file mkdir $dir
+    need_flop_clocks $report $corner
     write_deck $dir $corner $chains
     ng_open $dir
     set ::CACHE [dict create]; set ::NRUN 0
@@ -415,21 +438,47 @@ proc run_case {file dir report} {
 # ------------------------------------------------------------------ condition texts
 proc launch_text {R} {
     set c0 [dict get [lindex [dict values $R] 0] conditions]
-    set s ""
     if {[dict get $c0 launch] eq "ideal"} {
-        set s "ideal (the documented fallback, PIPE_LAUNCH=ideal): stage 1's input is a source whose bit crosses 50 % [fmt_ps [dict get $c0 tcq]] ps after CLK1's fall (the launch edge: stage 1 precharging), ramp [fmt_ps [dict get $c0 slew]] ps; stage 10 is read at CLK1's rise (the capture edge: inside stage 10's evaluation whenever the phases overlap) and loaded by an inv_1 input standing for the flop's D; latency 5 cycles"
-    } else {
-        set s "dfbbp_1 (RC extraction) launch and capture: the launch flop is clocked by CLK1's inverse (an ideal source rising at CLK1's fall: stage 1 precharging), D held from CLK1's rise; the capture flop is clocked by CLK1's rise (inside stage 10's evaluation whenever the phases overlap), its Q read half a period later; latency 5 cycles"
+        return "ideal (the documented fallback, PIPE_LAUNCH=ideal): stage 1's input is a source whose bit crosses 50 % [fmt_ps [dict get $c0 tcq]] ps after CLK1's fall (the launch edge: stage 1 precharging), ramp [fmt_ps [dict get $c0 slew]] ps; stage 10 is read at CLK1's rise (the capture edge: inside stage 10's evaluation whenever the phases overlap) and loaded by an inv_1 input standing for the flop's D; latency 5 cycles"
     }
-    set fl {}
-    dict for {c r} $R {
-        if {[dict exists $r flop]} {
-            lassign [dict get $r flop] ok detail mh
-            lappend fl "$c: [string map {| /} $detail]"
-        }
-    }
-    if {[llength $fl]} { append s ". dfbbp_1 preflight (alone, 1 GHz): [join $fl {; }]" }
+    set s "dfbbp_1 (its RC extraction, SET_B and RESET_B tied high by the chain's conb_1) launches into stage 1 and captures from stage 10. Neither flop is clocked by CLK1 or CLK2: at high duty their low phase, (1 - D) T, is shorter than the flop needs, and the flop's master (open while its clock is low) needs about 60 % of a period at ss. Each has its own clock of the chain's period, high [format %.0f [expr {[dict get $c0 floph] * 100}]] %: "
+    append s "the launch clock CLKL rises LTCQ + (1 - D) T/2 before CLK1, LTCQ being the flop's CLK-to-Q measured in the chain, so that its Q (stage 1's input) crosses 50 % in the middle of stage 1's precharge (CLK1 low) and stays put through stage 1's evaluation (the judgement checks stage 1's input through every evaluation: class launch); its D changes [fmt_ps [dict get $c0 dhold]] ps after each launch edge (its hold is negative), leaving it the rest of the period. "
+    append s "The capture clock CLKC rises CAPD after CLK2's fall (or half-way through CLK2's low phase if sooner): stage 10 is a CLK2 stage whose output holds its bit until CLK2 falls and it precharges, and the flop samples D before its edge (negative hold), so a late edge gives its setup the whole of stage 10's output pulse; CLKC follows CLK2, so skew moves it with stage 10. CAPD = the latest edge at which both chains still capture at the lower frequency, less [fmt_ps [dict get $c0 margin]] ps. The captured bit is read from Q QREAD after the edge. A wrong capture where stage 10 itself was right is class capture. Latency 5 cycles. Measured per corner (table \"Flop clocks\")"
     return $s
+}
+# the flops' clock placement per corner (read back by make test)
+proc flop_table {R} {
+    set L [list "## Flop clocks (read back by make test)" "" \
+        "Measured by the sweep's calibration in the chains (pipeline/sim.tcl calibrate): the launch flop's CLK-to-Q at 50 % (earliest..latest over every data change; LTCQ their mean), the start and end of its Q swing (10 %/90 %) after its edge, the latest capture edge after CLK2's fall at which each chain still captured (and the duty it was found at, at the lower frequency), and the values every point used." "" \
+        "| corner | CLK-to-Q (ps) | Q swing (ps) | latest capture edge: Domino, ILP (ps) | LTCQ (ps) | CAPD (ps) | QREAD (ps) |" "|---|---|---|---|---|---|---|"]
+    dict for {c r} $R {
+        if {![dict exists $r calibration]} continue
+        set x [dict get $r calibration]; set k [dict get $r conditions]
+        lappend L [format "| %s | %.1f..%.1f | %.1f..%.1f | %.1f (%.0f %%), %.1f (%.0f %%) | %.2f | %.2f | %.2f |" $c \
+            [expr {[dict get $x tcq_min] * 1e12}] [expr {[dict get $x tcq_max] * 1e12}] [expr {[dict get $x q_start] * 1e12}] \
+            [expr {[dict get $x q_end] * 1e12}] [expr {[dict get $x capd_dom] * 1e12}] [expr {[dict get $x capd_duty_dom] * 100}] \
+            [expr {[dict get $x capd_ilp] * 1e12}] [expr {[dict get $x capd_duty_ilp] * 100}] \
+            [expr {[dict get $k ltcq] * 1e12}] [expr {[dict get $k capd] * 1e12}] [expr {[dict get $k qread] * 1e12}]]
+    }
+    return $L
+}
+proc need_flop_clocks {report corner} {
+    if {[launch_mode] ne "dfbbp"} return
+    if {![read_flop_clocks $report $corner]} { error "$report states no flop clocks for $corner (a sweep with the dfbbp_1 launch/capture: make sweep)" }
+}
+# set P from the report's flop table for a corner (make test)
+proc read_flop_clocks {file corner} {
+    set in 0
+    foreach line [split [slurp $file] \n] {
+        if {[string match "## Flop clocks*" $line]} { set in 1; continue }
+        if {$in && [string match "## *" $line]} break
+        if {!$in || ![string match "| $corner |*" $line]} continue
+        set c [lmap x [lrange [split $line |] 1 end-1] {string trim $x}]
+        lassign [lrange $c 4 6] l cd q
+        dict set ::P LTCQ [expr {$l * 1e-12}]; dict set ::P CAPD [expr {$cd * 1e-12}]; dict set ::P QREAD [expr {$q * 1e-12}]
+        return 1
+    }
+    return 0
 }
 proc acc_text {R} {
     set l {}

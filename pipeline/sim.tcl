@@ -40,15 +40,19 @@ set NRETRY 0
 #   DHOLD  the launch flop's D changes DHOLD after the previous launch edge (its hold is negative): a whole
 #          period less DHOLD is left for its setup
 #   QREAD  the capture flop's Q is read QREAD after its edge: its measured CLK-to-Q (90 %) plus 30 ps
-# CLKL and CLKC are 50 % duty clocks of the chain's period (no short phase at any duty of CLK1/CLK2).
+#   FLOPH  CLKL and CLKC are high FLOPH of the chain's period, whatever the duty of CLK1/CLK2: the flop's
+#          master (open while its clock is low) is the slow half at ss (measured with flop_fmax: at
+#          0.87 GHz it needs 40 % high, 60 % low), so the low phase is the longer one.
 set P [dict create SLEW 30e-12 TSTEP 20e-12 HI 0.80 LO 0.25 PRE 0.90 LATENCY 5 TCQ 50e-12 \
-    LTCQ 0 CAPD 0 DHOLD 100e-12 QREAD 0 MARGIN 50e-12]
+    LTCQ 0 CAPD 0 DHOLD 100e-12 QREAD 0 MARGIN 50e-12 FLOPH 0.4]
 # data: WARMUP zeros (simulated, not judged: the chains start from the DC operating point, where the complex
 # stages' inner stack nodes are not where a running pipeline leaves them), then the judged sequence SEQ:
-# groups of consecutive ones and zeros, then 10 bits of PRBS7 (x^7 + x^6 + 1, the bits shifted in from the
-# seed 0110011)
+# groups of consecutive ones and zeros, then NPRBS bits of PRBS7 (x^7 + x^6 + 1, the bits shifted in from
+# the seed 0110011).  (Every point simulates WARMUP + SEQ + LATENCY + 1 periods: the sequence's length is
+# most of make test's time.)
 set WARMUP 2
 set GROUPS {1 1 1 0 0 0 1 1 0 0}
+set NPRBS 6
 proc prbs7 {seed n} {
     set r $seed; set out {}
     for {set i 0} {$i < $n} {incr i} {
@@ -58,12 +62,13 @@ proc prbs7 {seed n} {
     }
     return $out
 }
-set SEQ [concat $GROUPS [prbs7 0x33 10]]
+set SEQ [concat $GROUPS [prbs7 0x33 $NPRBS]]
 
 proc p {k} { dict get $::P $k }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 proc fmt_ps {t} { format %.1f [expr {$t * 1e12}] }
+proc ps2 {t} { expr {[format %.2f [expr {$t * 1e12}]] * 1e-12} }
 
 # ------------------------------------------------------------------ the decks: one circuit per chain
 # Each chain is its own circuit (deck_<tag>.cir) with its own sources, all loaded into the one session of the
@@ -143,7 +148,7 @@ proc ng_open {dir} {
     if {![info exists ::NGLOG]} { set ::NGLOG [open $dir/ngspice.log a] }
     ng_cmd "echo session" 60
     # every chain's circuit, then its number in the session (`setcirc` lists them, newest first)
-    dict for {tag -} $::CHAINS { ng_cmd "source deck_$tag.cir" 120 }
+    foreach f [lsort [glob -nocomplain -directory $dir deck_*.cir]] { ng_cmd "source [file tail $f]" 120 }
     set ::CIRC [dict create]
     foreach line [ng_cmd "setcirc" 60] {
         if {[regexp {^\S*\s+(\d+)\s+\*?\s*chain_(\S+),} $line -> num tag]} { dict set ::CIRC $tag $num }
@@ -220,7 +225,7 @@ proc run_point {corner tag q} {
             set n0 0
             while {[t_launch $T $n0 $D] - $sl / 2 < 0} { incr n0 }
             if {$n0 >= $::WARMUP} { error "the launch edge leaves no launch edge for the first bit" }
-            set hp [expr {$T / 2 - $sl}]
+            set hp [expr {[p FLOPH] * $T - $sl}]
             lappend cmds "alter @V${tag}cl\[pulse\] = \[ 0 $vdd [expr {[t_launch $T $n0 $D] - $sl / 2}] $sl $sl $hp $T \]"
             lappend cmds "alter @V${tag}cc\[pulse\] = \[ 0 $vdd [expr {[t_capture $pt 0] - $sl / 2}] $sl $sl $hp $T \]"
             set tstop [expr {max($tstop, [t_capture $pt [expr {[llength $full] - 1}]] + [p QREAD] + 50e-12)}]
@@ -502,8 +507,9 @@ proc calibrate {corner Tlow} {
     set tend [tcl::mathfunc::max {*}$ends]; set tstart [tcl::mathfunc::min {*}$starts]
     dict set out tcq_min [tcl::mathfunc::min {*}$mids]; dict set out tcq_max [tcl::mathfunc::max {*}$mids]
     dict set out q_start $tstart; dict set out q_end $tend
-    dict set ::P LTCQ [expr {([dict get $out tcq_min] + [dict get $out tcq_max]) / 2}]
-    dict set ::P QREAD [expr {$tend + 30e-12}]
+    # (rounded to 0.01 ps: the report states them to that digit and make test uses the stated values)
+    dict set ::P LTCQ [ps2 [expr {([dict get $out tcq_min] + [dict get $out tcq_max]) / 2}]]
+    dict set ::P QREAD [ps2 [expr {$tend + 30e-12}]]
     dict set out ltcq [p LTCQ]; dict set out qread [p QREAD]
     if {![dict get $r pass]} { dict set out launch_run [verdict_line $r] }
     puts [format "== %s: launch flop CLK-to-Q %.1f..%.1f ps (50 %%), swing %.1f..%.1f ps: LTCQ %.1f ps, QREAD %.1f ps" \
@@ -534,7 +540,7 @@ proc calibrate {corner Tlow} {
         dict set out capd_$tag $lo; dict set out capd_duty_$tag $Dok
         lappend late $lo
     }
-    dict set ::P CAPD [expr {max(0.0, [tcl::mathfunc::min {*}$late] - [p MARGIN])}]
+    dict set ::P CAPD [ps2 [expr {max(0.0, [tcl::mathfunc::min {*}$late] - [p MARGIN])}]]
     dict set out capd [p CAPD]
     puts [format "== %s: CAPD %.1f ps" $corner [expr {[p CAPD] * 1e12}]]
     return $out
@@ -548,4 +554,59 @@ proc cal_run {corner tag pt} {
         [expr {([clock milliseconds] - $t0) / 1000.0}] $tag [expr {[dict get $pt D] * 100}] [expr {[p LTCQ] * 1e12}] \
         [expr {[p CAPD] * 1e12}] [expr {[dict get $r pass] ? "PASS" : [verdict_line $r]}]]
     return $r
+}
+
+# ------------------------------------------------------------------ the flop alone: its highest frequency
+# dfbbp_1 (RC netlist; SET_B, RESET_B high) alone, Q into 2 fF, its clock high FLOPH of the period (as CLKL and
+# CLKC); D changes DHOLD after each edge; after each edge Q must hold the bit just captured (within LO x VDD)
+# when the next edge comes.  Its own circuit (chain_flop) in the corner's session.
+set FLOPBITS {1 1 0 1 0 0 1 0 1 1 0}
+proc write_flop_deck {dir corner} {
+    lassign [dict get $::CORNERS $corner] vdd temp
+    set f [file join $::BUILD cells dfbbp_1 ${::LIB}__dfbbp_1.rc.spice]
+    if {![file exists $f]} { error "no RC netlist $f (make rc)" }
+    lassign [ch_subckt $f ${::LIB}__dfbbp_1] ports body
+    set conn [dict create CLK fclk D fd SET_B vdd RESET_B vdd Q fq Q_N fqn VPWR vdd VPB vdd VGND 0 VNB 0]
+    set nodes [lmap x $ports {dict get $conn $x}]
+    set d "* chain_flop, corner $corner ($vdd V, $temp C): dfbbp_1 alone, written by pipeline/sweep.tcl\n"
+    append d ".include [file normalize $::MODELS/$corner.spice]\n.temp $temp\n.options klu noinit\nVdd vdd 0 DC $vdd\n"
+    append d ".subckt fdfbbp $ports\n$body.ends\nXF $nodes fdfbbp\nCq fq 0 2f\n"
+    append d "Vfc fclk 0 PULSE(0 0 0 [p SLEW] [p SLEW] 1e-9 2e-9)\nVfd fd 0 PWL([flop_pwl 1e-9 0])\n.save v(fq)\n.end\n"
+    spit $dir/deck_flop.cir $d
+}
+# D: bit i crosses 50 % DHOLD after edge i-1 (edge i at (i+1) T)
+proc flop_pwl {T vdd} {
+    set pts [list 0 0]
+    set prev 0
+    foreach b $::FLOPBITS {
+        set t [expr {[llength $pts] / 4 * $T + [p DHOLD] - [p SLEW] / 2}]
+        lappend pts [format %.6g $t] [expr {$prev * $vdd}] [format %.6g [expr {$t + [p SLEW]}]] [expr {$b * $vdd}]
+        set prev $b
+    }
+    join $pts " "
+}
+# does the flop work at period T?  {ok detail}
+proc flop_point {corner T} {
+    lassign [dict get $::CORNERS $corner] vdd
+    set sl [p SLEW]
+    ng_cmd "setcirc [dict get $::CIRC flop]"
+    ng_cmd "alter @Vfc\[pulse\] = \[ 0 $vdd [expr {$T - $sl / 2}] $sl $sl [expr {[p FLOPH] * $T - $sl}] $T \]"
+    ng_cmd "alter @Vfd\[pwl\] = \[ [flop_pwl $T $vdd] \]"
+    set n [llength $::FLOPBITS]
+    ng_cmd "tran 10e-12 [expr {($n + 2) * $T}]" $::TRAN_TIMEOUT
+    file delete -force $::NGDIR/wave.txt
+    ng_cmd "set wr_singlescale"
+    ng_cmd "wrdata wave.txt v(fq)" 60
+    ng_cmd "destroy all" 60
+    set w [read_wave $::NGDIR/wave.txt {v(fq)}]
+    set bad {}
+    set i 0
+    foreach b $::FLOPBITS {
+        # captured at edge i ((i+1) T), read just before edge i+1
+        set v [at [dict get $w t] [dict get $w v(fq)] [expr {($i + 2) * $T - 5e-12}]]
+        if {abs($v - $b * $vdd) > [p LO] * $vdd} { lappend bad [format "bit %d: Q %.2f V for D %d" $i $v $b] }
+        incr i
+    }
+    if {[llength $bad]} { return [list 0 [join $bad {, }]] }
+    return [list 1 ok]
 }

@@ -20,25 +20,32 @@ source [file join $HERE sim.tcl]
 proc die {msg} { puts stderr "error: $msg"; exit 2 }
 
 # ------------------------------------------------------------------ the plan
-# frequencies: `test` is where both families work with room at both corners (measured: reports/robustness.md
-# says why), `low` the second, slower one; `probe` frequencies get only a coarse duty scan (the limit table)
-set FREQ {test 1.0e9 low 0.5e9}
-set PROBE {1.5e9 2.0e9}
-# the test frequency must be the highest scanned one where each family passes at least this many coarse
-# duty points at every corner (checked by the report)
+# frequencies: `test` is where both families and the launch/capture flops work with room at both corners
+# (the report checks the claim against this run's measurements: freq_why), `low` the second, slower one
+set FREQ {test 0.8e9 low 0.4e9}
+# the test frequency must leave each family at least this many passing points of the coarse duty grid at
+# every corner, and be at or below the flop's highest working frequency (flop_fmax) at every corner
 set FREQ_MIN_PASS 3
+# frequency-limit scan (each chain with the ideal launch/capture: the chain's own limit, the figure of
+# reports/dynamic.md): a frequency passes when any duty of LIMIT_DUTY (units, tried in that order) passes at
+# zero skew; the grid LIMIT_F upwards until a failure, then bisection to LIMIT_RES
+set LIMIT_F {0.4e9 0.8e9 1.0e9 1.25e9 1.6e9 2.0e9 2.5e9 3.2e9}
+set LIMIT_RES 50e6
+set LIMIT_DUTY {60 55 65 50 70 75 80 85}
+# the flop's own highest frequency (flop_fmax): the same grid, then bisection to LIMIT_RES
 # search grid: duty in units of DU, skew in units of SU (the stated resolutions)
-set DU 0.005
-set SU 2.5e-12
-# coarse duty grid (units), extended outwards while its end points pass
-set COARSE [list 80 90 100 110 120 130 140 150 160 170 180]
+set DU 0.01
+set SU 5e-12
+# coarse duty grid (units, CSTEP apart), extended outwards while its end points pass
+set CSTEP 5
+set COARSE [list 40 45 50 55 60 65 70 75 80 85 90]
 # the best duty (most symmetric skew tolerance) is searched in steps of 2 x BEST_STEP then BEST_STEP duty
 # units from the duty window's centre, with the skew edges found to BEST_RES skew units; the skew window at
 # the best duty is then refined to one unit
-set BEST_STEP 2
-set BEST_RES 4
+set BEST_STEP 1
+set BEST_RES 2
 # first skew step of the edge search (units), doubled until a point fails
-set SKEW_STEP 8
+set SKEW_STEP 4
 
 proc duty_of {u} { expr {$u * $::DU} }
 proc skew_of {u} { expr {$u * $::SU} }
@@ -104,11 +111,11 @@ proc duty_window {tag T} {
     set res [dict create]
     foreach u $grid { dict set res $u [passes $tag $T $u 0] }
     # extend the grid while an end point passes
-    while {[dict get $res [lindex $grid 0]] && [lindex $grid 0] > 10} {
-        set u [expr {[lindex $grid 0] - 10}]; set grid [linsert $grid 0 $u]; dict set res $u [passes $tag $T $u 0]
+    while {[dict get $res [lindex $grid 0]] && [lindex $grid 0] > 2 * $::CSTEP} {
+        set u [expr {[lindex $grid 0] - $::CSTEP}]; set grid [linsert $grid 0 $u]; dict set res $u [passes $tag $T $u 0]
     }
-    while {[dict get $res [lindex $grid end]] && [lindex $grid end] < 190} {
-        set u [expr {[lindex $grid end] + 10}]; lappend grid $u; dict set res $u [passes $tag $T $u 0]
+    while {[dict get $res [lindex $grid end]] && [lindex $grid end] < 100 - $::CSTEP} {
+        set u [expr {[lindex $grid end] + $::CSTEP}]; lappend grid $u; dict set res $u [passes $tag $T $u 0]
     }
     set pass [lmap u $grid {expr {[dict get $res $u] ? $u : [continue]}}]
     set w [dict create grid $res]
@@ -118,7 +125,7 @@ proc duty_window {tag T} {
     # the coarse passing points must be contiguous (bisection assumes one window)
     set gaps [lmap u $grid {expr {$u > $a && $u < $b && ![dict get $res $u] ? $u : [continue]}}]
     dict set w gaps $gaps
-    set lowfail [expr {$a - 10}]; set highfail [expr {$b + 10}]
+    set lowfail [expr {$a - $::CSTEP}]; set highfail [expr {$b + $::CSTEP}]
     lassign [bisect_edge $tag $T $a $lowfail] lo lo_f
     lassign [bisect_edge $tag $T $b $highfail] hi hi_f
     dict set w lo $lo; dict set w lo_fail $lo_f; dict set w hi $hi; dict set w hi_fail $hi_f
@@ -259,11 +266,51 @@ proc family_search {tag T} {
     return [list done $r]
 }
 
-# coarse duty scan only (the frequency-limit table)
-proc family_probe {tag T} {
-    set res [dict create]
-    foreach u $::COARSE { dict set res $u [passes $tag $T $u 0] }
-    return [list done [dict create T $T grid $res]]
+# the frequency-limit scan of one (ideal-launch) chain: the grid upwards, then bisection
+proc limit_duty {tag T} {
+    foreach u $::LIMIT_DUTY { if {[passes $tag $T $u 0]} { return $u } }
+    return ""
+}
+proc family_limit {tag} {
+    set grid [dict create]
+    set ok ""; set bad ""
+    foreach f $::LIMIT_F {
+        set u [limit_duty $tag [expr {1.0 / $f}]]
+        dict set grid $f $u
+        if {$u eq ""} { set bad $f; break }
+        set ok $f
+    }
+    if {$ok ne "" && $bad ne ""} {
+        while {$bad - $ok > $::LIMIT_RES * 1.01} {
+            set f [expr {round(($ok + $bad) / 2 / 1e6) * 1e6}]
+            set u [limit_duty $tag [expr {1.0 / $f}]]
+            dict set grid $f $u
+            if {$u eq ""} { set bad $f } else { set ok $f }
+        }
+    }
+    return [list done [dict create fmax $ok ffail $bad grid $grid]]
+}
+# the flop alone: the highest frequency of the same grid (then bisection) at which it works
+proc flop_fmax {corner} {
+    set grid [dict create]
+    set ok ""; set bad ""
+    foreach f $::LIMIT_F {
+        lassign [flop_point $corner [expr {1.0 / $f}]] pass why
+        dict set grid $f $pass
+        if {!$pass} { set bad $f; break }
+        set ok $f
+    }
+    if {$ok ne "" && $bad ne ""} {
+        while {$bad - $ok > $::LIMIT_RES * 1.01} {
+            set f [expr {round(($ok + $bad) / 2 / 1e6) * 1e6}]
+            lassign [flop_point $corner [expr {1.0 / $f}]] pass why
+            dict set grid $f $pass
+            if {$pass} { set ok $f } else { set bad $f }
+        }
+    }
+    puts [format "== %s: dfbbp_1 alone works up to %s GHz (fails at %s GHz), clock high %.0f %%" $corner \
+        [expr {$ok eq "" ? "-" : [format %.2f [expr {$ok / 1e9}]]}] [expr {$bad eq "" ? "-" : [format %.2f [expr {$bad / 1e9}]]}] [expr {[p FLOPH] * 100}]]
+    dict create fmax $ok ffail $bad grid $grid
 }
 
 # one point with a special sequence (the loss-of-one table)
@@ -381,36 +428,34 @@ proc accuracy_check {corner out} {
 proc sweep {corner dir} {
     set t0 [clock milliseconds]
     file mkdir $dir
+    # the chains with their launch/capture (dfbbp_1 by default) for the windows, the same chains with the
+    # ideal launch/capture for the frequency limit, and the flop alone
     set chains {}
     foreach fam {dom ilp} { lappend chains [chain_spec $fam $fam {}] }
+    set lm [launch_mode]
+    if {$lm eq "dfbbp"} { foreach fam {dom ilp} { lappend chains [chain_spec $fam ${fam}i {} ideal] } }
     write_deck $dir $corner $chains
+    write_flop_deck $dir $corner
     ng_open $dir
     set ::CACHE [dict create]; set ::NRUN 0
-    set out [dict create corner $corner conditions [conditions $corner] cells [dict map {t c} $::CHAINS {dict get $c cells}]]
-    # the launch/capture flop's preflight: required with PIPE_LAUNCH=dfbbp, for the record otherwise
-    set ff [file join $::BUILD cells dfbbp_1 ${::LIB}__dfbbp_1.rc.spice]
-    if {[launch_mode] eq "dfbbp" || [file exists $ff]} {
-        set fc [flop_check $corner [file join $dir flop] $ff]
-        if {[lindex $fc 0]} {
-            set mh [flop_min_high $corner [file join $dir flop] $ff]
-            lset fc 2 $mh
-            lset fc 1 "[lindex $fc 1]; shortest clock-high time that still captures: $mh ps (of 470 370 300 250 200 150 100)"
-        }
-        puts "== $corner: [lindex $fc 1]"
-        dict set out flop $fc
-        if {[launch_mode] eq "dfbbp" && ![lindex $fc 0]} { error "PIPE_LAUNCH=dfbbp but [lindex $fc 1]" }
+    set out [dict create corner $corner cells [dict map {t c} $::CHAINS {dict get $c cells}]]
+    set lim [expr {$lm eq "dfbbp" ? {dom domi ilp ilpi} : {dom dom ilp ilp}}]
+    dict set out flop [flop_fmax $corner]
+    if {$lm eq "dfbbp"} {
+        dict set out calibration [calibrate $corner [expr {1.0 / [dict get $::FREQ low]}]]
     }
+    dict set out conditions [conditions $corner]
     dict for {name f} $::FREQ {
         set T [expr {1.0 / $f}]
         puts "== $corner: windows at [expr {$f / 1e9}] GHz ($name)"
         set res [lockstep $corner [dict create dom [list family_search dom $T] ilp [list family_search ilp $T]]]
         dict set out freq $name $res
     }
-    foreach f $::PROBE {
-        set T [expr {1.0 / $f}]
-        puts "== $corner: coarse duty scan at [expr {$f / 1e9}] GHz (frequency limit)"
-        dict set out probe $f [lockstep $corner [dict create dom [list family_probe dom $T] ilp [list family_probe ilp $T]]]
-    }
+    puts "== $corner: frequency limit of each chain ([dict get $::CHAINS [dict get $lim dom] launch] launch and capture)"
+    set res [lockstep $corner [dict create [dict get $lim dom] [list family_limit [dict get $lim dom]] \
+        [dict get $lim ilp] [list family_limit [dict get $lim ilp]]]]
+    dict set out limit [dict create dom [dict get $res [dict get $lim dom]] ilp [dict get $res [dict get $lim ilp]] \
+        launch [dict get $::CHAINS [dict get $lim dom] launch]]
     # the windows are kept (result.partial.tcl) before the last two phases, whose errors are recorded
     spit $dir/result.partial.tcl $out
     if {[catch {loss_runs $corner $out} x]} { puts "error: loss of a one: $x"; dict set out loss_error $x } else { dict set out loss $x }
@@ -434,9 +479,10 @@ proc launch_mode {} {
     if {[file exists $cl] && [lsearch -exact [split [slurp $cl] \n] dfbbp_1] >= 0} { return dfbbp }
     return ideal
 }
-proc chain_spec {fam tag subst} {
+proc chain_spec {fam tag subst {launch ""}} {
     set src [expr {[info exists ::env(PIPE_SOURCE)] ? $::env(PIPE_SOURCE) : "cells"}]
-    set spec [dict create fam $fam tag $tag source $src celldir [file join $::BUILD cells] subst $subst launch [launch_mode]]
+    if {$launch eq ""} { set launch [launch_mode] }
+    set spec [dict create fam $fam tag $tag source $src celldir [file join $::BUILD cells] subst $subst launch $launch]
     if {$src eq "block"} {
         # PIPE_BLOCK_<FAM>: a Tcl dict file {file NETLIST subckt NAME portmap {...} dynmap {...}} (chain.tcl)
         set v PIPE_BLOCK_[string toupper $fam]
@@ -451,7 +497,8 @@ proc conditions {corner} {
     lassign [dict get $::CORNERS $corner] vdd temp
     dict create vdd $vdd temp $temp slew [p SLEW] tstep [p TSTEP] hi [p HI] lo [p LO] pre [p PRE] seq $::SEQ \
         du $::DU su $::SU source [expr {[info exists ::env(PIPE_SOURCE)] ? $::env(PIPE_SOURCE) : "cells"}] \
-        launch [launch_mode] tcq [p TCQ] warmup $::WARMUP
+        launch [launch_mode] tcq [p TCQ] warmup $::WARMUP ltcq [p LTCQ] capd [p CAPD] qread [p QREAD] \
+        dhold [p DHOLD] floph [p FLOPH] margin [p MARGIN]
 }
 
 # ------------------------------------------------------------------ main
