@@ -443,21 +443,22 @@ proc launch_text {R} {
     }
     set s "dfbbp_1 (its RC extraction, SET_B and RESET_B tied high by the chain's conb_1) launches into stage 1 and captures from stage 10. Neither flop is clocked by CLK1 or CLK2: at high duty their low phase, (1 - D) T, is shorter than the flop needs, and the flop's master (open while its clock is low) needs about 60 % of a period at ss. Each has its own clock of the chain's period, high [format %.0f [expr {[dict get $c0 floph] * 100}]] %: "
     append s "the launch clock CLKL rises LTCQ + (1 - D) T/2 before CLK1, LTCQ being the flop's CLK-to-Q measured in the chain, so that its Q (stage 1's input) crosses 50 % in the middle of stage 1's precharge (CLK1 low) and stays put through stage 1's evaluation (the judgement checks stage 1's input through every evaluation: class launch); its D changes [fmt_ps [dict get $c0 dhold]] ps after each launch edge (its hold is negative), leaving it the rest of the period. "
-    append s "The capture clock CLKC rises CAPD after CLK2's fall (or half-way through CLK2's low phase if sooner): stage 10 is a CLK2 stage whose output holds its bit until CLK2 falls and it precharges, and the flop samples D before its edge (negative hold), so a late edge gives its setup the whole of stage 10's output pulse; CLKC follows CLK2, so skew moves it with stage 10. CAPD = the latest edge at which both chains still capture at the lower frequency, less [fmt_ps [dict get $c0 margin]] ps. The captured bit is read from Q QREAD after the edge. A wrong capture where stage 10 itself was right is class capture. Latency 5 cycles. Measured per corner (table \"Flop clocks\")"
+    append s "The capture clock CLKC rises CAPD after CLK2's fall (or half-way through CLK2's low phase if sooner): stage 10 is a CLK2 stage whose output holds its bit until CLK2 falls and it precharges, and the flop samples D before its edge (negative hold), so a late edge gives its setup the whole of stage 10's output pulse; CLKC follows CLK2, so skew moves it with stage 10. CAPD = the middle of the range of edges at which both chains capture at the test frequency, each at its lowest working duty of the 5 % grid (the shortest output pulse). The captured bit is read from Q QREAD after the edge. A wrong capture where stage 10 itself was right is class capture. Latency 5 cycles. Measured per corner (table \"Flop clocks\")"
     return $s
 }
 # the flops' clock placement per corner (read back by make test)
 proc flop_table {R} {
     set L [list "## Flop clocks (read back by make test)" "" \
-        "Measured by the sweep's calibration in the chains (pipeline/sim.tcl calibrate): the launch flop's CLK-to-Q at 50 % (earliest..latest over every data change; LTCQ their mean), the start and end of its Q swing (10 %/90 %) after its edge, the latest capture edge after CLK2's fall at which each chain still captured (and the duty it was found at, at the lower frequency), and the values every point used." "" \
-        "| corner | CLK-to-Q (ps) | Q swing (ps) | latest capture edge: Domino, ILP (ps) | LTCQ (ps) | CAPD (ps) | QREAD (ps) |" "|---|---|---|---|---|---|---|"]
+        "Measured by the sweep's calibration in the chains (pipeline/sim.tcl calibrate): the launch flop's CLK-to-Q at 50 % (earliest..latest over every data change; LTCQ their mean), the start and end of its Q swing (10 %/90 %) after its edge, the range of capture edges after CLK2's fall at which each chain captured at the test frequency (at the duty given), and the values every point used." "" \
+        "| corner | CLK-to-Q (ps) | Q swing (ps) | capture edges that work: Domino, ILP (ps) | LTCQ (ps) | CAPD (ps) | QREAD (ps) |" "|---|---|---|---|---|---|---|"]
     dict for {c r} $R {
         if {![dict exists $r calibration]} continue
         set x [dict get $r calibration]; set k [dict get $r conditions]
-        lappend L [format "| %s | %.1f..%.1f | %.1f..%.1f | %.1f (%.0f %%), %.1f (%.0f %%) | %.2f | %.2f | %.2f |" $c \
+        lassign [dict get $x capd_dom] dl dh; lassign [dict get $x capd_ilp] il ih
+        lappend L [format "| %s | %.1f..%.1f | %.1f..%.1f | %.0f..%.0f (%.0f %%), %.0f..%.0f (%.0f %%) | %.2f | %.2f | %.2f |" $c \
             [expr {[dict get $x tcq_min] * 1e12}] [expr {[dict get $x tcq_max] * 1e12}] [expr {[dict get $x q_start] * 1e12}] \
-            [expr {[dict get $x q_end] * 1e12}] [expr {[dict get $x capd_dom] * 1e12}] [expr {[dict get $x capd_duty_dom] * 100}] \
-            [expr {[dict get $x capd_ilp] * 1e12}] [expr {[dict get $x capd_duty_ilp] * 100}] \
+            [expr {[dict get $x q_end] * 1e12}] [expr {$dl * 1e12}] [expr {$dh * 1e12}] [expr {[dict get $x capd_duty_dom] * 100}] \
+            [expr {$il * 1e12}] [expr {$ih * 1e12}] [expr {[dict get $x capd_duty_ilp] * 100}] \
             [expr {[dict get $k ltcq] * 1e12}] [expr {[dict get $k capd] * 1e12}] [expr {[dict get $k qread] * 1e12}]]
     }
     return $L

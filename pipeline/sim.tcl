@@ -35,8 +35,9 @@ set NRETRY 0
 #          that comes first (the edge stays inside stage 10's precharge: measured, an edge at the next CLK2
 #          rise lost a 1 at 85 % duty): stage 10 (a CLK2 stage) holds its output until it precharges after
 #          CLK2's fall, and the flop's hold is negative (it samples D before its edge), so the edge goes
-#          late to give the flop's setup the whole of stage 10's output pulse.  Set per corner by
-#          `calibrate`: the latest edge that still captures, less MARGIN.
+#          late to give the flop's setup the whole of stage 10's output pulse; too late and the pulse has
+#          gone before the flop samples.  Set per corner by `calibrate`: the middle of the range of edges
+#          that capture at the test frequency at each family's lowest working duty.
 #   DHOLD  the launch flop's D changes DHOLD after the previous launch edge (its hold is negative): a whole
 #          period less DHOLD is left for its setup
 #   QREAD  the capture flop's Q is read QREAD after its edge: its measured CLK-to-Q (90 %) plus 30 ps
@@ -44,7 +45,7 @@ set NRETRY 0
 #          master (open while its clock is low) is the slow half at ss (measured with flop_fmax: at
 #          0.87 GHz it needs 40 % high, 60 % low), so the low phase is the longer one.
 set P [dict create SLEW 30e-12 TSTEP 20e-12 HI 0.80 LO 0.25 PRE 0.90 LATENCY 5 TCQ 50e-12 \
-    LTCQ 0 CAPD 0 DHOLD 100e-12 QREAD 0 MARGIN 50e-12 FLOPH 0.4]
+    LTCQ 0 CAPD 0 CAPD0 100e-12 CAPRES 20e-12 DHOLD 100e-12 QREAD 0 FLOPH 0.4]
 # data: WARMUP zeros (simulated, not judged: the chains start from the DC operating point, where the complex
 # stages' inner stack nodes are not where a running pipeline leaves them), then the judged sequence SEQ:
 # groups of consecutive ones and zeros, then NPRBS bits of PRBS7 (x^7 + x^6 + 1, the bits shifted in from
@@ -477,10 +478,13 @@ proc fail_order {a b} {
 #     crosses 50 % in the middle of stage 1's precharge (CLK1 low): its whole swing stays inside that phase
 #     while (1 - D) T exceeds it (the judgement's launch class checks stage 1's input through every
 #     evaluation).  QREAD (the capture flop is the same cell) = the latest swing end + 30 ps.
-#  2. Capture: each family at the lower frequency and a duty where it passes with CAPD = 0 (tried in the
-#     order 65 60 70 55 75 %); the latest CAPD (bisection to 10 ps in 0..320 ps, under half of CLK2's low
-#     phase there) at which it still passes; CAPD = the smaller of the two families' latest, less MARGIN.
-proc calibrate {corner Tlow} {
+#  2. Capture: each family at the test frequency, at its lowest duty of 45 50 .. 70 % that passes with CAPD =
+#     CAPD0 (the shortest of stage 10's output pulses, where the flop's setup and hold squeeze the edge
+#     hardest: measured at ss, 0.8 GHz, the ILP chain at 50 % captured with the edge 0..180 ps after CLK2's
+#     fall but not at 270 ps, which had passed at 65 % and 0.4 GHz); the range of CAPD over which it
+#     passes (bisection to CAPRES from CAPD0 down to 0 and up to 320 ps or half of CLK2's low phase);
+#     CAPD = the middle of the range common to both families.
+proc calibrate {corner Tlow Ttest} {
     lassign [dict get $::CORNERS $corner] vdd
     set out [dict create]
     set D 0.6
@@ -516,34 +520,41 @@ proc calibrate {corner Tlow} {
         $corner [expr {[dict get $out tcq_min] * 1e12}] [expr {[dict get $out tcq_max] * 1e12}] [expr {$tstart * 1e12}] \
         [expr {$tend * 1e12}] [expr {[p LTCQ] * 1e12}] [expr {[p QREAD] * 1e12}]]
     # 2. the capture edge
-    set late {}
+    set los {}; set his {}
     foreach tag {dom ilp} {
+        dict set ::P CAPD [p CAPD0]
         set Dok ""
-        dict set ::P CAPD 0
-        foreach Dt {0.65 0.60 0.70 0.55 0.75} {
-            set r [cal_run $corner $tag [point_defaults [dict create T $Tlow D $Dt s 0.0] $vdd]]
-            if {[dict get $r pass]} { set Dok $Dt; break }
+        foreach Dt {0.45 0.50 0.55 0.60 0.65 0.70} {
+            if {[dict get [cal_run $corner $tag [point_defaults [dict create T $Ttest D $Dt s 0.0] $vdd]] pass]} { set Dok $Dt; break }
         }
-        if {$Dok eq ""} { error "calibration: the $tag chain passes at no duty of 55..75 % at [format %.2f [expr {1e-9 / $Tlow}]] GHz with the capture edge at CLK2's fall" }
-        set lo 0.0; set hi 320e-12
-        dict set ::P CAPD $hi
-        if {[dict get [cal_run $corner $tag [point_defaults [dict create T $Tlow D $Dok s 0.0] $vdd]] pass]} {
-            set lo $hi
-        } else {
-            while {$hi - $lo > 10.1e-12} {
-                set mid [expr {($lo + $hi) / 2}]
-                dict set ::P CAPD $mid
-                if {[dict get [cal_run $corner $tag [point_defaults [dict create T $Tlow D $Dok s 0.0] $vdd]] pass]} { set lo $mid } else { set hi $mid }
-            }
-        }
-        puts [format "== %s: %s chain at %.0f %% duty captures with the edge up to %.1f ps after CLK2's fall" $corner $tag [expr {$Dok * 100}] [expr {$lo * 1e12}]]
-        dict set out capd_$tag $lo; dict set out capd_duty_$tag $Dok
-        lappend late $lo
+        if {$Dok eq ""} { error "calibration: the $tag chain passes at no duty of 45..70 % at [format %.2f [expr {1e-9 / $Ttest}]] GHz with the capture edge [fmt_ps [p CAPD0]] ps after CLK2's fall" }
+        set q [point_defaults [dict create T $Ttest D $Dok s 0.0] $vdd]
+        set top [expr {min(320e-12, (1 - $Dok) * $Ttest / 2)}]
+        set lo [cap_edge $corner $tag $q [p CAPD0] 0.0]
+        set hi [cap_edge $corner $tag $q [p CAPD0] $top]
+        puts [format "== %s: %s chain at %.0f %% duty captures with the edge %.1f..%.1f ps after CLK2's fall" $corner $tag [expr {$Dok * 100}] [expr {$lo * 1e12}] [expr {$hi * 1e12}]]
+        dict set out capd_$tag [list $lo $hi]; dict set out capd_duty_$tag $Dok
+        lappend los $lo; lappend his $hi
     }
-    dict set ::P CAPD [ps2 [expr {max(0.0, [tcl::mathfunc::min {*}$late] - [p MARGIN])}]]
+    set lo [tcl::mathfunc::max {*}$los]; set hi [tcl::mathfunc::min {*}$his]
+    if {$lo > $hi} { error "calibration: no capture edge suits both chains ([fmt_ps $lo] > [fmt_ps $hi] ps)" }
+    dict set ::P CAPD [ps2 [expr {($lo + $hi) / 2}]]
     dict set out capd [p CAPD]
     puts [format "== %s: CAPD %.1f ps" $corner [expr {[p CAPD] * 1e12}]]
     return $out
+}
+# the last passing capture delay from `ok` (passes) towards `to` (bisection to CAPRES; `to` itself is tried
+# first and returned if it passes)
+proc cap_edge {corner tag q ok to} {
+    dict set ::P CAPD $to
+    if {[dict get [cal_run $corner $tag $q] pass]} { return $to }
+    set bad $to
+    while {abs($bad - $ok) > [p CAPRES] * 1.01} {
+        set mid [expr {($ok + $bad) / 2}]
+        dict set ::P CAPD $mid
+        if {[dict get [cal_run $corner $tag $q] pass]} { set ok $mid } else { set bad $mid }
+    }
+    return $ok
 }
 # one calibration point (counted as a run); returns the judgement with the waveform
 proc cal_run {corner tag pt} {

@@ -442,7 +442,7 @@ proc sweep {corner dir} {
     set lim [expr {$lm eq "dfbbp" ? {dom domi ilp ilpi} : {dom dom ilp ilp}}]
     dict set out flop [flop_fmax $corner]
     if {$lm eq "dfbbp"} {
-        dict set out calibration [calibrate $corner [expr {1.0 / [dict get $::FREQ low]}]]
+        dict set out calibration [calibrate $corner [expr {1.0 / [dict get $::FREQ low]}] [expr {1.0 / [dict get $::FREQ test]}]]
     }
     dict set out conditions [conditions $corner]
     dict for {name f} $::FREQ {
@@ -498,7 +498,7 @@ proc conditions {corner} {
     dict create vdd $vdd temp $temp slew [p SLEW] tstep [p TSTEP] hi [p HI] lo [p LO] pre [p PRE] seq $::SEQ \
         du $::DU su $::SU source [expr {[info exists ::env(PIPE_SOURCE)] ? $::env(PIPE_SOURCE) : "cells"}] \
         launch [launch_mode] tcq [p TCQ] warmup $::WARMUP ltcq [p LTCQ] capd [p CAPD] qread [p QREAD] \
-        dhold [p DHOLD] floph [p FLOPH] margin [p MARGIN]
+        dhold [p DHOLD] floph [p FLOPH]
 }
 
 # ------------------------------------------------------------------ main
