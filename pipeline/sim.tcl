@@ -81,7 +81,7 @@ proc write_deck {dir corner chains} {
     set ::VECS [dict create]; set ::CHAINS [dict create]
     foreach spec $chains {
         set tag [dict get $spec tag]
-        foreach {k s} {clk1 c1 clk2 c2 clkl cl clkc cc in in d d} { dict set spec $k ${tag}_$s }
+        foreach {k s} {clk1 c1 clk2 c2 clk1b cl clkc cc in in d d} { dict set spec $k ${tag}_$s }
         set c [chain_netlist $spec]
         set d "* chain_$tag, corner $corner ($vdd V, $temp C), written by pipeline/sweep.tcl\n"
         append d ".include [file normalize $::MODELS/$corner.spice]\n.temp $temp\n.options klu noinit\nVdd vdd 0 DC $vdd\n"
