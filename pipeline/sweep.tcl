@@ -8,8 +8,10 @@
 #   tclsh pipeline/sweep.tcl report OUT.md DIR...           reports/robustness.md from the results
 #   tclsh pipeline/sweep.tcl confirm CORNER OUTDIR REPORT   re-run both sides of every edge REPORT states
 #                                                           for CORNER (make test); exit 0 when all hold
-#   tclsh pipeline/sweep.tcl case CASEFILE OUTDIR REPORT    one test case of tests/cases (make test): exit 0
-#                                                           when the case's expectation holds (see the file)
+#   tclsh pipeline/sweep.tcl case ?-damaged? CASEFILE OUTDIR REPORT
+#                                                           one test case of tests/cases (make test): exit 0
+#                                                           when the case's expectation holds (see the file);
+#                                                           -damaged: see main below
 # env BUILD (default build), MODELS (default $BUILD/models), PIPE_SOURCE (cells, the default, or block:
 # the netlist the chains are built from, pipeline/chain.tcl), PIPE_LAUNCH (ideal; see chain.tcl).
 set HERE [file dirname [file normalize [info script]]]
@@ -508,7 +510,7 @@ source [file join $HERE report.tcl]
 # (a driver may source this file for its procedures only)
 if {[info exists ::SWEEP_NOMAIN]} return
 set args [lassign $argv mode]
-set usage "usage: sweep.tcl sweep CORNER OUTDIR | report OUT.md DIR... | confirm CORNER OUTDIR REPORT | case CASEFILE OUTDIR REPORT"
+set usage "usage: sweep.tcl sweep CORNER OUTDIR | report OUT.md DIR... | confirm CORNER OUTDIR REPORT | case ?-damaged? CASEFILE OUTDIR REPORT"
 proc check_corner {c} {
     if {![dict exists $::CORNERS $c]} { die "unknown corner '$c' (know [dict keys $::CORNERS])" }
     if {![file exists $::MODELS/$c.spice]} { die "no models $::MODELS/$c.spice (make models)" }
@@ -528,8 +530,16 @@ switch -- $mode {
         exit $msg
     }
     case {
+        # -damaged: a case whose stated expectation is false (a damaged input): exit 1 when the harness
+        # rejects it (its expectation not met), 0 when it is accepted, and 0 on an error too, so that a
+        # broken run never counts as a rejection (tests/record.sh --expect-fail)
+        set dmg [expr {[lindex $args 0] eq "-damaged"}]
+        if {$dmg} { set args [lrange $args 1 end] }
         if {[llength $args] != 3} { die $usage }
-        if {[catch {run_case {*}$args} msg]} { die $msg }
+        if {[catch {run_case {*}$args} msg]} {
+            if {$dmg} { puts "error (counted as accepted): $msg"; exit 0 }
+            die $msg
+        }
         exit $msg
     }
     default { die $usage }

@@ -1,31 +1,62 @@
 # pipeline/: the robustness harness of the two-phase Domino and ILP chains (issue 7)
 
-Tcl writes every ngspice deck; one ngspice session per corner, driven through a pipe (`ngspice -p`): the models
-and both chains are loaded once, each point `alter`s the clock and data sources, runs `tran`, writes the
-stage outputs and dynamic nodes (`wrdata`) and `destroy all`s.  The two families' searches alternate
-(Tcl coroutines); each point is simulated with only its own chain switching, the other chain idle (clocks
-and data low), so that a point repeats bit for bit whatever ran before or beside it (a marginal Domino point
-read 1.09 V alone and 0.50 V at stage 10 with the ILP chain switching in the same tran).
+Tcl writes every ngspice deck; one ngspice session per corner (tt and ss run in parallel), driven through a
+pipe (`ngspice -p`).  Each chain is its own circuit (`deck_<chain>.cir`, each with the corner's trimmed
+models), all `source`d into that one session; a point `setcirc`s its chain, `alter`s the clock and data
+sources, runs `tran`, writes the stage outputs and dynamic nodes (`wrdata`) and `destroy all`s.  A point
+simulates only its own chain, so it repeats bit for bit whatever ran before it (make test relies on that),
+and the matrix holds one chain (half the time of both in one circuit).
 
 | file | what |
 |---|---|
-| `chain.tcl` | the ten-stage chains as netlist text: stages, tie cell, dummy loads, launch/capture flops; netlist source `cells` (the cells' RC extractions) or `block` (a routed chain block's extraction) |
-| `sim.tcl` | the deck, the ngspice session, one point (clocks, data, timing), the judgement and failure classes, the dfbbp_1 preflight |
-| `sweep.tcl` | entry point: `sweep`, `report`, `confirm`, `case`; the searches (coarse duty grid + bisection, skew by doubling + bisection, best duty), the loss-of-a-one runs, the time-step check |
-| `report.tcl` | reports/robustness.md, and reading its edge table back for `make test` |
+| `chain.tcl` | the ten-stage chains as netlist text from one table (`chain_cells`: stages, tie cell, dummy loads, launch/capture flops); netlist source `cells` (the cells' RC extractions) or `block` (the routed chains block's extraction, `chain_block`) |
+| `sim.tcl` | the decks, the ngspice session, one point (clocks, data, timing), the judgement and failure classes, the placement of the flops' clock edges (`calibrate`), the flop alone (`flop_point`) |
+| `sweep.tcl` | entry point: `sweep`, `report`, `confirm`, `case`; the searches (coarse duty grid + bisection, skew by doubling + bisection, best duty), the frequency-limit scan, the loss-of-a-one runs, the time-step check |
+| `report.tcl` | reports/robustness.md, and reading its edge and flop-clock tables back for `make test` |
 | `pipeline.mk` | `make sweep` and the `make test` entries (included by the Makefile) |
 
-    make sweep                      # both corners in parallel, writes reports/robustness.md (~20 min on 2 cores)
-    make sweep PIPE_LAUNCH=dfbbp    # launch and capture by dfbbp_1 instead of the ideal source and sampler
-    PIPE_SOURCE=block PIPE_BLOCK_DOM=f.tcl PIPE_BLOCK_ILP=g.tcl make sweep   # chains from a routed block
+    make sweep                      # both corners in parallel, writes reports/robustness.md (its run time is in it)
+    make sweep PIPE_LAUNCH=ideal    # the fallback: an ideal source into stage 1 and an ideal sampler of stage 10
+    PIPE_SOURCE=block PIPE_BLOCK_DOM=f.tcl PIPE_BLOCK_ILP=g.tcl make sweep   # chains from the routed block
 
-A block description (`PIPE_BLOCK_<FAM>`) is a Tcl dict: `file` (the extracted netlist), `subckt`, `portmap`
-(our roles CLK1 CLK2 IN O1..O10 VPWR VGND VPB VNB -> its port names) and `dynmap` (O1..O10 -> the hierarchical
-name of each stage's dynamic node inside it).
+## Launch and capture by dfbbp_1
 
-Tests (`make test`): `pipeline/edges_<corner>` re-simulates the passing and the failing point of every edge
-the committed report states (each must come out as reported); `pipeline/case_sliding`
+A dfbbp_1 (its RC extraction) launches into stage 1 and another captures stage 10.  Clocking them from CLK1 or
+CLK2 (or their inverses) makes the flops the limit of the duty window: at high duty the short phase, (1 - D) T,
+is shorter than the flop's minimum pulse, and a launch edge tied to CLK1's fall needs its CLK-to-Q (300-520 ps)
+to fit in CLK1's low phase.  So each flop has its own clock of the chain's period, high 40 % of it (the flop's
+master, open while its clock is low, is the slow half at ss), and its edge is placed from what the flop does in
+the chain, measured at the start of each sweep (`calibrate`, reported in the table "Flop clocks"):
+
+- launch (role CLK1B, driven by CLKL): rises LTCQ + (1 - D) T/2 before CLK1, LTCQ the flop's CLK-to-Q, so that
+  its Q crosses 50 % in the middle of stage 1's precharge (CLK1 low) and holds through stage 1's evaluation;
+  its D changes 100 ps after each launch edge (negative hold), leaving it the rest of the period for setup.
+- capture (role CLKC): rises CAPD after CLK2's fall (or half-way through CLK2's low phase if sooner).
+  Stage 10 is a CLK2 stage: its output holds the bit until CLK2 falls and it precharges, and the flop samples D
+  before its edge (negative hold), so the edge comes after CLK2's fall; CAPD is the middle of the range of edges
+  that capture at the test frequency at each family's lowest working duty.  CLKC follows CLK2, so skew moves it
+  with stage 10.
+- the judgement names a flop failure as such: class `launch` (stage 1's input moved while CLK1 was high) or
+  `capture` (the flop took the wrong bit though stage 10 carried the right one).  The report's edge table shows
+  the class beyond each edge, so a flop-limited edge would show.
+
+The flop's own highest frequency (alone, `flop_fmax`: 0.85 GHz at ss) sets the test frequency: the chains
+themselves go faster (the frequency-limit scan runs them with the ideal launch/capture for that reason).
+
+## Block source
+
+A block description (`PIPE_BLOCK_<FAM>`, written by blocks/chains) is a Tcl dict: `file` (the extracted
+netlist), `subckt`, `portmap` (our roles CLK1 CLK2 IN O1..O10 VPWR VGND VPB VNB, and with the block's own flops
+CLK1B D Q CLKC SB0 RB0 -> its port names), optional `tie` (other inputs held at 0 or 1) and `dynmap` (O1..O10 ->
+the hierarchical name of each stage's dynamic node inside it).  The harness drives CLK1B and CLKC with the
+clocks above.
+
+## Tests (`make test`)
+
+`pipeline/edges_<corner>` re-simulates the passing and the failing point of every edge the committed report
+states (each must come out as reported), with the flop clocks the report states; `pipeline/case_sliding`
 (tests/cases/pipeline_sliding.tcl) runs Domino 2 % above its reported maximum duty, which must be classified
-sliding (and at the maximum, which must pass); `pipeline/case_ilp_clk_cut`
-(tests/cases/pipeline_ilp_clk_cut.tcl) builds the ILP chain with the cut NAND-to-CLK ilp_inv_1 and must see it
-fail where the sound chain passes.
+sliding (and at the maximum, which must pass); `pipeline/case_ilp_clk_cut` builds the ILP chain with the cut
+NAND-to-CLK ilp_inv_1 and must see it fail where the sound chain passes.  Damaged claims that must be rejected
+(`case -damaged`): `case_edge_swapped` (Domino's maximum duty stated one step too high) and
+`case_sliding_inside` (sliding claimed at a passing point).
