@@ -65,6 +65,11 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
   10 uA; decap_4 has at least 2.9 fF a site; tap and fill keep the supplies apart (under 1 nA).
 - The dynamic gates (char/dyn.tcl) over every ordered pair of input vectors at tt and ss: the dynamic node
   keeps 0.8 x VDD when it must stay high and precharges to 0.9 x VDD.
+- The robustness harness (pipeline/, pipeline/README.md): at each corner, both sides of every duty and skew
+  edge in reports/robustness.md re-simulated on the RC-extracted chains with their dfbbp_1 launch and capture
+  (each must come out as reported); the Domino chain beyond its maximum duty reported as a sliding failure;
+  the ILP chain built with the cut NAND-to-CLK gate failing where the sound chain passes; two damaged claims
+  (an edge stated one step off, sliding claimed at a passing point) rejected.
 - The committed LEF equals the built one; every LEF signal pin lies on its li1 and reaches a track crossing.
 - Damaged copies each check must reject (tests/cases): an li1 gap below the rule (both DRC engines), the
   only contact of a node removed and two inputs of nand2_1 swapped (LVS), an output cut (LVS and
@@ -90,3 +95,6 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
 - `make lib-report` writes `build/reports/views.md` (copied to `reports/views.md`): each cell's
   re-simulated Liberty arc and a comparison with the kit's tables.
 - `make block-report` writes `reports/block.md`: the ro_div block (rings, dividers, every row cell).
+- `make sweep` writes `reports/robustness.md`: the Domino and ILP chains' duty-cycle and skew windows at tt
+  and ss at two frequencies beside the paper's figures, failure classes, each chain's frequency limit, the
+  stage-by-stage loss of a one, and the run time (one ngspice session per corner; it takes about an hour).
