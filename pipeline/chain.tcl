@@ -26,7 +26,7 @@
 #   dfbbp   the default: two dfbbp_1 (RC extraction, SET_B and RESET_B tied high by the conb_1).  The launch
 #           flop F0: D from the data source, Q into stage 1, clocked by role CLK1B, which the harness drives
 #           with CLKL, a clock of the chain's period (high FLOPH of it) whose rising edge is placed
-#           (pipeline/sim.tcl, LTCQ) so that the flop's Q crosses 50 % in the middle of stage 1's precharge
+#           (pipeline/sim.tcl, LTCQ) so that the flop's Q moves only in the middle of stage 1's precharge
 #           (CLK1 low).  The capture flop F1: D from stage 10, clocked by role CLKC, which the harness drives
 #           with its own clock rising CAPD after CLK2's fall, the end of stage 10's evaluation: the flop
 #           (negative hold: it samples D before its edge) sees the whole of stage 10's output pulse.  Neither

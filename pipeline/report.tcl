@@ -49,7 +49,7 @@ proc report {out args} {
         "| clocks | ideal PULSE sources, linear edges of [fmt_ps [dict get $c0 slew]] ps (0-100 %); duty cycle and skew at the 50 % crossings; skew moves CLK2 (+ delayed, - advanced) |" \
         "| data | [dict get $c0 warmup] warm-up zeros (simulated from the DC operating point, not judged), then the [llength [dict get $c0 seq]] judged bits: groups of consecutive ones and zeros, then [expr {[llength [dict get $c0 seq]] - [llength $::GROUPS]}] bits of PRBS7 (x^7+x^6+1, shifted in from the seed 0110011): [join [dict get $c0 seq] {}] |" \
         "| pass | the captured sequence equals the launched one, and in every stage's evaluation of every bit a 1 peaks at >= [dict get $c0 hi] x VDD and a 0 stays <= [dict get $c0 lo] x VDD (ILP stages invert: odd stages carry the inverse bit) |" \
-        "| classes | precharge: DYN < [dict get $c0 pre] x VDD or the output still > LO x VDD when the stage's clock rose; sliding: a stage evaluated data meant for the next phase (Domino: a false 1 rising after the previous stage began the next bit and passed it a 1; ILP: a 1 cut short by the next bit during the overlap so the next stage missed it); evaluation: a 1 too weak or late, a 0 that rose for another reason, or stage 10 not settled at the capture edge; launch: stage 1's input off its bit by more than LO x VDD while CLK1 was high (the launch flop moved during stage 1's evaluation); capture: the capture flop took the wrong bit although stage 10 carried the right one. The named stage is where the earliest failing bit first fails (bit order, then stage order) |" \
+        "| classes | precharge: DYN < [dict get $c0 pre] x VDD or the output still > LO x VDD when the stage's clock rose; sliding: a stage evaluated data meant for the next phase (Domino: a false 1 rising after the previous stage began the next bit and passed it a 1; ILP: a 1 cut short by the next bit during the overlap so the next stage missed it); evaluation: a 1 too weak or late, a 0 that rose for another reason, or stage 10 not settled at the capture edge; launch: stage 1's input off its bit by more than LO x VDD when CLK1 rose, or while CLK1 was high a 0 above LO x VDD or a 1 below VDD/2 (the launch flop moved during stage 1's evaluation; a 1 may dip while stage 1 discharges, through the gate-drain capacitance); capture: the capture flop took the wrong bit although stage 10 carried the right one. The named stage is where the earliest failing bit first fails (bit order, then stage order) |" \
         "| resolution | duty [format %.1f [expr {[dict get $c0 du] * 100}]] %, skew [fmt_ps [dict get $c0 su]] ps: each edge is a passing point and a failing point one step apart (coarse 5 % duty grid, then bisection; skew by doubling steps from 0, then bisection) |" \
         "| best duty | the duty with the largest symmetric skew tolerance min(delayed, advanced): from the duty window's centre in 2 % then 1 % steps, skew edges to 10 ps during that search, then to the stated resolution at the best duty (table \"Best-duty search\") |" \
         "| simulator | ngspice [ngver], KLU, tran step [fmt_ps [dict get $c0 tstep]] ps with truncation-error control; [acc_text $R] |" ""
@@ -442,22 +442,22 @@ proc launch_text {R} {
         return "ideal (the documented fallback, PIPE_LAUNCH=ideal): stage 1's input is a source whose bit crosses 50 % [fmt_ps [dict get $c0 tcq]] ps after CLK1's fall (the launch edge: stage 1 precharging), ramp [fmt_ps [dict get $c0 slew]] ps; stage 10 is read at CLK1's rise (the capture edge: inside stage 10's evaluation whenever the phases overlap) and loaded by an inv_1 input standing for the flop's D; latency 5 cycles"
     }
     set s "dfbbp_1 (its RC extraction, SET_B and RESET_B tied high by the chain's conb_1) launches into stage 1 and captures from stage 10. Neither flop is clocked by CLK1 or CLK2: at high duty their low phase, (1 - D) T, is shorter than the flop needs, and the flop's master (open while its clock is low) needs about 60 % of a period at ss. Each has its own clock of the chain's period, high [format %.0f [expr {[dict get $c0 floph] * 100}]] %: "
-    append s "the launch clock CLKL rises LTCQ + (1 - D) T/2 before CLK1, LTCQ being the flop's CLK-to-Q measured in the chain, so that its Q (stage 1's input) crosses 50 % in the middle of stage 1's precharge (CLK1 low) and stays put through stage 1's evaluation (the judgement checks stage 1's input through every evaluation: class launch); its D changes [fmt_ps [dict get $c0 dhold]] ps after each launch edge (its hold is negative), leaving it the rest of the period. "
+    append s "the launch clock CLKL rises LTCQ + (1 - D) T/2 before CLK1, LTCQ being the middle of the flop's Q transition measured in the chain (from the earliest moment Q leaves its old level by LO x VDD to the latest it comes within LO x VDD of the new one), so that its Q (stage 1's input) moves only in the middle of stage 1's precharge (CLK1 low) and is at its bit through stage 1's evaluation (the judgement checks stage 1's input through every evaluation: class launch); its D changes [fmt_ps [dict get $c0 dhold]] ps after each launch edge (its hold is negative), leaving it the rest of the period. "
     append s "The capture clock CLKC rises CAPD after CLK2's fall (or half-way through CLK2's low phase if sooner): stage 10 is a CLK2 stage whose output holds its bit until CLK2 falls and it precharges, and the flop samples D before its edge (negative hold), so a late edge gives its setup the whole of stage 10's output pulse; CLKC follows CLK2, so skew moves it with stage 10. CAPD = the middle of the range of edges at which both chains capture at the test frequency, each at its lowest working duty of the 5 % grid (the shortest output pulse). The captured bit is read from Q QREAD after the edge. A wrong capture where stage 10 itself was right is class capture. Latency 5 cycles. Measured per corner (table \"Flop clocks\")"
     return $s
 }
 # the flops' clock placement per corner (read back by make test)
 proc flop_table {R} {
     set L [list "## Flop clocks (read back by make test)" "" \
-        "Measured by the sweep's calibration in the chains (pipeline/sim.tcl calibrate): the launch flop's CLK-to-Q at 50 % (earliest..latest over every data change; LTCQ their mean), the start and end of its Q swing (10 %/90 %) after its edge, the range of capture edges after CLK2's fall at which each chain captured at the test frequency (at the duty given), and the values every point used." "" \
-        "| corner | CLK-to-Q (ps) | Q swing (ps) | capture edges that work: Domino, ILP (ps) | LTCQ (ps) | CAPD (ps) | QREAD (ps) |" "|---|---|---|---|---|---|---|"]
+        "Measured by the sweep's calibration in the chains (pipeline/sim.tcl calibrate): the launch flop's CLK-to-Q at 50 % (earliest..latest over every data change), the start and end of its Q swing (10 %/90 %) after its edge, the earliest time Q leaves its old level by LO x VDD and the latest it comes within LO x VDD of the new one (LTCQ is their middle; the launch cannot limit a duty below 1 - (arrive - leave)/T), the range of capture edges after CLK2's fall at which each chain captured at the test frequency (at the duty given), and the values every point used." "" \
+        "| corner | CLK-to-Q (ps) | Q swing (ps) | Q leaves..arrives (ps) | capture edges that work: Domino, ILP (ps) | LTCQ (ps) | CAPD (ps) | QREAD (ps) |" "|---|---|---|---|---|---|---|---|"]
     dict for {c r} $R {
         if {![dict exists $r calibration]} continue
         set x [dict get $r calibration]; set k [dict get $r conditions]
         lassign [dict get $x capd_dom] dl dh; lassign [dict get $x capd_ilp] il ih
-        lappend L [format "| %s | %.1f..%.1f | %.1f..%.1f | %.0f..%.0f (%.0f %%), %.0f..%.0f (%.0f %%) | %.2f | %.2f | %.2f |" $c \
+        lappend L [format "| %s | %.1f..%.1f | %.1f..%.1f | %.1f..%.1f | %.0f..%.0f (%.0f %%), %.0f..%.0f (%.0f %%) | %.2f | %.2f | %.2f |" $c \
             [expr {[dict get $x tcq_min] * 1e12}] [expr {[dict get $x tcq_max] * 1e12}] [expr {[dict get $x q_start] * 1e12}] \
-            [expr {[dict get $x q_end] * 1e12}] [expr {$dl * 1e12}] [expr {$dh * 1e12}] [expr {[dict get $x capd_duty_dom] * 100}] \
+            [expr {[dict get $x q_end] * 1e12}] [expr {[dict get $x q_leave] * 1e12}] [expr {[dict get $x q_arrive] * 1e12}] [expr {$dl * 1e12}] [expr {$dh * 1e12}] [expr {[dict get $x capd_duty_dom] * 100}] \
             [expr {$il * 1e12}] [expr {$ih * 1e12}] [expr {[dict get $x capd_duty_ilp] * 100}] \
             [expr {[dict get $k ltcq] * 1e12}] [expr {[dict get $k capd] * 1e12}] [expr {[dict get $k qread] * 1e12}]]
     }
@@ -475,7 +475,7 @@ proc read_flop_clocks {file corner} {
         if {$in && [string match "## *" $line]} break
         if {!$in || ![string match "| $corner |*" $line]} continue
         set c [lmap x [lrange [split $line |] 1 end-1] {string trim $x}]
-        lassign [lrange $c 4 6] l cd q
+        lassign [lrange $c end-2 end] l cd q
         dict set ::P LTCQ [expr {$l * 1e-12}]; dict set ::P CAPD [expr {$cd * 1e-12}]; dict set ::P QREAD [expr {$q * 1e-12}]
         return 1
     }

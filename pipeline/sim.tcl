@@ -28,9 +28,12 @@ set NRETRY 0
 # SLEW: clock and data edges (0-100 %); TSTEP: tran step; HI/LO/PRE: levels (x VDD) of the judgement;
 # LATENCY: cycles from launch to capture; TCQ: the ideal source's delay after CLK1's fall (ideal launch only)
 # The dfbbp_1 launch and capture (see chain.tcl for the circuit):
-#   LTCQ   the launch flop's CLK-to-Q (50 %) measured in the chain by `calibrate`, per corner: the launch
-#          clock CLKL rises LTCQ + (1 - D) T/2 before CLK1's rise (both at 50 %), so that the launch flop's
-#          Q crosses 50 % in the middle of stage 1's precharge (CLK1 low), (1 - D) T long.
+#   LTCQ   the middle of the launch flop's Q transition, measured in the chain by `calibrate`, per corner:
+#          from its clock edge, the earliest time Q leaves its old level by LO x VDD (LL) and the latest it
+#          comes within LO x VDD of the new one (LA), over rising and falling Q; LTCQ = (LL + LA) / 2.  The
+#          launch clock CLKL rises LTCQ + (1 - D) T/2 before CLK1's rise (both at 50 %): Q's transition is
+#          centred in stage 1's precharge (CLK1 low, (1 - D) T long) and stays inside it, so that stage 1's
+#          input is within LO x VDD of its bit through every evaluation, while (1 - D) T >= LA - LL.
 #   CAPD   the capture clock CLKC rises CAPD after CLK2's fall, or half-way through CLK2's low phase if
 #          that comes first (the edge stays inside stage 10's precharge: measured, an edge at the next CLK2
 #          rise lost a 1 at 85 % duty): stage 10 (a CLK2 stage) holds its output until it precharges after
@@ -387,17 +390,19 @@ proc judge {ch pt w vdd} {
             lappend fails [list $ts [expr {$dff && $ok10 ? "capture" : "evaluation"}] capture $n [format "bit %d: captured %d, launched %d (%.2f V, %s)" [expr {$n - $W}] [lindex $cap end] [lindex $bits $n] $v $src]]
         }
     }
-    # launch: stage 1's input must hold its bit through stage 1's evaluation (CLK1 high, both 50 % points):
-    # a launch flop too late or too early would let stage 1 evaluate two bits in one window
+    # launch: stage 1's input must be at its bit (within LO x VDD) when stage 1's clock rises, and stay there
+    # while CLK1 is high (both 50 % points): a 0 below LO x VDD (a rising input would discharge DYN), a 1
+    # above VDD/2 (stage 1 discharging pulls its input down through the gate-drain capacitance: measured at
+    # ss, a dip to 1.08 V of 1.60 V with stage 1 evaluating correctly; a 1 that falls through VDD/2 has gone)
     set il [dict get $w [string tolower "v([dict get $ch in])"]]
     set one [dict get $pt one]
     for {set n $W} {$n < $nb} {incr n} {
         set tr [t_rise $pt 1 $n]
+        set b [lindex $bits $n]
+        set v [at $tl $il $tr]
         lassign [window $tl $il $tr [expr {$tr + $D * $T}] $h] mx mn
-        set want [expr {[lindex $bits $n] * $one}]
-        set dev [expr {max(abs($mx - $want), abs($mn - $want))}]
-        if {$dev > [p LO] * $vdd} {
-            lappend fails [list $tr launch launch $n [format "bit %d: stage 1's input between %.2f and %.2f V while CLK1 was high (launched %d)" [expr {$n - $W}] $mn $mx [lindex $bits $n]]]
+        if {abs($v - $b * $one) > [p LO] * $vdd || ($b ? $mn < $h : $mx > [p LO] * $vdd)} {
+            lappend fails [list $tr launch launch $n [format "bit %d: stage 1's input %.2f V when CLK1 rose, %.2f..%.2f V while it was high (launched %d)" [expr {$n - $W}] $v $mn $mx $b]]
         }
     }
     for {set k 1} {$k <= 10} {incr k} {
@@ -470,14 +475,14 @@ proc fail_order {a b} {
 # ------------------------------------------------------------------ placing the flops' clock edges
 # In the chain, at this corner, in this session (dfbbp launch only); sets LTCQ, QREAD and CAPD in P and
 # returns a dict of what it measured.
-#  1. Launch: the Domino chain at the lower frequency, 60 % duty, with CLKL at CLK2's rise (the launch flop's
-#     Q then lands in stage 1's precharge for any CLK-to-Q under T/2 - (D - 1/2) T).  From the launch flop's
-#     Q (stage 1's input) at every change of the data: the CLK-to-Q at 50 % (LTCQ = the mean of the
-#     earliest and the latest), and the swing's start (10 % rising, 90 % falling) and end (90 % rising, 10 %
-#     falling).  Every point then puts CLKL's edge LTCQ + (1 - D) T/2 before CLK1's rise, so that Q
-#     crosses 50 % in the middle of stage 1's precharge (CLK1 low): its whole swing stays inside that phase
-#     while (1 - D) T exceeds it (the judgement's launch class checks stage 1's input through every
-#     evaluation).  QREAD (the capture flop is the same cell) = the latest swing end + 30 ps.
+#  1. Launch: both chains at the test frequency (the flop's own clock falls during its Q transition there:
+#     measured at ss, Q arrived about 40 ps later than at half the frequency), 60 % duty, with CLKL at
+#     CLK2's rise (the launch flop's Q then lands in stage 1's precharge for any CLK-to-Q under
+#     T/2 - (D - 1/2) T).  From the launch flop's Q (stage 1's input) at every change of the data: the
+#     CLK-to-Q at 50 %, the 10-90 % swing, and LL and LA (see LTCQ above; measured at ss, 0.8 GHz:
+#     centring the 50 % crossing instead let the slow rising edge fail the launch of the ILP chain at
+#     85 %, where the chain itself passes).  LTCQ = (LL + LA) / 2.
+#     QREAD (the capture flop is the same cell) = the latest 90 %/10 % swing end + 30 ps.
 #  2. Capture: each family at the test frequency, at its lowest duty of 45 50 .. 70 % that passes with CAPD =
 #     CAPD0 (the shortest of stage 10's output pulses, where the flop's setup and hold squeeze the edge
 #     hardest: measured at ss, 0.8 GHz, the ILP chain at 50 % captured with the edge 0..180 ps after CLK2's
@@ -488,37 +493,44 @@ proc calibrate {corner Tlow Ttest} {
     lassign [dict get $::CORNERS $corner] vdd
     set out [dict create]
     set D 0.6
-    dict set ::P LTCQ [expr {$D * $Tlow / 2}]; dict set ::P CAPD 0; dict set ::P QREAD [expr {$Tlow / 2}]
-    set pt [point_defaults [dict create T $Tlow D $D s 0.0] $vdd]
-    set r [cal_run $corner dom $pt]
-    set w $::LASTWAVE
-    set tl [dict get $w t]; set il [dict get $w v(dom_in)]
-    set full [dict get $pt full]
-    set ends {}; set starts {}; set mids {}
-    for {set n 1} {$n < [llength $full]} {incr n} {
-        set b [lindex $full $n]
-        if {$b == [lindex $full $n-1]} continue
-        set te [t_launch $Tlow $n $D]
-        set tb [expr {$te + $Tlow}]
-        lassign [window $tl $il $te $tb [expr {0.9 * $vdd}] [expr {0.1 * $vdd}]] - - u90 - u10
-        lassign [window $tl [lmap x $il {expr {$vdd - $x}}] $te $tb [expr {0.9 * $vdd}] [expr {0.1 * $vdd}]] - - d10 - d90
-        lassign [window $tl $il $te $tb [expr {0.5 * $vdd}]] - - u50
-        lassign [window $tl [lmap x $il {expr {$vdd - $x}}] $te $tb [expr {0.5 * $vdd}]] - - d50
-        if {$b} { set e $u90; set s $u10; set m $u50 } else { set e $d10; set s $d90; set m $d50 }
-        if {$e eq "" || $s eq "" || $m eq ""} { error "calibration: the launch flop's Q did not follow bit [expr {$n - $::WARMUP}] (see [file join $::NGDIR deck_dom.cir])" }
-        lappend ends [expr {$e - $te}]; lappend starts [expr {$s - $te}]; lappend mids [expr {$m - $te}]
+    dict set ::P LTCQ [expr {$D * $Ttest / 2}]; dict set ::P CAPD 0; dict set ::P QREAD [expr {$Ttest / 2}]
+    set ends {}; set starts {}; set mids {}; set arr {}; set lea {}
+    set lo [expr {[p LO] * $vdd}]; set hi [expr {(1 - [p LO]) * $vdd}]
+    foreach tag {dom ilp} {
+        set pt [point_defaults [dict create T $Ttest D $D s 0.0] $vdd]
+        set r [cal_run $corner $tag $pt]
+        if {![dict get $r pass]} { dict set out launch_run_$tag [verdict_line $r] }
+        set w $::LASTWAVE
+        set tl [dict get $w t]; set il [dict get $w v(${tag}_in)]
+        set inv [lmap x $il {expr {$vdd - $x}}]
+        set full [dict get $pt full]
+        for {set n 1} {$n < [llength $full]} {incr n} {
+            set b [lindex $full $n]
+            if {$b == [lindex $full $n-1]} continue
+            set te [t_launch $Ttest $n $D]
+            set tb [expr {$te + $Ttest}]
+            # the crossings of Q (rising) or of VDD - Q (falling): 10 % 90 %, 50 %, LO and 1 - LO
+            set x [expr {$b ? $il : $inv}]
+            lassign [window $tl $x $te $tb [expr {0.9 * $vdd}] [expr {0.1 * $vdd}]] - - c90 - c10
+            lassign [window $tl $x $te $tb [expr {0.5 * $vdd}]] - - c50
+            lassign [window $tl $x $te $tb $hi $lo] - - chi - clo
+            if {"" in [list $c90 $c10 $c50 $chi $clo]} { error "calibration: the launch flop's Q did not follow bit [expr {$n - $::WARMUP}] (see [file join $::NGDIR deck_$tag.cir])" }
+            lappend ends [expr {$c90 - $te}]; lappend starts [expr {$c10 - $te}]; lappend mids [expr {$c50 - $te}]
+            lappend arr [expr {$chi - $te}]; lappend lea [expr {$clo - $te}]
+        }
     }
     set tend [tcl::mathfunc::max {*}$ends]; set tstart [tcl::mathfunc::min {*}$starts]
     dict set out tcq_min [tcl::mathfunc::min {*}$mids]; dict set out tcq_max [tcl::mathfunc::max {*}$mids]
     dict set out q_start $tstart; dict set out q_end $tend
+    dict set out q_leave [tcl::mathfunc::min {*}$lea]; dict set out q_arrive [tcl::mathfunc::max {*}$arr]
     # (rounded to 0.01 ps: the report states them to that digit and make test uses the stated values)
-    dict set ::P LTCQ [ps2 [expr {([dict get $out tcq_min] + [dict get $out tcq_max]) / 2}]]
+    dict set ::P LTCQ [ps2 [expr {([dict get $out q_leave] + [dict get $out q_arrive]) / 2}]]
     dict set ::P QREAD [ps2 [expr {$tend + 30e-12}]]
     dict set out ltcq [p LTCQ]; dict set out qread [p QREAD]
-    if {![dict get $r pass]} { dict set out launch_run [verdict_line $r] }
-    puts [format "== %s: launch flop CLK-to-Q %.1f..%.1f ps (50 %%), swing %.1f..%.1f ps: LTCQ %.1f ps, QREAD %.1f ps" \
+    puts [format "== %s: launch flop CLK-to-Q %.1f..%.1f ps (50 %%), swing %.1f..%.1f ps (10-90 %%), leaves/arrives %.1f..%.1f ps: LTCQ %.1f ps, QREAD %.1f ps" \
         $corner [expr {[dict get $out tcq_min] * 1e12}] [expr {[dict get $out tcq_max] * 1e12}] [expr {$tstart * 1e12}] \
-        [expr {$tend * 1e12}] [expr {[p LTCQ] * 1e12}] [expr {[p QREAD] * 1e12}]]
+        [expr {$tend * 1e12}] [expr {[dict get $out q_leave] * 1e12}] [expr {[dict get $out q_arrive] * 1e12}] \
+        [expr {[p LTCQ] * 1e12}] [expr {[p QREAD] * 1e12}]]
     # 2. the capture edge
     set los {}; set his {}
     foreach tag {dom ilp} {

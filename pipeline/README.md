@@ -28,8 +28,9 @@ to fit in CLK1's low phase.  So each flop has its own clock of the chain's perio
 master, open while its clock is low, is the slow half at ss), and its edge is placed from what the flop does in
 the chain, measured at the start of each sweep (`calibrate`, reported in the table "Flop clocks"):
 
-- launch (role CLK1B, driven by CLKL): rises LTCQ + (1 - D) T/2 before CLK1, LTCQ the flop's CLK-to-Q, so that
-  its Q crosses 50 % in the middle of stage 1's precharge (CLK1 low) and holds through stage 1's evaluation;
+- launch (role CLK1B, driven by CLKL): rises LTCQ + (1 - D) T/2 before CLK1, LTCQ the middle of the flop's Q
+  transition (from leaving its old level by 25 % of VDD to arriving within 25 % of the new), so that Q moves
+  only in the middle of stage 1's precharge (CLK1 low) and is at its bit through stage 1's evaluation;
   its D changes 100 ps after each launch edge (negative hold), leaving it the rest of the period for setup.
 - capture (role CLKC): rises CAPD after CLK2's fall (or half-way through CLK2's low phase if sooner).
   Stage 10 is a CLK2 stage: its output holds the bit until CLK2 falls and it precharges, and the flop samples D
