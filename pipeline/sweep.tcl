@@ -435,13 +435,15 @@ proc sweep {corner dir} {
     set chains {}
     foreach fam {dom ilp} { lappend chains [chain_spec $fam $fam {}] }
     set lm [launch_mode]
-    if {$lm eq "dfbbp"} { foreach fam {dom ilp} { lappend chains [chain_spec $fam ${fam}i {} ideal] } }
+    # (a block holds its own flops: its chains have no ideal launch, and its limit scan runs with the flops)
+    set ideal [expr {$lm eq "dfbbp" && [pipe_source] eq "cells"}]
+    if {$ideal} { foreach fam {dom ilp} { lappend chains [chain_spec $fam ${fam}i {} ideal] } }
     write_deck $dir $corner $chains
     write_flop_deck $dir $corner
     ng_open $dir
     set ::CACHE [dict create]; set ::NRUN 0
     set out [dict create corner $corner cells [dict map {t c} $::CHAINS {dict get $c cells}]]
-    set lim [expr {$lm eq "dfbbp" ? {dom domi ilp ilpi} : {dom dom ilp ilp}}]
+    set lim [expr {$ideal ? {dom domi ilp ilpi} : {dom dom ilp ilp}}]
     dict set out flop [flop_fmax $corner]
     if {$lm eq "dfbbp"} {
         dict set out calibration [calibrate $corner [expr {1.0 / [dict get $::FREQ low]}] [expr {1.0 / [dict get $::FREQ test]}]]
@@ -481,15 +483,19 @@ proc launch_mode {} {
     if {[file exists $cl] && [lsearch -exact [split [slurp $cl] \n] dfbbp_1] >= 0} { return dfbbp }
     return ideal
 }
+proc pipe_source {} { expr {[info exists ::env(PIPE_SOURCE)] ? $::env(PIPE_SOURCE) : "cells"} }
 proc chain_spec {fam tag subst {launch ""}} {
-    set src [expr {[info exists ::env(PIPE_SOURCE)] ? $::env(PIPE_SOURCE) : "cells"}]
+    set src [pipe_source]
     if {$launch eq ""} { set launch [launch_mode] }
     set spec [dict create fam $fam tag $tag source $src celldir [file join $::BUILD cells] subst $subst launch $launch]
     if {$src eq "block"} {
         # PIPE_BLOCK_<FAM>: a Tcl dict file {file NETLIST subckt NAME portmap {...} dynmap {...}} (chain.tcl)
         set v PIPE_BLOCK_[string toupper $fam]
         if {![info exists ::env($v)] || ![file exists $::env($v)]} { error "PIPE_SOURCE=block needs $v, the chain block's description" }
-        set spec [dict merge $spec [slurp $::env($v)]]
+        # (comment lines starting with # are dropped)
+        set d [join [lmap l [split [slurp $::env($v)] \n] {expr {[string match "#*" [string trim $l]] ? [continue] : $l}}] \n]
+        if {[catch {dict size $d}]} { error "$::env($v) is not a Tcl dict" }
+        set spec [dict merge $spec $d]
         if {[dict size $subst]} { error "a damaged cell cannot be substituted into a block netlist" }
     }
     return $spec
@@ -498,7 +504,7 @@ proc chain_spec {fam tag subst {launch ""}} {
 proc conditions {corner} {
     lassign [dict get $::CORNERS $corner] vdd temp
     dict create vdd $vdd temp $temp slew [p SLEW] tstep [p TSTEP] hi [p HI] lo [p LO] pre [p PRE] seq $::SEQ \
-        du $::DU su $::SU source [expr {[info exists ::env(PIPE_SOURCE)] ? $::env(PIPE_SOURCE) : "cells"}] \
+        du $::DU su $::SU source [pipe_source] \
         launch [launch_mode] tcq [p TCQ] warmup $::WARMUP ltcq [p LTCQ] capd [p CAPD] qread [p QREAD] \
         dhold [p DHOLD] floph [p FLOPH]
 }

@@ -50,7 +50,10 @@ A block description (`PIPE_BLOCK_<FAM>`, written by blocks/chains) is a Tcl dict
 netlist), `subckt`, `portmap` (our roles CLK1 CLK2 IN O1..O10 VPWR VGND VPB VNB, and with the block's own flops
 CLK1B D Q CLKC SB0 RB0 -> its port names), optional `tie` (other inputs held at 0 or 1) and `dynmap` (O1..O10 ->
 the hierarchical name of each stage's dynamic node inside it).  The harness drives CLK1B and CLKC with the
-clocks above.
+clocks above.  Checked with blocks/chains' description of the Domino chain (one point at 0.8 GHz, 62 %: PASS,
+66 s a point: the block holds both chains, and both are clocked).  With a block the frequency-limit scan runs
+with the block's flops (there is no ideal launch into it), and the cut-gate case, which substitutes a cell's
+netlist, needs the block's own damaged extraction instead.
 
 ## Tests (`make test`)
 
