@@ -34,13 +34,20 @@ set NRETRY 0
 #          launch clock CLKL rises LTCQ + (1 - D) T/2 before CLK1's rise (both at 50 %): Q's transition is
 #          centred in stage 1's precharge (CLK1 low, (1 - D) T long) and stays inside it, so that stage 1's
 #          input is within LO x VDD of its bit through every evaluation, while (1 - D) T >= LA - LL.
-#   CAPD   the capture clock CLKC rises CAPD after CLK2's fall, or half-way through CLK2's low phase if
-#          that comes first (the edge stays inside stage 10's precharge: measured, an edge at the next CLK2
+#   CAPD   the capture clock CLKC rises CAPD after its reference (CLK2's fall, or see CUT), or half-way
+#          through CLK2's low phase if that comes first (the edge stays inside stage 10's precharge: measured, an edge at the next CLK2
 #          rise lost a 1 at 85 % duty): stage 10 (a CLK2 stage) holds its output until it precharges after
 #          CLK2's fall, and the flop's hold is negative (it samples D before its edge), so the edge goes
 #          late to give the flop's setup the whole of stage 10's output pulse; too late and the pulse has
 #          gone before the flop samples.  Set per corner by `calibrate`: the middle of the range of edges
 #          that capture at the test frequency at each family's lowest working duty.
+#   CUT    per family: an ILP stage 10 holding a 1 (its DYN high) loses it when stage 9 evaluates the next
+#          bit during the overlap and its 1 discharges stage 10's DYN; that comes CUT after CLK1's next rise
+#          (measured at ss, D 75 %, skew +325 ps: the 1 fell 610 ps after CLK1's rise, 25 ps before CLK2's
+#          fall).  The capture edge then takes CLK1's next rise + CUT - (stage 10's fall after CLK2's fall)
+#          as its reference when that comes before CLK2's fall, so that the flop samples before the 1 goes.
+#          Domino has no such cut (its 1 needs DYN low, which the next bit cannot undo: a false 1 on a 0
+#          is a sliding failure of stage 10 itself): empty.  Set by `calibrate`.
 #   DHOLD  the launch flop's D changes DHOLD after the previous launch edge (its hold is negative): a whole
 #          period less DHOLD is left for its setup
 #   QREAD  the capture flop's Q is read QREAD after its edge: its measured CLK-to-Q (90 %) plus 30 ps
@@ -48,7 +55,7 @@ set NRETRY 0
 #          master (open while its clock is low) is the slow half at ss (measured with flop_fmax: at
 #          0.87 GHz it needs 40 % high, 60 % low), so the low phase is the longer one.
 set P [dict create SLEW 30e-12 TSTEP 20e-12 HI 0.80 LO 0.25 PRE 0.90 LATENCY 5 TCQ 50e-12 \
-    LTCQ 0 CAPD 0 CAPD0 100e-12 CAPRES 20e-12 DHOLD 100e-12 QREAD 0 FLOPH 0.4]
+    LTCQ 0 CAPD 0 CUT {dom {} ilp {}} CAPD0 100e-12 CAPRES 20e-12 DHOLD 100e-12 QREAD 0 FLOPH 0.4]
 # data: WARMUP zeros (simulated, not judged: the chains start from the DC operating point, where the complex
 # stages' inner stack nodes are not where a running pipeline leaves them), then the judged sequence SEQ:
 # groups of consecutive ones and zeros, then NPRBS bits of PRBS7 (x^7 + x^6 + 1, the bits shifted in from
@@ -112,8 +119,15 @@ proc t_launch {T n D} {
     expr {$T + $n * $T - [p LTCQ] - (1 - $D) * $T / 2}
 }
 # the capture clock's rising 50 % crossing for bit n (dfbbp): stage 10 evaluates bit n in cycle n + 4
-proc t_capture {pt n} {
-    dict with pt { expr {$T + ($n + 4) * $T + $T / 2 + $s + $D * $T + min([p CAPD], (1 - $D) * $T / 2)} }
+# (the reference is CLK2's fall, or CLK1's next rise + CUT of the family if that comes first: see CUT)
+proc t_capture {pt n fam} {
+    dict with pt {
+        set c2f [expr {$T + ($n + 4) * $T + $T / 2 + $s + $D * $T}]
+        set c1r [expr {$T + ($n + 5) * $T}]
+        set cut [dict get [p CUT] $fam]
+        set ref [expr {$cut eq "" ? $c2f : min($c2f, $c1r + $cut)}]
+        expr {$ref + min([p CAPD], (1 - $D) * $T / 2)}
+    }
 }
 # PWL of the data: a fixed number of points (2 per bit) so that `alter` can replace it.
 #   ideal: stage 1's input; bit n (n >= 1) crosses 50 % TCQ after CLK1's fall in cycle n-1
@@ -231,8 +245,8 @@ proc run_point {corner tag q} {
             if {$n0 >= $::WARMUP} { error "the launch edge leaves no launch edge for the first bit" }
             set hp [expr {[p FLOPH] * $T - $sl}]
             lappend cmds "alter @V${tag}cl\[pulse\] = \[ 0 $vdd [expr {[t_launch $T $n0 $D] - $sl / 2}] $sl $sl $hp $T \]"
-            lappend cmds "alter @V${tag}cc\[pulse\] = \[ 0 $vdd [expr {[t_capture $pt 0] - $sl / 2}] $sl $sl $hp $T \]"
-            set tstop [expr {max($tstop, [t_capture $pt [expr {[llength $full] - 1}]] + [p QREAD] + 50e-12)}]
+            lappend cmds "alter @V${tag}cc\[pulse\] = \[ 0 $vdd [expr {[t_capture $pt 0 [dict get $ch fam]] - $sl / 2}] $sl $sl $hp $T \]"
+            set tstop [expr {max($tstop, [t_capture $pt [expr {[llength $full] - 1}] [dict get $ch fam]] + [p QREAD] + 50e-12)}]
         } else {
             set idle "\[ 0 0 0 $sl $sl 1e-9 2e-9 \]"
             lappend cmds "alter @V${tag}cl\[pulse\] = $idle" "alter @V${tag}cc\[pulse\] = $idle"
@@ -375,7 +389,7 @@ proc judge {ch pt w vdd} {
     if {$dff} { set qv [dict get $w [string tolower "v([dict get $ch q])"]] }
     for {set n $W} {$n < $nb} {incr n} {
         if {$dff} {
-            set ts [expr {[t_capture $pt $n] + [p QREAD]}]
+            set ts [expr {[t_capture $pt $n $fam] + [p QREAD]}]
             set v [at $tl $qv $ts]
             set src "the capture flop's Q [fmt_ps [p QREAD]] ps after its edge"
         } else {
@@ -464,8 +478,11 @@ proc verdict_line {r} {
     if {[llength $others]} { append s "; also [join $others {, }]" }
     return $s
 }
+# (a capture failure, the flop's alone, goes after every failure of the chain: a weak or late stage 10
+# that the flop misses is the chain's, and the chain's own first failure names the point)
 proc fail_order {a b} {
-    lassign $a ta - sa na; lassign $b tb - sb nb
+    lassign $a ta ca sa na; lassign $b tb cb sb nb
+    if {($ca eq "capture") != ($cb eq "capture")} { return [expr {$ca eq "capture" ? 1 : -1}] }
     set sa [string map {launch 0 capture 11} $sa]; set sb [string map {launch 0 capture 11} $sb]
     if {$na != $nb} { return [expr {$na < $nb ? -1 : 1}] }
     if {$sa != $sb} { return [expr {$sa < $sb ? -1 : 1}] }
@@ -483,7 +500,8 @@ proc fail_order {a b} {
 #     centring the 50 % crossing instead let the slow rising edge fail the launch of the ILP chain at
 #     85 %, where the chain itself passes).  LTCQ = (LL + LA) / 2.
 #     QREAD (the capture flop is the same cell) = the latest 90 %/10 % swing end + 30 ps.
-#  2. Capture: each family at the test frequency, at its lowest duty of 45 50 .. 70 % that passes with CAPD =
+#  2. The ILP cut (CUT, above): see the code.
+#  3. Capture: each family at the test frequency, at its lowest duty of 45 50 .. 70 % that passes with CAPD =
 #     CAPD0 (the shortest of stage 10's output pulses, where the flop's setup and hold squeeze the edge
 #     hardest: measured at ss, 0.8 GHz, the ILP chain at 50 % captured with the edge 0..180 ps after CLK2's
 #     fall but not at 270 ps, which had passed at 65 % and 0.4 GHz); the range of CAPD over which it
@@ -504,6 +522,8 @@ proc calibrate {corner Tlow Ttest} {
         set tl [dict get $w t]; set il [dict get $w v(${tag}_in)]
         set inv [lmap x $il {expr {$vdd - $x}}]
         set full [dict get $pt full]
+        # stage 10's 1s: their fall after CLK2's fall (precharge: CLK1's next rise + CUT comes later here)
+        dict set out fall_$tag [s10_falls $pt $w $tag $vdd c2f]
         for {set n 1} {$n < [llength $full]} {incr n} {
             set b [lindex $full $n]
             if {$b == [lindex $full $n-1]} continue
@@ -531,7 +551,23 @@ proc calibrate {corner Tlow Ttest} {
         $corner [expr {[dict get $out tcq_min] * 1e12}] [expr {[dict get $out tcq_max] * 1e12}] [expr {$tstart * 1e12}] \
         [expr {$tend * 1e12}] [expr {[dict get $out q_leave] * 1e12}] [expr {[dict get $out q_arrive] * 1e12}] \
         [expr {[p LTCQ] * 1e12}] [expr {[p QREAD] * 1e12}]]
-    # 2. the capture edge
+    # 2. the cut of an ILP 1 by the next bit (CUT): the ILP chain at the lower frequency, 85 % duty, where
+    #    the overlap, 0.35 T, is longer than the cut takes; stage 10's 1s followed by a 0 (stage 9's next
+    #    output a 1): their fall after CLK1's next rise, the earliest.  CUT = that - the latest fall after
+    #    CLK2's fall (step 1).
+    dict set ::P CUT {dom {} ilp {}}
+    set pt [point_defaults [dict create T $Tlow D 0.85 s 0.0] $vdd]
+    set r [cal_run $corner ilp $pt]
+    set cuts [s10_falls $pt $::LASTWAVE ilp $vdd c1r]
+    if {![llength $cuts]} { error "calibration: no ILP 1 was cut at stage 10 at 85 % duty, [format %.2f [expr {1e-9 / $Tlow}]] GHz" }
+    dict set out cut_ilp [tcl::mathfunc::min {*}$cuts]
+    dict set out b_ilp [tcl::mathfunc::max {*}[dict get $out fall_ilp]]
+    dict set out b_dom [tcl::mathfunc::max {*}[dict get $out fall_dom]]
+    dict set ::P CUT [dict create dom {} ilp [ps2 [expr {[dict get $out cut_ilp] - [dict get $out b_ilp]}]]]
+    dict set out cut [p CUT]
+    puts [format "== %s: stage 10's 1 falls %.1f (Domino), %.1f ps (ILP) after CLK2's fall; an ILP 1 is cut %.1f ps after CLK1's next rise: CUT ilp %.1f ps" \
+        $corner [expr {[dict get $out b_dom] * 1e12}] [expr {[dict get $out b_ilp] * 1e12}] [expr {[dict get $out cut_ilp] * 1e12}] [expr {[dict get [p CUT] ilp] * 1e12}]]
+    # 3. the capture edge
     set los {}; set his {}
     foreach tag {dom ilp} {
         dict set ::P CAPD [p CAPD0]
@@ -567,6 +603,27 @@ proc cap_edge {corner tag q ok to} {
         if {[dict get [cal_run $corner $tag $q] pass]} { set ok $mid } else { set bad $mid }
     }
     return $ok
+}
+# stage 10's 50 % falls of its 1s, after CLK2's fall (ref c2f: every 1) or after CLK1's next rise (ref c1r:
+# the 1s followed by a 0 that fell before CLK2's fall, i.e. were cut short)
+proc s10_falls {pt w tag vdd ref} {
+    set tl [dict get $w t]; set o [dict get $w v(${tag}_o10)]
+    set full [dict get $pt full]
+    set out {}
+    set inv [lmap x $o {expr {$vdd - $x}}]
+    dict with pt {
+        for {set n $::WARMUP} {$n < [llength $full] - 1} {incr n} {
+            if {![lindex $full $n]} continue
+            set c2r [expr {$T + ($n + 4) * $T + $T / 2 + $s}]
+            set c2f [expr {$c2r + $D * $T}]
+            set c1r [expr {$T + ($n + 5) * $T}]
+            if {$ref eq "c1r" && [lindex $full $n+1]} continue
+            lassign [window $tl $inv [expr {$c2r + 0.1 * $T}] [expr {$c2f + $T / 2}] [expr {$vdd / 2}]] - - fall
+            if {$fall eq ""} continue
+            if {$ref eq "c2f"} { lappend out [expr {$fall - $c2f}] } elseif {$fall < $c2f} { lappend out [expr {$fall - $c1r}] }
+        }
+    }
+    return $out
 }
 # one calibration point (counted as a run); returns the judgement with the waveform
 proc cal_run {corner tag pt} {

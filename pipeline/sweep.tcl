@@ -505,7 +505,7 @@ proc conditions {corner} {
     lassign [dict get $::CORNERS $corner] vdd temp
     dict create vdd $vdd temp $temp slew [p SLEW] tstep [p TSTEP] hi [p HI] lo [p LO] pre [p PRE] seq $::SEQ \
         du $::DU su $::SU source [pipe_source] \
-        launch [launch_mode] tcq [p TCQ] warmup $::WARMUP ltcq [p LTCQ] capd [p CAPD] qread [p QREAD] \
+        launch [launch_mode] tcq [p TCQ] warmup $::WARMUP ltcq [p LTCQ] capd [p CAPD] qread [p QREAD] cut [p CUT] \
         dhold [p DHOLD] floph [p FLOPH]
 }
 
