@@ -28,7 +28,7 @@
 #           with CLKL, a clock of the chain's period (high FLOPH of it) whose rising edge is placed
 #           (pipeline/sim.tcl, LTCQ) so that the flop's Q moves only in the middle of stage 1's precharge
 #           (CLK1 low).  The capture flop F1: D from stage 10, clocked by role CLKC, which the harness drives
-#           with its own clock rising CAPD after CLK2's fall, the end of stage 10's evaluation: the flop
+#           with its own clock rising CAPD after the end of stage 10's output pulse (pipeline/sim.tcl): the flop
 #           (negative hold: it samples D before its edge) sees the whole of stage 10's output pulse.  Neither
 #           flop is clocked by CLK1 or CLK2 themselves, whose short phase at high duty, (1 - D) T, is shorter
 #           than the flop's minimum pulse; their own clocks keep each flop phase a fixed share of the period

@@ -58,10 +58,12 @@ proc report {out args} {
     lappend L "## Windows at the test frequency, [format %.2f [expr {$Tt / 1e9}]] GHz" ""
     lappend L [freq_why $R]
     lappend L "" {*}[window_table $R test 1]
+    lappend L "" [flop_notes $R test]
     # ---- lower frequency
     set Tl [dict get $::FREQ low]
     lappend L "" "## Windows at the lower frequency, [format %.2f [expr {$Tl / 1e9}]] GHz" ""
     lappend L {*}[window_table $R low 0]
+    lappend L "" [flop_notes $R low]
     lappend L "" "### Does Domino's overlap window grow as the clock slows?" "" \
         "Overlap = (duty - 50 %) x period: the time both phases are high. The paper claims Domino's minimum and maximum overlap do not change with the frequency, so its skew window does not grow as the clock slows, while ILP's does." "" \
         "| family | corner | f (GHz) | overlap min..max (ps) | overlap window (ps) | skew tolerance (ps) |" "|---|---|---|---|---|---|"
@@ -217,6 +219,24 @@ proc window_table {R n paper} {
         }
     }
     return $L
+}
+# the edges whose first failing point beyond is a flop's (launch, capture), with the chain's own failure
+proc flop_notes {R n} {
+    set l {}
+    dict for {c r} $R {
+        foreach f {dom ilp} {
+            set x [dict get $r freq $n $f]
+            if {![dict exists $x own]} continue
+            dict for {e o} [dict get $x own] {
+                lassign $o du su v
+                set name [dict get {lo "minimum duty" hi "maximum duty" del "delayed skew" adv "advanced skew"} $e]
+                set where [expr {$du eq "" ? "" : [format " at %s %% and %+.0f ps" [pct $du] [expr {[skew_of $su] * 1e12}]]}]
+                lappend l "[fam $f] $c, $name: [cls [dict get $x verdicts] $e] one step beyond the edge; the chain's own first failure$where: [string map {| /} $v]"
+            }
+        }
+    }
+    if {![llength $l]} { return "Flops and edges: beyond every edge above, the first failing point is the chain's own failure (no launch or capture class): the dfbbp_1 launch and capture set no edge." }
+    return "Flops and edges: at these edges the first failing point is the flop's, and the chain's own failure comes further out (the edge stated is the flop-limited one): [join $l {; }]."
 }
 # class and first stage of a verdict line
 proc cls {v e} {
@@ -443,24 +463,24 @@ proc launch_text {R} {
     }
     set s "dfbbp_1 (its RC extraction, SET_B and RESET_B tied high by the chain's conb_1) launches into stage 1 and captures from stage 10. Neither flop is clocked by CLK1 or CLK2: at high duty their low phase, (1 - D) T, is shorter than the flop needs, and the flop's master (open while its clock is low) needs about 60 % of a period at ss. Each has its own clock of the chain's period, high [format %.0f [expr {[dict get $c0 floph] * 100}]] %: "
     append s "the launch clock CLKL rises LTCQ + (1 - D) T/2 before CLK1, LTCQ being the middle of the flop's Q transition measured in the chain (from the earliest moment Q leaves its old level by LO x VDD to the latest it comes within LO x VDD of the new one), so that its Q (stage 1's input) moves only in the middle of stage 1's precharge (CLK1 low) and is at its bit through stage 1's evaluation (the judgement checks stage 1's input through every evaluation: class launch); its D changes [fmt_ps [dict get $c0 dhold]] ps after each launch edge (its hold is negative), leaving it the rest of the period. "
-    append s "The capture clock CLKC rises CAPD (or half of CLK2's low phase if less) after a reference: CLK2's fall, where stage 10, a CLK2 stage, ends its output pulse by precharging; or, in the ILP chain, CLK1's next rise + CUT if that comes first, where stage 9's next bit cuts an ILP 1 short (stage 10 is still evaluating during the overlap: a 1 needs its DYN high, which the next input can still discharge; a Domino 1 cannot be undone that way). The flop samples D before its edge (negative hold), so a late edge gives its setup the whole of stage 10's output pulse; CLKC follows CLK2 (and CLK1), so duty and skew move it with stage 10's pulse. CAPD = the middle of the range of edges at which both chains capture at the test frequency, each at its lowest working duty of the 5 % grid (the shortest output pulse). The captured bit is read from Q QREAD after the edge. A wrong capture where every stage was right is class capture (it is named only when the chain has no failure of its own). Latency 5 cycles. Measured per corner (table \"Flop clocks\")"
+    append s "The capture clock CLKC rises CAPD (or half of CLK2's low phase if less) after a reference: CLK2's fall, where stage 10, a CLK2 stage, ends its output pulse by precharging; or, in the ILP chain, CLK1's next rise + CUT if that comes first, where stage 9's next bit cuts an ILP 1 short (stage 10 is still evaluating during the overlap: a 1 needs its DYN high, which the next input can still discharge; a Domino 1 cannot be undone that way). The flop samples D before its edge (negative hold), so a late edge gives its setup the whole of stage 10's output pulse; CLKC follows CLK2 (and CLK1), so duty and skew move it with stage 10's pulse. CAPD, for each chain (each has its own capture clock), = the latest edge at which it captures at the test frequency at its lowest working duty of the 5 % grid (the shortest output pulse), less [fmt_ps [dict get $c0 margin]] ps: the latest edge leaves the most setup to a weak, late 1. The captured bit is read from Q QREAD after the edge. A wrong capture where every stage was right is class capture (it is named only when the chain has no failure of its own). Latency 5 cycles. Measured per corner (table \"Flop clocks\")"
     return $s
 }
 # the flops' clock placement per corner (read back by make test)
 proc flop_table {R} {
     set L [list "## Flop clocks (read back by make test)" "" \
         "Measured by the sweep's calibration in the chains (pipeline/sim.tcl calibrate): the launch flop's CLK-to-Q at 50 % (earliest..latest over every data change), the start and end of its Q swing (10 %/90 %) after its edge, the earliest time Q leaves its old level by LO x VDD and the latest it comes within LO x VDD of the new one (LTCQ is their middle; the launch cannot limit a duty below 1 - (arrive - leave)/T), the range of capture edges after CLK2's fall at which each chain captured at the test frequency (at the duty given), and the values every point used." "" \
-        "| corner | CLK-to-Q (ps) | Q swing (ps) | Q leaves..arrives (ps) | stage 10's 1 falls after CLK2's fall: Domino, ILP (ps) | an ILP 1 cut after CLK1's rise (ps) | capture edges that work: Domino, ILP (ps) | LTCQ (ps) | CUT ilp (ps) | CAPD (ps) | QREAD (ps) |" "|---|---|---|---|---|---|---|---|---|---|---|"]
+        "| corner | CLK-to-Q (ps) | Q swing (ps) | Q leaves..arrives (ps) | stage 10's 1 falls after CLK2's fall: Domino, ILP (ps) | an ILP 1 cut after CLK1's rise (ps) | capture edges that work: Domino, ILP (ps) | LTCQ (ps) | CUT ilp (ps) | CAPD Domino (ps) | CAPD ILP (ps) | QREAD (ps) |" "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     dict for {c r} $R {
         if {![dict exists $r calibration]} continue
         set x [dict get $r calibration]; set k [dict get $r conditions]
         lassign [dict get $x capd_dom] dl dh; lassign [dict get $x capd_ilp] il ih
-        lappend L [format "| %s | %.1f..%.1f | %.1f..%.1f | %.1f..%.1f | %.1f, %.1f | %.1f | %.0f..%.0f (%.0f %%), %.0f..%.0f (%.0f %%) | %.2f | %.2f | %.2f | %.2f |" $c \
+        lappend L [format "| %s | %.1f..%.1f | %.1f..%.1f | %.1f..%.1f | %.1f, %.1f | %.1f | %.0f..%.0f (%.0f %%), %.0f..%.0f (%.0f %%) | %.2f | %.2f | %.2f | %.2f | %.2f |" $c \
             [expr {[dict get $x tcq_min] * 1e12}] [expr {[dict get $x tcq_max] * 1e12}] [expr {[dict get $x q_start] * 1e12}] \
             [expr {[dict get $x q_end] * 1e12}] [expr {[dict get $x q_leave] * 1e12}] [expr {[dict get $x q_arrive] * 1e12}] \
             [expr {[dict get $x b_dom] * 1e12}] [expr {[dict get $x b_ilp] * 1e12}] [expr {[dict get $x cut_ilp] * 1e12}] [expr {$dl * 1e12}] [expr {$dh * 1e12}] [expr {[dict get $x capd_duty_dom] * 100}] \
             [expr {$il * 1e12}] [expr {$ih * 1e12}] [expr {[dict get $x capd_duty_ilp] * 100}] \
-            [expr {[dict get $k ltcq] * 1e12}] [expr {[dict get $k cut ilp] * 1e12}] [expr {[dict get $k capd] * 1e12}] [expr {[dict get $k qread] * 1e12}]]
+            [expr {[dict get $k ltcq] * 1e12}] [expr {[dict get $k cut ilp] * 1e12}] [expr {[dict get $k capd dom] * 1e12}] [expr {[dict get $k capd ilp] * 1e12}] [expr {[dict get $k qread] * 1e12}]]
     }
     return $L
 }
@@ -476,9 +496,10 @@ proc read_flop_clocks {file corner} {
         if {$in && [string match "## *" $line]} break
         if {!$in || ![string match "| $corner |*" $line]} continue
         set c [lmap x [lrange [split $line |] 1 end-1] {string trim $x}]
-        lassign [lrange $c end-3 end] l cu cd q
+        lassign [lrange $c end-4 end] l cu cd ci q
         dict set ::P CUT [dict create dom {} ilp [expr {$cu * 1e-12}]]
-        dict set ::P LTCQ [expr {$l * 1e-12}]; dict set ::P CAPD [expr {$cd * 1e-12}]; dict set ::P QREAD [expr {$q * 1e-12}]
+        dict set ::P CAPD [dict create dom [expr {$cd * 1e-12}] ilp [expr {$ci * 1e-12}]]
+        dict set ::P LTCQ [expr {$l * 1e-12}]; dict set ::P QREAD [expr {$q * 1e-12}]
         return 1
     }
     return 0

@@ -55,7 +55,7 @@ set NRETRY 0
 #          master (open while its clock is low) is the slow half at ss (measured with flop_fmax: at
 #          0.87 GHz it needs 40 % high, 60 % low), so the low phase is the longer one.
 set P [dict create SLEW 30e-12 TSTEP 20e-12 HI 0.80 LO 0.25 PRE 0.90 LATENCY 5 TCQ 50e-12 \
-    LTCQ 0 CAPD 0 CUT {dom {} ilp {}} CAPD0 100e-12 CAPRES 20e-12 DHOLD 100e-12 QREAD 0 FLOPH 0.4]
+    LTCQ 0 CAPD {dom 0 ilp 0} CUT {dom {} ilp {}} CAPD0 100e-12 CAPRES 20e-12 DHOLD 100e-12 QREAD 0 FLOPH 0.4 MARGIN 50e-12]
 # data: WARMUP zeros (simulated, not judged: the chains start from the DC operating point, where the complex
 # stages' inner stack nodes are not where a running pipeline leaves them), then the judged sequence SEQ:
 # groups of consecutive ones and zeros, then NPRBS bits of PRBS7 (x^7 + x^6 + 1, the bits shifted in from
@@ -126,7 +126,7 @@ proc t_capture {pt n fam} {
         set c1r [expr {$T + ($n + 5) * $T}]
         set cut [dict get [p CUT] $fam]
         set ref [expr {$cut eq "" ? $c2f : min($c2f, $c1r + $cut)}]
-        expr {$ref + min([p CAPD], (1 - $D) * $T / 2)}
+        expr {$ref + min([dict get [p CAPD] $fam], (1 - $D) * $T / 2)}
     }
 }
 # PWL of the data: a fixed number of points (2 per bit) so that `alter` can replace it.
@@ -506,12 +506,15 @@ proc fail_order {a b} {
 #     hardest: measured at ss, 0.8 GHz, the ILP chain at 50 % captured with the edge 0..180 ps after CLK2's
 #     fall but not at 270 ps, which had passed at 65 % and 0.4 GHz); the range of CAPD over which it
 #     passes (bisection to CAPRES from CAPD0 down to 0 and up to 320 ps or half of CLK2's low phase);
-#     CAPD = the middle of the range common to both families.
+#     the family's CAPD = the top of its range less MARGIN (each chain has its own capture clock): the top
+#     is set by the end of stage 10's 1, which the reference follows at any duty and skew, and a late edge
+#     leaves the most setup to a weak, late 1 (measured at ss: the middle of the range, 125 ps, missed a
+#     Domino 1 at +160 ps skew that the chain itself carried).
 proc calibrate {corner Tlow Ttest} {
     lassign [dict get $::CORNERS $corner] vdd
     set out [dict create]
     set D 0.6
-    dict set ::P LTCQ [expr {$D * $Ttest / 2}]; dict set ::P CAPD 0; dict set ::P QREAD [expr {$Ttest / 2}]
+    dict set ::P LTCQ [expr {$D * $Ttest / 2}]; dict set ::P CAPD {dom 0 ilp 0}; dict set ::P QREAD [expr {$Ttest / 2}]
     set ends {}; set starts {}; set mids {}; set arr {}; set lea {}
     set lo [expr {[p LO] * $vdd}]; set hi [expr {(1 - [p LO]) * $vdd}]
     foreach tag {dom ilp} {
@@ -568,9 +571,8 @@ proc calibrate {corner Tlow Ttest} {
     puts [format "== %s: stage 10's 1 falls %.1f (Domino), %.1f ps (ILP) after CLK2's fall; an ILP 1 is cut %.1f ps after CLK1's next rise: CUT ilp %.1f ps" \
         $corner [expr {[dict get $out b_dom] * 1e12}] [expr {[dict get $out b_ilp] * 1e12}] [expr {[dict get $out cut_ilp] * 1e12}] [expr {[dict get [p CUT] ilp] * 1e12}]]
     # 3. the capture edge
-    set los {}; set his {}
     foreach tag {dom ilp} {
-        dict set ::P CAPD [p CAPD0]
+        dict set ::P CAPD $tag [p CAPD0]
         set Dok ""
         foreach Dt {0.45 0.50 0.55 0.60 0.65 0.70} {
             if {[dict get [cal_run $corner $tag [point_defaults [dict create T $Ttest D $Dt s 0.0] $vdd]] pass]} { set Dok $Dt; break }
@@ -582,24 +584,22 @@ proc calibrate {corner Tlow Ttest} {
         set hi [cap_edge $corner $tag $q [p CAPD0] $top]
         puts [format "== %s: %s chain at %.0f %% duty captures with the edge %.1f..%.1f ps after CLK2's fall" $corner $tag [expr {$Dok * 100}] [expr {$lo * 1e12}] [expr {$hi * 1e12}]]
         dict set out capd_$tag [list $lo $hi]; dict set out capd_duty_$tag $Dok
-        lappend los $lo; lappend his $hi
+        if {$hi - [p MARGIN] < $lo} { error "calibration: the $tag chain's capture range [fmt_ps $lo]..[fmt_ps $hi] ps is narrower than the margin" }
+        dict set ::P CAPD $tag [ps2 [expr {$hi - [p MARGIN]}]]
     }
-    set lo [tcl::mathfunc::max {*}$los]; set hi [tcl::mathfunc::min {*}$his]
-    if {$lo > $hi} { error "calibration: no capture edge suits both chains ([fmt_ps $lo] > [fmt_ps $hi] ps)" }
-    dict set ::P CAPD [ps2 [expr {($lo + $hi) / 2}]]
     dict set out capd [p CAPD]
-    puts [format "== %s: CAPD %.1f ps" $corner [expr {[p CAPD] * 1e12}]]
+    puts [format "== %s: CAPD Domino %.1f ps, ILP %.1f ps" $corner [expr {[dict get [p CAPD] dom] * 1e12}] [expr {[dict get [p CAPD] ilp] * 1e12}]]
     return $out
 }
 # the last passing capture delay from `ok` (passes) towards `to` (bisection to CAPRES; `to` itself is tried
 # first and returned if it passes)
 proc cap_edge {corner tag q ok to} {
-    dict set ::P CAPD $to
+    dict set ::P CAPD $tag $to
     if {[dict get [cal_run $corner $tag $q] pass]} { return $to }
     set bad $to
     while {abs($bad - $ok) > [p CAPRES] * 1.01} {
         set mid [expr {($ok + $bad) / 2}]
-        dict set ::P CAPD $mid
+        dict set ::P CAPD $tag $mid
         if {[dict get [cal_run $corner $tag $q] pass]} { set ok $mid } else { set bad $mid }
     }
     return $ok
@@ -632,7 +632,7 @@ proc cal_run {corner tag pt} {
     incr ::NRUN
     puts [format "%s calibration run %d (%.1f s): %s D %.0f %% LTCQ %.1f CAPD %.1f ps: %s" $corner $::NRUN \
         [expr {([clock milliseconds] - $t0) / 1000.0}] $tag [expr {[dict get $pt D] * 100}] [expr {[p LTCQ] * 1e12}] \
-        [expr {[p CAPD] * 1e12}] [expr {[dict get $r pass] ? "PASS" : [verdict_line $r]}]]
+        [expr {[dict get [p CAPD] $tag] * 1e12}] [expr {[dict get $r pass] ? "PASS" : [verdict_line $r]}]]
     return $r
 }
 

@@ -46,6 +46,8 @@ set COARSE [list 40 45 50 55 60 65 70 75 80 85 90]
 # the best duty is then refined to one unit
 set BEST_STEP 1
 set BEST_RES 2
+# beyond an edge where a flop failed first: how many steps further to look for the chain's own failure
+set FLOP_BEYOND 3
 # first skew step of the edge search (units), doubled until a point fails
 set SKEW_STEP 4
 
@@ -264,6 +266,27 @@ proc family_search {tag T} {
         if {[dict exists $::CACHE $tag $key]} { dict set v $e [verdict_line [dict get $::CACHE $tag $key]] }
     }
     dict set r verdicts $v
+    # where a flop failure (launch, capture) is the first beyond an edge, the chain's own first failure
+    # further out (up to FLOP_BEYOND steps): how far the flop sets the edge inside the chain's own
+    set own [dict create]
+    foreach {e du su} $edges {
+        if {$du eq "" || $su eq ""} continue
+        set x [dict get $::CACHE $tag [list $T $du $su]]
+        if {[dict get $x pass] || [lindex [lindex [dict get $x fails] 0] 1] ni {launch capture}} continue
+        set dir [expr {$e in {lo adv} ? -1 : 1}]
+        for {set k 1} {$k <= $::FLOP_BEYOND} {incr k} {
+            set d2 [expr {$e in {lo hi} ? $du + $dir * $k : $du}]
+            set s2 [expr {$e in {del adv} ? $su + $dir * $k : $su}]
+            if {$d2 <= 0 || $d2 >= 100 || abs([skew_of $s2]) >= $T / 2 - 2 * [p SLEW]} break
+            set y [ask [pt $tag $T $d2 $s2]]
+            if {![dict get $y pass] && [lindex [lindex [dict get $y fails] 0] 1] ni {launch capture}} {
+                dict set own $e [list $d2 $s2 [verdict_line $y]]
+                break
+            }
+        }
+        if {![dict exists $own $e]} { dict set own $e [list "" "" "no failure of the chain's own within $::FLOP_BEYOND steps"] }
+    }
+    dict set r own $own
     dict set r skew_tried [dict map {u w} $sw {expr {[dict get $w empty] ? "empty" : [dict get $w tol]}}]
     return [list done $r]
 }
@@ -506,7 +529,7 @@ proc conditions {corner} {
     dict create vdd $vdd temp $temp slew [p SLEW] tstep [p TSTEP] hi [p HI] lo [p LO] pre [p PRE] seq $::SEQ \
         du $::DU su $::SU source [pipe_source] \
         launch [launch_mode] tcq [p TCQ] warmup $::WARMUP ltcq [p LTCQ] capd [p CAPD] qread [p QREAD] cut [p CUT] \
-        dhold [p DHOLD] floph [p FLOPH]
+        dhold [p DHOLD] floph [p FLOPH] margin [p MARGIN]
 }
 
 # ------------------------------------------------------------------ main

@@ -32,13 +32,16 @@ the chain, measured at the start of each sweep (`calibrate`, reported in the tab
   transition (from leaving its old level by 25 % of VDD to arriving within 25 % of the new), so that Q moves
   only in the middle of stage 1's precharge (CLK1 low) and is at its bit through stage 1's evaluation;
   its D changes 100 ps after each launch edge (negative hold), leaving it the rest of the period for setup.
-- capture (role CLKC): rises CAPD after CLK2's fall (or half-way through CLK2's low phase if sooner).
-  Stage 10 is a CLK2 stage: its output holds the bit until CLK2 falls and it precharges, and the flop samples D
-  before its edge (negative hold), so the edge comes after CLK2's fall; CAPD is the middle of the range of edges
-  that capture at the test frequency at each family's lowest working duty.  CLKC follows CLK2, so skew moves it
-  with stage 10.
+- capture (role CLKC, one clock per chain): rises CAPD after the end of stage 10's 1.  Stage 10 is a CLK2
+  stage: its 1 ends when CLK2 falls and it precharges, or, in the ILP chain, when stage 9's next bit cuts it
+  short during the overlap (CLK1's next rise + a measured delay, if that comes first: an ILP 1 needs its DYN
+  high, which the next input can still discharge).  The flop samples D before its edge (negative hold), so the
+  edge comes after that end; CAPD is the latest edge that still captures at the test frequency at the
+  family's lowest working duty, less 50 ps, which leaves the most setup to a weak, late 1.  CLKC follows CLK2
+  and CLK1, so duty and skew move it with stage 10's pulse.
 - the judgement names a flop failure as such: class `launch` (stage 1's input moved while CLK1 was high) or
-  `capture` (the flop took the wrong bit though stage 10 carried the right one).  The report's edge table shows
+  `capture` (the flop took the wrong bit though every stage was right; named only when the chain has no failure of
+  its own).  The report's edge table shows
   the class beyond each edge, so a flop-limited edge would show.
 
 The flop's own highest frequency (alone, `flop_fmax`: 0.85 GHz at ss) sets the test frequency: the chains
