@@ -9,6 +9,31 @@ proc has_devices {ext} {
     set f [open $ext]; set t [read $f]; close $f
     regexp -line {^device } $t
 }
+# Magic writes the coupling capacitors in the order of a hash table keyed by memory addresses, which change with
+# the build folder's path: the same cell built in two folders gave the same capacitors in another order, and
+# ngspice, whose matrix is built in element order, then differed in the 7th digit (Liberty not reproducible).
+# Canonical form: in each subckt the R and C elements, each with its two nodes in sorted order, sorted by
+# (nodes, value) and renumbered, after the devices (whose order Magic keeps stable).
+proc canonical_rc {file} {
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set out {}; set rc {R {} C {}}
+    foreach line $lines {
+        if {[regexp {^([RC])\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> k a b v]} {
+            dict lappend rc $k [list {*}[lsort [list $a $b]] $v]
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            foreach k {R C} {
+                set n 0
+                foreach e [lsort -dictionary [dict get $rc $k]] { lappend out "$k$n [join $e { }]"; incr n }
+            }
+            set rc {R {} C {}}
+        }
+        lappend out $line
+    }
+    set f [open $file.tmp w]; puts -nonewline $f [join $out \n]; close $f
+    file rename -force $file.tmp $file
+}
 foreach v {CELL DIR} { if {![info exists ::env($v)]} { die "extract_rc.tcl needs env $v" } }
 set name [expr {[info exists ::env(LIB)] ? $::env(LIB) : "sky130_lp_sc_12t"}]__$::env(CELL)
 set dir [file normalize $::env(DIR)]
@@ -47,4 +72,5 @@ ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice -o [file join $dir $name.rc.spice]
+canonical_rc [file join $dir $name.rc.spice]
 quit -noprompt
