@@ -46,11 +46,10 @@ views-lib: $(LIBERTY)
 
 # ------------------------------------------------------------------ checks
 LIB_CASE_CELL := inv_1
-# The committed-equals-built comparison (lib/committed_<corner>, `make lib-committed`) is not in make test yet:
-# a clean clone in another folder rebuilt the Liberty with 7 of ~20000 values differing in the 7th digit
-# (e.g. 0.2099595 vs 0.2099577 ns), so the characterization is not yet reproducible across build folders.
-LIB_TESTS := $(foreach k,$(LIB_CORNERS),$(T)/lib/sta_$(k).res $(T)/lib/func_$(k).res \
-                 $(foreach c,$(CELLS),$(T)/lib_resim_$(k)/$(c).res)) \
+LEF_OUT := $(B)/views/$(LIB).lef
+LIB_TESTS := $(foreach k,$(LIB_CORNERS),$(T)/lib/committed_$(k).res $(T)/lib/sta_$(k).res $(T)/lib/func_$(k).res \
+                 $(T)/lib/lef_pins_$(k).res $(foreach c,$(CELLS),$(T)/lib_resim_$(k)/$(c).res)) \
+             $(T)/lib/case_committed_changed.res $(T)/lib/case_lef_no_vnb.res \
              $(T)/lib/case_sta_row_short.res $(T)/lib/case_func_changed.res \
              $(T)/lib_resim_tt/case_$(LIB_CASE_CELL)_halved.res
 tests-run: $(LIB_TESTS)
@@ -61,6 +60,9 @@ define LIB_CHECKS
 # the committed Liberty is what the sources build, byte for byte
 $(T)/lib/committed_$(1).res: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib
 	@$(R) lib/committed_$(1) cmp $$< views/$(LIB)__$(LIBNAME_$(1)).lib
+# the LEF and this Liberty give every cell the same pins and supply pins
+$(T)/lib/lef_pins_$(1).res: $(LEF_OUT) $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib char/lef_lib_pins.tcl char/lib_parse.tcl
+	@$(R) lib/lef_pins_$(1) tclsh char/lef_lib_pins.tcl $(LEF_OUT) $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib $(CELLS)
 # OpenSTA reads it with no warning and lists every cell
 $(T)/lib/sta_$(1).res: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib char/lib_sta.tcl
 	@$(R) lib/sta_$(1) tclsh char/lib_sta.tcl $$< $(CELLS)
@@ -78,6 +80,17 @@ $(foreach k,$(LIB_CORNERS),$(eval $(call LIB_CHECKS,$(k))))
 
 # damaged copies, each of which its check must reject
 LIB_TT := $(B)/views/$(LIB)__$(LIBNAME_tt).lib
+# a committed Liberty with one number changed in its 7th digit must differ from the build
+$(B)/cases/lib_committed_changed.lib: views/$(LIB)__$(LIBNAME_tt).lib tests/cases/lib_one_digit.tcl
+	@mkdir -p $(@D); tclsh tests/cases/lib_one_digit.tcl $< $@
+$(T)/lib/case_committed_changed.res: $(B)/cases/lib_committed_changed.lib $(LIB_TT)
+	@$(R) --expect-fail lib/case_committed_changed cmp $(LIB_TT) $<
+# the LEF as Magic writes it (no VNB pin for inv_1) must disagree with the Liberty's pg_pins
+$(B)/cases/lef_no_vnb.lef: $(LEF_OUT) tests/cases/lef_no_vnb.tcl
+	@mkdir -p $(@D); tclsh tests/cases/lef_no_vnb.tcl $< $@
+$(T)/lib/case_lef_no_vnb.res: $(B)/cases/lef_no_vnb.lef $(LIB_TT) char/lef_lib_pins.tcl char/lib_parse.tcl
+	@$(R) --expect-fail lib/case_lef_no_vnb tclsh char/lef_lib_pins.tcl $< $(LIB_TT) $(CELLS)
+
 $(B)/cases/lib_row_short.lib: $(LIB_TT) tests/cases/lib_row_short.tcl
 	@mkdir -p $(@D); tclsh tests/cases/lib_row_short.tcl $< $@
 $(T)/lib/case_sta_row_short.res: $(B)/cases/lib_row_short.lib char/lib_sta.tcl
@@ -101,7 +114,22 @@ $(T)/lib_resim_tt/case_$(LIB_CASE_CELL)_halved.res: $(B)/char/resim_case/$(LIB_C
 .PHONY: lib-report
 lib-report: $(B)/reports/views.md
 $(B)/reports/views.md: $(LIBERTY) char/lib_report.tcl $(foreach k,$(LIB_CORNERS),$(foreach c,$(CELLS),$(B)/char/resim/$(k)/$(c).txt))
-	@tclsh char/lib_report.tcl $@ $(LIB_TT) $(B)/char/resim/tt $(B)/char/resim/ss $(CELLS)
+	@LIB_TIME=$(LIB_TIME) tclsh char/lib_report.tcl $@ $(LIB_TT) $(B)/char/resim/tt $(B)/char/resim/ss $(CELLS)
+
+# The 10-minute budget of the issue, measured as CI would run it: every cell at both corners from an empty
+# build/char on two cores (taskset -c 0,1, its own make -j2; cells, RC netlists and models already built).
+# Writes build/reports/lib_time.txt: wall, user and system seconds, the machine's load average before and
+# after, the cores used.  make lib-report puts it into reports/views.md with each cell's time.
+LIB_TIME := $(B)/reports/lib_time.txt
+.PHONY: lib-time
+lib-time: $(foreach c,$(CELLS),$(B)/cells/$(c)/rc.done) $(LIB_CORNERS:%=$(MODELS)/%.spice)
+	@rm -rf $(B)/char $(LIBERTY) $(LIB_TIME); mkdir -p $(B)/reports
+	@echo "lib-time: characterizing $(words $(CELLS)) cells at $(LIB_CORNERS) on cores 0,1 (log $(B)/reports/lib_time.log)"
+	@l0=$$(cut -d' ' -f1 /proc/loadavg); TIMEFORMAT='%R %U %S'; \
+	 { time env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL taskset -c 0,1 $(MAKE) -j2 liberty > $(B)/reports/lib_time.log 2>&1; } \
+	   2> $(B)/reports/lib_time.t || { tail -3 $(B)/reports/lib_time.log; exit 1; }; \
+	 echo "$$(tail -1 $(B)/reports/lib_time.t) $$l0 $$(cut -d' ' -f1 /proc/loadavg) $$(taskset -c 0,1 nproc)" > $(LIB_TIME); \
+	 rm -f $(B)/reports/lib_time.t; echo "lib-time: wall user sys load-before load-after cores: $$(cat $(LIB_TIME))"
 
 # only the Liberty checks (make lib-test), tallied like make test
 .PHONY: lib-test lib-tests-run

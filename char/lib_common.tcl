@@ -21,9 +21,16 @@ set ::CONSTRAINT_SLEWS {0.01 0.5 1.5}
 # transition thresholds (20-80 %, reported undereated) and delay thresholds (50 %), as the kit
 set ::SLEW_LO 0.2
 set ::SLEW_HI 0.8
-# ngspice: largest time step at the smallest loads (2 % on a 20 ps edge against 1 ps steps), extra options
-set ::TMAX 2e-12
-set ::SPICEOPT {}
+# ngspice: the largest time step of the table points and their options.  ngspice's charge tolerance (chgtol,
+# 1e-14 C by default) is more than the whole charge of a small output node (0.5 fF x 1.8 V = 0.9 fC), so by
+# default its time-step control does not see the output edge, and only 2 ps steps everywhere kept it resolved.
+# With chgtol=1e-17 and trtol=1 the control follows the edges and 10 ps steps do: dom_ao21_1 tt against 0.5 ps
+# steps, every table value within 1.2 % (2 ps with the defaults: 0.15 %) with 56 % fewer Newton iterations.
+# The leakage runs keep the defaults.  SPICEOPT goes into every deck (also the flops', char/lib_seq.tcl):
+# the KLU solver, the same results in half the time.
+set ::TMAX 10e-12
+set ::TABLE_OPT {trtol=1 reltol=1e-3 chgtol=1e-17}
+set ::SPICEOPT {.options klu}
 
 proc die {msg} { puts stderr "error: $msg"; exit 1 }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }

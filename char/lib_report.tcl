@@ -83,6 +83,35 @@ foreach c $cells {
         append md [format "| %s | sky130_fd_sc_hd__%s | %s -> %s %s | %.4f | %.4f | %.2f |\n" $c $c $rel $o $tn $v $kv [expr {$v / $kv}]]
     }
 }
+# the characterization time (make lib-time) and each cell's time in that run (its characterization logs)
+append md "\n## Characterization time\n\n"
+set tf [expr {[info exists ::env(LIB_TIME)] ? $::env(LIB_TIME) : ""}]
+if {$tf eq "" || ![file exists $tf]} {
+    append md "Not measured in this build (run \`make lib-time\` before \`make lib-report\`).\n"
+} else {
+    lassign [string trim [slurp $tf]] wall user sys l0 l1 ncore
+    append md [format "Every cell at tt and ss from an empty build/char on %s cores (\`make lib-time\`: taskset -c 0,1, make -j2\n" $ncore]
+    append md [format "liberty; cells, RC netlists and models already built): **%.0f s wall (%.1f min)**, %.0f s user + %.0f s system CPU.\n" \
+        $wall [expr {$wall / 60.0}] $user $sys]
+    append md "The machine's load average was $l0 before and $l1 after (8 cores shared with other jobs), so the times are\n"
+    append md "upper bounds for two free cores.\n\n"
+    append md "| cell | tt (s) | ss (s) |\n|---|---|---|\n"
+    set tot 0.0
+    foreach c $cells {
+        set row "| $c |"
+        foreach k {tt ss} {
+            set f [file join $::BUILD char $k $c.log]
+            set t "-"
+            if {[file exists $f] && [regexp {characterized in ([0-9.]+) s} [slurp $f] -> t]} { set tot [expr {$tot + $t}] }
+            append row " $t |"
+        }
+        append md "$row\n"
+    }
+    set warn 0
+    foreach f [glob -nocomplain [file join $::BUILD char * *.log]] { incr warn [regexp -all -line {^warning: search} [slurp $f]] }
+    append md [format "\nSum of the cells' times: %.0f s (they run two at a time).  Flop searches that stopped before\n" $tot]
+    append md "their 5 ps tolerance (a warning in the cell's log): $warn.\n"
+}
 file mkdir [file dirname $out]
 spit $out $md
 puts "wrote $out"

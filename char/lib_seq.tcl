@@ -21,10 +21,18 @@
 #   min_pulse_width  CLK high and low, the asynchronous pin active: the shortest pulse (50 % to 50 %) that
 #                 still sets the state, at 3 slews.
 #   leakage       every consistent state of inputs and output Q, after a sequence that sets it.
-# TTMAX, TOPT: the smallest largest time step and the ngspice options of the 7 x 7 tables (ngspice's defaults;
-# 1.5 % on a 40 ps transition against 2 ps steps); CTMAX, COPT: of the searches (a CLK -> Q delay within 1 %
-# of 2 ps steps; the searches compare delays of the same bench, their transitions are not used)
-set ::SEQ [dict create TTMAX 10e-12 CTMAX 40e-12 TOPT {trtol=7 reltol=1e-3} COPT {trtol=7 reltol=1e-3} DSLEW 0.05 DEGRADE 0.10 CLOAD_INDEX 0 SEARCH_ITER 12 BISECT_ITER 9 SEARCH_TOL 5e-12 GUESS_SPAN 0.04e-9 FIXLOAD 0.0017]
+# TTMAX, TOPT: the smallest largest time step and the ngspice options of the 7 x 7 tables.  ngspice's
+# charge tolerance (chgtol, 1e-14 C by default) is more than the whole charge of a 0.5 fF output node
+# (0.9 fC), so by default its time-step control does not see the output edge and only a small TTMAX kept it
+# resolved.  With chgtol=1e-17 and trtol=2 the control follows the edges and TTMAX can be large: against 2 ps
+# steps, on 16 points of the dfrtp_1 tt grid, transitions were within 1.7 % and delays 0.22 % with 9 % fewer
+# Newton iterations than 10 ps steps with the defaults (4.9 % and 0.14 %); trtol=1: 1.2 % for 11 % more.
+# CTMAX, COPT: of the searches (a CLK -> Q delay within 1 % of 2 ps steps; the searches compare delays of the
+# same bench, their transitions are not used; trtol=1 chgtol=1e-17 found the same setups within 5 ps with
+# 2.5 times the Newton iterations).  LOPT: of the leakage runs (as before; their mean current over 1 ns moved with
+# the options).  Every set names all three options: ngspice keeps an option until it is set again.
+# The deck itself asks for KLU (SPICEOPT).
+set ::SEQ [dict create TTMAX 100e-12 CTMAX 40e-12 TOPT {trtol=2 reltol=1e-3 chgtol=1e-17} COPT {trtol=7 reltol=1e-3 chgtol=1e-14} LOPT {trtol=7 reltol=1e-3 chgtol=1e-14} DSLEW 0.05 DEGRADE 0.10 CLOAD_INDEX 0 SEARCH_ITER 12 BISECT_ITER 10 SEARCH_TOL 5e-12 GUESS_SPAN 0.04e-9 PLANE_SPAN 0.015e-9 FIXLOAD 0.0017]
 
 # ------------------------------------------------------------------ the interactive session
 proc sp_open {dir deck} {
@@ -315,13 +323,17 @@ proc lseq7 {} { set r {}; for {set k 0} {$k < $::NSLEW} {incr k} { lappend r $k 
 proc search {lo hi passcmd {limit ""} {vhi ""} {guess ""}} {
     set f [expr {$limit ne ""}]
     set vlo ""; set lo_tried 0
-    # a guess (the neighbouring table point's result) narrows the bracket when it holds
+    # HI is known to pass when its delay is given (a reference run); else it is run once if no run passed
+    set hi_ok [expr {$vhi ne ""}]
+    # a guess (the neighbouring table point's result, or {value span}) narrows the bracket when it holds
+    lassign $guess guess span0
+    if {$span0 eq ""} { set span0 [dict get $::SEQ GUESS_SPAN] }
     if {$guess ne ""} {
-        set a [expr {max($lo, $guess - [dict get $::SEQ GUESS_SPAN])}]
-        set b [expr {min($hi, $guess + [dict get $::SEQ GUESS_SPAN])}]
+        set a [expr {max($lo, $guess - $span0)}]
+        set b [expr {min($hi, $guess + $span0)}]
         lassign [{*}$passcmd $b] ok v
         # above the guess: widen (x 4) until it passes
-        set span [dict get $::SEQ GUESS_SPAN]
+        set span $span0
         while {!$ok && $b < $hi} {
             set lo $b; set vlo $v; set lo_tried 1; set a ""
             set span [expr {$span * 4}]
@@ -329,10 +341,17 @@ proc search {lo hi passcmd {limit ""} {vhi ""} {guess ""}} {
             if {$b >= $hi} break
             lassign [{*}$passcmd $b] ok v
         }
-        if {$ok} { set hi $b; set vhi $v }
-        if {$a ne "" && $a > $lo} {
+        if {$ok} { set hi $b; set vhi $v; set hi_ok 1 }
+        # below the guess: widen (x 4) until it fails, so that a guess too high does not leave the whole
+        # range down to LO to bisect
+        set span $span0
+        while {$a ne "" && $a > $lo} {
             lassign [{*}$passcmd $a] ok v
-            if {$ok} { set hi $a; set vhi $v } else { set lo $a; set vlo $v; set lo_tried 1 }
+            if {!$ok} { set lo $a; set vlo $v; set lo_tried 1; break }
+            set hi $a; set vhi $v; set hi_ok 1
+            set span [expr {$span * 4}]
+            set a [expr {$guess - $span}]
+            if {$a <= $lo} { set a "" }
         }
     }
     if {!$lo_tried} {
@@ -360,7 +379,7 @@ proc search {lo hi passcmd {limit ""} {vhi ""} {guess ""}} {
         if {[info exists ::env(SEARCH_DEBUG)]} { puts "search $k: x=$x ok=$ok v=$v lo=$lo hi=$hi flo=$flo fhi=$fhi" }
         set fx [expr {$f && $v ne "" ? $v - $limit : ""}]
         if {$ok} {
-            set hi $x; set fhi $fx
+            set hi $x; set fhi $fx; set hi_ok 1
             # Illinois: the same end moved twice, halve the other end's value
             if {$last == 1 && $flo ne ""} { set flo [expr {$flo / 2}] }
             set last 1
@@ -369,6 +388,15 @@ proc search {lo hi passcmd {limit ""} {vhi ""} {guess ""}} {
             if {$last == -1 && $fhi ne ""} { set fhi [expr {$fhi / 2}] }
             set last -1
         }
+    }
+    # no run passed: the upper end itself must (checked once here rather than before every search)
+    if {!$hi_ok && ![lindex [{*}$passcmd $hi] 0]} {
+        return -code error -errorcode SEARCH_HI_FAILS "the search's upper end [format %.4g $hi] s does not pass"
+    }
+    # said in the log (counted by the Liberty report): a search that ran out of runs with a wide bracket
+    if {$hi - $lo > [dict get $::SEQ SEARCH_TOL] && !($fhi ne "" && $fhi > -0.005 * $limit)} {
+        puts [format "warning: search stopped after %d runs with the bracket %.1f ps wide (%.4f .. %.4f ns)" \
+            $n [expr {($hi - $lo) * 1e12}] [expr {$lo * 1e9}] [expr {$hi * 1e9}]]
     }
     return $hi
 }
@@ -478,9 +506,10 @@ proc constraint_async {i pins vdd kind a cs as {guess ""}} {
             if {![dict exists $r cmx] || ![dict exists $r cmn]} { return [list 0 ""] }
             list [expr {$out ? [dict get $r cmn] > $vdd / 2 : [dict get $r cmx] < $vdd / 2}] ""
         }} $i $pins $vdd $cs $v $dedges $lead $extra $out]
-        if {![lindex [{*}$pass $::SEARCH_HI] 0]} { error "removal: the edge is not blocked even with the pin released $::SEARCH_HI s after it" }
     }
-    search $::SEARCH_LO $::SEARCH_HI $pass "" "" $guess
+    try {
+        search $::SEARCH_LO $::SEARCH_HI $pass "" "" $guess
+    } trap SEARCH_HI_FAILS {} { error "removal: the edge is not blocked even with the pin released $::SEARCH_HI s after it" }
 }
 
 # minimum pulse widths at clock (or async) slew S: high and low CLK pulses, the async pin's active pulse
@@ -524,8 +553,9 @@ proc mpw {i pins vdd what s {guess ""}} {
         if {![dict exists $r cs]} { return [list 0 ""] }
         list [expr {abs([dict get $r cs] - [lvl [out_level $pins $q $target] $vdd]) < 0.1 * $vdd}] ""
     }} $i $pins $vdd $what [expr {$s}] $clk $data $q]
-    if {![lindex [{*}$pass 3e-9] 0]} { error "minimum pulse width ($what): even 3 ns does not set the state" }
-    search 0.005e-9 3e-9 $pass "" "" $guess
+    try {
+        search 0.005e-9 3e-9 $pass "" "" $guess
+    } trap SEARCH_HI_FAILS {} { error "minimum pulse width ($what): even 3 ns does not set the state" }
 }
 
 # ------------------------------------------------------------------ leakage states
@@ -559,13 +589,41 @@ proc seq_leakage {i pins vdd} {
             }
             set loads [dict create]
             foreach o [dict keys [dict get $pins outputs]] { dict set loads $o [expr {$::LOAD_MIN * 1e-12}] }
-            set x [sim $w $loads 6e-9 20e-12 [list lk "avg i(vdd) from=5e-9 to=6e-9" lq "find v([string tolower $q]) at=6e-9"]]
+            set x [sim $w $loads 6e-9 20e-12 [list lk "avg i(vdd) from=5e-9 to=6e-9" lq "find v([string tolower $q]) at=6e-9"] [dict get $::SEQ LOPT]]
             if {![dict exists $x lk] || ![dict exists $x lq]} { error "leakage run failed for [when_of $e] Q=$qv" }
             if {abs([dict get $x lq] - [lvl $qv $vdd]) > 0.1 * $vdd} { error "leakage state [when_of $e] did not hold $q=$qv" }
             lappend r "[when_of $e]&[expr {$qv ? $q : "!$q"}]" [fmt [expr {-[dict get $x lk] * $vdd * 1e9}]]
         }
     }
     return $r
+}
+
+# A 3 x 3 constraint table (related CLK slew x constrained pin slew, CONSTRAINT_SLEWS): dict r -> c -> value
+# (s).  SEARCHCMD cs ps guess -> value.  Each point's search starts from a guess made of the points already
+# found (a good guess makes the search bracket narrow: fewer simulations, same tolerance): the first point
+# from FIRST (or none), along the first row the left neighbour, the first column the point above, elsewhere
+# the plane through the three neighbours above and to the left.
+proc constraint_table {first searchcmd} {
+    set cx $::CONSTRAINT_SLEWS
+    set t [dict create]
+    for {set r 0} {$r < [llength $cx]} {incr r} {
+        for {set c 0} {$c < [llength $cx]} {incr c} {
+            if {$r == 0 && $c == 0} { set g $first
+            } elseif {$r == 0} { set g [dict get $t 0 [expr {$c - 1}]]
+            } elseif {$c == 0} { set g [dict get $t [expr {$r - 1}] 0]
+            } else {
+                # the plane is a close guess (within 25 ps on the flops' tables): a narrower first bracket
+                set g [list [expr {[dict get $t [expr {$r - 1}] $c] + [dict get $t $r [expr {$c - 1}]] \
+                    - [dict get $t [expr {$r - 1}] [expr {$c - 1}]]}] [dict get $::SEQ PLANE_SPAN]]
+            }
+            dict set t $r $c [{*}$searchcmd [expr {[lindex $cx $r] * 1e-9}] [expr {[lindex $cx $c] * 1e-9}] $g]
+        }
+    }
+    return $t
+}
+# the rows of a constraint table in ns, formatted
+proc table_ns {t} {
+    lmap r [lsort -integer [dict keys $t]] { lmap c [lsort -integer [dict keys [dict get $t $r]]] { fmt [expr {[dict get $t $r $c] * 1e9}] } }
 }
 
 # ------------------------------------------------------------------ the whole flop
@@ -672,25 +730,17 @@ proc char_seq {i corner dir} {
     # constraints, 3 x 3 (related CLK slew x constrained pin slew)
     set cx $::CONSTRAINT_SLEWS
     set cons [dict create]
-    # hold guesses: the setup of the same point and captured value, negated (the sampling window is narrow)
     set found [dict create]
     foreach kind {setup hold} {
         apply $step "$kind"
         foreach drise {1 0} {
-            set tab {}; set g ""
             set v [expr {$kind eq "setup" ? $drise : !$drise}]
-            foreach cs $cx {
-                set row {}
-                foreach ds $cx {
-                    if {$kind eq "hold"} { set g [expr {-[dict get $found $v $cs $ds]}] }
-                    set g [constraint_D $i $pins $vdd $kind $drise [expr {$cs * 1e-9}] [expr {$ds * 1e-9}] $g]
-                    if {$kind eq "setup"} { dict set found $v $cs $ds $g }
-                    lappend row [fmt [expr {$g * 1e9}]]
-                }
-                lappend tab $row
-                set g [expr {[lindex $row 0] * 1e-9}]
-            }
-            dict set cons [dict get $pins data] ${kind}_rising [expr {$drise ? "rise_constraint" : "fall_constraint"}] $tab
+            # the first hold guess: the setup of the same captured value, negated
+            set first [expr {$kind eq "hold" ? -[dict get $found $v 0 0] : ""}]
+            set t [constraint_table $first [list constraint_D $i $pins $vdd $kind $drise]]
+            if {$kind eq "setup"} { dict set found $v $t }
+            dict set cons [dict get $pins data] ${kind}_rising [expr {$drise ? "rise_constraint" : "fall_constraint"}] \
+                [table_ns $t]
         }
     }
     foreach a {clear preset} {
@@ -700,20 +750,11 @@ proc char_seq {i corner dir} {
         set rel [expr {[dict get $pins ${a}_act] ? "fall_constraint" : "rise_constraint"}]
         foreach kind {recovery removal} {
             apply $step "$kind $pin"
-            set tab {}; set g ""
-            foreach cs $cx {
-                set row {}
-                foreach as $cx {
-                    # removal guesses: the recovery of the same point, negated
-                    if {$kind eq "removal"} { set g [expr {-[dict get $found $a $cs $as]}] }
-                    set g [constraint_async $i $pins $vdd $kind $a [expr {$cs * 1e-9}] [expr {$as * 1e-9}] $g]
-                    if {$kind eq "recovery"} { dict set found $a $cs $as $g }
-                    lappend row [fmt [expr {$g * 1e9}]]
-                }
-                lappend tab $row
-                set g [expr {[lindex $row 0] * 1e-9}]
-            }
-            dict set cons $pin ${kind}_rising $rel $tab
+            # the first removal guess: the recovery of the same point, negated
+            set first [expr {$kind eq "removal" ? -[dict get $found $a 0 0] : ""}]
+            set t [constraint_table $first [list constraint_async $i $pins $vdd $kind $a]]
+            if {$kind eq "recovery"} { dict set found $a $t }
+            dict set cons $pin ${kind}_rising $rel [table_ns $t]
         }
     }
     apply $step "minimum pulse widths"

@@ -209,6 +209,8 @@ proc char_comb {i corner dir} {
         if {[incr round] > 3} { error "[dict get $i cell] $corner: [llength $todo] points did not settle (first: $todo)" }
         bench_reset
         if {$round == 1} { set states [leakage_states $i $corner [dyn_clock $i]] }
+        # the table points' time-step control (after the leakage runs, which keep ngspice's defaults)
+        ctl "option $::TABLE_OPT"
         foreach t $todo {
             lassign $t a si lj
             comb_point $i [lindex $arcs $a] $a $si $lj $vdd $scale
@@ -374,12 +376,19 @@ proc lib_header {corner} {
     L "    \}"
 }
 
-proc lib_pg_pins {ind} {
+# The supply pins of a cell: the rails and the two bodies; a cell that ties the bodies to the rails itself (the
+# tap: its circuit has no VGND, its two nets are the wells, VNB = VGND and VPB = VPWR) has VGND and VPWR only,
+# as the kit's tapvpwrvgnd_1 and as our LEF (tcl/write_lef.tcl) show it.
+proc lib_pg_pins {i ind} {
+    set tied [expr {"VGND" ni [dict get $i supplies]}]
     foreach {p type bias} {VGND primary_ground VNB VNB pwell "" VPB nwell "" VPWR primary_power VPB} {
+        if {$tied && $p in {VNB VPB}} continue
+        if {$tied} { set bias "" }
         L "$ind    pg_pin ([q $p]) \{"
         L "$ind        pg_type : $type;"
         L "$ind        voltage_name : [q $p];"
-        if {$bias ne ""} { L "$ind        related_bias_pin : [q $bias];" } else { L "$ind        physical_connection : device_layer;" }
+        if {$bias ne ""} { L "$ind        related_bias_pin : [q $bias];" }
+        if {$p in {VNB VPB}} { L "$ind        physical_connection : device_layer;" }
         L "$ind    \}"
     }
 }
@@ -394,7 +403,7 @@ proc lib_cell {i d} {
     if {$kind eq "phys"} {
         # tap, fill, decap: area and supplies only
         L "$ind    dont_touch : true;"
-        lib_pg_pins $ind
+        lib_pg_pins $i $ind
         L "$ind\}"
         return
     }
@@ -408,7 +417,7 @@ proc lib_cell {i d} {
         L "$ind        value : $v;"
         L "$ind    \}"
     }
-    lib_pg_pins $ind
+    lib_pg_pins $i $ind
     if {$kind eq "seq"} { lib_ff $i $ind }
     foreach p [dict get $i inputs] {
         set pd [dict get $d pins $p]

@@ -1,7 +1,7 @@
 # tclsh blocks/platform/v2spice.tcl ROUTED_PG.v TOP CELLDIR OUT.spice : the LVS schematic of a routed block:
 # its Verilog netlist (OpenROAD write_verilog -include_pwr_gnd) as a SPICE subcircuit of cell instances,
 # followed by each used cell's hand-written CDL (CELLDIR/<cell>/<lib>__<cell>.cdl).  A CDL pin the Verilog
-# leaves open is joined by BULK (the LEF has no VNB; VPB/VNB go to the rails).  Cells whose CDL has no
+# leaves open is joined by BULK (the body pin to its rail).  Cells whose CDL has no
 # device (tap, fill) are left out: they join nothing the rails do not already join.
 set BULK {VPB VPWR VNB VGND}
 set LIB sky130_lp_sc_12t__
