@@ -66,21 +66,41 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
 - The dynamic gates (char/dyn.tcl) over every ordered pair of input vectors at tt and ss: the dynamic node
   keeps 0.8 x VDD when it must stay high and precharges to 0.9 x VDD.
 - The committed LEF equals the built one; every LEF signal pin lies on its li1 and reaches a track crossing.
+- The Liberty files (`char/char.mk`): each committed file equals the one built (byte for byte; a clean clone
+  in another folder builds the same bytes, see Views); OpenSTA reads each with no warning and lists every
+  cell; functions and flop groups equal the Verilog models; one arc of every cell re-simulated in a fresh
+  bench within 10 %; the LEF and each Liberty give every cell the same pins and supply pins.
 - Damaged copies each check must reject (tests/cases): an li1 gap below the rule (both DRC engines), the
   only contact of a node removed and two inputs of nand2_1 swapped (LVS), an output cut (LVS and
   simulation), a supply short, a decap and a tie cell without gates, the ILP gate's NAND-to-CLK wire cut
-  (LVS and simulation), a LEF pin moved off its shape, and a kit cell offered as ours.
+  (LVS and simulation), a LEF pin moved off its shape, a kit cell offered as ours, a committed Liberty with
+  one number changed in its 7th digit, a Liberty delay halved, a Liberty function changed, a Liberty row cut
+  short, and a LEF without inv_1's VNB pin (as Magic writes it).
 
 ## Views
 
 - `views/sky130_lp_sc_12t.lef`: every cell, with our SITE declared in the same file (the kit's tech LEF
-  serves unchanged). A signal pin is li1 only; a signal net's internal met1 is written as OBS.
+  serves unchanged). A signal pin is li1 only; a signal net's internal met1 is written as OBS. Supply pins
+  as the kit's sky130_fd_sc_hd LEF: VPWR and VGND on the met1 rails, VPB on nwell and VNB on pwell (the p-well
+  half of the row, added by `tcl/write_lef.tcl`: Magic writes no pin for a label on pwell). The tap ties the
+  wells to the rails itself, so like the kit's tapvpwrvgnd_1 it has two supply pins, VPWR (with the n-well)
+  and VGND (with the p-well); its Liberty cell has the same two pg_pins.
 - `views/sky130_lp_sc_12t__tt_025C_1v80.lib`, `__ss_100C_1v60.lib`: NLDM 7 x 7 tables, internal power,
   leakage, pin capacitance, functions, pg_pins, flop timing checks; characterized in ngspice from the Magic
   RC extraction. Characterizer: our own Tcl (`char/liberty.tcl`), because lctime (librecell), which the issue
-  asked to try first, is not served by the package index here (HTTP 403). A full characterization of all
-  cells at both corners took 943 s on two jobs of a heavily shared machine (about 14 min expected on two free
-  cores; the flops are three quarters of it).
+  asked to try first, is not served by the package index here (HTTP 403).
+- Reproducible: Magic writes an RC netlist's capacitors in hash-table order, which changed with the build
+  folder's path, and ngspice's results move in the 7th digit with the element order (shuffling nand2_1's
+  capacitors moved one value from -0.2915619 to -0.2915645). `tcl/extract_rc.tcl` therefore writes the R and
+  C elements sorted (canonical netlist); a clone built in another folder then gave identical .dat files for
+  every cell at both corners, so the 7 printed digits are stable and the committed Liberty is compared byte
+  for byte in `make test`.
+- Time: `make lib-time` characterizes every cell at both corners from an empty `build/char` on two cores
+  (taskset -c 0,1, make -j2; cells already built); the measured time is in `reports/views.md`
+  (measured: 499 s, 8.3 min, on a shared machine at load average 2-3; 608 s at load 8-5 one step earlier). It was cut by the KLU solver (half the time per Newton iteration, same results), a
+  time-step control that follows the output edges (chgtol=1e-17) instead of 2 ps / 10 ps steps everywhere,
+  and flop constraint searches that start from the neighbouring points' results; `char/lib_common.tcl` and
+  `char/lib_seq.tcl` give the accuracy measured for each setting.
 
 ## Reports
 
