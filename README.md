@@ -96,11 +96,14 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
   every cell at both corners, so the 7 printed digits are stable and the committed Liberty is compared byte
   for byte in `make test`.
 - Time: `make lib-time` characterizes every cell at both corners from an empty `build/char` on two cores
-  (taskset -c 0,1, make -j2; cells already built); the measured time is in `reports/views.md`
-  (measured: 499 s, 8.3 min, on a shared machine at load average 2-3; 608 s at load 8-5 one step earlier). It was cut by the KLU solver (half the time per Newton iteration, same results), a
-  time-step control that follows the output edges (chgtol=1e-17) instead of 2 ps / 10 ps steps everywhere,
-  and flop constraint searches that start from the neighbouring points' results; `char/lib_common.tcl` and
-  `char/lib_seq.tcl` give the accuracy measured for each setting.
+  (taskset -c 0,1, make -j2; cells already built) and `make lib-report` puts the time into
+  `reports/views.md`: 499 s (8.3 min) on this shared machine at load average 2-3 (608 s at load 8-5 with
+  one step less; the code before these changes: 2138 s at load 5-9). The flops are 85 % of it. Cut
+  by the KLU solver (half the time per Newton iteration, same results), a time-step control that follows
+  the output edges (chgtol=1e-17) instead of 2 ps / 10 ps steps everywhere (tables closer to 2 ps steps
+  than before for the flops, within 1.2 % for the other cells), and flop constraint searches that start
+  from the neighbouring points' results (the old search stopped 20-27 ps high at some table corners);
+  `char/lib_common.tcl` and `char/lib_seq.tcl` give the accuracy measured for each setting.
 
 ## Reports
 
