@@ -1,11 +1,15 @@
 #!/bin/bash
 # blocks/block.sh STEP DIR : one step of building and checking a block into DIR (a folder under build/).
-# Steps, in order: verilog route merge extract schematic; checks: drc_magic drc_klayout lvs sim sta.
+# Steps, in order: verilog route merge extract schematic rc; checks: drc_magic drc_klayout lvs sim sta,
+# rc_check (the RC netlist's connectivity against the schematic, its capacitance against the extraction's,
+# tests/rc_check.tcl), spice_<corner> (ngspice on the RC extraction), osc_<corner> (its ring periods vs
+# OpenSTA's), div_<corner> (the dividers' first stages at f/2, f/4).
 # env: BLOCKDIR (blocks/ro_div)  LEF (our cell LEF)  CELLDIR (build/cells)  CELLS (names)  LIB_TT LIB_SS
 #      (Liberty; optional for route)  GDS_OVERRIDE (a folder whose cell GDS replace ours, for damaged cases)
-#      LEFS_MERGE (LEF files the merge reads; default tech LEF + LEF)
+#      LEFS_MERGE (LEF files the merge reads; default tech LEF + LEF)  MODELS (folder of <corner>.spice models)
 # A failing step prints one line "error: ..." and exits non-zero; an input left missing by an earlier step is
-# a failure.  Each step appends "step seconds" to DIR/times.txt.
+# a failure.  Each step appends "step wall_seconds cpu_seconds" to DIR/times.txt (TIMES: another file, e.g.
+# /dev/null for a damaged case run in the good block's folder).
 set -u -o pipefail
 here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")
 die() { echo "error: $*"; exit 1; }
@@ -19,7 +23,11 @@ tlef=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tle
 need() { for f in "$@"; do [ -s "$f" ] || die "$step needs $f (an earlier step failed?)"; done; }
 t0=$(date +%s.%N)
 # the step's time is recorded whether it passes or fails
-trap 'printf "%s %.1f\n" "$step" "$(echo "$(date +%s.%N) - $t0" | bc)" >> "$dir/times.txt"' EXIT
+# CPU: the user + system time of the step's child processes (bash's `times`, second line), so that a step
+# slowed down by a shared machine can be told from a slow step
+# (`times` must run in this shell, not in a pipeline's subshell, to see its children)
+cpu() { local f; f=$(mktemp); times > "$f"; CPU=$(tail -1 "$f" | tr ms '  ' | awk '{print 60 * ($1 + $3) + $2 + $4}'); rm -f "$f"; }
+trap 'cpu; printf "%s %.1f %.1f\n" "$step" "$(echo "$(date +%s.%N) - $t0" | bc)" "$CPU" >> "${TIMES:-$dir/times.txt}"' EXIT
 case $step in
 verilog)
     : > "$dir/times.txt"
@@ -69,6 +77,34 @@ sta)
         grep -q '^sta done' "$dir/sta_$c.log" || die "OpenSTA did not finish at $c ($dir/sta_$c.log)"
         grep -q '^error' "$dir/sta_$c.log" && exit 1
     done ;;
+rc)
+    need "$dir/$top.gds" "$dir/route/probes.txt"
+    rm -rf "$dir/rc"
+    GDS=$dir/$top.gds TOP=$top OUT=$dir/rc PROBES=$dir/route/probes.txt "$root/tcl/magic.sh" "$here/platform/magic_rc.tcl" > "$dir/rc.log" 2>&1
+    grep -E '^(error|rc devices)' "$dir/rc.log"
+    grep -q '^error' "$dir/rc.log" && exit 1
+    need "$dir/rc/${top}_rc.spice" ;;
+rc_check)
+    need "$dir/rc/${top}_rc.spice" "$dir/rc/${top}_c.spice" "$dir/${top}_sch.spice"
+    rm -f "$dir/rc/${top}_connect.spice"
+    cap=$(tclsh "$root/tests/rc_check.tcl" "$dir/rc/${top}_rc.spice" "$dir/rc/${top}_c.spice" "$dir/${top}_sch.spice" \
+        "$top" "$dir/rc/${top}_connect.spice"); caprc=$?
+    # connectivity first: a short or an open also moves capacitance, and the cause is what the line must name
+    need "$dir/rc/${top}_connect.spice"
+    "$root/tests/lvs.sh" "$dir/rc/${top}_connect.spice" "$dir/${top}_sch.spice" "$top" > "$dir/rc_check.log" 2>&1 \
+        || die "the RC netlist's connectivity differs from the schematic ($dir/rc_check.log)"
+    grep -E '^LVS' "$dir/rc_check.log"
+    echo "$cap"
+    [ $caprc = 0 ] || exit 1 ;;
+spice_*)
+    c=${step#spice_}
+    need "$dir/rc/${top}_rc.spice" "$dir/sta_$c.tcl" "${MODELS:?}/$c.spice"
+    tclsh "$BLOCKDIR/osc.tcl" sim "$dir" "$c" "$MODELS/$c.spice" || exit 1 ;;
+osc_*|div_*)
+    c=${step#*_}
+    need "$dir/spice_$c.tcl" "$dir/sta_$c.tcl"
+    m=${step%_*}; [ "$m" = osc ] && m=freq
+    tclsh "$BLOCKDIR/osc.tcl" "$m" "$dir" "$c" || exit 1 ;;
 drc_magic)
     need "$dir/mag/$top.mag"
     "$root/tests/drc_magic.sh" "$dir/mag" "$top" || exit 1 ;;

@@ -44,6 +44,7 @@ run in KLayout's own Python. `make views` copies the built LEF (and Liberty) int
 | dom_ao21_1 | Domino AND-OR, X = (A1 & A2) \| B1 | as dom_buf_1 |
 | ilp_inv_1 | ILP gate, Y = !A while CLK = 1 (0 in precharge) | as dom_buf_1, NAND(DYN, CLK) + inverter, keeper 0.42/0.15 on the NAND |
 | ilp_aoi21_1 | ILP AND-OR-invert, Y = !((A1 & A2) \| B1) | as ilp_inv_1 |
+| dlyinv_1 | delay inverter Y = !A; static S = 1 switches a MOS capacitor (3 fingers) onto Y through an nfet | 0.65 / 1.00, switch 0.65, capacitor 3 x 0.65/0.15 |
 
 All pull-ups of the row cells are pfet_01v8 (the kit's hd cells use pfet_01v8_hvt: ours are faster and leak
 more; `reports/cells.md` compares them). The flip-flops, when they land, use pfet_01v8_hvt pull-ups.
@@ -75,7 +76,8 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
   simulation), a supply short, a decap and a tie cell without gates, the ILP gate's NAND-to-CLK wire cut
   (LVS and simulation), a LEF pin moved off its shape, a kit cell offered as ours, a committed Liberty with
   one number changed in its 7th digit, a Liberty delay halved, a Liberty function changed, a Liberty row cut
-  short, and a LEF without inv_1's VNB pin (as Magic writes it).
+  short, a LEF without inv_1's VNB pin (as Magic writes it), dlyinv_1's Liberty with its S conditions
+  swapped (re-simulation of every condition of the arc), and the clock generator with two select bits swapped.
 
 ## Views
 
@@ -87,7 +89,10 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
   and VGND (with the p-well); its Liberty cell has the same two pg_pins.
 - `views/sky130_lp_sc_12t__tt_025C_1v80.lib`, `__ss_100C_1v60.lib`: NLDM 7 x 7 tables, internal power,
   leakage, pin capacitance, functions, pg_pins, flop timing checks; characterized in ngspice from the Magic
-  RC extraction. Characterizer: our own Tcl (`char/liberty.tcl`), because lctime (librecell), which the issue
+  RC extraction.  A static pin (dlyinv_1's S, declared in `char/lib_cells.tcl`) has no arc of its own: every
+  arc of the other inputs is characterized at each of its levels and written with `when` / `sdf_cond`, so
+  OpenSTA takes the worst by default and the exact table under `set_case_analysis` (S = 1 adds about 15 ps
+  to a rising Y at tt, almost nothing to a falling one). Characterizer: our own Tcl (`char/liberty.tcl`), because lctime (librecell), which the issue
   asked to try first, is not served by the package index here (HTTP 403).
 - Reproducible: Magic writes an RC netlist's capacitors in hash-table order, which changed with the build
   folder's path, and ngspice's results move in the 7th digit with the element order (shuffling nand2_1's
@@ -113,3 +118,34 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
 - `make lib-report` writes `build/reports/views.md` (copied to `reports/views.md`): each cell's
   re-simulated Liberty arc and a comparison with the kit's tables.
 - `make block-report` writes `reports/block.md`: the ro_div block (rings, dividers, every row cell).
+  `make block` builds and checks the block alone (the same checks as in `make test`): OpenROAD place and
+  route, merge, both DRC engines, LVS, iverilog, OpenSTA at tt and ss, and ngspice on the Magic RC
+  extraction of the whole routed block (KLU solver, supplies ideal) with the ring periods checked against
+  OpenSTA's (-5 % .. +15 %) and the first divider stages at f/2 and f/4.  The RC netlist of a block
+  (`blocks/platform/magic_rc.tcl`) takes its resistors from extresist and its capacitors from the plain
+  extraction (`rc_caps.tcl`: Magic's own extresist writing counts coupling twice or grounds it); check
+  rc_check (both blocks) compares its connectivity with the schematic and each net's C with the extraction's.
+- `make report-dynamic` writes `reports/dynamic.md`: the Domino and ILP gates' area, keeper, evaluation,
+  precharge and data delays, energy per cycle and dynamic-node swing at tt and ss, the two-phase generator's
+  tap table, and (a placeholder until the sweep harness lands) the chains' maximum clock frequency.
+
+## The chains block (issue 6)
+
+`make chains` builds and checks `blocks/chains` (also part of `make test`): the ten-stage Domino and ILP chains
+of `pipeline/chain.tcl` (`chain_cells`, the one statement of their topology), each launched and captured by a
+dfbbp_1, hand-placed one chain per row and routed on our platform; both DRC engines, LVS to transistors,
+iverilog on the routed netlist, and the RC extraction the sweep harness reads:
+`build/chains/block/chains_dom.tcl` and `chains_ilp.tcl` are the block descriptions for
+`PIPE_SOURCE=block PIPE_LAUNCH=dfbbp PIPE_BLOCK_DOM=... PIPE_BLOCK_ILP=...` (the block's own flops launch, so
+the ideal launch cannot drive it). A tt ngspice run through those descriptions carries a 1 through all ten
+stages of each chain.
+
+## Two-phase clock generator (`pipeline/gen.v`, top `clkgen2ph`)
+
+From one clock CK it makes CLK1 and CLK2, library cells only: duty code D[2:0] (both phases' overlap) and
+skew code S[2:0] (CLK2 against CLK1) are static select pins switching dlyinv_1 capacitors in 14-stage
+delay lines; NAND set/reset latches and pulse shapers make each phase.  `make gen-table` characterizes
+every duty code at the skew code nearest zero and every skew code at a fixed duty code, at tt and ss, in
+ngspice on the cells' RC extractions (one session per corner), into `pipeline/gen_taps.md`;
+`make gen-stepcheck` checks its time step.  `make test` re-runs it (gen/taps) and must reject a copy with
+select bits 0 and 2 swapped in every line (gen/case_sel_swap).
