@@ -5,7 +5,7 @@
 #   make block-report   reports/block.md from the last run
 BK      := $(B)/block
 BKD     := $(BK)/ro_div
-BLK_SRC := $(wildcard blocks/*.tcl blocks/*.sh blocks/platform/* blocks/ro_div/*)
+BLK_SRC := $(wildcard blocks/*.tcl blocks/*.sh blocks/platform/* blocks/ro_div/*) tcl/rc_caps.tcl
 LIB_TT  := $(abspath $(firstword $(wildcard $(B)/views/$(LIB)__tt_025C_1v80.lib views/$(LIB)__tt_025C_1v80.lib)))
 LIB_SS  := $(abspath $(firstword $(wildcard $(B)/views/$(LIB)__ss_100C_1v60.lib views/$(LIB)__ss_100C_1v60.lib)))
 BLK_ENV := BLOCKDIR=blocks/ro_div CELLDIR=$(B)/cells CELLS="$(CELLS)" LEF=$(B)/views/$(LIB).lef LIB_TT=$(LIB_TT) LIB_SS=$(LIB_SS) \

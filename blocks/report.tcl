@@ -77,7 +77,7 @@ puts "both rings enabled (blocks/ro_div/osc.tcl). Check osc_*: OpenSTA's period 
 puts "(OpenSTA may be pessimistic, not optimistic; reasons in osc.tcl); check div_*: the first divider stages"
 puts "at 2 and 4 ring periods within 2 %. Before any of it, check rc_check (tests/rc_check.tcl): the RC netlist with"
 puts "its resistors collapsed matches the schematic in netgen, and each net's capacitance to the supplies and to other"
-puts "nets equals the plain C extraction's (Magic's own extresist writing fails this: blocks/platform/rc_caps.tcl).\n"
+puts "nets equals the plain C extraction's (Magic's own extresist writing fails this: tcl/rc_caps.tcl).\n"
 puts "| corner | ring | ngspice period | ngspice MHz | OpenSTA period | OpenSTA MHz | OpenSTA vs ngspice | q0 / ring | q1 / ring | ngspice run |"
 puts "|---|---|---|---|---|---|---|---|---|---|"
 # a divider stage's period in ring periods, or "none" when it did not toggle

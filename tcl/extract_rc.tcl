@@ -5,6 +5,7 @@
 # 60-80 fF of false capacitance (TOOLCHAIN.md).  Its .ext/.sim/.res.ext files go to DIR/rc/, so the
 # LVS extraction's .ext beside the cell is left alone.
 proc die {msg} { puts stderr "error: $msg"; exit 1 }
+source [file join [file dirname [file normalize [info script]]] rc_caps.tcl]
 proc has_devices {ext} {
     set f [open $ext]; set t [read $f]; close $f
     regexp -line {^device } $t
@@ -71,6 +72,19 @@ if {[has_devices $name.ext]} {
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
-ext2spice -o [file join $dir $name.rc.spice]
-canonical_rc [file join $dir $name.rc.spice]
+set out [file join $dir $name.rc.spice]
+if {[has_devices $name.ext]} {
+    # Magic's own extresist writing counts a labelled net's coupling twice and grounds an unlabelled one's
+    # (tcl/rc_caps.tcl): resistors from that writing, every capacitor from the plain one, placed on its nodes
+    ext2spice -o ${name}_r.spice
+    ext2spice extresist off
+    ext2spice -o ${name}_c.spice
+    if {[catch {rc_assemble ${name}_r.spice ${name}_c.spice $name.res.ext $out} r]} { die "RC assembly: $r" }
+    lassign $r nc total placed lost
+    if {$lost > 0 || abs($placed - $total) > 1e-6 * $total} { die "RC assembly placed $placed fF of $total fF" }
+    puts [format "rc capacitance: %.3f fF extracted, %.3f fF placed on %d capacitors" $total $placed $nc]
+} else {
+    ext2spice -o $out
+}
+canonical_rc $out
 quit -noprompt

@@ -60,7 +60,7 @@ close $fh
 # capacitance: net of the RC netlist -> net of C_SPICE
 if {[llength [dict get $rc devs]] != [llength [dict get $c devs]]} { die "$rcf and $cf differ in device count" }
 foreach d [dict get $rc devs] e [dict get $c devs] {
-    if {[lrange $d 5 end] ne [lrange $e 5 end]} { die "device [lindex $d 0] differs between $rcf and $cf" }
+    if {[concat [lindex $d 5] [lsearch -all -inline -regexp [lrange $d 6 end] {^[wl]=}]] ne [concat [lindex $e 5] [lsearch -all -inline -regexp [lrange $e 6 end] {^[wl]=}]]} { die "device [lindex $d 0] differs between $rcf and $cf" }
     foreach n [lrange $d 1 4] m [lrange $e 1 4] { set of([find $n]) $m }
 }
 set rails {VGND VPWR}

@@ -35,7 +35,7 @@ $(MODELS)/%.spice: char/models.tcl
 models-check: models $(B)/cells/inv_2/rc.done
 	@for k in $(SIM_CORNERS); do tclsh char/models_check.tcl $$k inv_2 || exit 1; done
 
-$(B)/cells/%/rc.done: $(B)/cells/%/done tcl/extract_rc.tcl
+$(B)/cells/%/rc.done: $(B)/cells/%/done tcl/extract_rc.tcl tcl/rc_caps.tcl
 	@CELL=$* DIR=$(@D) $(MAGIC) tcl/extract_rc.tcl > $(@D)/rc.log 2>&1 || { tail -3 $(@D)/rc.log; exit 1; }
 	@test -s $(@D)/$(LIB)__$*.rc.spice || { echo "error: $* gave no RC netlist (see $(@D)/rc.log)"; exit 1; }
 	@touch $@
@@ -86,3 +86,18 @@ $(foreach k,$(SIM_CORNERS),$(eval $(call SIM_CORNER,$(k))))
 $(LVS_CASES:%=$(T)/lvs/%.res): $(T)/lvs/%.res: $(B)/cases/%/done
 	@$(R) --expect-fail lvs/$* tests/lvs.sh $(B)/cases/$*/$(LIB)__$(call func,$*).spice \
 		$(B)/cells/$(call func,$*)/$(LIB)__$(call func,$*).cdl $(LIB)__$(call func,$*)
+
+# The cells' RC netlists before any simulation trusts them (tests/rc_check_cell.sh): connectivity equal to the
+# CDL, each net's capacitance equal to the plain extraction's.  Cells without devices (tap, fill) have no R.
+# Damaged: inv_1 in Magic's own extresist writing (coupling counted twice), and with A shorted to Y.
+RC_CHECK_CELLS := $(filter-out tap_% fill_%,$(CELLS))
+RC_RES := $(RC_CHECK_CELLS:%=$(T)/rc_cell/%.res) $(T)/rc_cell/case_inv_1_magic.res $(T)/rc_cell/case_inv_1_short.res
+tests-run: $(RC_RES)
+$(T)/rc_cell/%.res: $(B)/cells/%/rc.done tests/rc_check_cell.sh tests/rc_check.tcl
+	@$(R) rc_cell/$* tests/rc_check_cell.sh $(B)/cells/$*/$(LIB)__$*.rc.spice $(B)/cells/$* $*
+$(T)/rc_cell/case_inv_1_magic.res: $(B)/cells/inv_1/rc.done tests/rc_check_cell.sh tests/rc_check.tcl
+	@$(R) --expect-fail rc_cell/case_inv_1_magic tests/rc_check_cell.sh $(B)/cells/inv_1/rc/$(LIB)__inv_1_r.spice $(B)/cells/inv_1 inv_1
+$(B)/cases/inv_1_rc_short.spice: $(B)/cells/inv_1/rc.done
+	@mkdir -p $(@D); sed 's/^\.ends/Rdamage A Y 1\n.ends/' $(B)/cells/inv_1/$(LIB)__inv_1.rc.spice > $@
+$(T)/rc_cell/case_inv_1_short.res: $(B)/cases/inv_1_rc_short.spice tests/rc_check_cell.sh tests/rc_check.tcl
+	@$(R) --expect-fail rc_cell/case_inv_1_short tests/rc_check_cell.sh $< $(B)/cells/inv_1 inv_1

@@ -7,7 +7,7 @@
 CHB     := $(B)/chains
 CHD     := $(CHB)/block
 TC      := $(T)/chains
-CH_SRC  := $(wildcard blocks/chains/* blocks/*.tcl blocks/*.sh blocks/platform/*) pipeline/chain.tcl
+CH_SRC  := $(wildcard blocks/chains/* blocks/*.tcl blocks/*.sh blocks/platform/*) tcl/rc_caps.tcl pipeline/chain.tcl
 CH_ENV  := BLOCKDIR=blocks/chains CELLDIR=$(B)/cells CELLS="$(CELLS)" LEF=$(B)/views/$(LIB).lef LIB_TT=$(LIB_TT) MODELS=$(MODELS)
 CH_IN   := $(B)/views/$(LIB).lef $(foreach c,$(CELLS),$(B)/cells/$(c)/done) $(CH_SRC) cells/cells.list
 CHS     := blocks/block.sh

@@ -46,7 +46,7 @@ ext2spice -o ${top}_r.spice
 # the capacitors once more without extresist: Magic's own writing counts coupling twice (rc_caps.tcl says why)
 ext2spice extresist off
 ext2spice -o ${top}_c.spice
-source [file join $here rc_caps.tcl]
+source [file join $here .. .. tcl rc_caps.tcl]
 if {[catch {rc_assemble ${top}_r.spice ${top}_c.spice ${top}_rc.res.ext ${top}_rc.spice} r]} { die "RC assembly: $r" }
 lassign $r nc total placed lost
 puts [format "rc capacitance: %.1f fF extracted, %.1f fF placed on %d capacitors, %.3f fF on no net" $total $placed $nc $lost]

@@ -15,6 +15,9 @@ proc rc_read {f} {
     set fh [open $f]; set t [string map {"\n+" " "} [read $fh]]; close $fh
     return [split $t \n]
 }
+# a device's identity in both writings: model, w, l (extresist rewrites the junction areas of a device whose
+# source and drain are one net: as=0 where the plain writing has both sides' area)
+proc rc_devkey {d} { concat [lindex $d 5] [lsearch -all -inline -regexp [lrange $d 6 end] {^[wl]=}] }
 proc rc_fF {v} { expr {[string map {f e-15 a e-18 p e-12 n e-9 u e-6 m e-3} [string tolower $v]] * 1e15} }
 proc rc_find {n} {
     while {[info exists ::rc_up($n)] && $::rc_up($n) ne $n} { set n $::rc_up($n) }
@@ -59,7 +62,7 @@ proc rc_assemble {rfile cfile resext out} {
     }
     # net of CSPICE -> resistor network of RSPICE, by device terminals
     foreach d $devs c $cdevs {
-        if {[lrange $d 5 end] ne [lrange $c 5 end]} { return -code error "device [lindex $d 0] differs between the two writings" }
+        if {[rc_devkey $d] ne [rc_devkey $c]} { return -code error "device [lindex $d 0] differs between the two writings" }
         foreach n [lrange $d 1 4] m [lrange $c 1 4] {
             set r [rc_find $n]
             if {[info exists net($m)] && $net($m) ne $r} { return -code error "net $m maps to two resistor networks" }
