@@ -37,8 +37,9 @@ set LIB sky130_lp_sc_12t
 # CLK1 rises at 1.97 ns and CLK2 falls at 3.25 ns at tt, 3.75 and 4.14 ns at ss) and the first cycles are not
 # yet periodic (CLK1's second rise is 10 ps off its period at tt, 5 ps at ss, its third 0.5 ps; CLK2's second
 # rise 2 ps at tt, 0.8 ps at ss): TSTOP makes the last rise of CLK1 at least the third, and tap_result holds
-# every last edge within STABLE of a period after the one before.
-set CORNERS {tt {1.80 25 4.9e-9} ss {1.60 100 6.4e-9}}
+# every last edge within STABLE of a period after the one before (ss: 6.4 ns left tap r7_4 1.4 ps off, so
+# one period more).
+set CORNERS {tt {1.80 25 4.9e-9} ss {1.60 100 7.4e-9}}
 set P [dict create FREQ 1.0e9 SLEW 20e-12 CLOAD 50e-15 STEP 20e-12 SWING 0.10 \
     TOP clkgen2ph NBITS 3 SREF 4 DREF 3 STABLE 1e-12]
 # check: duty within TOL_DUTY percentage points, overlap and skew within TOL_PS of the table

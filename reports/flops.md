@@ -47,141 +47,141 @@ Written by `make report-flops` (char/flops.tcl, char/flops.mk); every figure bel
 
 | cell | quantity | unit | ours | kit | ours / kit | aim | verdict |
 |---|---|---|---:|---:|---:|---|---|
-| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 389.0 | 363.8 | 1.07 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 386.3 | 391.0 | 0.99 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 512.7 | 487.9 | 1.05 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 450.2 | 462.1 | 0.97 | <= 1.10 x kit | meets |
-| dfrtp_1 | setup, D rising | ps | 319 | 82 | 3.90 | <= kit + 10 % of kit | misses |
-| dfrtp_1 | setup, D falling | ps | 187 | 130 | 1.44 | <= kit + 10 % of kit | misses |
-| dfrtp_1 | hold, D rising | ps | -182 | -42 | - |  |  |
-| dfrtp_1 | hold, D falling | ps | -146 | -44 | - |  |  |
-| dfrtp_1 | RESET_B to Q (fall) | ps | 175.7 | 216.0 | 0.81 |  |  |
-| dfrtp_1 | energy per cycle, D toggling | fJ | 102.31 | 79.10 | 1.29 |  |  |
-| dfrtp_1 | energy per cycle, D still | fJ | 47.66 | 35.75 | 1.33 |  |  |
-| dfrtp_1 | leakage, Q = 0 | pW | 12.8 | 16.4 | 0.78 |  |  |
-| dfrtp_1 | leakage, Q = 1 | pW | 20.7 | 19.4 | 1.07 |  |  |
-| dfrtp_1 | leakage, mean | pW | 16.7 | 17.9 | 0.94 | < kit | meets |
-| dfrtp_1 | D capacitance | fF | 1.97 | 2.28 | 0.86 |  |  |
-| dfrtp_1 | CLK capacitance | fF | 2.73 | 1.94 | 1.41 |  |  |
-| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 390.8 | 368.0 | 1.06 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 398.5 | 418.3 | 0.95 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 462.4 | 437.5 | 1.06 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 442.4 | 470.2 | 0.94 | <= 1.10 x kit | meets |
-| dfrtp_2 | setup, D rising | ps | 319 | 82 | 3.90 | <= kit + 10 % of kit | misses |
-| dfrtp_2 | setup, D falling | ps | 187 | 130 | 1.44 | <= kit + 10 % of kit | misses |
-| dfrtp_2 | hold, D rising | ps | -183 | -44 | - |  |  |
-| dfrtp_2 | hold, D falling | ps | -146 | -44 | - |  |  |
-| dfrtp_2 | RESET_B to Q (fall) | ps | 186.7 | 241.8 | 0.77 |  |  |
-| dfrtp_2 | energy per cycle, D toggling | fJ | 107.34 | 83.90 | 1.28 |  |  |
-| dfrtp_2 | energy per cycle, D still | fJ | 47.68 | 35.76 | 1.33 |  |  |
-| dfrtp_2 | leakage, Q = 0 | pW | 15.6 | 19.2 | 0.81 |  |  |
-| dfrtp_2 | leakage, Q = 1 | pW | 20.9 | 19.6 | 1.07 |  |  |
-| dfrtp_2 | leakage, mean | pW | 18.2 | 19.4 | 0.94 | < kit | meets |
-| dfrtp_2 | D capacitance | fF | 1.97 | 2.28 | 0.86 |  |  |
-| dfrtp_2 | CLK capacitance | fF | 2.74 | 1.94 | 1.41 |  |  |
-| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 339.5 | 502.1 | 0.68 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 311.3 | 384.2 | 0.81 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 466.3 | 624.0 | 0.75 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 395.1 | 442.8 | 0.89 | <= 1.10 x kit | meets |
-| dfstp_1 | setup, D rising | ps | 91 | 56 | 1.63 | <= kit + 10 % of kit | misses |
-| dfstp_1 | setup, D falling | ps | 296 | 88 | 3.37 | <= kit + 10 % of kit | misses |
-| dfstp_1 | hold, D rising | ps | -47 | -40 | - |  |  |
-| dfstp_1 | hold, D falling | ps | -149 | -16 | - |  |  |
-| dfstp_1 | SET_B to Q (rise) | ps | 299.7 | 325.3 | 0.92 |  |  |
-| dfstp_1 | energy per cycle, D toggling | fJ | 96.36 | 85.20 | 1.13 |  |  |
-| dfstp_1 | energy per cycle, D still | fJ | 47.93 | 35.33 | 1.36 |  |  |
-| dfstp_1 | leakage, Q = 0 | pW | 19.2 | 22.2 | 0.86 |  |  |
-| dfstp_1 | leakage, Q = 1 | pW | 10.3 | 15.0 | 0.69 |  |  |
-| dfstp_1 | leakage, mean | pW | 14.7 | 18.6 | 0.79 | < kit | meets |
-| dfstp_1 | D capacitance | fF | 2.36 | 2.43 | 0.97 |  |  |
-| dfstp_1 | CLK capacitance | fF | 2.74 | 1.94 | 1.41 |  |  |
-| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 376.2 | 554.2 | 0.68 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 340.3 | 458.7 | 0.74 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 500.8 | 675.9 | 0.74 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 418.8 | 516.9 | 0.81 | <= 1.10 x kit | meets |
-| dfbbp_1 | setup, D rising | ps | 268 | 73 | 3.66 | <= kit + 10 % of kit | misses |
-| dfbbp_1 | setup, D falling | ps | 316 | 209 | 1.51 | <= kit + 10 % of kit | misses |
-| dfbbp_1 | hold, D rising | ps | -60 | -56 | - |  |  |
-| dfbbp_1 | hold, D falling | ps | -155 | -116 | - |  |  |
-| dfbbp_1 | RESET_B to Q (fall) | ps | 510.7 | 370.0 | 1.38 |  |  |
-| dfbbp_1 | SET_B to Q (rise) | ps | 342.6 | 363.9 | 0.94 |  |  |
-| dfbbp_1 | energy per cycle, D toggling | fJ | 119.15 | 105.42 | 1.13 |  |  |
-| dfbbp_1 | energy per cycle, D still | fJ | 50.83 | 35.86 | 1.42 |  |  |
-| dfbbp_1 | leakage, Q = 0 | pW | 21.9 | 21.7 | 1.01 |  |  |
-| dfbbp_1 | leakage, Q = 1 | pW | 15.6 | 23.8 | 0.66 |  |  |
-| dfbbp_1 | leakage, mean | pW | 18.8 | 22.8 | 0.82 | < kit | meets |
-| dfbbp_1 | D capacitance | fF | 2.36 | 1.77 | 1.33 |  |  |
-| dfbbp_1 | CLK capacitance | fF | 2.74 | 1.94 | 1.41 |  |  |
+| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 407.8 | 384.2 | 1.06 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 416.5 | 429.5 | 0.97 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 532.9 | 509.0 | 1.05 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 482.2 | 501.5 | 0.96 | <= 1.10 x kit | meets |
+| dfrtp_1 | setup, D rising | ps | 341 | 85 | 4.02 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | setup, D falling | ps | 204 | 124 | 1.64 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | hold, D rising | ps | -199 | -45 | - |  |  |
+| dfrtp_1 | hold, D falling | ps | -161 | -35 | - |  |  |
+| dfrtp_1 | RESET_B to Q (fall) | ps | 176.1 | 228.9 | 0.77 |  |  |
+| dfrtp_1 | energy per cycle, D toggling | fJ | 110.37 | 87.53 | 1.26 |  |  |
+| dfrtp_1 | energy per cycle, D still | fJ | 52.71 | 42.22 | 1.25 |  |  |
+| dfrtp_1 | leakage, Q = 0 | pW | 12.7 | 16.3 | 0.78 |  |  |
+| dfrtp_1 | leakage, Q = 1 | pW | 20.5 | 19.3 | 1.07 |  |  |
+| dfrtp_1 | leakage, mean | pW | 16.6 | 17.8 | 0.93 | < kit | meets |
+| dfrtp_1 | D capacitance | fF | 2.00 | 2.16 | 0.92 |  |  |
+| dfrtp_1 | CLK capacitance | fF | 2.75 | 2.07 | 1.33 |  |  |
+| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 410.4 | 388.6 | 1.06 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 429.5 | 457.3 | 0.94 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 484.3 | 459.3 | 1.05 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 475.2 | 510.2 | 0.93 | <= 1.10 x kit | meets |
+| dfrtp_2 | setup, D rising | ps | 341 | 85 | 4.02 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | setup, D falling | ps | 202 | 123 | 1.64 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | hold, D rising | ps | -199 | -47 | - |  |  |
+| dfrtp_2 | hold, D falling | ps | -161 | -35 | - |  |  |
+| dfrtp_2 | RESET_B to Q (fall) | ps | 186.1 | 254.7 | 0.73 |  |  |
+| dfrtp_2 | energy per cycle, D toggling | fJ | 115.37 | 92.44 | 1.25 |  |  |
+| dfrtp_2 | energy per cycle, D still | fJ | 52.85 | 42.24 | 1.25 |  |  |
+| dfrtp_2 | leakage, Q = 0 | pW | 15.3 | 19.0 | 0.81 |  |  |
+| dfrtp_2 | leakage, Q = 1 | pW | 20.7 | 19.5 | 1.06 |  |  |
+| dfrtp_2 | leakage, mean | pW | 18.0 | 19.2 | 0.94 | < kit | meets |
+| dfrtp_2 | D capacitance | fF | 2.00 | 2.16 | 0.92 |  |  |
+| dfrtp_2 | CLK capacitance | fF | 2.75 | 2.07 | 1.33 |  |  |
+| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 364.6 | 543.2 | 0.67 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 319.5 | 415.0 | 0.77 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 496.2 | 665.4 | 0.75 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 411.9 | 474.5 | 0.87 | <= 1.10 x kit | meets |
+| dfstp_1 | setup, D rising | ps | 101 | 60 | 1.68 | <= kit + 10 % of kit | misses |
+| dfstp_1 | setup, D falling | ps | 316 | 83 | 3.79 | <= kit + 10 % of kit | misses |
+| dfstp_1 | hold, D rising | ps | -51 | -44 | - |  |  |
+| dfstp_1 | hold, D falling | ps | -160 | -10 | - |  |  |
+| dfstp_1 | SET_B to Q (rise) | ps | 309.4 | 345.0 | 0.90 |  |  |
+| dfstp_1 | energy per cycle, D toggling | fJ | 104.19 | 93.07 | 1.12 |  |  |
+| dfstp_1 | energy per cycle, D still | fJ | 53.03 | 41.18 | 1.29 |  |  |
+| dfstp_1 | leakage, Q = 0 | pW | 19.0 | 22.1 | 0.86 |  |  |
+| dfstp_1 | leakage, Q = 1 | pW | 10.1 | 14.9 | 0.68 |  |  |
+| dfstp_1 | leakage, mean | pW | 14.6 | 18.5 | 0.79 | < kit | meets |
+| dfstp_1 | D capacitance | fF | 2.11 | 2.49 | 0.85 |  |  |
+| dfstp_1 | CLK capacitance | fF | 2.75 | 2.04 | 1.35 |  |  |
+| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 399.0 | 597.4 | 0.67 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 346.7 | 474.2 | 0.73 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 528.0 | 719.5 | 0.73 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 433.6 | 533.1 | 0.81 | <= 1.10 x kit | meets |
+| dfbbp_1 | setup, D rising | ps | 308 | 73 | 4.20 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | setup, D falling | ps | 334 | 220 | 1.52 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | hold, D rising | ps | -76 | -56 | - |  |  |
+| dfbbp_1 | hold, D falling | ps | -157 | -108 | - |  |  |
+| dfbbp_1 | RESET_B to Q (fall) | ps | 539.5 | 388.2 | 1.39 |  |  |
+| dfbbp_1 | SET_B to Q (rise) | ps | 350.4 | 376.7 | 0.93 |  |  |
+| dfbbp_1 | energy per cycle, D toggling | fJ | 126.41 | 112.85 | 1.12 |  |  |
+| dfbbp_1 | energy per cycle, D still | fJ | 56.16 | 41.84 | 1.34 |  |  |
+| dfbbp_1 | leakage, Q = 0 | pW | 21.8 | 21.7 | 1.01 |  |  |
+| dfbbp_1 | leakage, Q = 1 | pW | 15.5 | 23.8 | 0.65 |  |  |
+| dfbbp_1 | leakage, mean | pW | 18.7 | 22.7 | 0.82 | < kit | meets |
+| dfbbp_1 | D capacitance | fF | 2.12 | 1.81 | 1.17 |  |  |
+| dfbbp_1 | CLK capacitance | fF | 2.75 | 2.06 | 1.33 |  |  |
 
 ## ss (1.60 V, 100 C)
 
 | cell | quantity | unit | ours | kit | ours / kit | aim | verdict |
 |---|---|---|---:|---:|---:|---|---|
-| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 613.8 | 595.6 | 1.03 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 594.7 | 642.8 | 0.93 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 786.0 | 767.6 | 1.02 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 688.1 | 748.9 | 0.92 | <= 1.10 x kit | meets |
-| dfrtp_1 | setup, D rising | ps | 568 | 154 | 3.70 | <= kit + 10 % of kit | misses |
-| dfrtp_1 | setup, D falling | ps | 340 | 239 | 1.42 | <= kit + 10 % of kit | misses |
-| dfrtp_1 | hold, D rising | ps | -325 | -85 | - |  |  |
-| dfrtp_1 | hold, D falling | ps | -250 | -64 | - |  |  |
-| dfrtp_1 | RESET_B to Q (fall) | ps | 249.9 | 335.0 | 0.75 |  |  |
-| dfrtp_1 | energy per cycle, D toggling | fJ | 81.74 | 62.56 | 1.31 |  |  |
-| dfrtp_1 | energy per cycle, D still | fJ | 38.18 | 28.37 | 1.35 |  |  |
-| dfrtp_1 | leakage, Q = 0 | pW | 26.7 | 21.0 | 1.27 |  |  |
-| dfrtp_1 | leakage, Q = 1 | pW | 32.0 | 28.8 | 1.11 |  |  |
-| dfrtp_1 | leakage, mean | pW | 29.3 | 24.9 | 1.18 | < kit | misses |
-| dfrtp_1 | D capacitance | fF | 1.92 | 2.23 | 0.86 |  |  |
-| dfrtp_1 | CLK capacitance | fF | 2.69 | 1.90 | 1.42 |  |  |
-| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 622.8 | 608.8 | 1.02 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 612.8 | 689.4 | 0.89 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 726.0 | 709.0 | 1.02 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 676.3 | 767.6 | 0.88 | <= 1.10 x kit | meets |
-| dfrtp_2 | setup, D rising | ps | 567 | 152 | 3.72 | <= kit + 10 % of kit | misses |
-| dfrtp_2 | setup, D falling | ps | 340 | 237 | 1.43 | <= kit + 10 % of kit | misses |
-| dfrtp_2 | hold, D rising | ps | -325 | -85 | - |  |  |
-| dfrtp_2 | hold, D falling | ps | -250 | -64 | - |  |  |
-| dfrtp_2 | RESET_B to Q (fall) | ps | 266.5 | 380.1 | 0.70 |  |  |
-| dfrtp_2 | energy per cycle, D toggling | fJ | 85.56 | 66.34 | 1.29 |  |  |
-| dfrtp_2 | energy per cycle, D still | fJ | 38.19 | 28.37 | 1.35 |  |  |
-| dfrtp_2 | leakage, Q = 0 | pW | 26.0 | 20.3 | 1.28 |  |  |
-| dfrtp_2 | leakage, Q = 1 | pW | 35.8 | 32.7 | 1.10 |  |  |
-| dfrtp_2 | leakage, mean | pW | 30.9 | 26.5 | 1.17 | < kit | misses |
-| dfrtp_2 | D capacitance | fF | 1.92 | 2.23 | 0.86 |  |  |
-| dfrtp_2 | CLK capacitance | fF | 2.69 | 1.90 | 1.42 |  |  |
-| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 527.8 | 856.1 | 0.62 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 473.6 | 611.6 | 0.77 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 705.7 | 1023.6 | 0.69 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 595.5 | 698.6 | 0.85 | <= 1.10 x kit | meets |
-| dfstp_1 | setup, D rising | ps | 186 | 113 | 1.65 | <= kit + 10 % of kit | misses |
-| dfstp_1 | setup, D falling | ps | 526 | 160 | 3.29 | <= kit + 10 % of kit | misses |
-| dfstp_1 | hold, D rising | ps | -86 | -70 | - |  |  |
-| dfstp_1 | hold, D falling | ps | -268 | -13 | - |  |  |
-| dfstp_1 | SET_B to Q (rise) | ps | 469.6 | 516.6 | 0.91 |  |  |
-| dfstp_1 | energy per cycle, D toggling | fJ | 76.91 | 67.67 | 1.14 |  |  |
-| dfstp_1 | energy per cycle, D still | fJ | 38.50 | 28.15 | 1.37 |  |  |
-| dfstp_1 | leakage, Q = 0 | pW | 26.5 | 32.0 | 0.83 |  |  |
-| dfstp_1 | leakage, Q = 1 | pW | 27.9 | 27.6 | 1.01 |  |  |
-| dfstp_1 | leakage, mean | pW | 27.2 | 29.8 | 0.91 | < kit | meets |
-| dfstp_1 | D capacitance | fF | 2.30 | 2.37 | 0.97 |  |  |
-| dfstp_1 | CLK capacitance | fF | 2.69 | 1.89 | 1.42 |  |  |
-| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 585.1 | 888.1 | 0.66 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 516.1 | 740.0 | 0.70 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 758.4 | 1054.1 | 0.72 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 630.3 | 826.8 | 0.76 | <= 1.10 x kit | meets |
-| dfbbp_1 | setup, D rising | ps | 521 | 138 | 3.79 | <= kit + 10 % of kit | misses |
-| dfbbp_1 | setup, D falling | ps | 562 | 372 | 1.51 | <= kit + 10 % of kit | misses |
-| dfbbp_1 | hold, D rising | ps | -108 | -107 | - |  |  |
-| dfbbp_1 | hold, D falling | ps | -249 | -198 | - |  |  |
-| dfbbp_1 | RESET_B to Q (fall) | ps | 788.5 | 562.1 | 1.40 |  |  |
-| dfbbp_1 | SET_B to Q (rise) | ps | 531.6 | 589.3 | 0.90 |  |  |
-| dfbbp_1 | energy per cycle, D toggling | fJ | 95.05 | 83.59 | 1.14 |  |  |
-| dfbbp_1 | energy per cycle, D still | fJ | 40.80 | 28.53 | 1.43 |  |  |
-| dfbbp_1 | leakage, Q = 0 | pW | 36.6 | 35.8 | 1.02 |  |  |
-| dfbbp_1 | leakage, Q = 1 | pW | 34.6 | 50.6 | 0.68 |  |  |
-| dfbbp_1 | leakage, mean | pW | 35.6 | 43.2 | 0.82 | < kit | meets |
-| dfbbp_1 | D capacitance | fF | 2.30 | 1.72 | 1.34 |  |  |
-| dfbbp_1 | CLK capacitance | fF | 2.69 | 1.90 | 1.42 |  |  |
+| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 648.2 | 632.4 | 1.03 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 644.4 | 711.3 | 0.91 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 822.9 | 806.2 | 1.02 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 740.3 | 819.9 | 0.90 | <= 1.10 x kit | meets |
+| dfrtp_1 | setup, D rising | ps | 609 | 162 | 3.75 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | setup, D falling | ps | 368 | 220 | 1.67 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | hold, D rising | ps | -352 | -88 | - |  |  |
+| dfrtp_1 | hold, D falling | ps | -271 | -48 | - |  |  |
+| dfrtp_1 | RESET_B to Q (fall) | ps | 251.5 | 356.2 | 0.71 |  |  |
+| dfrtp_1 | energy per cycle, D toggling | fJ | 88.40 | 69.66 | 1.27 |  |  |
+| dfrtp_1 | energy per cycle, D still | fJ | 42.41 | 33.80 | 1.25 |  |  |
+| dfrtp_1 | leakage, Q = 0 | pW | 26.6 | 20.8 | 1.28 |  |  |
+| dfrtp_1 | leakage, Q = 1 | pW | 31.9 | 28.7 | 1.11 |  |  |
+| dfrtp_1 | leakage, mean | pW | 29.3 | 24.7 | 1.18 | < kit | misses |
+| dfrtp_1 | D capacitance | fF | 1.94 | 2.10 | 0.92 |  |  |
+| dfrtp_1 | CLK capacitance | fF | 2.70 | 2.03 | 1.33 |  |  |
+| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 659.6 | 646.7 | 1.02 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 663.8 | 759.1 | 0.87 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 765.7 | 749.3 | 1.02 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 729.6 | 839.6 | 0.87 | <= 1.10 x kit | meets |
+| dfrtp_2 | setup, D rising | ps | 606 | 161 | 3.77 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | setup, D falling | ps | 366 | 217 | 1.69 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | hold, D rising | ps | -352 | -88 | - |  |  |
+| dfrtp_2 | hold, D falling | ps | -271 | -48 | - |  |  |
+| dfrtp_2 | RESET_B to Q (fall) | ps | 266.9 | 401.8 | 0.66 |  |  |
+| dfrtp_2 | energy per cycle, D toggling | fJ | 92.30 | 73.41 | 1.26 |  |  |
+| dfrtp_2 | energy per cycle, D still | fJ | 42.44 | 33.82 | 1.25 |  |  |
+| dfrtp_2 | leakage, Q = 0 | pW | 25.9 | 20.2 | 1.29 |  |  |
+| dfrtp_2 | leakage, Q = 1 | pW | 35.7 | 32.6 | 1.10 |  |  |
+| dfrtp_2 | leakage, mean | pW | 30.8 | 26.4 | 1.17 | < kit | misses |
+| dfrtp_2 | D capacitance | fF | 1.94 | 2.10 | 0.92 |  |  |
+| dfrtp_2 | CLK capacitance | fF | 2.70 | 2.03 | 1.33 |  |  |
+| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 569.2 | 932.4 | 0.61 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 488.1 | 664.8 | 0.73 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 756.1 | 1100.8 | 0.69 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 622.9 | 752.8 | 0.83 | <= 1.10 x kit | meets |
+| dfstp_1 | setup, D rising | ps | 202 | 121 | 1.66 | <= kit + 10 % of kit | misses |
+| dfstp_1 | setup, D falling | ps | 565 | 146 | 3.86 | <= kit + 10 % of kit | misses |
+| dfstp_1 | hold, D rising | ps | -94 | -78 | - |  |  |
+| dfstp_1 | hold, D falling | ps | -284 | -1 | - |  |  |
+| dfstp_1 | SET_B to Q (rise) | ps | 488.4 | 550.2 | 0.89 |  |  |
+| dfstp_1 | energy per cycle, D toggling | fJ | 83.50 | 74.21 | 1.13 |  |  |
+| dfstp_1 | energy per cycle, D still | fJ | 42.76 | 33.07 | 1.29 |  |  |
+| dfstp_1 | leakage, Q = 0 | pW | 26.3 | 31.8 | 0.83 |  |  |
+| dfstp_1 | leakage, Q = 1 | pW | 27.7 | 27.5 | 1.01 |  |  |
+| dfstp_1 | leakage, mean | pW | 27.0 | 29.7 | 0.91 | < kit | meets |
+| dfstp_1 | D capacitance | fF | 2.04 | 2.43 | 0.84 |  |  |
+| dfstp_1 | CLK capacitance | fF | 2.70 | 1.99 | 1.35 |  |  |
+| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 626.4 | 962.1 | 0.65 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 527.4 | 769.7 | 0.69 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 807.7 | 1128.9 | 0.72 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 653.8 | 857.1 | 0.76 | <= 1.10 x kit | meets |
+| dfbbp_1 | setup, D rising | ps | 581 | 136 | 4.27 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | setup, D falling | ps | 598 | 388 | 1.54 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | hold, D rising | ps | -127 | -105 | - |  |  |
+| dfbbp_1 | hold, D falling | ps | -229 | -180 | - |  |  |
+| dfbbp_1 | RESET_B to Q (fall) | ps | 835.1 | 590.7 | 1.41 |  |  |
+| dfbbp_1 | SET_B to Q (rise) | ps | 548.0 | 609.8 | 0.90 |  |  |
+| dfbbp_1 | energy per cycle, D toggling | fJ | 101.24 | 89.83 | 1.13 |  |  |
+| dfbbp_1 | energy per cycle, D still | fJ | 45.29 | 33.52 | 1.35 |  |  |
+| dfbbp_1 | leakage, Q = 0 | pW | 36.5 | 35.7 | 1.02 |  |  |
+| dfbbp_1 | leakage, Q = 1 | pW | 34.4 | 50.5 | 0.68 |  |  |
+| dfbbp_1 | leakage, mean | pW | 35.4 | 43.1 | 0.82 | < kit | meets |
+| dfbbp_1 | D capacitance | fF | 2.08 | 1.75 | 1.18 |  |  |
+| dfbbp_1 | CLK capacitance | fF | 2.70 | 2.02 | 1.34 |  |  |
 
 ## Verdict against the aims
 
@@ -192,4 +192,4 @@ Written by `make report-flops` (char/flops.tcl, char/flops.mk); every figure bel
 | dfstp_1 | misses | meets | meets | misses (2 of 2) | misses (2 of 2) | meets | meets |
 | dfbbp_1 | misses | meets | meets | misses (2 of 2) | misses (2 of 2) | meets | meets |
 
-Run time: 218.6 s for the make target (ngspice sessions, run at once: tt 213.2 s, ss 210.9 s); cells already built are not rebuilt.
+Run time: 434.2 s for the make target (ngspice sessions, run at once: tt 419.8 s, ss 389.7 s); cells already built are not rebuilt.
