@@ -50,6 +50,20 @@ step ring_placement
 set fixed [place_rings $block $::RINGPLACE]
 puts "hand-placed and fixed: [llength $fixed] ring cells"
 foreach i $fixed { set_dont_touch [$i getName] }
+# cells that must be placed alike (the clock generator's matched lines, blocks/chains/config.tcl ALIKE)
+if {[info exists ::ALIKE]} {
+    set bad [check_alike $block $::ALIKE]
+    if {[llength $bad]} { die "hand-placed twins not alike: [lindex $bad 0] ([llength $bad] pairs)" }
+    puts "hand-placed alike: [llength $::ALIKE] groups"
+}
+# nets the resizer must not buffer (glob patterns)
+if {[dict exists $::BLOCK dont_touch_nets]} {
+    set n 0
+    foreach net [$block getNets] {
+        foreach p [dict get $::BLOCK dont_touch_nets] { if {[string match $p [$net getName]]} { set_dont_touch [$net getName]; incr n; break } }
+    }
+    puts "hand-placed dont_touch nets: $n"
+}
 
 step pdn
 dont_touch_lifted { source $::ROOT/blocks/platform/pdn.tcl }

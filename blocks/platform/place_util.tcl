@@ -51,8 +51,8 @@ proc row_spans {block row} {
 
 # hand-place each ring: for every {prefix row col} its stages <prefix>s0.. then its tap buffer <prefix>ck (or,
 # when the first field is a list of instance names, those in order),
-# side by side from site column COL of row ROW, stepping over taps, going on in the next row when one is full.
-# Returns the instances, placed FIRM.
+# side by side from site column COL of row ROW (@INST: from the x of instance INST, placed before), stepping
+# over taps, going on in the next row when one is full.  Returns the instances, placed FIRM.
 proc place_rings {block table} {
     set rows [lsort -command {apply {{a b} {expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}}}} [$block getRows]]
     set site [um [dict get $::T track_x]]
@@ -75,7 +75,7 @@ proc place_rings {block table} {
                 if {$r >= [llength $rows]} { die "ring $pre does not fit in the core" }
                 set row [lindex $rows $r]
                 lassign [$row getOrigin] x0 y0
-                if {$x < 0} { set x [expr {$x0 + $col * $site}] }
+                if {$x < 0} { set x [col_x $block $col $x0 $site] }
                 foreach s [row_spans $block $row] {
                     lassign $s a b
                     if {$x < $b && $x + $w > $a} { set x $b }
@@ -93,6 +93,33 @@ proc place_rings {block table} {
     }
     set ::RINGS [lmap i $placed {list [$i getName] [[$i getMaster] getName] [$i getLocation] [$i getOrient]}]
     return $placed
+}
+
+# x of a start column: a site number, or @INST (that placed instance's x)
+proc col_x {block col x0 site} {
+    if {[string index $col 0] ne "@"} { return [expr {$x0 + $col * $site}] }
+    set i [$block findInst [string range $col 1 end]]
+    if {$i eq "NULL" || ![$i isPlaced]} { die "no placed instance [string range $col 1 end] to align with" }
+    lindex [$i getLocation] 0
+}
+
+# the pairs of ALIKE ({instances twins what}, what: x and/or orient) whose twin is not at the same x (or in
+# the same orientation): one line each
+proc check_alike {block alike} {
+    set bad {}
+    foreach a $alike {
+        lassign $a as bs what
+        if {[llength $as] != [llength $bs]} { lappend bad "[llength $as] instances against [llength $bs]"; continue }
+        foreach an $as bn $bs {
+            set i [$block findInst $an]; set j [$block findInst $bn]
+            if {$i eq "NULL" || $j eq "NULL"} { lappend bad "$an/$bn: no such instance"; continue }
+            if {"x" in $what && [lindex [$i getLocation] 0] != [lindex [$j getLocation] 0]} {
+                lappend bad "$an x [lindex [$i getLocation] 0], $bn x [lindex [$j getLocation] 0]"
+            }
+            if {"orient" in $what && [$i getOrient] ne [$j getOrient]} { lappend bad "$an [$i getOrient], $bn [$j getOrient]" }
+        }
+    }
+    return $bad
 }
 
 # run BODY with set_dont_touch lifted from the hand-placed cells (global_connect skips dont_touch cells'
