@@ -9,6 +9,11 @@
 #   tclsh pipeline/gen.tcl cells ?VERILOG?               the library cells the generator uses (for make)
 #   tclsh pipeline/gen.tcl netlist OUT.spice ?VERILOG?   .subckt clkgen2ph (ports: its bits, then vdd) with
 #                                                        the cells' RC subckts, for other benches
+#   tclsh pipeline/gen.tcl block CORNER OUTDIR DESC ?TAPS?   the taps of the generator inside a routed block's
+#                                                        RC extraction, DESC its description (file subckt, portmap
+#                                                        from the bench's nodes to its ports, tie: other ports
+#                                                        -> 0 | 1; blocks/chains/describe.tcl chains_gen.tcl),
+#                                                        no CLOAD (the block's own clock load)
 # env BUILD (default build), MODELS (default $BUILD/models), SUBST ("cell=netlist ..." replacing extractions).
 #
 # Bench: CK is an ideal 50 % clock at FREQ (edges SLEW), each output loaded by CLOAD (the CLK pins of one
@@ -76,7 +81,7 @@ proc deck {corner net taps} {
     append d [dict get $net text]
     append d "VCK CK 0 PULSE(0 $vdd 0 $s $s [expr {$T/2 - $s}] $T)\n"
     foreach b $bits { append d "VD_$b D_$b 0 DC 0\nVS_$b S_$b 0 DC 0\n" }
-    foreach o {CLK1 CLK2} { append d "C$o $o 0 [p CLOAD]\n" }
+    if {[p CLOAD] > 0} { foreach o {CLK1 CLK2} { append d "C$o $o 0 [p CLOAD]\n" } }
     set from [expr {$tstop - $T}]
     set h [expr {$vdd / 2}]
     # every edge of each kind (rise=1 ...), the last two are taken (edges ask for more than there are fail quietly)
@@ -165,7 +170,7 @@ proc run {corner dir {vfile ""} {only ""}} {
         if {[llength $taps] != [llength $only]} { die "unknown tap in '$only' (taps: [lmap t [taps] {lindex $t 0}])" }
     }
     file mkdir $dir
-    set net [gen_spec_net $vfile]
+    set net [expr {[info exists ::BLOCKNET] ? $::BLOCKNET : [gen_spec_net $vfile]}]
     spit $dir/gen.cir [deck $corner $net $taps]
     spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     puts "gen $corner: [llength [runs $taps]] runs for [llength $taps] taps, [dict get $net ninst] cells (one ngspice session)"
@@ -189,6 +194,25 @@ proc run {corner dir {vfile ""} {only ""}} {
     puts -nonewline $out
     if {$rc} { die "ngspice failed: $msg (see $dir/ngspice.log)" }
     puts "gen $corner: [llength $taps] taps, ngspice ${secs} s"
+}
+
+# the generator inside a routed block (mode block): the bench's net dict from the block's description
+proc block_net {desc} {
+    set d [regsub -all -line {^#.*$} [gn_slurp $desc] ""]
+    foreach k {file subckt portmap} { if {![dict exists $d $k]} { die "$desc has no $k" } }
+    lassign [gn_read_subckt [dict get $d file] [dict get $d subckt]] ports body
+    set pm [dict get $d portmap]
+    set tie [expr {[dict exists $d tie] ? [dict get $d tie] : {}}]
+    foreach b {CK D_0 D_1 D_2 S_0 S_1 S_2 CLK1 CLK2 vdd 0} { if {![dict exists $pm $b]} { die "$desc maps no port to $b" } }
+    set nodes {}
+    foreach p $ports {
+        set i [lsearch -exact [dict values $pm] $p]
+        if {$i >= 0} { lappend nodes [lindex [dict keys $pm] $i]
+        } elseif {[dict exists $tie $p]} { lappend nodes [expr {[dict get $tie $p] ? "vdd" : "0"}]
+        } else { lappend nodes blk_$p }
+    }
+    set sub [dict get $d subckt]
+    dict create text ".subckt $sub $ports\n$body.ends\nXblk $nodes $sub\n" ninst "block [dict get $d file]"
 }
 
 # the end taps at STEP and at STEP / 10, both corners given: the largest difference of each column
@@ -233,6 +257,15 @@ switch -- $mode {
     check   { if {[llength $args] < 2} { die "usage: gen.tcl check ?-damaged? REF.md CORNER=DIR ..." }; check {*}$args }
     cells   { puts [gen_cells {*}$args] }
     stepcheck { if {[llength $args] != 2} { die "usage: gen.tcl stepcheck CORNER OUTDIR" }; stepcheck {*}$args }
+    block   {
+        if {[llength $args] < 3} { die "usage: gen.tcl block CORNER OUTDIR DESC ?TAPS?" }
+        lassign $args corner dir desc only
+        set BLOCKNET [block_net $desc]
+        dict set P CLOAD 0
+        # two periods more to settle: in the block the last edges still moved 1.2 ps a period at TSTOP
+        dict for {c v} $CORNERS { dict set CORNERS $c [lreplace $v 2 2 [expr {[lindex $v 2] + 2.0 / [p FREQ]}]] }
+        run $corner $dir "" $only
+    }
     netlist { if {[llength $args] < 1} { die "usage: gen.tcl netlist OUT.spice ?VERILOG?" }; netlist {*}$args }
     default { die "usage: gen.tcl run|table|check|cells|netlist ... (see the head of pipeline/gen.tcl)" }
 }

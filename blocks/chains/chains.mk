@@ -4,10 +4,13 @@
 # proof on it.  Included by the Makefile after blocks/block.mk (uses B T R CELLS LIB LIB_TT GUARD MODELS MAGIC).
 #   make chains      build and check the block only (the same checks as in make test)
 #   build/chains/block/chains_dom.tcl, chains_ilp.tcl    the descriptions: PIPE_SOURCE=block PIPE_BLOCK_DOM=...
+#                    (on chains_rc_ideal.spice: the clock generator cut off, CLK1 and CLK2 for ideal sources)
+#   make chains-gen-taps   the generator's taps D0 D3 D7 S0 S7 at tt on the block's RC extraction, the chains
+#                    as its load (pipeline/gen.tcl block; not part of make test): build/chains/gen_block/tt/taps.txt
 CHB     := $(B)/chains
 CHD     := $(CHB)/block
 TC      := $(T)/chains
-CH_SRC  := $(wildcard blocks/chains/* blocks/*.tcl blocks/*.sh blocks/platform/*) pipeline/chain.tcl
+CH_SRC  := $(wildcard blocks/chains/* blocks/*.tcl blocks/*.sh blocks/platform/*) pipeline/chain.tcl pipeline/gen.v pipeline/gen_net.tcl
 CH_ENV  := BLOCKDIR=blocks/chains CELLDIR=$(B)/cells CELLS="$(CELLS)" LEF=$(B)/views/$(LIB).lef LIB_TT=$(LIB_TT) MODELS=$(MODELS)
 CH_IN   := $(B)/views/$(LIB).lef $(foreach c,$(CELLS),$(B)/cells/$(c)/done) $(CH_SRC) cells/cells.list
 CHS     := blocks/block.sh
@@ -16,11 +19,16 @@ CHX     := blocks/chains/chains.sh
 CHAINS_TESTS := $(foreach s,verilog route merge extract schematic drc_magic drc_klayout lvs sim rc rc_check describe tran,$(TC)/$(s).res) \
                 $(TC)/case_ilp_clk_cut_build.res $(TC)/case_ilp_clk_cut_lvs.res $(TC)/case_ilp_clk_cut_tran.res \
                 $(TC)/case_spacing_magic.res $(TC)/case_spacing_klayout.res $(TC)/case_sim_skip.res \
-                $(TC)/case_rc_probe_off.res $(TC)/case_describe_no_dyn.res $(foreach k,$(RC_DAMAGE),$(TC)/case_rc_check_$(k).res)
+                $(TC)/case_rc_probe_off.res $(TC)/case_describe_no_dyn.res $(foreach k,$(RC_DAMAGE),$(TC)/case_rc_check_$(k).res) \
+                $(TC)/case_gen_sel_swap_sim.res $(TC)/case_describe_gen_driver.res \
+                $(TC)/library_used.res $(TC)/case_library_unused.res
 TESTS += $(CHAINS_TESTS)
 tests-run: $(CHAINS_TESTS)
 
-.PHONY: chains
+.PHONY: chains chains-gen-taps
+chains-gen-taps: $(TC)/describe.res $(MODELS)/tt.spice
+	@rm -rf $(CHB)/gen_block/tt
+	@env BUILD=$(B) MODELS=$(MODELS) tclsh pipeline/gen.tcl block tt $(CHB)/gen_block/tt $(CHD)/chains_gen.tcl "D0 D3 D7 S0 S7"
 chains:
 	@rm -rf $(TC)
 	@$(MAKE) -f $(firstword $(MAKEFILE_LIST)) -k $(CHAINS_TESTS)
@@ -107,8 +115,40 @@ $(TC)/case_rc_probe_off.res: $(TC)/rc.res
 # the block descriptions from an RC netlist that lost the ILP chain's stage-7 DYN name
 CHN := $(CHB)/case_describe_no_dyn
 $(TC)/case_describe_no_dyn.res: $(TC)/describe.res
-	@rm -rf $(CHN); mkdir -p $(CHN)/rc
+	@rm -rf $(CHN); mkdir -p $(CHN)/rc; ln -s $(CHD)/chains_sch.spice $(CHN)/chains_sch.spice
 	@sed -E 's/\bilp_dyn7\b/ilp_node7/g' $(CHD)/rc/chains_rc.spice > $(CHN)/rc/chains_rc.spice
 	@cmp -s $(CHD)/rc/chains_rc.spice $(CHN)/rc/chains_rc.spice && rm $(CHN)/rc/chains_rc.spice || true
 	@$(R) --expect-fail chains/case_describe_no_dyn $(GUARD) pass:$(TC)/describe.res $(CHN)/rc/chains_rc.spice -- \
 	  blocks/expect_rule.sh '^error: .*no node ilp_dyn7' env $(CH_ENV) $(CHX) describe $(CHN)
+
+# the block's netlist (unrouted: gen_verilog.tcl) with the damaged generator of gen/case_sel_swap (select bits
+# 0 and 2 swapped in every delay line): iverilog must find its taps wrong
+CHG := $(CHB)/case_gen_sel_swap_sim
+$(TC)/case_gen_sel_swap_sim.res: $(TC)/sim.res $(GEN_SWAP)/gen.v
+	@rm -rf $(CHG); mkdir -p $(CHG)/route
+	@env $(CH_ENV) GEN_V=$(GEN_SWAP)/gen.v tclsh blocks/chains/gen_verilog.tcl cells/cells.list $(CHG)/route/chains.v > /dev/null || true
+	@$(R) --expect-fail chains/case_gen_sel_swap_sim $(GUARD) pass:$(TC)/sim.res $(CHG)/route/chains.v -- \
+	  blocks/expect_rule.sh '^FAIL generator D=' env $(CH_ENV) $(CHX) sim $(CHG)
+
+# the RC netlist with the gate of one of the generator's output transistors (a drain on CLK1) renamed off its
+# net: the cut must leave that driver and say so
+CHR := $(CHB)/case_describe_gen_driver
+$(TC)/case_describe_gen_driver.res: $(TC)/describe.res
+	@rm -rf $(CHR); mkdir -p $(CHR)/rc; ln -s $(CHD)/chains_sch.spice $(CHR)/chains_sch.spice
+	@awk '!done && /^X/ && ($$2 ~ /^CLK1(\.|$$)/ || $$4 ~ /^CLK1(\.|$$)/) { $$3 = "cut_" $$3; done = 1 } { print }' \
+	  $(CHD)/rc/chains_rc.spice > $(CHR)/rc/chains_rc.spice
+	@cmp -s $(CHD)/rc/chains_rc.spice $(CHR)/rc/chains_rc.spice && rm $(CHR)/rc/chains_rc.spice || true
+	@$(R) --expect-fail chains/case_describe_gen_driver $(GUARD) pass:$(TC)/describe.res $(CHR)/rc/chains_rc.spice -- \
+	  blocks/expect_rule.sh '^error: .*CLK1 is still driven' env $(CH_ENV) $(CHX) describe $(CHR)
+
+# every library cell is placed in ro_div or chains; the damaged case: chains' cell counts without dlyinv_1
+$(TC)/library_used.res: $(TB)/route.res $(TC)/route.res cells/cells.list tests/library_used.tcl
+	@$(R) chains/library_used tclsh tests/library_used.tcl cells/cells.list ro_div=$(BKD)/route/stats.tcl chains=$(CHD)/route/stats.tcl
+CHU := $(CHB)/case_library_unused
+$(TC)/case_library_unused.res: $(TC)/library_used.res
+	@rm -rf $(CHU); mkdir -p $(CHU)
+	@sed -E 's/ sky130_lp_sc_12t__dlyinv_1 [0-9]+//' $(CHD)/route/stats.tcl > $(CHU)/stats.tcl
+	@cmp -s $(CHD)/route/stats.tcl $(CHU)/stats.tcl && rm $(CHU)/stats.tcl || true
+	@$(R) --expect-fail chains/case_library_unused $(GUARD) pass:$(TC)/library_used.res $(CHU)/stats.tcl -- \
+	  blocks/expect_rule.sh '^error: no block uses dlyinv_1 ' tclsh tests/library_used.tcl cells/cells.list \
+	  ro_div=$(BKD)/route/stats.tcl chains=$(CHU)/stats.tcl

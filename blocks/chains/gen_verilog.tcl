@@ -1,25 +1,37 @@
 # tclsh blocks/chains/gen_verilog.tcl CELLS_LIST OUT.v : the structural Verilog of the chains block, from
-# pipeline/chain.tcl chain_cells (launch dfbbp) and the block's net names in config.tcl.
+# pipeline/chain.tcl chain_cells (launch dfbbp) and the block's net names in config.tcl; with CLKGEN 1 the
+# clock generator's leaf cells (pipeline/gen.v flattened by pipeline/gen_net.tcl) drive CLK1 and CLK2.
 source [file join [file dirname [info script]] config.tcl]
+source [file join [file dirname [info script]] .. .. pipeline gen_net.tcl]
 proc die {m} { puts stderr "error: $m"; exit 1 }
 if {[llength $argv] != 2} { die "usage: gen_verilog.tcl CELLS_LIST OUT.v" }
 lassign $argv list out
 set fh [open $list]; set cells [lsearch -all -inline -not -regexp [split [read $fh] \n] {^#|^$}]; close $fh
-if {$::CLKGEN} { die "CLKGEN 1: the clock generator clkgen2ph is not wired into the chains block yet" }
 set V {}; set wires {}; set ins {}; set outs {}
+proc cell_inst {cell name pins} {
+    if {$cell ni $::cells} { die "$cell is not in the cell list" }
+    append ::V "  ${::LIB}__$cell $name ([join [lmap {p n} $pins {string cat . $p ( $n )}] {, }]);\n"
+    foreach {p n} $pins { lappend ::wires $n }
+}
+if {$::CLKGEN} {
+    # the generator flat: its top ports are the block's nets (config.tcl GEN ports), every inner net and
+    # instance gets the prefix
+    set g $::GEN
+    if {[catch {
+        set mods [vl_read [dict get $g file]]
+        set leaves [vl_flatten $mods [dict get $g top] [dict get $g prefix] [dict get $g ports]]
+    } r]} { die "generator [dict get $g file]: $r" }
+    foreach l $leaves {
+        lassign $l path cell pins
+        cell_inst $cell [gn_flat $path] $pins
+    }
+}
 foreach fam [dict get $::BLOCK families] {
     foreach p $::CHAIN_INPUTS { lappend ins [string map [list F_ ${fam}_] $p] }
     foreach p $::CHAIN_OUTPUTS { lappend outs [string map [list F_ ${fam}_] $p] }
     foreach c [chain_cells $fam dfbbp] {
         lassign $c name cell conn
-        if {$cell ni $cells} { die "$cell is not in $list" }
-        set pins {}
-        dict for {pin role} $conn {
-            set net [chain_net $fam $role]
-            lappend pins ".$pin\($net\)"
-            lappend wires $net
-        }
-        append V "  ${::LIB}__$cell [chain_inst $fam $name] ([join $pins {, }]);\n"
+        cell_inst $cell [chain_inst $fam $name] [dict map {pin role} $conn {chain_net $fam $role}]
     }
 }
 set ins [lsort -unique $ins]

@@ -118,6 +118,18 @@ iverilog on the routed netlist, and the RC extraction the sweep harness reads:
 the ideal launch cannot drive it). A tt ngspice run through those descriptions carries a 1 through all ten
 stages of each chain.
 
+The two-phase clock generator (`pipeline/gen.v`, `blocks/chains/config.tcl` CLKGEN 1) sits in the same block:
+its cells flat (`gen_<path>`), hand-placed and dont_touch, the two phases mirrored about the chain rows and every
+cell at its twin's x (the flow checks it, `ALIKE`), each phase's duty line under its reference line. Block
+pins: CK, D0-D2 (duty code), S0-S2 (skew code), each chain's launch and capture flop clocks, D, SET_B, RESET_B
+and Q. CLK1 and CLK2 are inner nets, named by probes at the generator's output pins. `describe` writes the
+chains' descriptions on `rc/chains_rc_ideal.spice`, the RC netlist without the generator's transistors
+(checked: as many as its schematic instances hold, CLK1 and CLK2 left on gates only), so the sweep harness
+drives CLK1 and CLK2 from ideal sources at any duty and skew; `chains_gen.tcl` describes the whole netlist for
+`make chains-gen-taps` (the generator's taps with the chains as its load). iverilog checks the generator's
+Verilog too: with the delay inverter's delay set by its S pin every duty and skew code gives its exact high
+time and skew (`tb.v`). `chains/library_used` checks that ro_div and chains place every library cell.
+
 ## Two-phase clock generator (`pipeline/gen.v`, top `clkgen2ph`)
 
 From one clock CK it makes CLK1 and CLK2, library cells only: duty code D[2:0] (both phases' overlap) and
