@@ -81,8 +81,9 @@ if {[has_devices $name.ext]} {
     ext2spice -o ${name}_c.spice
     if {[catch {rc_assemble ${name}_r.spice ${name}_c.spice $name.res.ext $out} r]} { die "RC assembly: $r" }
     lassign $r nc total placed lost
-    if {$lost > 0 || abs($placed - $total) > 1e-6 * $total} { die "RC assembly placed $placed fF of $total fF" }
-    puts [format "rc capacitance: %.3f fF extracted, %.3f fF placed on %d capacitors" $total $placed $nc]
+    if {abs($placed - $total) > 1e-6 * $total} { die "RC assembly placed $placed fF of $total fF" }
+    # a wire on no device is kept (LVS judges a cell; its damaged copies must still simulate)
+    puts [format "rc capacitance: %.3f fF extracted, %.3f fF placed on %d capacitors, %.3f fF on wires touching no device" $total $placed $nc $lost]
 } else {
     ext2spice -o $out
 }

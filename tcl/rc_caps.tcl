@@ -89,8 +89,9 @@ proc rc_assemble {rfile cfile resext out} {
     }
     # an end on no resistor network (a supply, a net extresist left whole) is one node; a capacitor with one
     # end on a network is spread over that network's nodes; one between two networks sits at their closest
-    # pair of nodes (where the wires run side by side).  An end on no device's net and no node (a floating
-    # wire) is counted as lost: it would be a node ngspice cannot solve
+    # pair of nodes (where the wires run side by side).  An end on no device's net and no resistor node (a
+    # wire touching no device: a port cut off its gates, a floating piece, as in a damaged cell) stays the
+    # extraction's own node; its capacitance is returned as "floating", for the caller to judge
     set lost 0; set total 0
     foreach c $ccaps {
         lassign $c a b v
@@ -100,10 +101,9 @@ proc rc_assemble {rfile cfile resext out} {
         set ends {}
         foreach n [list $a $b] {
             if {[info exists net($n)]} { lappend ends $net($n) } elseif {[info exists ::rc_up($n)]} { lappend ends [rc_find $n] } \
-                elseif {$n in {VGND VPWR}} { lappend ends $n } else { lappend ends "" }
+                else { lappend ends $n; if {$n ni {VGND VPWR}} { set lost [expr {$lost + $v}] } }
         }
         lassign $ends ra rb
-        if {$ra eq "" || $rb eq ""} { set lost [expr {$lost + $v}]; continue }
         if {[info exists share($ra)] && [info exists share($rb)]} {
             set pairs [list [list [rc_closest $ra $rb] $v]]
         } elseif {[info exists share($ra)] || [info exists share($rb)]} {

@@ -58,7 +58,7 @@ $(B)/cases_seq/%/done: $(MODELS)/%.spice $(SEQ_CASES:%=$(B)/cases/%/done) $(SEQ_
 	@touch $@
 
 # a damaged copy: the Magic edit (with its LVS extraction), then its RC extraction in a fresh Magic
-$(B)/cases/%/done: $(B)/cells/$$(call func,$$*)/done tests/cases/damage.tcl tcl/extract_rc.tcl
+$(B)/cases/%/done: $(B)/cells/$$(call func,$$*)/done tests/cases/damage.tcl tcl/extract_rc.tcl tcl/rc_caps.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
 	@CASE=$* CELLDIR=$(B)/cells OUT=$(@D) $(MAGIC) tests/cases/damage.tcl > $(@D)/damage.log 2>&1 || { tail -3 $(@D)/damage.log; exit 1; }
 	@CELL=$(call func,$*) DIR=$(@D) $(MAGIC) tcl/extract_rc.tcl > $(@D)/rc.log 2>&1 || { tail -3 $(@D)/rc.log; exit 1; }

@@ -49,7 +49,7 @@ ext2spice -o ${top}_c.spice
 source [file join $here .. .. tcl rc_caps.tcl]
 if {[catch {rc_assemble ${top}_r.spice ${top}_c.spice ${top}_rc.res.ext ${top}_rc.spice} r]} { die "RC assembly: $r" }
 lassign $r nc total placed lost
-puts [format "rc capacitance: %.1f fF extracted, %.1f fF placed on %d capacitors, %.3f fF on no net" $total $placed $nc $lost]
+puts [format "rc capacitance: %.1f fF extracted, %.1f fF placed on %d capacitors, %.3f fF on wires touching no device" $total $placed $nc $lost]
 if {$lost > 0 || abs($placed - $total) > 1e-6 * $total} { die "RC assembly placed $placed fF of $total fF" }
 set fh [open ${top}_rc.spice]; set t [read $fh]; close $fh
 # every probe must name a node of the netlist
