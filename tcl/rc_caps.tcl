@@ -55,7 +55,7 @@ proc rc_assemble {rfile cfile resext out} {
         }
     }
     foreach l [rc_read $cfile] {
-        switch -glob -- $l { X* { lappend cdevs $l } C* { lappend ccaps [lrange $l 1 3] } }
+        switch -glob -- $l { X* { lappend cdevs $l } C* { lappend ccaps [list {*}[lsort [lrange $l 1 2]] [lindex $l 3]] } }
     }
     if {[llength $devs] != [llength $cdevs]} {
         return -code error "the two writings differ in device count ([llength $devs], [llength $cdevs])"
@@ -75,7 +75,10 @@ proc rc_assemble {rfile cfile resext out} {
         if {[lindex $l 0] eq "rnode"} { set w([lindex $l 1]) [lindex $l 3]; set ::rc_xy([lindex $l 1]) [lrange $l 4 5] }
     }
     close $fh
-    foreach n [array names ::rc_up] { lappend nodes([rc_find $n]) $n }
+    # Magic writes elements in hash-table order, which moves with the build folder's path: every choice below
+    # (a network's nodes, the tap, the nearest pair on a tie, the order capacitors are summed) goes by sorted
+    # names, so the netlist is the same in any folder
+    foreach n [lsort -dictionary [array names ::rc_up]] { lappend nodes([rc_find $n]) $n }
     foreach r [array names nodes] {
         set sum 0; set best ""; set bw -1
         foreach n $nodes($r) {
@@ -93,7 +96,7 @@ proc rc_assemble {rfile cfile resext out} {
     # wire touching no device: a port cut off its gates, a floating piece, as in a damaged cell) stays the
     # extraction's own node; its capacitance is returned as "floating", for the caller to judge
     set lost 0; set total 0
-    foreach c $ccaps {
+    foreach c [lsort -dictionary $ccaps] {
         lassign $c a b v
         set v [rc_fF $v]
         if {$v == 0} continue
