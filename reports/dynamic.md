@@ -17,15 +17,15 @@ Bench (char/dyn_report.tcl): clock period 4 ns (precharge then evaluation), 100 
 |---|---|---|---|---|---|---|---|
 | dom_buf_1 | 144.2 | 118.4 | 138.5 | 52.05 | 0.00 | 1.753 | 0.974 |
 | dom_ao21_1 | 187.4 | 132.3 | 181.5 | 57.75 | 0.00 | 1.728 | 0.960 |
-| ilp_inv_1 | 133.3 | 122.8 | 194.2 | 24.45 | 46.15 | 1.604 | 0.891 |
-| ilp_aoi21_1 | 133.2 | 122.7 | 255.9 | 33.93 | 46.18 | 1.594 | 0.886 |
+| ilp_inv_1 | 133.1 | 123.0 | 194.3 | 24.46 | 46.15 | 1.604 | 0.891 |
+| ilp_aoi21_1 | 132.8 | 122.9 | 255.9 | 33.95 | 46.18 | 1.595 | 0.886 |
 
 | ss | evaluation ps | precharge ps | data ps | energy, DYN discharged fJ | energy, DYN held fJ | DYN min V | swing x VDD |
 |---|---|---|---|---|---|---|---|
 | dom_buf_1 | 209.1 | 159.0 | 197.5 | 42.19 | 0.01 | 1.552 | 0.970 |
 | dom_ao21_1 | 286.2 | 176.8 | 270.9 | 46.89 | 0.01 | 1.529 | 0.956 |
-| ilp_inv_1 | 191.1 | 163.8 | 291.4 | 19.95 | 37.16 | 1.454 | 0.909 |
-| ilp_aoi21_1 | 191.0 | 163.6 | 412.7 | 27.92 | 37.19 | 1.450 | 0.906 |
+| ilp_inv_1 | 190.9 | 164.0 | 291.6 | 19.96 | 37.16 | 1.454 | 0.909 |
+| ilp_aoi21_1 | 190.5 | 163.8 | 412.7 | 27.93 | 37.19 | 1.450 | 0.906 |
 
 ## Two-phase clock generator taps
 
@@ -33,35 +33,35 @@ Written by `make gen-table` (pipeline/gen.tcl) from `pipeline/gen.v` (top `clkge
 
 Duty sweep `D<k>`: duty code D = k at the skew code S = 4 (the code nearest zero skew at both corners). Skew sweep `S<k>`: skew code S = k at the duty code D = 3.  duty: high time over the period (VDD/2 crossings); overlap: mean high time - T/2, ps; skew: CLK2 against CLK1 (mean of the rising and the falling edges, minus T/2), ps, > 0 when CLK2 is late.  `-`: no clock (a phase does not swing within 10 % of both rails).
 
-Range (from the rows below): at tt duty 49.4-71.1 % (CLK1) in steps of about 31.0 ps, skew -122.7 to 90.7 ps in steps of about 30.5 ps; at ss duty 47.6-79.4 % (CLK1) in steps of about 45.7 ps, skew -167.1 to 99.1 ps in steps of about 38.0 ps.  The paper's windows (Domino 53-61 %, +/-25 ps; ILP 52-76 %, +/-56 ps at 4 GHz) scale with the stage delay.  Our gates' data delays (reports/dynamic.md: 150-280 ps at tt, 215-450 ps at ss into 5 fF) put Domino's overlap limit near 150-210 ps (65-71 %) at tt and 215-300 ps (72-80 %) at ss, within the duty codes; ILP's upper limit may lie beyond the top code (the codes then show ILP still passing there), and the skew codes span about +/-100 ps at tt, +/-130 ps at ss.  3 bits each keep the characterization within make test's time (pipeline/gen.tcl says why).
+Range (from the rows below): at tt duty 50.3-72.7 % (CLK1) in steps of about 32.1 ps, skew -118.2 to 105.9 ps in steps of about 32.0 ps; at ss duty 49.1-81.8 % (CLK1) in steps of about 46.5 ps, skew -161.9 to 114.9 ps in steps of about 39.5 ps.  The paper's windows (Domino 53-61 %, +/-25 ps; ILP 52-76 %, +/-56 ps at 4 GHz) scale with the stage delay.  Our gates' data delays (reports/dynamic.md: 150-280 ps at tt, 215-450 ps at ss into 5 fF) put Domino's overlap limit near 150-210 ps (65-71 %) at tt and 215-300 ps (72-80 %) at ss, within the duty codes; ILP's upper limit may lie beyond the top code (the codes then show ILP still passing there), and the skew codes span about +/-100 ps at tt, +/-130 ps at ss.  3 bits each keep the characterization within make test's time (pipeline/gen.tcl says why).
 
-Independence (measured, from the rows below): at tt the duty sweep moves the skew by 1.9 ps over its 8 codes, the skew sweep moves CLK2's duty by 0.54 % and CLK1's by 0.31 %; at ss the duty sweep moves the skew by 6.3 ps over its 8 codes, the skew sweep moves CLK2's duty by 0.54 % and CLK1's by 0.34 %.
+Independence (measured, from the rows below): at tt the duty sweep moves the skew by 3.7 ps over its 8 codes, the skew sweep moves CLK2's duty by 1.20 % and CLK1's by 0.42 %; at ss the duty sweep moves the skew by 5.3 ps over its 8 codes, the skew sweep moves CLK2's duty by 0.35 % and CLK1's by 0.28 %.
 
 Time step: the runs take STEP 20 ps; `make gen-stepcheck` ran the end taps again at a tenth of it; largest differences:
 
-    stepcheck tt: STEP 20 ps against 2 ps on D0 D7 S0 S7: duty1 0.17 %, duty2 0.34 %, overlap 2.6 ps, skew 1.8 ps
-    stepcheck ss: STEP 20 ps against 2 ps on D0 D7 S0 S7: duty1 0.18 %, duty2 0.18 %, overlap 1.4 ps, skew 1.0 ps
+    stepcheck tt: STEP 20 ps against 2 ps on D0 D7 S0 S7: duty1 0.57 %, duty2 0.79 %, overlap 2.6 ps, skew 3.7 ps
+    stepcheck ss: STEP 20 ps against 2 ps on D0 D7 S0 S7: duty1 0.22 %, duty2 0.09 %, overlap 1.4 ps, skew 1.3 ps
 
 `make test` (gen/taps) re-runs both corners and requires every tap within 1.0 % (duty) and 5.0 ps (overlap, skew) of this table, both duty cycles strictly increasing over the duty sweep, the skew strictly increasing over the skew sweep, and S = 4 the skew code nearest zero.
 
 | tap | D | S | tt duty CLK1 % | tt duty CLK2 % | tt overlap ps | tt skew ps | ss duty CLK1 % | ss duty CLK2 % | ss overlap ps | ss skew ps |
 |---|---|---|---|---|---|---|---|---|---|---|
-| D0 | 0 | 4 | 49.42 | 48.10 | -12.4 | -1.1 | 47.64 | 45.98 | -31.9 | -17.1 |
-| D1 | 1 | 4 | 52.39 | 51.15 | 17.7 | -0.6 | 52.36 | 51.37 | 18.6 | -14.0 |
-| D2 | 2 | 4 | 55.43 | 54.04 | 47.4 | -1.3 | 56.71 | 55.56 | 61.3 | -15.0 |
-| D3 | 3 | 4 | 58.51 | 57.31 | 79.1 | -0.3 | 61.05 | 60.11 | 105.8 | -13.8 |
-| D4 | 4 | 4 | 61.87 | 60.37 | 111.2 | -1.8 | 65.27 | 64.16 | 147.2 | -14.3 |
-| D5 | 5 | 4 | 64.73 | 63.62 | 141.7 | 0.1 | 69.53 | 68.59 | 190.6 | -13.3 |
-| D6 | 6 | 4 | 67.99 | 66.51 | 172.5 | -1.8 | 74.18 | 72.93 | 235.6 | -13.3 |
-| D7 | 7 | 4 | 71.06 | 69.82 | 204.4 | -0.5 | 79.36 | 78.22 | 287.9 | -10.8 |
-| S0 | 3 | 0 | 58.57 | 57.37 | 79.7 | -122.7 | 61.09 | 60.03 | 105.6 | -167.1 |
-| S1 | 3 | 1 | 58.60 | 57.20 | 79.0 | -93.0 | 61.13 | 59.70 | 104.2 | -129.2 |
-| S2 | 3 | 2 | 58.59 | 57.62 | 81.0 | -61.9 | 61.16 | 59.71 | 104.4 | -90.3 |
-| S3 | 3 | 3 | 58.56 | 57.40 | 79.8 | -31.6 | 61.15 | 60.13 | 106.4 | -53.2 |
-| S4 | 3 | 4 | 58.51 | 57.31 | 79.1 | -0.3 | 61.05 | 60.11 | 105.8 | -13.8 |
-| S5 | 3 | 5 | 58.46 | 57.74 | 81.0 | 30.1 | 60.98 | 60.08 | 105.3 | 23.3 |
-| S6 | 3 | 6 | 58.36 | 57.48 | 79.2 | 60.2 | 60.90 | 60.10 | 105.0 | 60.5 |
-| S7 | 3 | 7 | 58.29 | 57.48 | 78.9 | 90.7 | 60.82 | 60.24 | 105.3 | 99.1 |
+| D0 | 0 | 4 | 50.29 | 48.72 | -5.0 | 8.4 | 49.14 | 48.19 | -13.3 | -5.3 |
+| D1 | 1 | 4 | 53.00 | 52.15 | 25.7 | 12.1 | 53.49 | 52.74 | 31.1 | -4.3 |
+| D2 | 2 | 4 | 56.40 | 54.84 | 56.2 | 8.6 | 57.78 | 56.76 | 72.7 | -5.3 |
+| D3 | 3 | 4 | 59.85 | 58.47 | 91.6 | 9.6 | 62.10 | 61.39 | 117.5 | -3.6 |
+| D4 | 4 | 4 | 63.06 | 61.51 | 122.9 | 8.6 | 66.42 | 65.44 | 159.3 | -4.5 |
+| D5 | 5 | 4 | 65.98 | 64.82 | 154.0 | 10.7 | 70.71 | 69.90 | 203.1 | -3.4 |
+| D6 | 6 | 4 | 69.34 | 67.84 | 185.9 | 9.0 | 75.78 | 74.60 | 251.9 | -3.3 |
+| D7 | 7 | 4 | 72.67 | 71.33 | 220.0 | 10.0 | 81.79 | 80.59 | 311.9 | 0.0 |
+| S0 | 3 | 0 | 59.84 | 57.55 | 86.9 | -118.2 | 62.08 | 61.07 | 115.7 | -161.9 |
+| S1 | 3 | 1 | 59.88 | 58.75 | 93.2 | -87.1 | 62.14 | 61.11 | 116.3 | -123.1 |
+| S2 | 3 | 2 | 59.88 | 57.75 | 88.1 | -54.1 | 62.15 | 61.13 | 116.4 | -83.4 |
+| S3 | 3 | 3 | 59.89 | 58.60 | 92.5 | -25.0 | 62.13 | 61.25 | 116.9 | -44.8 |
+| S4 | 3 | 4 | 59.85 | 58.47 | 91.6 | 9.6 | 62.10 | 61.39 | 117.5 | -3.6 |
+| S5 | 3 | 5 | 59.73 | 57.64 | 86.9 | 42.1 | 62.07 | 61.30 | 116.8 | 34.5 |
+| S6 | 3 | 6 | 59.56 | 58.60 | 90.8 | 71.4 | 61.97 | 61.37 | 116.7 | 75.1 |
+| S7 | 3 | 7 | 59.47 | 58.33 | 89.0 | 105.9 | 61.87 | 61.42 | 116.5 | 114.9 |
 
 ## Maximum clock frequency of the chains at 50 % duty and above
 

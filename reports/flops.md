@@ -47,66 +47,66 @@ Written by `make report-flops` (char/flops.tcl, char/flops.mk); every figure bel
 
 | cell | quantity | unit | ours | kit | ours / kit | aim | verdict |
 |---|---|---|---:|---:|---:|---|---|
-| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 407.8 | 384.2 | 1.06 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 416.5 | 429.5 | 0.97 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 532.9 | 509.0 | 1.05 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 482.2 | 501.5 | 0.96 | <= 1.10 x kit | meets |
-| dfrtp_1 | setup, D rising | ps | 341 | 85 | 4.02 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 408.1 | 384.0 | 1.06 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 418.0 | 429.5 | 0.97 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 533.4 | 508.8 | 1.05 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 483.6 | 501.5 | 0.96 | <= 1.10 x kit | meets |
+| dfrtp_1 | setup, D rising | ps | 341 | 86 | 3.95 | <= kit + 10 % of kit | misses |
 | dfrtp_1 | setup, D falling | ps | 204 | 124 | 1.64 | <= kit + 10 % of kit | misses |
 | dfrtp_1 | hold, D rising | ps | -199 | -45 | - |  |  |
 | dfrtp_1 | hold, D falling | ps | -161 | -35 | - |  |  |
-| dfrtp_1 | RESET_B to Q (fall) | ps | 176.1 | 228.9 | 0.77 |  |  |
-| dfrtp_1 | energy per cycle, D toggling | fJ | 110.37 | 87.53 | 1.26 |  |  |
-| dfrtp_1 | energy per cycle, D still | fJ | 52.71 | 42.22 | 1.25 |  |  |
+| dfrtp_1 | RESET_B to Q (fall) | ps | 176.4 | 228.9 | 0.77 |  |  |
+| dfrtp_1 | energy per cycle, D toggling | fJ | 110.38 | 87.59 | 1.26 |  |  |
+| dfrtp_1 | energy per cycle, D still | fJ | 52.74 | 42.26 | 1.25 |  |  |
 | dfrtp_1 | leakage, Q = 0 | pW | 12.7 | 16.3 | 0.78 |  |  |
 | dfrtp_1 | leakage, Q = 1 | pW | 20.5 | 19.3 | 1.07 |  |  |
 | dfrtp_1 | leakage, mean | pW | 16.6 | 17.8 | 0.93 | < kit | meets |
 | dfrtp_1 | D capacitance | fF | 2.00 | 2.16 | 0.92 |  |  |
 | dfrtp_1 | CLK capacitance | fF | 2.75 | 2.07 | 1.33 |  |  |
-| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 410.4 | 388.6 | 1.06 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 429.5 | 457.3 | 0.94 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 484.3 | 459.3 | 1.05 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 475.2 | 510.2 | 0.93 | <= 1.10 x kit | meets |
-| dfrtp_2 | setup, D rising | ps | 341 | 85 | 4.02 | <= kit + 10 % of kit | misses |
-| dfrtp_2 | setup, D falling | ps | 202 | 123 | 1.64 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 410.6 | 388.0 | 1.06 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 429.3 | 457.2 | 0.94 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 484.5 | 458.6 | 1.06 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 474.9 | 510.1 | 0.93 | <= 1.10 x kit | meets |
+| dfrtp_2 | setup, D rising | ps | 341 | 86 | 3.95 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | setup, D falling | ps | 204 | 123 | 1.66 | <= kit + 10 % of kit | misses |
 | dfrtp_2 | hold, D rising | ps | -199 | -47 | - |  |  |
-| dfrtp_2 | hold, D falling | ps | -161 | -35 | - |  |  |
-| dfrtp_2 | RESET_B to Q (fall) | ps | 186.1 | 254.7 | 0.73 |  |  |
-| dfrtp_2 | energy per cycle, D toggling | fJ | 115.37 | 92.44 | 1.25 |  |  |
-| dfrtp_2 | energy per cycle, D still | fJ | 52.85 | 42.24 | 1.25 |  |  |
-| dfrtp_2 | leakage, Q = 0 | pW | 15.3 | 19.0 | 0.81 |  |  |
+| dfrtp_2 | hold, D falling | ps | -160 | -35 | - |  |  |
+| dfrtp_2 | RESET_B to Q (fall) | ps | 186.8 | 254.6 | 0.73 |  |  |
+| dfrtp_2 | energy per cycle, D toggling | fJ | 115.32 | 92.47 | 1.25 |  |  |
+| dfrtp_2 | energy per cycle, D still | fJ | 52.82 | 42.25 | 1.25 |  |  |
+| dfrtp_2 | leakage, Q = 0 | pW | 15.4 | 19.0 | 0.81 |  |  |
 | dfrtp_2 | leakage, Q = 1 | pW | 20.7 | 19.5 | 1.06 |  |  |
 | dfrtp_2 | leakage, mean | pW | 18.0 | 19.2 | 0.94 | < kit | meets |
 | dfrtp_2 | D capacitance | fF | 2.00 | 2.16 | 0.92 |  |  |
 | dfrtp_2 | CLK capacitance | fF | 2.75 | 2.07 | 1.33 |  |  |
-| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 364.6 | 543.2 | 0.67 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 319.5 | 415.0 | 0.77 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 496.2 | 665.4 | 0.75 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 411.9 | 474.5 | 0.87 | <= 1.10 x kit | meets |
-| dfstp_1 | setup, D rising | ps | 101 | 60 | 1.68 | <= kit + 10 % of kit | misses |
-| dfstp_1 | setup, D falling | ps | 316 | 83 | 3.79 | <= kit + 10 % of kit | misses |
+| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 364.3 | 543.6 | 0.67 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 319.1 | 414.8 | 0.77 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 495.9 | 665.7 | 0.75 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 411.8 | 474.3 | 0.87 | <= 1.10 x kit | meets |
+| dfstp_1 | setup, D rising | ps | 102 | 60 | 1.71 | <= kit + 10 % of kit | misses |
+| dfstp_1 | setup, D falling | ps | 316 | 82 | 3.86 | <= kit + 10 % of kit | misses |
 | dfstp_1 | hold, D rising | ps | -51 | -44 | - |  |  |
 | dfstp_1 | hold, D falling | ps | -160 | -10 | - |  |  |
-| dfstp_1 | SET_B to Q (rise) | ps | 309.4 | 345.0 | 0.90 |  |  |
-| dfstp_1 | energy per cycle, D toggling | fJ | 104.19 | 93.07 | 1.12 |  |  |
-| dfstp_1 | energy per cycle, D still | fJ | 53.03 | 41.18 | 1.29 |  |  |
+| dfstp_1 | SET_B to Q (rise) | ps | 309.9 | 344.9 | 0.90 |  |  |
+| dfstp_1 | energy per cycle, D toggling | fJ | 104.22 | 93.11 | 1.12 |  |  |
+| dfstp_1 | energy per cycle, D still | fJ | 53.07 | 41.21 | 1.29 |  |  |
 | dfstp_1 | leakage, Q = 0 | pW | 19.0 | 22.1 | 0.86 |  |  |
 | dfstp_1 | leakage, Q = 1 | pW | 10.1 | 14.9 | 0.68 |  |  |
 | dfstp_1 | leakage, mean | pW | 14.6 | 18.5 | 0.79 | < kit | meets |
 | dfstp_1 | D capacitance | fF | 2.11 | 2.49 | 0.85 |  |  |
 | dfstp_1 | CLK capacitance | fF | 2.75 | 2.04 | 1.35 |  |  |
-| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 399.0 | 597.4 | 0.67 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 346.7 | 474.2 | 0.73 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 528.0 | 719.5 | 0.73 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 433.6 | 533.1 | 0.81 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 399.1 | 599.3 | 0.67 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 347.5 | 474.9 | 0.73 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 528.2 | 721.4 | 0.73 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 434.7 | 533.8 | 0.81 | <= 1.10 x kit | meets |
 | dfbbp_1 | setup, D rising | ps | 308 | 73 | 4.20 | <= kit + 10 % of kit | misses |
-| dfbbp_1 | setup, D falling | ps | 334 | 220 | 1.52 | <= kit + 10 % of kit | misses |
-| dfbbp_1 | hold, D rising | ps | -76 | -56 | - |  |  |
-| dfbbp_1 | hold, D falling | ps | -157 | -108 | - |  |  |
-| dfbbp_1 | RESET_B to Q (fall) | ps | 539.5 | 388.2 | 1.39 |  |  |
-| dfbbp_1 | SET_B to Q (rise) | ps | 350.4 | 376.7 | 0.93 |  |  |
-| dfbbp_1 | energy per cycle, D toggling | fJ | 126.41 | 112.85 | 1.12 |  |  |
-| dfbbp_1 | energy per cycle, D still | fJ | 56.16 | 41.84 | 1.34 |  |  |
+| dfbbp_1 | setup, D falling | ps | 334 | 218 | 1.53 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | hold, D rising | ps | -78 | -56 | - |  |  |
+| dfbbp_1 | hold, D falling | ps | -158 | -107 | - |  |  |
+| dfbbp_1 | RESET_B to Q (fall) | ps | 539.2 | 387.9 | 1.39 |  |  |
+| dfbbp_1 | SET_B to Q (rise) | ps | 350.4 | 377.4 | 0.93 |  |  |
+| dfbbp_1 | energy per cycle, D toggling | fJ | 126.38 | 112.88 | 1.12 |  |  |
+| dfbbp_1 | energy per cycle, D still | fJ | 56.17 | 41.88 | 1.34 |  |  |
 | dfbbp_1 | leakage, Q = 0 | pW | 21.8 | 21.7 | 1.01 |  |  |
 | dfbbp_1 | leakage, Q = 1 | pW | 15.5 | 23.8 | 0.65 |  |  |
 | dfbbp_1 | leakage, mean | pW | 18.7 | 22.7 | 0.82 | < kit | meets |
@@ -117,70 +117,70 @@ Written by `make report-flops` (char/flops.tcl, char/flops.mk); every figure bel
 
 | cell | quantity | unit | ours | kit | ours / kit | aim | verdict |
 |---|---|---|---:|---:|---:|---|---|
-| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 648.2 | 632.4 | 1.03 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 644.4 | 711.3 | 0.91 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 822.9 | 806.2 | 1.02 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 740.3 | 819.9 | 0.90 | <= 1.10 x kit | meets |
-| dfrtp_1 | setup, D rising | ps | 609 | 162 | 3.75 | <= kit + 10 % of kit | misses |
-| dfrtp_1 | setup, D falling | ps | 368 | 220 | 1.67 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 648.9 | 632.2 | 1.03 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 646.3 | 711.5 | 0.91 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 823.8 | 806.0 | 1.02 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 742.2 | 820.1 | 0.90 | <= 1.10 x kit | meets |
+| dfrtp_1 | setup, D rising | ps | 608 | 162 | 3.74 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | setup, D falling | ps | 368 | 218 | 1.68 | <= kit + 10 % of kit | misses |
 | dfrtp_1 | hold, D rising | ps | -352 | -88 | - |  |  |
-| dfrtp_1 | hold, D falling | ps | -271 | -48 | - |  |  |
-| dfrtp_1 | RESET_B to Q (fall) | ps | 251.5 | 356.2 | 0.71 |  |  |
-| dfrtp_1 | energy per cycle, D toggling | fJ | 88.40 | 69.66 | 1.27 |  |  |
-| dfrtp_1 | energy per cycle, D still | fJ | 42.41 | 33.80 | 1.25 |  |  |
+| dfrtp_1 | hold, D falling | ps | -271 | -47 | - |  |  |
+| dfrtp_1 | RESET_B to Q (fall) | ps | 252.0 | 356.2 | 0.71 |  |  |
+| dfrtp_1 | energy per cycle, D toggling | fJ | 88.41 | 69.69 | 1.27 |  |  |
+| dfrtp_1 | energy per cycle, D still | fJ | 42.43 | 33.83 | 1.25 |  |  |
 | dfrtp_1 | leakage, Q = 0 | pW | 26.6 | 20.8 | 1.28 |  |  |
 | dfrtp_1 | leakage, Q = 1 | pW | 31.9 | 28.7 | 1.11 |  |  |
 | dfrtp_1 | leakage, mean | pW | 29.3 | 24.7 | 1.18 | < kit | misses |
 | dfrtp_1 | D capacitance | fF | 1.94 | 2.10 | 0.92 |  |  |
 | dfrtp_1 | CLK capacitance | fF | 2.70 | 2.03 | 1.33 |  |  |
-| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 659.6 | 646.7 | 1.02 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 663.8 | 759.1 | 0.87 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 765.7 | 749.3 | 1.02 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 729.6 | 839.6 | 0.87 | <= 1.10 x kit | meets |
-| dfrtp_2 | setup, D rising | ps | 606 | 161 | 3.77 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 659.9 | 645.9 | 1.02 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 663.9 | 759.0 | 0.87 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 766.1 | 748.4 | 1.02 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 729.7 | 839.5 | 0.87 | <= 1.10 x kit | meets |
+| dfrtp_2 | setup, D rising | ps | 608 | 162 | 3.74 | <= kit + 10 % of kit | misses |
 | dfrtp_2 | setup, D falling | ps | 366 | 217 | 1.69 | <= kit + 10 % of kit | misses |
 | dfrtp_2 | hold, D rising | ps | -352 | -88 | - |  |  |
 | dfrtp_2 | hold, D falling | ps | -271 | -48 | - |  |  |
-| dfrtp_2 | RESET_B to Q (fall) | ps | 266.9 | 401.8 | 0.66 |  |  |
-| dfrtp_2 | energy per cycle, D toggling | fJ | 92.30 | 73.41 | 1.26 |  |  |
-| dfrtp_2 | energy per cycle, D still | fJ | 42.44 | 33.82 | 1.25 |  |  |
+| dfrtp_2 | RESET_B to Q (fall) | ps | 267.9 | 401.6 | 0.67 |  |  |
+| dfrtp_2 | energy per cycle, D toggling | fJ | 92.28 | 73.42 | 1.26 |  |  |
+| dfrtp_2 | energy per cycle, D still | fJ | 42.43 | 33.82 | 1.25 |  |  |
 | dfrtp_2 | leakage, Q = 0 | pW | 25.9 | 20.2 | 1.29 |  |  |
-| dfrtp_2 | leakage, Q = 1 | pW | 35.7 | 32.6 | 1.10 |  |  |
-| dfrtp_2 | leakage, mean | pW | 30.8 | 26.4 | 1.17 | < kit | misses |
+| dfrtp_2 | leakage, Q = 1 | pW | 35.8 | 32.6 | 1.10 |  |  |
+| dfrtp_2 | leakage, mean | pW | 30.9 | 26.4 | 1.17 | < kit | misses |
 | dfrtp_2 | D capacitance | fF | 1.94 | 2.10 | 0.92 |  |  |
 | dfrtp_2 | CLK capacitance | fF | 2.70 | 2.03 | 1.33 |  |  |
-| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 569.2 | 932.4 | 0.61 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 488.1 | 664.8 | 0.73 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 756.1 | 1100.8 | 0.69 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 622.9 | 752.8 | 0.83 | <= 1.10 x kit | meets |
-| dfstp_1 | setup, D rising | ps | 202 | 121 | 1.66 | <= kit + 10 % of kit | misses |
+| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 568.8 | 933.0 | 0.61 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 488.2 | 664.7 | 0.73 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 755.7 | 1101.5 | 0.69 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 623.2 | 752.7 | 0.83 | <= 1.10 x kit | meets |
+| dfstp_1 | setup, D rising | ps | 204 | 121 | 1.68 | <= kit + 10 % of kit | misses |
 | dfstp_1 | setup, D falling | ps | 565 | 146 | 3.86 | <= kit + 10 % of kit | misses |
 | dfstp_1 | hold, D rising | ps | -94 | -78 | - |  |  |
-| dfstp_1 | hold, D falling | ps | -284 | -1 | - |  |  |
-| dfstp_1 | SET_B to Q (rise) | ps | 488.4 | 550.2 | 0.89 |  |  |
-| dfstp_1 | energy per cycle, D toggling | fJ | 83.50 | 74.21 | 1.13 |  |  |
-| dfstp_1 | energy per cycle, D still | fJ | 42.76 | 33.07 | 1.29 |  |  |
+| dfstp_1 | hold, D falling | ps | -283 | -1 | - |  |  |
+| dfstp_1 | SET_B to Q (rise) | ps | 489.5 | 550.2 | 0.89 |  |  |
+| dfstp_1 | energy per cycle, D toggling | fJ | 83.51 | 74.23 | 1.13 |  |  |
+| dfstp_1 | energy per cycle, D still | fJ | 42.78 | 33.09 | 1.29 |  |  |
 | dfstp_1 | leakage, Q = 0 | pW | 26.3 | 31.8 | 0.83 |  |  |
 | dfstp_1 | leakage, Q = 1 | pW | 27.7 | 27.5 | 1.01 |  |  |
 | dfstp_1 | leakage, mean | pW | 27.0 | 29.7 | 0.91 | < kit | meets |
 | dfstp_1 | D capacitance | fF | 2.04 | 2.43 | 0.84 |  |  |
 | dfstp_1 | CLK capacitance | fF | 2.70 | 1.99 | 1.35 |  |  |
-| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 626.4 | 962.1 | 0.65 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 527.4 | 769.7 | 0.69 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 807.7 | 1128.9 | 0.72 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 653.8 | 857.1 | 0.76 | <= 1.10 x kit | meets |
-| dfbbp_1 | setup, D rising | ps | 581 | 136 | 4.27 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 627.0 | 964.2 | 0.65 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 528.7 | 770.6 | 0.69 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 808.4 | 1130.9 | 0.71 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 655.5 | 857.9 | 0.76 | <= 1.10 x kit | meets |
+| dfbbp_1 | setup, D rising | ps | 583 | 135 | 4.33 | <= kit + 10 % of kit | misses |
 | dfbbp_1 | setup, D falling | ps | 598 | 388 | 1.54 | <= kit + 10 % of kit | misses |
 | dfbbp_1 | hold, D rising | ps | -127 | -105 | - |  |  |
-| dfbbp_1 | hold, D falling | ps | -229 | -180 | - |  |  |
-| dfbbp_1 | RESET_B to Q (fall) | ps | 835.1 | 590.7 | 1.41 |  |  |
-| dfbbp_1 | SET_B to Q (rise) | ps | 548.0 | 609.8 | 0.90 |  |  |
-| dfbbp_1 | energy per cycle, D toggling | fJ | 101.24 | 89.83 | 1.13 |  |  |
-| dfbbp_1 | energy per cycle, D still | fJ | 45.29 | 33.52 | 1.35 |  |  |
+| dfbbp_1 | hold, D falling | ps | -229 | -177 | - |  |  |
+| dfbbp_1 | RESET_B to Q (fall) | ps | 835.0 | 590.2 | 1.41 |  |  |
+| dfbbp_1 | SET_B to Q (rise) | ps | 548.4 | 610.9 | 0.90 |  |  |
+| dfbbp_1 | energy per cycle, D toggling | fJ | 101.22 | 89.84 | 1.13 |  |  |
+| dfbbp_1 | energy per cycle, D still | fJ | 45.30 | 33.54 | 1.35 |  |  |
 | dfbbp_1 | leakage, Q = 0 | pW | 36.5 | 35.7 | 1.02 |  |  |
 | dfbbp_1 | leakage, Q = 1 | pW | 34.4 | 50.5 | 0.68 |  |  |
-| dfbbp_1 | leakage, mean | pW | 35.4 | 43.1 | 0.82 | < kit | meets |
-| dfbbp_1 | D capacitance | fF | 2.08 | 1.75 | 1.18 |  |  |
+| dfbbp_1 | leakage, mean | pW | 35.5 | 43.1 | 0.82 | < kit | meets |
+| dfbbp_1 | D capacitance | fF | 2.08 | 1.75 | 1.19 |  |  |
 | dfbbp_1 | CLK capacitance | fF | 2.70 | 2.02 | 1.34 |  |  |
 
 ## Verdict against the aims
@@ -192,4 +192,4 @@ Written by `make report-flops` (char/flops.tcl, char/flops.mk); every figure bel
 | dfstp_1 | misses | meets | meets | misses (2 of 2) | misses (2 of 2) | meets | meets |
 | dfbbp_1 | misses | meets | meets | misses (2 of 2) | misses (2 of 2) | meets | meets |
 
-Run time: 434.2 s for the make target (ngspice sessions, run at once: tt 419.8 s, ss 389.7 s); cells already built are not rebuilt.
+Run time: 610.3 s for the make target (ngspice sessions, run at once: tt 605.2 s, ss 580.5 s); cells already built are not rebuilt.
