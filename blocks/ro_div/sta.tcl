@@ -21,21 +21,62 @@ set_case_analysis 1 [get_ports en_nand]
 proc edge_sum {from to} {
     set s 0.0; set n 0
     foreach e [get_timing_edges -from $from -to $to] {
+        if {[$e is_disabled_loop]} { die "OpenSTA broke a loop at [get_full_name $from] -> [get_full_name $to] (not a cell arc)" }
         set s [expr {$s + [get_property $e delay_max_rise] + [get_property $e delay_max_fall]}]; incr n
     }
     if {$n == 0} { die "no timing arc from [get_full_name $from] to [get_full_name $to]" }
     return $s
 }
+# A ring is a combinational loop, and OpenSTA breaks a loop by disabling one of its arcs (`report_disabled_edges`
+# says "loop"; here ri_s0 B -> Y and rn_s1 B -> Y): that arc's delay reads 0 and its output starts a path with
+# a slew of OpenSTA's own (0.057 ns where the arc gives 0.045).  The periods lacked a whole stage and the next
+# stage ran on a wrong slew.  So for a loop-broken arc OpenSTA's delay calculator is asked directly
+# (report_dcalc: the arc's table at the slew arriving at its input and its routed load), and its output pin is
+# given the slews that calculation found (set_assigned_transition), until they settle.
+# dcalc_arc FROM TO -> dict rise|fall (output edge) -> {delay slew} in ns
+proc dcalc_arc {from to} {
+    sta::redirect_string_begin
+    report_dcalc -from $from -to $to -max -digits 6
+    set t [sta::redirect_string_end]
+    set r [dict create]
+    foreach sec [regexp -all -inline -indices -line {^\S+ [v^] -> \S+ [v^]$} $t] {
+        lassign $sec a b
+        set head [string range $t $a $b]
+        set rest [string range $t [expr {$b + 1}] end]
+        if {![regexp {Delay = (\S+)} $rest -> d] || ![regexp {\nSlew = (\S+)} $rest -> sl]} { die "report_dcalc of [get_full_name $from] -> [get_full_name $to]: no delay or slew" }
+        dict set r [expr {[string index $head end] eq "^" ? "rise" : "fall"}] [list $d $sl]
+    }
+    if {[dict size $r] != 2} { die "report_dcalc of [get_full_name $from] -> [get_full_name $to]: [dict size $r] edges, not 2" }
+    return $r
+}
+# the rise + fall delay of a cell arc, computed directly when OpenSTA broke the loop there
+proc stage_delay {from to} {
+    set e [get_timing_edges -from $from -to $to]
+    if {[llength $e] != 1} { die "[llength $e] timing arcs from [get_full_name $from] to [get_full_name $to]" }
+    if {![$e is_disabled_loop]} { return [edge_sum $from $to] }
+    for {set n 0} {$n < 5} {incr n} {
+        set r [dcalc_arc $from $to]
+        set moved 0
+        foreach k {rise fall} {
+            set sl [lindex [dict get $r $k] 1]
+            if {abs([get_property $to slew_max_$k] - $sl) > 1e-5} { set_assigned_transition -$k $sl $to; set moved 1 }
+        }
+        if {!$moved} { return [expr {[lindex [dict get $r rise] 0] + [lindex [dict get $r fall] 0]}] }
+    }
+    die "the slew at [get_full_name $to] (a loop OpenSTA broke) did not settle"
+}
+# the ring input pin of stage k (the inverter ring's NAND takes the ring at B, its inverters at A; the NAND
+# ring's NANDs all at B)
+proc ring_pin {r k} { get_pins ${r}_s$k/[expr {($r eq "ri" && $k > 0) ? "A" : "B"}] }
 set res [dict create corner $corner]
 foreach r {ri rn} {
+    # first the loop-broken stages' slews (they move the stages after them), then every stage and wire
+    for {set k 0} {$k < $N} {incr k} { stage_delay [ring_pin $r $k] [get_pins ${r}_s$k/Y] }
     set cells 0.0; set wires 0.0
     for {set k 0} {$k < $N} {incr k} {
-        set in [get_pins ${r}_s$k/[expr {($r eq "ri" && $k > 0) ? "A" : "B"}]]
-        set cells [expr {$cells + [edge_sum $in [get_pins ${r}_s$k/Y]]}]
+        set cells [expr {$cells + [stage_delay [ring_pin $r $k] [get_pins ${r}_s$k/Y]]}]
         # the wire from this stage's output to the next stage's ring input
-        set k1 [expr {($k + 1) % $N}]
-        set nxt [expr {($r eq "ri" && $k1 > 0) ? "${r}_s$k1/A" : "${r}_s$k1/B"}]
-        catch { set wires [expr {$wires + [edge_sum [get_pins ${r}_s$k/Y] [get_pins $nxt]]}] }
+        catch { set wires [expr {$wires + [edge_sum [get_pins ${r}_s$k/Y] [ring_pin $r [expr {($k + 1) % $N}]]]}] }
     }
     set T [expr {$cells + $wires}]
     puts [format "%s ring %s: loop delay %.4f ns (cells %.4f, wires %.4f), period %.4f ns, %.1f MHz" \
