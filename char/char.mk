@@ -9,7 +9,7 @@ LIB_CORNERS   := tt ss
 LIBNAME_tt    := tt_025C_1v80
 LIBNAME_ss    := ss_100C_1v60
 LIBERTY       := $(foreach k,$(LIB_CORNERS),$(B)/views/$(LIB)__$(LIBNAME_$(k)).lib)
-CHAR_SRC      := char/liberty.tcl char/lib_common.tcl char/lib_cells.tcl char/lib_seq.tcl tcl/circuit.tcl
+CHAR_SRC      := char/liberty.tcl char/lib_common.tcl char/lib_cells.tcl char/lib_seq.tcl tcl/circuit.tcl char/edge.tcl
 LIBCHECK_SRC  := char/lib_check.tcl char/lib_seq_check.tcl char/lib_parse.tcl char/lib_common.tcl char/lib_cells.tcl \
                  tcl/circuit.tcl
 # position of a cell in CELLS (for "cell n of N" progress lines)
@@ -23,8 +23,15 @@ CHAR_FIRST    := $(foreach k,$(LIB_CORNERS),$(foreach c,$(filter df%,$(CELLS)),$
 all: $(CHAR_FIRST) $(LIBERTY)
 liberty: $(CHAR_FIRST) $(LIBERTY)
 
+# the input edge of every bench at one corner: a node of an inv_1 chain (char/edge.tcl)
+$(B)/char/%/edge.tcl: $(MODELS)/%.spice $(B)/cells/inv_1/rc.done char/edge.tcl char/lib_common.tcl char/lib_cells.tcl tcl/circuit.tcl
+	@mkdir -p $(@D)
+	@tclsh char/edge.tcl $* $@ > $(@D)/edge.log 2>&1 || { cat $(@D)/edge.log; exit 1; }
+	@grep '^edge $*:' $(@D)/edge.log | tail -1
+
 # one cell at one corner (stem: <corner>/<cell>)
 $(B)/char/%.dat: $(MODELS)/$$(call char_corner,$$*).spice $(B)/cells/$$(call char_cell,$$*)/rc.done \
+                 $(B)/char/$$(call char_corner,$$*)/edge.tcl \
                  cells/$$(call func,$$(call char_cell,$$*))/circuit.tcl $(CHAR_SRC)
 	@mkdir -p $(@D)
 	@echo "characterize $(call char_cell,$*) ($(call char_corner,$*)): cell $(call pos_of,$(call char_cell,$*)) of $(words $(CELLS))"
@@ -73,7 +80,7 @@ $(T)/lib/sta_$(1).res: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib char/lib_sta.tcl
 $(T)/lib/func_$(1).res: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib char/lib_func.tcl $(wildcard cells/*/model.v)
 	@$(R) lib/func_$(1) tclsh char/lib_func.tcl $$< $(CELLS)
 # one arc of every cell re-simulated in a fresh bench (an ngspice session per cell, cells in parallel)
-$(B)/char/resim/$(1)/%.txt: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib $(LIBCHECK_SRC)
+$(B)/char/resim/$(1)/%.txt: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib $(LIBCHECK_SRC) $(B)/char/$(1)/edge.tcl
 	@mkdir -p $$(@D)
 	@tclsh char/lib_check.tcl run $(1) $$< $$(@D) $$* > $$(@D)/$$*.run.log 2>&1 || true
 $(T)/lib_resim_$(1)/%.res: $(B)/char/resim/$(1)/%.txt

@@ -6,8 +6,8 @@
 #       (-damaged: exit 1 only on FAIL, so a damaged copy that could not be checked is not "rejected")
 # The arc and points are chosen by resim_candidates / resim_pick (char/lib_parse.tcl): 5 points per cell,
 # the middle of a table square (bilinear interpolation, as a flow reads it) and its four corners.
-# Bench: the inputs are PWL ramps set by .param (alterparam + reset per point; the characterizer uses
-# altered PULSE sources), the delay is 50 %-50 % of the one edge, the time step at most 1 ps.  The other
+# Bench: the related pin switches with the characterizer's measured edge (lib_common.tcl edge_param), its
+# slew set by .param (alterparam + reset per point; the characterizer alters its PWL sources), the delay is 50 %-50 % of the one edge, the time step at most 1 ps.  The other
 # inputs are held at the first assignment under which the Liberty `function` follows the related pin.
 # Cells with no timing arcs are checked to have none in the circuit either (no inputs or no outputs).
 # Flop arcs (rising_edge, clear, preset): the clock or asynchronous pin switches after the state is set up.
@@ -115,6 +115,7 @@ proc run {corner libfile dir args} {
     lassign [corner $corner] vdd temp
     if {![file exists $libfile]} { die "no Liberty file $libfile" }
     if {![file exists [file join $::MODELS $corner.spice]]} { die "no models [file join $::MODELS $corner.spice]" }
+    if {[catch {edge_load $corner} msg]} { die $msg }
     if {[catch {lib_read $libfile} lib]} { die "$libfile: $lib" }
     file mkdir $dir
     set n 0; set failed 0
@@ -160,7 +161,7 @@ proc check_arc {corner dir i p vdd temp n} {
         append ctl "alterparam s_$l = [format %.6g [expr {$slew * 1e-9}]]\n"
         append ctl "alterparam c_$l = [format %.6g [expr {$load * 1e-12}]]\n"
         append ctl "reset\n"
-        set tstop [expr {[dict get $p t0] + $slew * 1e-9 / 0.6 + 6 * $tv * 1e-9 + 0.5e-9}]
+        set tstop [expr {[dict get $p t0] + [edge_after [expr {$slew * 1e-9}]] + 6 * $tv * 1e-9 + 0.5e-9}]
         append ctl [format "tran 1p %.6g 0 2p\n" $tstop]
         set id m$k
         dict set ids $k $id
@@ -221,7 +222,7 @@ proc cell_bench {i p vdd} {
     append t "X_$c $conn $name\n"
     if {[string match combinational* [dict get $p type]]} {
         set rel [dict get $p rel]
-        set t0 [format %.4gn [expr {[dict get $p t0] * 1e9}]]
+        set t0 [format %.4g [expr {[dict get $p t0] * 1e9}]]
         set pre "0 0 0.05n 0 0.07n $vdd"
         foreach q [dict get $i inputs] {
             if {$q eq $rel} continue
@@ -233,8 +234,8 @@ proc cell_bench {i p vdd} {
             }
         }
         lassign [expr {[dict get $p relup] ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
-        # the related pin's ramp is centred on t0 (50 %)
-        set ramp "'$t0 - s_$c / 1.2' $v0 '$t0 + s_$c / 1.2' $v1"
+        # the related pin's edge (the characterizer's measured edge, lib_common.tcl) crosses 50 % at t0
+        set ramp [edge_param $t0 s_$c $v0 $v1]
         if {$rel in [dict get $p clocks] && $v0 > 0} {
             append t "V_${c}_[string tolower $rel] r_${c}_[string tolower $rel] 0 PWL($pre $ramp)\n"
         } else {

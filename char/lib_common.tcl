@@ -49,6 +49,38 @@ proc corner {c} {
     dict get $::CORNERS $c
 }
 
+# ------------------------------------------------------------------ the input edge
+# Every bench drives the cell's inputs with the edge char/edge.tcl measured at the corner (a node of an inv_1
+# chain: steep start, long tail), stretched so that its 20-80 % time is the table slew; a linear ramp of the
+# same slew made every stage faster than a cell driven by a cell (char/edge.tcl says by how much).
+proc edge_file {corner} { file join $::BUILD char $corner edge.tcl }
+proc edge_load {corner} {
+    set f [edge_file $corner]
+    if {![file exists $f]} { error "no input edge $f (char/edge.tcl)" }
+    set e [slurp $f]
+    if {[dict get $e corner] ne $corner} { error "$f is not the edge of $corner" }
+    set ::EDGE $e
+    # the extent of either edge before and after its 50 % time, in slews
+    set ::EDGE_BEFORE 0.0; set ::EDGE_AFTER 0.0
+    foreach k {rise fall} {
+        set sh [dict get $e $k]
+        set ::EDGE_BEFORE [expr {max($::EDGE_BEFORE, -[lindex $sh 0])}]
+        set ::EDGE_AFTER [expr {max($::EDGE_AFTER, [lindex $sh end-1])}]
+    }
+}
+# the times an edge of SLEW (s) takes before and after its 50 % crossing, and both together
+proc edge_before {slew} { expr {$::EDGE_BEFORE * $slew} }
+proc edge_after {slew} { expr {$::EDGE_AFTER * $slew} }
+proc edge_span {slew} { expr {($::EDGE_BEFORE + $::EDGE_AFTER) * $slew} }
+# PWL points {t v ...} of an edge from V0 to V1 crossing 50 % at T50 (s)
+proc edge_pts {t50 slew v0 v1} {
+    set p {}
+    foreach {u x} [dict get $::EDGE [expr {$v1 > $v0 ? "rise" : "fall"}]] {
+        lappend p [expr {$t50 + $u * $slew}] [expr {$v0 + ($v1 - $v0) * $x}]
+    }
+    return $p
+}
+
 # ------------------------------------------------------------------ Liberty function expressions
 # Parsed to a tree: {var NAME} {const 0|1} {not X} {and X Y} {or X Y} {xor X Y}.
 # Precedence as Liberty: ! over ^ over & (also *) over | (also +).  Space as AND and postfix ' are refused.
@@ -239,4 +271,33 @@ proc check_spec {i} {
         }
         default { error "$cell: unknown kind [dict get $i kind]" }
     }
+}
+# the level of that edge at time T
+proc edge_at {t50 slew v0 v1 t} {
+    set pt ""; set pv $v0
+    foreach {tk vk} [edge_pts $t50 $slew $v0 $v1] {
+        if {$t <= $tk} { return [expr {$pt eq "" ? $vk : $pv + ($vk - $pv) * ($t - $pt) / ($tk - $pt)}] }
+        set pt $tk; set pv $vk
+    }
+    return $v1
+}
+# PWL points of a pulse from V0 to V1 whose edges cross 50 % at T50 and T50 + WIDTH: the rising edge up to the
+# middle of the pulse, the falling edge after it (a pulse narrower than its edges never reaches V1)
+proc pulse_pts {t50 width slew v0 v1} {
+    set tm [expr {$t50 + $width / 2.0}]
+    set t2 [expr {$t50 + $width}]
+    set p {}
+    foreach {t v} [edge_pts $t50 $slew $v0 $v1] { if {$t < $tm} { lappend p $t $v } }
+    lappend p $tm [expr {$v1 > $v0 ? min([edge_at $t50 $slew $v0 $v1 $tm], [edge_at $t2 $slew $v1 $v0 $tm]) \
+                                   : max([edge_at $t50 $slew $v0 $v1 $tm], [edge_at $t2 $slew $v1 $v0 $tm])}]
+    foreach {t v} [edge_pts $t2 $slew $v1 $v0] { if {$t > $tm} { lappend p $t $v } }
+    return $p
+}
+# the same edge as PWL text for a bench whose slew is the ngspice parameter SPARAM and whose 50 % time is T50 (ns)
+proc edge_param {t50 sparam v0 v1} {
+    set p {}
+    foreach {u x} [dict get $::EDGE [expr {$v1 > $v0 ? "rise" : "fall"}]] {
+        lappend p "'${t50}n + $u * $sparam'" [format %.6g [expr {$v0 + ($v1 - $v0) * $x}]]
+    }
+    join $p " "
 }

@@ -77,14 +77,14 @@ proc sim {waves loads tstop tmax meas {opts ""}} {
     return $r
 }
 
-# a PWL list: starts at V0; each edge {T50 SLEW V} ramps linearly (0-100 % = slew / 0.6) centred on T50
+# a PWL list: starts at V0; each edge {T50 SLEW V} is the measured input edge (lib_common.tcl edge_pts)
+# crossing 50 % at T50; it starts edge_before and ends edge_after the slew from T50 (lib_common.tcl)
 proc pwl {v0 edges} {
     set w [list 0 $v0]; set v $v0
     foreach e $edges {
         if {[lindex $e 0] eq "RAW"} { lappend w {*}[lrange $e 1 end]; set v [lindex $e end]; continue }
         lassign $e t50 slew v1
-        set r [expr {$slew / ($::SLEW_HI - $::SLEW_LO)}]
-        lappend w [expr {$t50 - $r / 2}] $v [expr {$t50 + $r / 2}] $v1
+        lappend w {*}[edge_pts $t50 $slew $v $v1]
         set v $v1
     }
     return $w
@@ -153,8 +153,7 @@ proc charge_meas {tag pin from to} { list $tag [format "integ i(vin_%s) from=%.6
 # the three-edge sequence: CLK high for HIGH, period PER; D = DFIRST at edge 1, flips for edges 2 and 3
 # (it moves in the middle of the low phase, far from either edge)
 proc clk_sequence {pins vdd slew high per {dfirst 0}} {
-    set ramp [expr {$slew / 0.6}]
-    set t1 [expr {0.1e-9 + $ramp}]
+    set t1 [expr {0.1e-9 + [edge_span $slew]}]
     set edges {}
     foreach k {0 1 2} {
         set tr [expr {$t1 + $k * $per}]
@@ -167,9 +166,9 @@ proc clk_sequence {pins vdd slew high per {dfirst 0}} {
         [list [expr {$t1 + $per + $tm}] $ds [lvl $dfirst $vdd]]]]
     list $clk $d $t1
 }
-proc clk_high {slew} { expr {$slew / 0.6 + 0.6e-9} }
+proc clk_high {slew} { expr {[edge_span $slew] + 0.6e-9} }
 
-proc seq_settle {slew load drive} { expr {$slew / 0.6 + 0.8e-9 + 5 * 8e3 / $drive * $load} }
+proc seq_settle {slew load drive} { expr {[edge_span $slew] + 0.8e-9 + 5 * 8e3 / $drive * $load} }
 
 # the clock-only energies per CLK slew (D equal to the state): the CLK pin's rise/fall power and charge
 proc clock_power {i pins corner vdd} {
@@ -177,7 +176,7 @@ proc clock_power {i pins corner vdd} {
     set r [dict create]
     foreach s [slews] {
         set slew [expr {$s * 1e-9}]
-        set ramp [expr {$slew / 0.6}]
+        set b [edge_before $slew]
         set high [clk_high $slew]
         set per [expr {2 * $high}]
         lassign [clk_sequence $pins $vdd $slew $high $per] cw dw t1
@@ -185,10 +184,10 @@ proc clock_power {i pins corner vdd} {
         dict set w $clk $cw
         dict set w $data [list 0 0]
         set e2 [expr {$t1 + $per}]
-        set meas [concat [energy_meas r [expr {$e2 - $ramp / 2}] [expr {$e2 + $high - $ramp / 2}]] \
-                         [energy_meas f [expr {$e2 + $high - $ramp / 2}] [expr {$e2 + $per - $ramp / 2}]] \
-                         [charge_meas qr $clk [expr {$e2 - $ramp / 2}] [expr {$e2 + $high - $ramp / 2}]] \
-                         [charge_meas qf $clk [expr {$e2 + $high - $ramp / 2}] [expr {$e2 + $per - $ramp / 2}]]]
+        set meas [concat [energy_meas r [expr {$e2 - $b}] [expr {$e2 + $high - $b}]] \
+                         [energy_meas f [expr {$e2 + $high - $b}] [expr {$e2 + $per - $b}]] \
+                         [charge_meas qr $clk [expr {$e2 - $b}] [expr {$e2 + $high - $b}]] \
+                         [charge_meas qf $clk [expr {$e2 + $high - $b}] [expr {$e2 + $per - $b}]]]
         set loads [dict create]
         foreach o [dict keys [dict get $pins outputs]] { dict set loads $o [expr {$::LOAD_MIN * 1e-12}] }
         set x [sim $w $loads [expr {$t1 + 2 * $per}] [dict get $::SEQ TTMAX] $meas]
@@ -204,7 +203,7 @@ proc clk_point {i pins vdd o slew load scale} {
     set drive [expr {[dict get $i maxcap $o] / $::MAXCAP_1X}]
     set high [clk_high $slew]
     set per [expr {$high + $scale * [seq_settle $slew $load $drive]}]
-    set ramp [expr {$slew / 0.6}]
+    set ramp [edge_span $slew]; set b [edge_before $slew]
     set ds [expr {[dict get $::SEQ DSLEW] * 1e-9}]
     set w [idle_waves $pins $vdd]
     # the first state Q0: from an asynchronous pin held active until 0.05 ns, else from a first clock edge
@@ -214,7 +213,7 @@ proc clk_point {i pins vdd o slew load scale} {
         set q0 [expr {$async eq "clear" ? 0 : 1}]
         set act [dict get $pins ${async}_act]
         dict set w [dict get $pins $async] [pwl [lvl $act $vdd] [list [list 0.05e-9 1e-11 [lvl [expr {!$act}] $vdd]]]]
-        set t1 [expr {0.6e-9 + $ramp / 2}]
+        set t1 [expr {0.6e-9 + $b}]
         set clkedges {}
     } else {
         set q0 0
@@ -237,9 +236,9 @@ proc clk_point {i pins vdd o slew load scale} {
         set te [expr {$t1 + $k * $per}]
         set odir [expr {[out_level $pins $o $q] ? "rise" : "fall"}]
         lappend meas {*}[edge_meas e$q $clk rise $o $odir [expr {$te - $ramp}] $vdd]
-        lappend meas {*}[energy_meas e$q [expr {$te - $ramp / 2}] [expr {$te + $per - $ramp / 2}]]
-        lappend meas {*}[find_meas e${q}s $o [expr {$te + $per - $ramp / 2}]]
-        if {$k == 0} { lappend meas {*}[charge_meas dq $data [expr {$t1 + $high + $ramp}] [expr {$t1 + $per - $ramp}]] }
+        lappend meas {*}[energy_meas e$q [expr {$te - $b}] [expr {$te + $per - $b}]]
+        lappend meas {*}[find_meas e${q}s $o [expr {$te + $per - $b}]]
+        if {$k == 0} { lappend meas {*}[charge_meas dq $data [expr {$t1 + $high + [edge_after $slew]}] [expr {$t1 + $per - $b}]] }
     }
     set tmax [expr {max([dict get $::SEQ TTMAX], 0.1 * 2e3 / $drive * $load)}]
     set x [sim $w $loads [expr {$t1 + 2 * $per}] $tmax $meas]
@@ -261,7 +260,7 @@ proc async_sequence {pins vdd a slew half {init 0.7e-9}} {
     dict set w $data [list 0 [lvl $q0 $vdd]]
     # the clock edge sets the state; the output settles (INIT) before the asynchronous edge
     dict set w $clk [pwl 0 [list [list $t1 $cs $vdd] [list [expr {$t1 + 0.7e-9}] $cs 0]]]
-    set ta [expr {$t1 + 0.9e-9 + $init + $slew / 0.6 / 2}]
+    set ta [expr {$t1 + 0.9e-9 + $init + [edge_before $slew]}]
     set pin [dict get $pins $a]; set act [dict get $pins ${a}_act]
     dict set w $pin [pwl [lvl [expr {!$act}] $vdd] [list [list $ta $slew [lvl $act $vdd]]]]
     list $w $ta $q0
@@ -273,12 +272,12 @@ proc async_point {i pins vdd a o slew load scale} {
     lassign [async_sequence $pins $vdd $a $slew $half [expr {$scale * [seq_settle 0 $load $drive]}]] w ta q0
     set loads [dict create]
     foreach x [dict keys [dict get $pins outputs]] { dict set loads $x [expr {$x eq $o ? $load : $::LOAD_MIN * 1e-12}] }
-    set ramp [expr {$slew / 0.6}]
+    set ramp [edge_span $slew]; set b [edge_before $slew]
     set pdir [expr {[dict get $pins ${a}_act] ? "rise" : "fall"}]
     set odir [expr {[out_level $pins $o [expr {!$q0}]] ? "rise" : "fall"}]
     set meas [concat [edge_meas a $pin $pdir $o $odir [expr {$ta - $ramp}] $vdd] \
-        [energy_meas a [expr {$ta - $ramp / 2}] [expr {$ta + $half}]] [find_meas as $o [expr {$ta + $half}]] \
-        [charge_meas aq $pin [expr {$ta - $ramp / 2}] [expr {$ta + $half}]]]
+        [energy_meas a [expr {$ta - $b}] [expr {$ta + $half}]] [find_meas as $o [expr {$ta + $half}]] \
+        [charge_meas aq $pin [expr {$ta - $b}] [expr {$ta + $half}]]]
     set tmax [expr {max([dict get $::SEQ TTMAX], 0.1 * 2e3 / $drive * $load)}]
     set x [sim $w $loads [expr {$ta + $half + 0.05e-9}] $tmax $meas]
     foreach m {ad at ae as aq} { if {![dict exists $x $m]} { return [list 0 {}] } }
@@ -303,14 +302,9 @@ proc table_points {what body} {
     }
     return $r
 }
-# a pulse from V0 to V1 whose edges cross 50 % at T50 and T50 + WIDTH; narrower than its ramp, a triangle
-proc pulse_edges {v0 v1 t50 width slew} {
-    set r [expr {$slew / ($::SLEW_HI - $::SLEW_LO)}]
-    if {$width >= $r} { return [list [list $t50 $slew $v1] [list [expr {$t50 + $width}] $slew $v0]] }
-    set peak [expr {$v0 + ($v1 - $v0) * (0.5 + $width / (2 * $r))}]
-    # a zero-slew "edge" list entry is not possible here: return raw PWL points as pseudo-edges
-    list [list RAW [expr {$t50 - $r / 2}] $v0 [expr {$t50 + $width / 2}] $peak [expr {$t50 + $width + $r / 2}] $v0]
-}
+# a pulse from V0 to V1 whose edges cross 50 % at T50 and T50 + WIDTH (narrower than its edges, it stops short
+# of V1): raw PWL points as a pseudo-edge
+proc pulse_edges {v0 v1 t50 width slew} { list [list RAW {*}[pulse_pts $t50 $width $slew $v0 $v1]] }
 proc lseq7 {} { set r {}; for {set k 0} {$k < $::NSLEW} {incr k} { lappend r $k }; return $r }
 
 # ------------------------------------------------------------------ searches
@@ -403,19 +397,20 @@ proc search {lo hi passcmd {limit ""} {vhi ""} {guess ""}} {
 # the search range of setup, hold, recovery and removal (s): LO fails, HI is the reference (the constrained
 # pin settled before, or held after, the whole clock ramp); set by search_range for each point
 proc search_range {cs ds} {
-    set ::SEARCH_HI [expr {$cs / 0.6 / 2 + $ds / 0.6 / 2 + 0.8e-9}]
+    set ::SEARCH_HI [expr {max([edge_after $ds] + [edge_before $cs], [edge_after $cs] + [edge_before $ds]) + 0.8e-9}]
     set ::SEARCH_LO [expr {-$::SEARCH_HI}]
 }
 
 # One capture: state !V from edge 1 (t1), edge 2 (te) captures V.  The constrained pin moves by EDGES, a
-# Tcl list expression of {T50 SLEW V} edges evaluated with te known; LEAD is its longest ramp.  EXTRA: pin ->
+# Tcl list expression of {T50 SLEW V} edges evaluated with te known; LEAD: how long before its 50 % time
+# its edge starts.  EXTRA: pin ->
 # {V0 EDGES} for an asynchronous pin.  Returns the measurements (cd: CLK -> output delay, cs: the output
 # at the end, cmx/cmn: its extremes after the edge).
 proc capture_run {i pins vdd cs v dedges lead {extra {}}} {
-    set rc [expr {$cs / 0.6}]
+    set rc [edge_span $cs]
     set t1 [expr {0.1e-9 + $rc}]
-    # the earliest move of the constrained pin (te - SEARCH_HI - lead/2) comes 0.5 ns after edge 1
-    set te [expr {$t1 + max(2 * $rc + 0.6e-9, $rc / 2 + $lead / 2 + $::SEARCH_HI + 0.5e-9)}]
+    # the earliest move of the constrained pin (te - SEARCH_HI - lead) comes 0.5 ns after edge 1
+    set te [expr {$t1 + max(2 * $rc + 0.6e-9, [edge_after $cs] + $lead + $::SEARCH_HI + 0.5e-9)}]
     set w [idle_waves $pins $vdd]
     set clk [dict get $pins clk]
     dict set w $clk [pwl 0 [list [list $t1 $cs $vdd] [list [expr {$t1 + $rc + 0.4e-9}] $cs 0] \
@@ -426,12 +421,12 @@ proc capture_run {i pins vdd cs v dedges lead {extra {}}} {
     set target [out_level $pins $o $v]
     set loads [dict create]
     foreach x [dict keys [dict get $pins outputs]] { dict set loads $x [expr {[dict get $::SEQ FIXLOAD] * 1e-12}] }
-    set tend [expr {$te + $rc / 2 + 1.2e-9}]
+    set tend [expr {$te + [edge_after $cs] + 1.2e-9}]
     set odir [expr {$target ? "rise" : "fall"}]
     set lo [string tolower $o]
     set meas [concat [edge_meas c $clk rise $o $odir [expr {$te - $rc}] $vdd] [find_meas cs $o $tend] \
-        [list cmx [format "max v(%s) from=%.6g to=%.6g" $lo [expr {$te - $rc / 2}] $tend]] \
-        [list cmn [format "min v(%s) from=%.6g to=%.6g" $lo [expr {$te - $rc / 2}] $tend]]]
+        [list cmx [format "max v(%s) from=%.6g to=%.6g" $lo [expr {$te - [edge_before $cs]}] $tend]] \
+        [list cmn [format "min v(%s) from=%.6g to=%.6g" $lo [expr {$te - [edge_before $cs]}] $tend]]]
     sim $w $loads [expr {$tend + 0.02e-9}] [dict get $::SEQ CTMAX] $meas [dict get $::SEQ COPT]
 }
 proc seq_q {pins} {
@@ -456,7 +451,7 @@ proc constraint_D {i pins vdd kind drise cs ds {guess ""}} {
     search_range $cs $ds
     set v [expr {$kind eq "setup" ? $drise : !$drise}]
     set target [out_level $pins [seq_q $pins] $v]
-    set lead [expr {$ds / 0.6}]
+    set lead [edge_before $ds]
     set edges [expr {$kind eq "setup" ? "\[list \[expr {\$te - X}\] $ds [lvl $v $vdd]\]" : \
         "\[list \[expr {\$te - $::SEARCH_HI}\] $ds [lvl $v $vdd]\] \[list \[expr {\$te + X}\] $ds [lvl [expr {!$v}] $vdd]\]"}]
     # the reference (D settled long before and held long after) is the same for setup and hold
@@ -486,7 +481,7 @@ proc constraint_async {i pins vdd kind a cs as {guess ""}} {
     set v [expr {!$forced}]
     set o [seq_q $pins]
     set pin [dict get $pins $a]
-    set lead [expr {$as / 0.6}]
+    set lead [edge_before $as]
     set dedges "\[list \[expr {\$te - $::SEARCH_HI}\] 1e-11 [lvl $v $vdd]\]"
     set sign [expr {$kind eq "recovery" ? "-" : "+"}]
     set extra [list $pin [list [lvl $act $vdd] "\[list \[expr {\$te $sign X}\] $as [lvl [expr {!$act}] $vdd]\]"]]
@@ -518,7 +513,7 @@ proc mpw {i pins vdd what s {guess ""}} {
     set q [seq_q $pins]
     set pass [list apply {{i pins vdd what s clk data q x} {
         set w [idle_waves $pins $vdd]
-        set rc [expr {$s / 0.6}]
+        set rc [edge_span $s]
         set t1 [expr {0.1e-9 + $rc}]
         set tp [expr {$t1 + 2 * $rc + 1.4e-9}]
         set ds 1e-11
@@ -631,8 +626,6 @@ proc char_seq {i corner dir} {
     lassign [corner $corner] vdd
     set pins [seq_pins $i]
     set net [bench_head $i $corner]
-    # PWL sources (altered per run) instead of the pulse sources of the combinational bench
-    regsub -all -line {^(Vin_\S+ \S+ 0) PULSE\(.*\)$} $net {\1 PWL(0 0 1 0)} net
     spit $dir/seq.cir "$net.end\n"
     sp_open $dir seq.cir
     set cell [dict get $i cell]

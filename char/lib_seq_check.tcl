@@ -59,7 +59,7 @@ proc seq_sources {i p c vdd} {
     dict set src [dict get $s data] "PWL(0 [expr {!$q * $vdd}] 1.5n [expr {!$q * $vdd}] 1.52n [expr {$q * $vdd}])"
     set clkw "0 0 0.29n 0 0.31n $vdd 0.99n $vdd 1.01n 0"
     if {[dict get $p type] eq "rising_edge"} {
-        append clkw " '2.5n - s_$c / 1.2' 0 '2.5n + s_$c / 1.2' $vdd"
+        append clkw " [edge_param 2.5 s_$c 0 $vdd]"
     }
     dict set src [dict get $s clk] "PWL($clkw)"
     foreach k {clr pre} {
@@ -68,7 +68,7 @@ proc seq_sources {i p c vdd} {
         lassign $ap pin act
         set on [expr {$act * $vdd}]; set off [expr {!$act * $vdd}]
         if {[dict get $p type] in {clear preset} && $pin eq [dict get $p rel]} {
-            dict set src $pin "PWL(0 $off '2.5n - s_$c / 1.2' $off '2.5n + s_$c / 1.2' $on)"
+            dict set src $pin "PWL(0 $off [edge_param 2.5 s_$c $off $on])"
         } else {
             dict set src $pin "DC $off"
         }

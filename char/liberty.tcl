@@ -9,11 +9,13 @@
 # What is measured (thresholds as the kit: delay 50 %-50 %, transition 20 %-80 %, reported underated):
 #   comb  every input -> output arc, the other inputs at a level that sensitizes it: cell_rise, cell_fall,
 #         rise_transition, fall_transition and internal energy, 7 input slews x 7 loads (lib_common.tcl).
-#         Input ramps are linear: 0-100 % time = slew / 0.6.  Internal energy of an output edge is the
-#         energy from VPWR+VPB during that edge minus C V^2 / 2 (the kit's convention: the flow adds C V^2 / 2
-#         per edge as switching power).  Pin capacitance: charge into the pin during its ramp / VDD, at slew
-#         index 3 and load index 3 (rise and fall separately; capacitance is their mean).  Leakage: DC power
-#         from VPWR+VPB in every input state; cell_leakage_power is their mean.
+#         Inputs switch with the measured edge of an inv_1 chain (char/edge.tcl), stretched to the slew.
+#         Internal energy of an output edge is the energy from VPWR+VPB during that edge minus C V^2 / 2 (the
+#         kit's convention: the flow adds C V^2 / 2 per edge as switching power).  Pin capacitance: charge into
+#         the pin from its edge's start to the next edge's / VDD, at slew index 3 and load index 3 (rise and fall
+#         separately; capacitance is their mean).  It holds the receiving gate's whole Miller charge, so it is
+#         pessimistic: inv_1 A 2.63 fF at tt, where a driving inv_1 in a chain is delayed as by 2.1-2.2 fF.
+#         Leakage: DC power from VPWR+VPB in every input state; cell_leakage_power is their mean.
 #   tie   function and leakage.   phys  area and pg_pins only.
 #   seq   flops: see char/lib_seq.tcl.
 source [file join [file dirname [file normalize [info script]]] lib_common.tcl]
@@ -45,8 +47,8 @@ proc bench_head {i corner} {
         }
     }
     append n "X1 $conn [dict get $i name]\n"
-    # every input a pulse source (altered per point), every output a load capacitor (altered per point)
-    foreach p [dict get $i inputs] { append n "Vin_[string tolower $p] [string tolower $p] 0 PULSE(0 0 0 1p 1p 1n 2n)\n" }
+    # every input a PWL source (altered per point), every output a load capacitor (altered per point)
+    foreach p [dict get $i inputs] { append n "Vin_[string tolower $p] [string tolower $p] 0 PWL(0 0 1 0)\n" }
     foreach p [dict get $i outputs] { append n "Cl_[string tolower $p] [string tolower $p] 0 [expr {$::LOAD_MIN}]p\n" }
     return $n
 }
@@ -71,9 +73,15 @@ proc results {res} {
     return $r
 }
 
-# pulse source text: starts at V1, ramps (RAMP) to V2 at TD, stays PW, ramps back
-proc pulse {v1 v2 td ramp pw} { format {[ %g %g %.6g %.6g %.6g %.6g 1 ]} $v1 $v2 $td $ramp $ramp $pw }
-proc const_src {src v} { ctl "alter @$src\[pulse\] = [pulse $v $v 0 1e-12 1]" }
+# an input source's PWL points (altered per point); a level held
+proc src_pwl {src pts} { ctl "alter @$src\[pwl\] = \[ [join [lmap x $pts {format %.8g $x}] { }] \]" }
+proc const_src {src v} { src_pwl $src [list 0 $v 1 $v] }
+# an input that goes 0 -> VDD -> 0: each edge the measured edge (lib_common.tcl edge_pts) of SLEW, starting
+# at START1 and START2 (each edge lasts edge_span)
+proc up_down {slew vdd start1 start2} {
+    concat 0 0 [edge_pts [expr {$start1 + [edge_before $slew]}] $slew 0 $vdd] \
+               [edge_pts [expr {$start2 + [edge_before $slew]}] $slew $vdd 0]
+}
 
 # ------------------------------------------------------------------ combinational arcs
 # For output O and input P: the first assignment of the other inputs (binary order) under which O follows P;
@@ -110,11 +118,11 @@ proc comb_arcs {i} {
 # the capacitance of a static pin: its ramp (slew index 3) with the other inputs at 0, both edges
 proc static_cap_point {i p vdd} {
     set slew [expr {[lindex [slews] 3] * 1e-9}]
-    set ramp [expr {$slew / ($::SLEW_HI - $::SLEW_LO)}]
+    set ramp [edge_span $slew]
     set h 1e-9
     foreach q [dict get $i inputs] { if {$q ne $p} { const_src vin_[string tolower $q] 0 } }
     set lp [string tolower $p]
-    ctl "alter @vin_$lp\[pulse\] = [pulse 0 $vdd 0.05e-9 $ramp $h]"
+    src_pwl vin_$lp [up_down $slew $vdd 0.05e-9 [expr {0.05e-9 + $ramp + $h}]]
     foreach q [dict get $i outputs] { ctl [format "alter cl_%s = %.6g" [string tolower $q] [expr {$::LOAD_MIN * 1e-12}]] }
     set t1 [expr {0.05e-9 + $ramp + $h}]
     ctl [format "tran %.4g %.6g" $::TMAX [expr {$t1 + $ramp + $h}]]
@@ -132,7 +140,7 @@ proc comb_point {i arc a si lj vdd scale} {
     set slew [expr {[lindex [slews] $si] * 1e-9}]
     set o [dict get $arc out]; set p [dict get $arc rel]
     set load [expr {[lindex [loads [dict get $i maxcap $o]] $lj] * 1e-12}]
-    set ramp [expr {$slew / ($::SLEW_HI - $::SLEW_LO)}]
+    set ramp [edge_span $slew]
     set h [expr {$scale * [settle_guess $ramp $load [expr {[dict get $i maxcap $o] / $::MAXCAP_1X}]]}]
     set td 0.05e-9
     # a dynamic gate evaluates only after a precharge: its clock, held high for a data arc, rises at 0.01 ns
@@ -146,10 +154,10 @@ proc comb_point {i arc a si lj vdd scale} {
         if {$q eq $p} continue
         set v [expr {[dict get $arc sens $q] * $vdd}]
         if {$q eq $ck && $v > 0} {
-            ctl "alter @vin_[string tolower $q]\[pulse\] = [pulse 0 $v 0.01e-9 1e-11 1]"
+            src_pwl vin_[string tolower $q] [list 0 0 0.01e-9 0 0.02e-9 $v]
         } else { const_src vin_[string tolower $q] $v }
     }
-    ctl "alter @vin_$lp\[pulse\] = [pulse 0 $vdd $td $ramp [expr {$h}]]"
+    src_pwl vin_$lp [up_down $slew $vdd $td $t1]
     foreach q [dict get $i outputs] {
         set c [expr {$q eq $o ? $load : $::LOAD_MIN * 1e-12}]
         ctl [format "alter cl_%s = %.6g" [string tolower $q] $c]
@@ -197,7 +205,7 @@ proc leakage_states {i corner {ck ""}} {
             # a dynamic gate: precharge first (its clock low at t = 0), then the state; mean current 2-3 ns
             dict for {p v} $e {
                 if {$p eq $ck} {
-                    ctl "alter @vin_[string tolower $p]\[pulse\] = [pulse 0 [expr {$v * $vdd}] 0.1e-9 1e-11 1]"
+                    src_pwl vin_[string tolower $p] [list 0 0 0.1e-9 0 0.11e-9 [expr {$v * $vdd}]]
                 } else { const_src vin_[string tolower $p] [expr {$v * $vdd}] }
             }
             ctl "tran 10p 3n"
@@ -318,6 +326,7 @@ proc char_cell {corner cell dir} {
     if {![file exists [file join $::MODELS $corner.spice]]} { die "no models [file join $::MODELS $corner.spice] (make models)" }
     if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH" }
     if {[catch {cell_info $cell} i]} { die $i }
+    if {[catch {edge_load $corner} msg]} { die $msg }
     file mkdir $dir
     set work [file join $dir $cell]
     file delete -force $work
