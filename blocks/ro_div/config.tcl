@@ -11,9 +11,9 @@ set ::BLOCK [dict create \
     probes       {ri_clk rn_clk di_q0 di_q1 dn_q0 dn_q1} \
 ]
 # ring stage count: 31 (odd; the inverter ring is nand2_1 + 30 inv_1, the NAND ring 31 nand2_1).  OpenSTA on
-# the route: inverter ring 2.50 ns at tt, 3.47 ns at ss; NAND ring 3.75 / 5.53 ns.  The first dfrtp_1 needs
+# the route: inverter ring 2.67 ns at tt, 3.84 ns at ss; NAND ring 3.86 / 5.71 ns.  The first dfrtp_1 needs
 # clock-to-Q + inv_1 + setup (about 0.8 ns tt, 1.3 ns ss) and a 0.32 / 0.53 ns pulse: the fastest ring leaves
-# it 1.7 / 2.2 ns of setup slack and over 3x the pulse width, while a short ring (a 2-6 ns period) keeps an
+# it 1.8 / 2.5 ns of setup slack and over 3x the pulse width, while a short ring (a 2-6 ns period) keeps an
 # ngspice run of a few periods short.
 #
 # hand placement of each ring: instance prefix, first row (from the bottom), first site column

@@ -13,10 +13,11 @@
 # solver and 56 s with KLU on this netlist.
 #
 # Tolerance of freq: OpenSTA's period within -5 % .. +15 % of ngspice's.  OpenSTA sums 62 Liberty arcs a loop;
-# each arc comes from the same transistor models on the same cells' extraction (Liberty re-simulated arcs agree
-# within 3.7 %, issue 4), but NLDM drives each stage with a ramp and interpolates a 7x7 grid, and the ring's
-# real waveforms (3-4 fF loads, 30-50 ps slews) sit between grid points: the error has one sign per stage and
-# adds up over the loop rather than averaging out.  STA is allowed to be slower (pessimistic, up to 15 %) but
+# each arc comes from the same transistor models on the same cells' extraction, but NLDM reduces a stage's load
+# to one pin capacitance and its input to one slew, and such an error has one sign per stage and adds up over
+# the loop rather than averaging out.  Here OpenSTA comes out slower than ngspice, mostly through the pin
+# capacitance (char/liberty.tcl: it counts the receiving gate's whole Miller charge, which a driver only partly
+# sees by its 50 % point).  STA is allowed to be slower (pessimistic, up to 15 %) but
 # not more than 5 % faster than the transistors: an optimistic loop delay would be wrong sign-off.  One ring
 # stage is 3.2 % of the period; the window catches a ring 6 stages longer or shorter than simulated.
 set TOL_SLOW 0.15
