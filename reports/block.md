@@ -58,13 +58,13 @@ Sources: `blocks/` (platform in `blocks/platform/`, block in `blocks/ro_div/`, s
 | case_dfrtp_swap_build | PASS |
 | case_div_swap | PASS (rejected: error: tt di_q0 divides by 0.999, not 2) |
 | case_merge_no_tech_lef | PASS (rejected: error: merged GDS has no vias on mcon (LEF paths not resolved?)) |
-| case_osc_sta_long | PASS (rejected: error: tt inverter ring: OpenSTA's period is +19.3 % off ngspice's (allowed -5 .. +15 %)) |
-| case_osc_sta_short | PASS (rejected: error: tt inverter ring: OpenSTA's period is -19.4 % off ngspice's (allowed -5 .. +15 %)) |
+| case_osc_sta_long | PASS (rejected: error: tt inverter ring: OpenSTA's period is +27.3 % off ngspice's (allowed -5 .. +15 %)) |
+| case_osc_sta_short | PASS (rejected: error: tt inverter ring: OpenSTA's period is -14.0 % off ngspice's (allowed -5 .. +15 %)) |
 | case_rc_check_magic | PASS (rejected: error: net a_10033_4176#: 0.000 fF to nets in the RC netlist, 0.062 fF extracted) |
-| case_rc_check_open | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-rc/build/block/case_rc_check_open/rc_check.log)) |
-| case_rc_check_short | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-rc/build/block/case_rc_check_short/rc_check.log)) |
+| case_rc_check_open | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-sta/build/block/case_rc_check_open/rc_check.log)) |
+| case_rc_check_short | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-sta/build/block/case_rc_check_short/rc_check.log)) |
 | case_sim_swap | PASS (rejected: FAIL dividers cleared by reset at 5000) |
-| case_spacing_klayout | PASS (rejected: error: ro_div has 3 KLayout DRC errors (report /work/wt-rc/build/block/case_spacing/drc_klayout.lyrdb)) |
+| case_spacing_klayout | PASS (rejected: error: ro_div has 3 KLayout DRC errors (report /work/wt-sta/build/block/case_spacing/drc_klayout.lyrdb)) |
 | case_spacing_magic | PASS (rejected: error: ro_div has 11 Magic DRC errors) |
 | case_sta_fast | PASS (rejected: error: tt minimum pulse width violated:) |
 | div_ss | PASS |
@@ -90,11 +90,11 @@ Simulation (iverilog, routed netlist, cells/*/model.v): out_inv period 2560 ns (
 
 ## Timing (OpenSTA, our Liberty, OpenRCX parasitics of the route)
 
-- tt inverter ring: loop delay 1.251 ns, period 2.503 ns (400 MHz); first divider stage setup slack 1.7265 ns, hold slack 0.6155 ns; stages 2-8 worst setup 4.2000 ns, hold 0.6095 ns; clock-to-Q rise/fall 0.4077/0.3909 ns
-- tt NAND ring: loop delay 1.876 ns, period 3.753 ns (266 MHz); first divider stage setup slack 2.9792 ns, hold slack 0.6143 ns; stages 2-8 worst setup 6.7271 ns, hold 0.6113 ns; clock-to-Q rise/fall 0.4121/0.3934 ns
+- tt inverter ring: loop delay 1.334 ns, period 2.669 ns (375 MHz); first divider stage setup slack 1.8321 ns, hold slack 0.6533 ns; stages 2-8 worst setup 4.4700 ns, hold 0.6485 ns; clock-to-Q rise/fall 0.4342/0.4298 ns
+- tt NAND ring: loop delay 1.928 ns, period 3.856 ns (259 MHz); first divider stage setup slack 3.0235 ns, hold slack 0.6507 ns; stages 2-8 worst setup 6.8731 ns, hold 0.6499 ns; clock-to-Q rise/fall 0.4380/0.4317 ns
 - tt minimum pulse width: met
-- ss inverter ring: loop delay 1.736 ns, period 3.472 ns (288 MHz); first divider stage setup slack 2.2029 ns, hold slack 0.9806 ns; stages 2-8 worst setup 5.6438 ns, hold 0.9665 ns; clock-to-Q rise/fall 0.6483/0.6130 ns
-- ss NAND ring: loop delay 2.763 ns, period 5.526 ns (181 MHz); first divider stage setup slack 4.2612 ns, hold slack 0.9797 ns; stages 2-8 worst setup 9.7940 ns, hold 0.9678 ns; clock-to-Q rise/fall 0.6543/0.6162 ns
+- ss inverter ring: loop delay 1.918 ns, period 3.835 ns (261 MHz); first divider stage setup slack 2.4642 ns, hold slack 1.0482 ns; stages 2-8 worst setup 6.2630 ns, hold 1.0467 ns; clock-to-Q rise/fall 0.6961/0.6773 ns
+- ss NAND ring: loop delay 2.856 ns, period 5.713 ns (175 MHz); first divider stage setup slack 4.3475 ns, hold slack 1.0437 ns; stages 2-8 worst setup 10.0612 ns, hold 1.0479 ns; clock-to-Q rise/fall 0.7011/0.6796 ns
 - ss minimum pulse width: met
 
 ## Oscillators in ngspice (Magic RC extraction of the routed block) against OpenSTA
@@ -105,21 +105,24 @@ both rings enabled (blocks/ro_div/osc.tcl). Check osc_*: OpenSTA's period within
 (OpenSTA may be pessimistic, not optimistic; reasons in osc.tcl); check div_*: the first divider stages
 at 2 and 4 ring periods within 2 %. Before any of it, check rc_check (tests/rc_check.tcl): the RC netlist with
 its resistors collapsed matches the schematic in netgen, and each net's capacitance to the supplies and to other
-nets equals the plain C extraction's (Magic's own extresist writing fails this: blocks/platform/rc_caps.tcl).
+nets equals the plain C extraction's (Magic's own extresist writing fails this: tcl/rc_caps.tcl).
 
 | corner | ring | ngspice period | ngspice MHz | OpenSTA period | OpenSTA MHz | OpenSTA vs ngspice | q0 / ring | q1 / ring | ngspice run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inverter | 2.503 ns | 400 | 2.503 ns | 400 | -0.0 % | 2.000 | 3.999 | 126 s, 24.5 ns |
-| tt | NAND | 3.631 ns | 275 | 3.753 ns | 266 | +3.3 % | 2.000 | 4.000 | 126 s, 24.5 ns |
-| ss | inverter | 3.604 ns | 277 | 3.472 ns | 288 | -3.7 % | 2.001 | 4.001 | 149 s, 35.2 ns |
-| ss | NAND | 5.477 ns | 183 | 5.526 ns | 181 | +0.9 % | 2.000 | 4.000 | 149 s, 35.2 ns |
+| tt | inverter | 2.503 ns | 400 | 2.669 ns | 375 | +6.6 % | 2.000 | 3.999 | 115 s, 25.1 ns |
+| tt | NAND | 3.631 ns | 275 | 3.856 ns | 259 | +6.2 % | 2.000 | 4.000 | 115 s, 25.1 ns |
+| ss | inverter | 3.604 ns | 277 | 3.835 ns | 261 | +6.4 % | 2.001 | 4.001 | 152 s, 36.3 ns |
+| ss | NAND | 5.477 ns | 183 | 5.713 ns | 175 | +4.3 % | 2.000 | 4.000 | 152 s, 36.3 ns |
 
 Damaged cases: OpenSTA's periods scaled as for rings 6 stages longer (37/31) and shorter (25/31) must fail
 osc_tt (case_osc_sta_long, case_osc_sta_short); the planted-fault block (dfrtp_1 D <-> RESET_B) simulated the
 same way must fail div_tt (case_div_swap).
 In that fault block the rings run (inverter 2.4972 ns) and the divider stages measure, in ring periods: di_q0 0.999, di_q1 0.999, dn_q0 1.000, dn_q1 1.005.
 
-OpenSTA's period is longer than ngspice's on 2 of 4 rings; OpenSTA vs ngspice -3.7 to +3.3 %.
+OpenSTA's period is longer than ngspice's on 4 of 4 rings; OpenSTA vs ngspice +4.3 to +6.6 %.
+OpenSTA's wires are a fraction of a percent of each loop (sta_*.log), so the gap is the cells' NLDM arcs
+against the transistors of the same extraction: each of the 62 arcs a loop is read from a 7x7 table at a
+ramp input between grid points, and the error has the same sign on every stage.
 
 ## Run times (s)
 
@@ -129,38 +132,38 @@ of one make run in parallel on a machine shared with other jobs: where wall exce
 | step | wall s | CPU s |
 |---|---|---|
 | verilog | 0.1 | 0.0 |
-| route | 42.3 | 29.8 |
-| sim | 1.0 | 0.1 |
-| schematic | 1.0 | 0.1 |
-| sta | 1.7 | 0.3 |
-| merge | 10.5 | 4.0 |
-| extract | 8.0 | 1.8 |
-| lvs | 1.5 | 0.3 |
-| drc_magic | 16.1 | 3.5 |
-| rc | 37.7 | 7.5 |
-| rc_check | 2.3 | 0.6 |
-| drc_klayout | 57.0 | 13.2 |
-| spice_tt | 126.5 | 93.0 |
-| div_tt | 0.0 | 0.0 |
-| osc_tt | 0.0 | 0.0 |
-| spice_ss | 149.1 | 112.6 |
+| route | 30.8 | 27.6 |
+| schematic | 0.3 | 0.1 |
+| sim | 0.4 | 0.2 |
+| sta | 0.7 | 0.4 |
+| merge | 4.3 | 3.9 |
+| extract | 2.2 | 1.8 |
+| lvs | 0.5 | 0.3 |
+| drc_magic | 4.0 | 3.5 |
+| rc | 8.9 | 7.7 |
+| rc_check | 0.8 | 0.6 |
+| drc_klayout | 13.2 | 10.8 |
+| spice_tt | 115.4 | 104.7 |
+| osc_tt | 0.1 | 0.0 |
+| div_tt | 0.1 | 0.0 |
+| spice_ss | 151.8 | 135.7 |
 | osc_ss | 0.1 | 0.0 |
 | div_ss | 0.1 | 0.0 |
-| all steps, one after another | 455.0 | 266.8 |
+| all steps, one after another | 333.8 | 297.3 |
 
 Inside route (OpenROAD):
 
 | stage | seconds |
 |---|---|
-| read | 0.064 |
-| floorplan | 0.025 |
-| ring_placement | 0.052 |
-| pdn | 0.031 |
-| global_place | 0.06 |
-| resize | 0.116 |
-| detail_place | 0.005 |
-| fill | 0.012 |
-| global_route | 0.158 |
-| detail_route | 40.562 |
-| write | 0.029 |
-| parasitics | 0.049 |
+| read | 0.034 |
+| floorplan | 0.009 |
+| ring_placement | 0.032 |
+| pdn | 0.013 |
+| global_place | 0.037 |
+| resize | 0.081 |
+| detail_place | 0.004 |
+| fill | 0.021 |
+| global_route | 0.091 |
+| detail_route | 28.718 |
+| write | 0.014 |
+| parasitics | 0.027 |
