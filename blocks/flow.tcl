@@ -50,6 +50,20 @@ step ring_placement
 set fixed [place_rings $block $::RINGPLACE]
 puts "hand-placed and fixed: [llength $fixed] ring cells"
 foreach i $fixed { set_dont_touch [$i getName] }
+# cells that must be placed alike (the clock generator's matched lines, blocks/chains/config.tcl ALIKE)
+if {[info exists ::ALIKE]} {
+    set bad [check_alike $block $::ALIKE]
+    if {[llength $bad]} { die "hand-placed twins not alike: [lindex $bad 0] ([llength $bad] pairs)" }
+    puts "hand-placed alike: [llength $::ALIKE] groups"
+}
+# nets the resizer must not buffer (glob patterns)
+if {[dict exists $::BLOCK dont_touch_nets]} {
+    set n 0
+    foreach net [$block getNets] {
+        foreach p [dict get $::BLOCK dont_touch_nets] { if {[string match $p [$net getName]]} { set_dont_touch [$net getName]; incr n; break } }
+    }
+    puts "hand-placed dont_touch nets: $n"
+}
 
 step pdn
 dont_touch_lifted { source $::ROOT/blocks/platform/pdn.tcl }
@@ -87,8 +101,16 @@ write_def $out/$top.def
 write_db $out/$top.odb
 write_verilog $out/$top.v
 write_verilog -include_pwr_gnd $out/${top}_pg.v
-set last [expr {[dict get $::BLOCK ring_stages] - 1}]
-write_probes $block $out/probes.txt [concat ri_n$last rn_n$last [dict get $::BLOCK probes]]
+set probes [dict get $::BLOCK probes]
+if {[dict exists $::BLOCK ring_stages]} {
+    set last [expr {[dict get $::BLOCK ring_stages] - 1}]
+    set probes [concat ri_n$last rn_n$last $probes]
+}
+write_probes $block $out/probes.txt $probes
+if {[dict exists $::BLOCK inner_probes]} {
+    set celldir [expr {[info exists ::env(CELLDIR)] ? $::env(CELLDIR) : "$::ROOT/build/cells"}]
+    write_inner_probes $block $out/probes.txt [dict get $::BLOCK inner_probes] $celldir
+}
 step parasitics
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file [dict get $::PLAT rcx_rules]

@@ -9,7 +9,7 @@ LIB_CORNERS   := tt ss
 LIBNAME_tt    := tt_025C_1v80
 LIBNAME_ss    := ss_100C_1v60
 LIBERTY       := $(foreach k,$(LIB_CORNERS),$(B)/views/$(LIB)__$(LIBNAME_$(k)).lib)
-CHAR_SRC      := char/liberty.tcl char/lib_common.tcl char/lib_cells.tcl char/lib_seq.tcl tcl/circuit.tcl
+CHAR_SRC      := char/liberty.tcl char/lib_common.tcl char/lib_cells.tcl char/lib_seq.tcl tcl/circuit.tcl char/edge.tcl
 LIBCHECK_SRC  := char/lib_check.tcl char/lib_seq_check.tcl char/lib_parse.tcl char/lib_common.tcl char/lib_cells.tcl \
                  tcl/circuit.tcl
 # position of a cell in CELLS (for "cell n of N" progress lines)
@@ -23,8 +23,15 @@ CHAR_FIRST    := $(foreach k,$(LIB_CORNERS),$(foreach c,$(filter df%,$(CELLS)),$
 all: $(CHAR_FIRST) $(LIBERTY)
 liberty: $(CHAR_FIRST) $(LIBERTY)
 
+# the input edge of every bench at one corner: a node of an inv_1 chain (char/edge.tcl)
+$(B)/char/%/edge.tcl: $(MODELS)/%.spice $(B)/cells/inv_1/rc.done char/edge.tcl char/lib_common.tcl char/lib_cells.tcl tcl/circuit.tcl
+	@mkdir -p $(@D)
+	@tclsh char/edge.tcl $* $@ > $(@D)/edge.log 2>&1 || { cat $(@D)/edge.log; exit 1; }
+	@grep '^edge $*:' $(@D)/edge.log | tail -1
+
 # one cell at one corner (stem: <corner>/<cell>)
 $(B)/char/%.dat: $(MODELS)/$$(call char_corner,$$*).spice $(B)/cells/$$(call char_cell,$$*)/rc.done \
+                 $(B)/char/$$(call char_corner,$$*)/edge.tcl \
                  cells/$$(call func,$$(call char_cell,$$*))/circuit.tcl $(CHAR_SRC)
 	@mkdir -p $(@D)
 	@echo "characterize $(call char_cell,$*) ($(call char_corner,$*)): cell $(call pos_of,$(call char_cell,$*)) of $(words $(CELLS))"
@@ -46,13 +53,15 @@ views-lib: $(LIBERTY)
 
 # ------------------------------------------------------------------ checks
 LIB_CASE_CELL := inv_1
-# The committed-equals-built comparison (lib/committed_<corner>, `make lib-committed`) is not in make test yet:
-# a clean clone in another folder rebuilt the Liberty with 7 of ~20000 values differing in the 7th digit
-# (e.g. 0.2099595 vs 0.2099577 ns), so the characterization is not yet reproducible across build folders.
-LIB_TESTS := $(foreach k,$(LIB_CORNERS),$(T)/lib/sta_$(k).res $(T)/lib/func_$(k).res \
-                 $(foreach c,$(CELLS),$(T)/lib_resim_$(k)/$(c).res)) \
+# a cell with a static pin (conditional arcs): its conditions swapped must fail the re-simulation
+LIB_WHEN_CELL := dlyinv_1
+LEF_OUT := $(B)/views/$(LIB).lef
+LIB_TESTS := $(foreach k,$(LIB_CORNERS),$(T)/lib/committed_$(k).res $(T)/lib/sta_$(k).res $(T)/lib/func_$(k).res \
+                 $(T)/lib/lef_pins_$(k).res $(foreach c,$(CELLS),$(T)/lib_resim_$(k)/$(c).res)) \
+             $(T)/lib/case_committed_changed.res $(T)/lib/case_lef_no_vnb.res \
              $(T)/lib/case_sta_row_short.res $(T)/lib/case_func_changed.res \
-             $(T)/lib_resim_tt/case_$(LIB_CASE_CELL)_halved.res
+             $(T)/lib_resim_tt/case_$(LIB_CASE_CELL)_halved.res \
+             $(if $(filter $(LIB_WHEN_CELL),$(CELLS)),$(T)/lib_resim_tt/case_$(LIB_WHEN_CELL)_when_swapped.res)
 tests-run: $(LIB_TESTS)
 .PHONY: lib-committed
 lib-committed: $(LIB_CORNERS:%=$(T)/lib/committed_%.res)
@@ -61,6 +70,9 @@ define LIB_CHECKS
 # the committed Liberty is what the sources build, byte for byte
 $(T)/lib/committed_$(1).res: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib
 	@$(R) lib/committed_$(1) cmp $$< views/$(LIB)__$(LIBNAME_$(1)).lib
+# the LEF and this Liberty give every cell the same pins and supply pins
+$(T)/lib/lef_pins_$(1).res: $(LEF_OUT) $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib char/lef_lib_pins.tcl char/lib_parse.tcl
+	@$(R) lib/lef_pins_$(1) tclsh char/lef_lib_pins.tcl $(LEF_OUT) $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib $(CELLS)
 # OpenSTA reads it with no warning and lists every cell
 $(T)/lib/sta_$(1).res: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib char/lib_sta.tcl
 	@$(R) lib/sta_$(1) tclsh char/lib_sta.tcl $$< $(CELLS)
@@ -68,7 +80,7 @@ $(T)/lib/sta_$(1).res: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib char/lib_sta.tcl
 $(T)/lib/func_$(1).res: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib char/lib_func.tcl $(wildcard cells/*/model.v)
 	@$(R) lib/func_$(1) tclsh char/lib_func.tcl $$< $(CELLS)
 # one arc of every cell re-simulated in a fresh bench (an ngspice session per cell, cells in parallel)
-$(B)/char/resim/$(1)/%.txt: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib $(LIBCHECK_SRC)
+$(B)/char/resim/$(1)/%.txt: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib $(LIBCHECK_SRC) $(B)/char/$(1)/edge.tcl
 	@mkdir -p $$(@D)
 	@tclsh char/lib_check.tcl run $(1) $$< $$(@D) $$* > $$(@D)/$$*.run.log 2>&1 || true
 $(T)/lib_resim_$(1)/%.res: $(B)/char/resim/$(1)/%.txt
@@ -78,6 +90,17 @@ $(foreach k,$(LIB_CORNERS),$(eval $(call LIB_CHECKS,$(k))))
 
 # damaged copies, each of which its check must reject
 LIB_TT := $(B)/views/$(LIB)__$(LIBNAME_tt).lib
+# a committed Liberty with one number changed in its 7th digit must differ from the build
+$(B)/cases/lib_committed_changed.lib: views/$(LIB)__$(LIBNAME_tt).lib tests/cases/lib_one_digit.tcl
+	@mkdir -p $(@D); tclsh tests/cases/lib_one_digit.tcl $< $@
+$(T)/lib/case_committed_changed.res: $(B)/cases/lib_committed_changed.lib $(LIB_TT)
+	@$(R) --expect-fail lib/case_committed_changed cmp $(LIB_TT) $<
+# the LEF as Magic writes it (no VNB pin for inv_1) must disagree with the Liberty's pg_pins
+$(B)/cases/lef_no_vnb.lef: $(LEF_OUT) tests/cases/lef_no_vnb.tcl
+	@mkdir -p $(@D); tclsh tests/cases/lef_no_vnb.tcl $< $@
+$(T)/lib/case_lef_no_vnb.res: $(B)/cases/lef_no_vnb.lef $(LIB_TT) char/lef_lib_pins.tcl char/lib_parse.tcl
+	@$(R) --expect-fail lib/case_lef_no_vnb tclsh char/lef_lib_pins.tcl $< $(LIB_TT) $(CELLS)
+
 $(B)/cases/lib_row_short.lib: $(LIB_TT) tests/cases/lib_row_short.tcl
 	@mkdir -p $(@D); tclsh tests/cases/lib_row_short.tcl $< $@
 $(T)/lib/case_sta_row_short.res: $(B)/cases/lib_row_short.lib char/lib_sta.tcl
@@ -88,20 +111,41 @@ $(B)/cases/lib_func_changed.lib: $(LIB_TT) tests/cases/lib_func_changed.tcl
 $(T)/lib/case_func_changed.res: $(B)/cases/lib_func_changed.lib char/lib_func.tcl
 	@$(R) --expect-fail lib/case_func_changed tclsh char/lib_func.tcl $< $(CELLS)
 
-$(B)/cases/lib_delay_halved.lib: $(LIB_TT) tests/cases/lib_delay_halved.tcl char/lib_parse.tcl
-	@mkdir -p $(@D); tclsh tests/cases/lib_delay_halved.tcl $< $@ $(LIB_CASE_CELL) > $@.log
-$(B)/char/resim_case/$(LIB_CASE_CELL).txt: $(B)/cases/lib_delay_halved.lib $(LIBCHECK_SRC)
-	@mkdir -p $(@D)
-	@tclsh char/lib_check.tcl run tt $< $(@D) $(LIB_CASE_CELL) > $(@D)/run.log 2>&1 || true
-$(T)/lib_resim_tt/case_$(LIB_CASE_CELL)_halved.res: $(B)/char/resim_case/$(LIB_CASE_CELL).txt
-	@$(R) --expect-fail lib_resim_tt/case_$(LIB_CASE_CELL)_halved tclsh char/lib_check.tcl verdict -damaged $(B)/char/resim_case $(LIB_CASE_CELL)
+# a damaged copy of the tt Liberty (tests/cases/lib_<case>.tcl IN OUT CELL) that the re-simulation of CELL must
+# reject: $(1) case, $(2) cell, $(3) the result's name
+define LIB_RESIM_CASE
+$(B)/cases/lib_$(1).lib: $(LIB_TT) tests/cases/lib_$(1).tcl char/lib_parse.tcl
+	@mkdir -p $$(@D); tclsh tests/cases/lib_$(1).tcl $$< $$@ $(2) > $$@.log
+$(B)/char/resim_case_$(1)/$(2).txt: $(B)/cases/lib_$(1).lib $(LIBCHECK_SRC)
+	@mkdir -p $$(@D)
+	@tclsh char/lib_check.tcl run tt $$< $$(@D) $(2) > $$(@D)/run.log 2>&1 || true
+$(T)/lib_resim_tt/$(3).res: $(B)/char/resim_case_$(1)/$(2).txt
+	@$(R) --expect-fail lib_resim_tt/$(3) tclsh char/lib_check.tcl verdict -damaged $(B)/char/resim_case_$(1) $(2)
+endef
+$(eval $(call LIB_RESIM_CASE,delay_halved,$(LIB_CASE_CELL),case_$(LIB_CASE_CELL)_halved))
+$(eval $(call LIB_RESIM_CASE,when_swapped,$(LIB_WHEN_CELL),case_$(LIB_WHEN_CELL)_when_swapped))
 
 # reports/views.md: the re-simulated arcs and a comparison with the kit's tables (make lib-report; the
 # committed copy in reports/ is made from it like views/)
 .PHONY: lib-report
 lib-report: $(B)/reports/views.md
 $(B)/reports/views.md: $(LIBERTY) char/lib_report.tcl $(foreach k,$(LIB_CORNERS),$(foreach c,$(CELLS),$(B)/char/resim/$(k)/$(c).txt))
-	@tclsh char/lib_report.tcl $@ $(LIB_TT) $(B)/char/resim/tt $(B)/char/resim/ss $(CELLS)
+	@LIB_TIME=$(LIB_TIME) tclsh char/lib_report.tcl $@ $(LIB_TT) $(B)/char/resim/tt $(B)/char/resim/ss $(CELLS)
+
+# The 10-minute budget of the issue, measured as CI would run it: every cell at both corners from an empty
+# build/char on two cores (taskset -c 0,1, its own make -j2; cells, RC netlists and models already built).
+# Writes build/reports/lib_time.txt: wall, user and system seconds, the machine's load average before and
+# after, the cores used.  make lib-report puts it into reports/views.md with each cell's time.
+LIB_TIME := $(B)/reports/lib_time.txt
+.PHONY: lib-time
+lib-time: $(foreach c,$(CELLS),$(B)/cells/$(c)/rc.done) $(LIB_CORNERS:%=$(MODELS)/%.spice)
+	@rm -rf $(B)/char $(LIBERTY) $(LIB_TIME); mkdir -p $(B)/reports
+	@echo "lib-time: characterizing $(words $(CELLS)) cells at $(LIB_CORNERS) on cores 0,1 (log $(B)/reports/lib_time.log)"
+	@l0=$$(cut -d' ' -f1 /proc/loadavg); TIMEFORMAT='%R %U %S'; \
+	 { time env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL taskset -c 0,1 $(MAKE) -j2 liberty > $(B)/reports/lib_time.log 2>&1; } \
+	   2> $(B)/reports/lib_time.t || { tail -3 $(B)/reports/lib_time.log; exit 1; }; \
+	 echo "$$(tail -1 $(B)/reports/lib_time.t) $$l0 $$(cut -d' ' -f1 /proc/loadavg) $$(taskset -c 0,1 nproc)" > $(LIB_TIME); \
+	 rm -f $(B)/reports/lib_time.t; echo "lib-time: wall user sys load-before load-after cores: $$(cat $(LIB_TIME))"
 
 # only the Liberty checks (make lib-test), tallied like make test
 .PHONY: lib-test lib-tests-run

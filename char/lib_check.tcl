@@ -6,8 +6,8 @@
 #       (-damaged: exit 1 only on FAIL, so a damaged copy that could not be checked is not "rejected")
 # The arc and points are chosen by resim_candidates / resim_pick (char/lib_parse.tcl): 5 points per cell,
 # the middle of a table square (bilinear interpolation, as a flow reads it) and its four corners.
-# Bench: the inputs are PWL ramps set by .param (alterparam + reset per point; the characterizer uses
-# altered PULSE sources), the delay is 50 %-50 % of the one edge, the time step at most 1 ps.  The other
+# Bench: the related pin switches with the characterizer's measured edge (lib_common.tcl edge_param), its
+# slew set by .param (alterparam + reset per point; the characterizer alters its PWL sources), the delay is 50 %-50 % of the one edge, the time step at most 1 ps.  The other
 # inputs are held at the first assignment under which the Liberty `function` follows the related pin.
 # Cells with no timing arcs are checked to have none in the circuit either (no inputs or no outputs).
 # Flop arcs (rising_edge, clear, preset): the clock or asynchronous pin switches after the state is set up.
@@ -20,10 +20,25 @@ set TOL 0.10
 # ------------------------------------------------------------------ what to simulate for a cell
 # returns a dict: cell out rel table(cell_rise|cell_fall) type sense points {{slew load table_value} ...}
 #   statics {PIN level ...} (other inputs) and, for flops, a setup sequence
-proc plan {i g} {
+# The arcs a cell re-simulates: the picked one, and when that arc is conditional (`when` on static pins) every
+# conditional arc of the same output and related pin, both tables: the conditions differ in delay, and a
+# Liberty that mixed them up (or ignored the static pin) must fail.
+proc plans {i g} {
     set cands [resim_candidates $g]
     if {![llength $cands]} { return "" }
     set k [resim_pick [dict get $i name] [llength $cands]]
+    set p [plan $i $g $k]
+    if {[dict get $p when] eq ""} { return [list $p] }
+    set out {}
+    for {set j 0} {$j < [llength $cands]} {incr j} {
+        if {[lindex $cands $j 0] ne [dict get $p out]} continue
+        set q [expr {$j == $k ? $p : [plan $i $g $j]}]
+        if {[dict get $q rel] eq [dict get $p rel] && [dict get $q when] ne ""} { lappend out $q }
+    }
+    return $out
+}
+proc plan {i g k} {
+    set cands [resim_candidates $g]
     lassign [lindex $cands $k] out t tn
     set pin [lindex [lib_groups $g pin $out] 0]
     set tg [lindex [lib_groups $pin timing] $t]
@@ -42,7 +57,8 @@ proc plan {i g} {
             lappend pts [list [lindex $i1 $ia] [lindex $i2 $ib] [lindex $vals $ia $ib] "grid \[$ia,$ib\]"]
         }
     }
-    set p [dict create out $out rel $rel table $tn type $type sense [lib_attr $tg timing_sense] points $pts tindex $t]
+    set p [dict create out $out rel $rel table $tn type $type sense [lib_attr $tg timing_sense] points $pts tindex $t \
+        when [lib_attr $tg when]]
     set outup [expr {$tn eq "cell_rise"}]
     # the output's function, from the Liberty
     set fn [lib_attr $pin function]
@@ -50,7 +66,10 @@ proc plan {i g} {
         combinational - combinational_rise - combinational_fall {
             set tree [fx_parse $fn]
             set others [lsearch -all -inline -not -exact [dict get $i inputs] $rel]
+            # a conditional arc (`when`, a conjunction of pins and !pins: static pins) holds those pins there
+            set cond [when_levels [lib_attr $tg when] $others]
             foreach e [assignments $others] {
+                if {[dict merge $e $cond] ne $e} continue
                 set y0 [fx_eval $tree [dict merge $e [list $rel 0]]]
                 set y1 [fx_eval $tree [dict merge $e [list $rel 1]]]
                 if {$y0 != $y1} {
@@ -72,6 +91,19 @@ proc plan {i g} {
     }
 }
 
+# "S&!T" -> dict S 1 T 0; each pin must be one of PINS
+proc when_levels {w pins} {
+    set r [dict create]
+    if {$w eq ""} { return $r }
+    foreach t [split [string map {" " ""} $w] &] {
+        set v [expr {[string index $t 0] ne "!"}]
+        set n [string trimleft $t !]
+        if {$n ni $pins} { error "when \"$w\": $n is not another input of the cell" }
+        dict set r $n $v
+    }
+    return $r
+}
+
 # flop arcs: the ff group says which inputs set the state; see plan_seq in char/lib_seq_check.tcl
 proc plan_seq {i g p outup} {
     if {[info commands plan_seq_arc] eq ""} { source [file join $::HERE lib_seq_check.tcl] }
@@ -83,6 +115,7 @@ proc run {corner libfile dir args} {
     lassign [corner $corner] vdd temp
     if {![file exists $libfile]} { die "no Liberty file $libfile" }
     if {![file exists [file join $::MODELS $corner.spice]]} { die "no models [file join $::MODELS $corner.spice]" }
+    if {[catch {edge_load $corner} msg]} { die $msg }
     if {[catch {lib_read $libfile} lib]} { die "$libfile: $lib" }
     file mkdir $dir
     set n 0; set failed 0
@@ -92,8 +125,8 @@ proc run {corner libfile dir args} {
         if {[catch {cell_info $c} i]} { die $i }
         set g [lib_groups $lib cell [dict get $i name]]
         if {[llength $g] != 1} { result $dir $c [list "no Liberty cell [dict get $i name]"] {}; set failed 1; continue }
-        if {[catch {plan $i [lindex $g 0]} p]} { result $dir $c [list "cannot plan: $p"] {}; set failed 1; continue }
-        if {$p eq ""} {
+        if {[catch {plans $i [lindex $g 0]} ps]} { result $dir $c [list "cannot plan: $ps"] {}; set failed 1; continue }
+        if {$ps eq ""} {
             if {[llength [dict get $i inputs]] && [llength [dict get $i outputs]]} {
                 result $dir $c [list "the Liberty has no timing arc for a cell with inputs and outputs"] {}; set failed 1
             } else {
@@ -101,13 +134,20 @@ proc run {corner libfile dir args} {
             }
             continue
         }
-        if {![check_cell $corner $dir $i $p $vdd $temp]} { set failed 1 }
+        set bad {}; set lines {}; set k 0
+        foreach p $ps {
+            lassign [check_arc $corner $dir $i $p $vdd $temp [incr k]] b l
+            lappend bad {*}$b; lappend lines {*}$l
+        }
+        result $dir $c $bad $lines
+        if {[llength $bad]} { set failed 1 }
     }
     exit $failed
 }
 
-# one cell: its own ngspice session (models read once), one tran per point
-proc check_cell {corner dir i p vdd temp} {
+# one arc (number N of the cell): its own ngspice session (models read once), one tran per point; returns
+# {faults lines}
+proc check_arc {corner dir i p vdd temp n} {
     set c [dict get $i cell]
     set l [string tolower $c]
     set net "* re-simulation check of $c at $corner: char/lib_check.tcl\n"
@@ -121,7 +161,7 @@ proc check_cell {corner dir i p vdd temp} {
         append ctl "alterparam s_$l = [format %.6g [expr {$slew * 1e-9}]]\n"
         append ctl "alterparam c_$l = [format %.6g [expr {$load * 1e-12}]]\n"
         append ctl "reset\n"
-        set tstop [expr {[dict get $p t0] + $slew * 1e-9 / 0.6 + 6 * $tv * 1e-9 + 0.5e-9}]
+        set tstop [expr {[dict get $p t0] + [edge_after [expr {$slew * 1e-9}]] + 6 * $tv * 1e-9 + 0.5e-9}]
         append ctl [format "tran 1p %.6g 0 2p\n" $tstop]
         set id m$k
         dict set ids $k $id
@@ -129,6 +169,7 @@ proc check_cell {corner dir i p vdd temp} {
     }
     # each cell in a folder of its own (cells are checked in parallel; ngspice reads .spiceinit there)
     set wd [file join $dir $c]
+    if {$n > 1} { append wd _$n }
     file mkdir $wd
     spit $wd/$c.cir "$net.control\nset num_threads=1\n$ctl\nquit\n.endc\n.end\n"
     spit $wd/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -140,7 +181,8 @@ proc check_cell {corner dir i p vdd temp} {
         if {[regexp {^\s*(m\d+)\s*=\s*(\S+)} $line -> id v] && [string is double -strict $v]} { dict set res $id $v }
     }
     set bad {}; set lines {}
-    lappend lines "arc: [dict get $p rel] -> [dict get $p out] [dict get $p table] ([dict get $p type], timing group [dict get $p tindex] of pin [dict get $p out])"
+    set w [expr {[dict get $p when] ne "" ? " when [dict get $p when]" : ""}]
+    lappend lines "arc: [dict get $p rel] -> [dict get $p out] [dict get $p table]$w ([dict get $p type], timing group [dict get $p tindex] of pin [dict get $p out])"
     for {set k 0} {$k < 5} {incr k} {
         lassign [lindex [dict get $p points] $k] slew load tv what
         set id [dict get $ids $k]
@@ -152,8 +194,7 @@ proc check_cell {corner dir i p vdd temp} {
         if {abs($err) > $::TOL} { lappend bad "$line (limit [expr {round(100 * $::TOL)}] %)" }
     }
     if {$rc && ![llength $bad]} { lappend bad "ngspice failed: [lindex [split $msg \n] 0]" }
-    result $dir $c $bad $lines
-    expr {![llength $bad]}
+    list $bad $lines
 }
 
 proc result {dir c bad lines} {
@@ -181,7 +222,7 @@ proc cell_bench {i p vdd} {
     append t "X_$c $conn $name\n"
     if {[string match combinational* [dict get $p type]]} {
         set rel [dict get $p rel]
-        set t0 [format %.4gn [expr {[dict get $p t0] * 1e9}]]
+        set t0 [format %.4g [expr {[dict get $p t0] * 1e9}]]
         set pre "0 0 0.05n 0 0.07n $vdd"
         foreach q [dict get $i inputs] {
             if {$q eq $rel} continue
@@ -193,8 +234,8 @@ proc cell_bench {i p vdd} {
             }
         }
         lassign [expr {[dict get $p relup] ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
-        # the related pin's ramp is centred on t0 (50 %)
-        set ramp "'$t0 - s_$c / 1.2' $v0 '$t0 + s_$c / 1.2' $v1"
+        # the related pin's edge (the characterizer's measured edge, lib_common.tcl) crosses 50 % at t0
+        set ramp [edge_param $t0 s_$c $v0 $v1]
         if {$rel in [dict get $p clocks] && $v0 > 0} {
             append t "V_${c}_[string tolower $rel] r_${c}_[string tolower $rel] 0 PWL($pre $ramp)\n"
         } else {

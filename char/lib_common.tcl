@@ -21,9 +21,16 @@ set ::CONSTRAINT_SLEWS {0.01 0.5 1.5}
 # transition thresholds (20-80 %, reported undereated) and delay thresholds (50 %), as the kit
 set ::SLEW_LO 0.2
 set ::SLEW_HI 0.8
-# ngspice: largest time step at the smallest loads (2 % on a 20 ps edge against 1 ps steps), extra options
-set ::TMAX 2e-12
-set ::SPICEOPT {}
+# ngspice: the largest time step of the table points and their options.  ngspice's charge tolerance (chgtol,
+# 1e-14 C by default) is more than the whole charge of a small output node (0.5 fF x 1.8 V = 0.9 fC), so by
+# default its time-step control does not see the output edge, and only 2 ps steps everywhere kept it resolved.
+# With chgtol=1e-17 and trtol=1 the control follows the edges and 10 ps steps do: dom_ao21_1 tt against 0.5 ps
+# steps, every table value within 1.2 % (2 ps with the defaults: 0.15 %) with 56 % fewer Newton iterations.
+# The leakage runs keep the defaults.  SPICEOPT goes into every deck (also the flops', char/lib_seq.tcl):
+# the KLU solver, the same results in half the time.
+set ::TMAX 10e-12
+set ::TABLE_OPT {trtol=1 reltol=1e-3 chgtol=1e-17}
+set ::SPICEOPT {.options klu}
 
 proc die {msg} { puts stderr "error: $msg"; exit 1 }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
@@ -40,6 +47,38 @@ proc loads {maxcap} { geom $::LOAD_MIN $maxcap $::NSLEW }
 proc corner {c} {
     if {![dict exists $::CORNERS $c]} { die "unknown corner '$c' (know: [dict keys $::CORNERS])" }
     dict get $::CORNERS $c
+}
+
+# ------------------------------------------------------------------ the input edge
+# Every bench drives the cell's inputs with the edge char/edge.tcl measured at the corner (a node of an inv_1
+# chain: steep start, long tail), stretched so that its 20-80 % time is the table slew; a linear ramp of the
+# same slew made every stage faster than a cell driven by a cell (char/edge.tcl says by how much).
+proc edge_file {corner} { file join $::BUILD char $corner edge.tcl }
+proc edge_load {corner} {
+    set f [edge_file $corner]
+    if {![file exists $f]} { error "no input edge $f (char/edge.tcl)" }
+    set e [slurp $f]
+    if {[dict get $e corner] ne $corner} { error "$f is not the edge of $corner" }
+    set ::EDGE $e
+    # the extent of either edge before and after its 50 % time, in slews
+    set ::EDGE_BEFORE 0.0; set ::EDGE_AFTER 0.0
+    foreach k {rise fall} {
+        set sh [dict get $e $k]
+        set ::EDGE_BEFORE [expr {max($::EDGE_BEFORE, -[lindex $sh 0])}]
+        set ::EDGE_AFTER [expr {max($::EDGE_AFTER, [lindex $sh end-1])}]
+    }
+}
+# the times an edge of SLEW (s) takes before and after its 50 % crossing, and both together
+proc edge_before {slew} { expr {$::EDGE_BEFORE * $slew} }
+proc edge_after {slew} { expr {$::EDGE_AFTER * $slew} }
+proc edge_span {slew} { expr {($::EDGE_BEFORE + $::EDGE_AFTER) * $slew} }
+# PWL points {t v ...} of an edge from V0 to V1 crossing 50 % at T50 (s)
+proc edge_pts {t50 slew v0 v1} {
+    set p {}
+    foreach {u x} [dict get $::EDGE [expr {$v1 > $v0 ? "rise" : "fall"}]] {
+        lappend p [expr {$t50 + $u * $slew}] [expr {$v0 + ($v1 - $v0) * $x}]
+    }
+    return $p
 }
 
 # ------------------------------------------------------------------ Liberty function expressions
@@ -219,6 +258,7 @@ proc check_spec {i} {
             dict for {o fn} $spec {
                 foreach v [fx_vars [fx_parse $fn]] { if {$v ni $in} { error "$cell: function of $o uses $v, not an input" } }
             }
+            foreach v [dict get $i static] { if {$v ni $in} { error "$cell: static pin $v is not an input" } }
         }
         phys { if {[llength $in] || [llength $out]} { error "$cell: a physical cell with signal pins" } }
         seq {
@@ -231,4 +271,33 @@ proc check_spec {i} {
         }
         default { error "$cell: unknown kind [dict get $i kind]" }
     }
+}
+# the level of that edge at time T
+proc edge_at {t50 slew v0 v1 t} {
+    set pt ""; set pv $v0
+    foreach {tk vk} [edge_pts $t50 $slew $v0 $v1] {
+        if {$t <= $tk} { return [expr {$pt eq "" ? $vk : $pv + ($vk - $pv) * ($t - $pt) / ($tk - $pt)}] }
+        set pt $tk; set pv $vk
+    }
+    return $v1
+}
+# PWL points of a pulse from V0 to V1 whose edges cross 50 % at T50 and T50 + WIDTH: the rising edge up to the
+# middle of the pulse, the falling edge after it (a pulse narrower than its edges never reaches V1)
+proc pulse_pts {t50 width slew v0 v1} {
+    set tm [expr {$t50 + $width / 2.0}]
+    set t2 [expr {$t50 + $width}]
+    set p {}
+    foreach {t v} [edge_pts $t50 $slew $v0 $v1] { if {$t < $tm} { lappend p $t $v } }
+    lappend p $tm [expr {$v1 > $v0 ? min([edge_at $t50 $slew $v0 $v1 $tm], [edge_at $t2 $slew $v1 $v0 $tm]) \
+                                   : max([edge_at $t50 $slew $v0 $v1 $tm], [edge_at $t2 $slew $v1 $v0 $tm])}]
+    foreach {t v} [edge_pts $t2 $slew $v1 $v0] { if {$t > $tm} { lappend p $t $v } }
+    return $p
+}
+# the same edge as PWL text for a bench whose slew is the ngspice parameter SPARAM and whose 50 % time is T50 (ns)
+proc edge_param {t50 sparam v0 v1} {
+    set p {}
+    foreach {u x} [dict get $::EDGE [expr {$v1 > $v0 ? "rise" : "fall"}]] {
+        lappend p "'${t50}n + $u * $sparam'" [format %.6g [expr {$v0 + ($v1 - $v0) * $x}]]
+    }
+    join $p " "
 }

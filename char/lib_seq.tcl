@@ -21,10 +21,18 @@
 #   min_pulse_width  CLK high and low, the asynchronous pin active: the shortest pulse (50 % to 50 %) that
 #                 still sets the state, at 3 slews.
 #   leakage       every consistent state of inputs and output Q, after a sequence that sets it.
-# TTMAX, TOPT: the smallest largest time step and the ngspice options of the 7 x 7 tables (ngspice's defaults;
-# 1.5 % on a 40 ps transition against 2 ps steps); CTMAX, COPT: of the searches (a CLK -> Q delay within 1 %
-# of 2 ps steps; the searches compare delays of the same bench, their transitions are not used)
-set ::SEQ [dict create TTMAX 10e-12 CTMAX 40e-12 TOPT {trtol=7 reltol=1e-3} COPT {trtol=7 reltol=1e-3} DSLEW 0.05 DEGRADE 0.10 CLOAD_INDEX 0 SEARCH_ITER 12 BISECT_ITER 9 SEARCH_TOL 5e-12 GUESS_SPAN 0.04e-9 FIXLOAD 0.0017]
+# TTMAX, TOPT: the smallest largest time step and the ngspice options of the 7 x 7 tables.  ngspice's
+# charge tolerance (chgtol, 1e-14 C by default) is more than the whole charge of a 0.5 fF output node
+# (0.9 fC), so by default its time-step control does not see the output edge and only a small TTMAX kept it
+# resolved.  With chgtol=1e-17 and trtol=2 the control follows the edges and TTMAX can be large: against 2 ps
+# steps, on 16 points of the dfrtp_1 tt grid, transitions were within 1.7 % and delays 0.22 % with 9 % fewer
+# Newton iterations than 10 ps steps with the defaults (4.9 % and 0.14 %); trtol=1: 1.2 % for 11 % more.
+# CTMAX, COPT: of the searches (a CLK -> Q delay within 1 % of 2 ps steps; the searches compare delays of the
+# same bench, their transitions are not used; trtol=1 chgtol=1e-17 found the same setups within 5 ps with
+# 2.5 times the Newton iterations).  LOPT: of the leakage runs (as before; their mean current over 1 ns moved with
+# the options).  Every set names all three options: ngspice keeps an option until it is set again.
+# The deck itself asks for KLU (SPICEOPT).
+set ::SEQ [dict create TTMAX 100e-12 CTMAX 40e-12 TOPT {trtol=2 reltol=1e-3 chgtol=1e-17} COPT {trtol=7 reltol=1e-3 chgtol=1e-14} LOPT {trtol=7 reltol=1e-3 chgtol=1e-14} DSLEW 0.05 DEGRADE 0.10 CLOAD_INDEX 0 SEARCH_ITER 12 BISECT_ITER 10 SEARCH_TOL 5e-12 GUESS_SPAN 0.04e-9 PLANE_SPAN 0.015e-9 FIXLOAD 0.0017]
 
 # ------------------------------------------------------------------ the interactive session
 proc sp_open {dir deck} {
@@ -69,14 +77,14 @@ proc sim {waves loads tstop tmax meas {opts ""}} {
     return $r
 }
 
-# a PWL list: starts at V0; each edge {T50 SLEW V} ramps linearly (0-100 % = slew / 0.6) centred on T50
+# a PWL list: starts at V0; each edge {T50 SLEW V} is the measured input edge (lib_common.tcl edge_pts)
+# crossing 50 % at T50; it starts edge_before and ends edge_after the slew from T50 (lib_common.tcl)
 proc pwl {v0 edges} {
     set w [list 0 $v0]; set v $v0
     foreach e $edges {
         if {[lindex $e 0] eq "RAW"} { lappend w {*}[lrange $e 1 end]; set v [lindex $e end]; continue }
         lassign $e t50 slew v1
-        set r [expr {$slew / ($::SLEW_HI - $::SLEW_LO)}]
-        lappend w [expr {$t50 - $r / 2}] $v [expr {$t50 + $r / 2}] $v1
+        lappend w {*}[edge_pts $t50 $slew $v $v1]
         set v $v1
     }
     return $w
@@ -145,8 +153,7 @@ proc charge_meas {tag pin from to} { list $tag [format "integ i(vin_%s) from=%.6
 # the three-edge sequence: CLK high for HIGH, period PER; D = DFIRST at edge 1, flips for edges 2 and 3
 # (it moves in the middle of the low phase, far from either edge)
 proc clk_sequence {pins vdd slew high per {dfirst 0}} {
-    set ramp [expr {$slew / 0.6}]
-    set t1 [expr {0.1e-9 + $ramp}]
+    set t1 [expr {0.1e-9 + [edge_span $slew]}]
     set edges {}
     foreach k {0 1 2} {
         set tr [expr {$t1 + $k * $per}]
@@ -159,9 +166,9 @@ proc clk_sequence {pins vdd slew high per {dfirst 0}} {
         [list [expr {$t1 + $per + $tm}] $ds [lvl $dfirst $vdd]]]]
     list $clk $d $t1
 }
-proc clk_high {slew} { expr {$slew / 0.6 + 0.6e-9} }
+proc clk_high {slew} { expr {[edge_span $slew] + 0.6e-9} }
 
-proc seq_settle {slew load drive} { expr {$slew / 0.6 + 0.8e-9 + 5 * 8e3 / $drive * $load} }
+proc seq_settle {slew load drive} { expr {[edge_span $slew] + 0.8e-9 + 5 * 8e3 / $drive * $load} }
 
 # the clock-only energies per CLK slew (D equal to the state): the CLK pin's rise/fall power and charge
 proc clock_power {i pins corner vdd} {
@@ -169,7 +176,7 @@ proc clock_power {i pins corner vdd} {
     set r [dict create]
     foreach s [slews] {
         set slew [expr {$s * 1e-9}]
-        set ramp [expr {$slew / 0.6}]
+        set b [edge_before $slew]
         set high [clk_high $slew]
         set per [expr {2 * $high}]
         lassign [clk_sequence $pins $vdd $slew $high $per] cw dw t1
@@ -177,10 +184,10 @@ proc clock_power {i pins corner vdd} {
         dict set w $clk $cw
         dict set w $data [list 0 0]
         set e2 [expr {$t1 + $per}]
-        set meas [concat [energy_meas r [expr {$e2 - $ramp / 2}] [expr {$e2 + $high - $ramp / 2}]] \
-                         [energy_meas f [expr {$e2 + $high - $ramp / 2}] [expr {$e2 + $per - $ramp / 2}]] \
-                         [charge_meas qr $clk [expr {$e2 - $ramp / 2}] [expr {$e2 + $high - $ramp / 2}]] \
-                         [charge_meas qf $clk [expr {$e2 + $high - $ramp / 2}] [expr {$e2 + $per - $ramp / 2}]]]
+        set meas [concat [energy_meas r [expr {$e2 - $b}] [expr {$e2 + $high - $b}]] \
+                         [energy_meas f [expr {$e2 + $high - $b}] [expr {$e2 + $per - $b}]] \
+                         [charge_meas qr $clk [expr {$e2 - $b}] [expr {$e2 + $high - $b}]] \
+                         [charge_meas qf $clk [expr {$e2 + $high - $b}] [expr {$e2 + $per - $b}]]]
         set loads [dict create]
         foreach o [dict keys [dict get $pins outputs]] { dict set loads $o [expr {$::LOAD_MIN * 1e-12}] }
         set x [sim $w $loads [expr {$t1 + 2 * $per}] [dict get $::SEQ TTMAX] $meas]
@@ -196,7 +203,7 @@ proc clk_point {i pins vdd o slew load scale} {
     set drive [expr {[dict get $i maxcap $o] / $::MAXCAP_1X}]
     set high [clk_high $slew]
     set per [expr {$high + $scale * [seq_settle $slew $load $drive]}]
-    set ramp [expr {$slew / 0.6}]
+    set ramp [edge_span $slew]; set b [edge_before $slew]
     set ds [expr {[dict get $::SEQ DSLEW] * 1e-9}]
     set w [idle_waves $pins $vdd]
     # the first state Q0: from an asynchronous pin held active until 0.05 ns, else from a first clock edge
@@ -206,7 +213,7 @@ proc clk_point {i pins vdd o slew load scale} {
         set q0 [expr {$async eq "clear" ? 0 : 1}]
         set act [dict get $pins ${async}_act]
         dict set w [dict get $pins $async] [pwl [lvl $act $vdd] [list [list 0.05e-9 1e-11 [lvl [expr {!$act}] $vdd]]]]
-        set t1 [expr {0.6e-9 + $ramp / 2}]
+        set t1 [expr {0.6e-9 + $b}]
         set clkedges {}
     } else {
         set q0 0
@@ -229,9 +236,9 @@ proc clk_point {i pins vdd o slew load scale} {
         set te [expr {$t1 + $k * $per}]
         set odir [expr {[out_level $pins $o $q] ? "rise" : "fall"}]
         lappend meas {*}[edge_meas e$q $clk rise $o $odir [expr {$te - $ramp}] $vdd]
-        lappend meas {*}[energy_meas e$q [expr {$te - $ramp / 2}] [expr {$te + $per - $ramp / 2}]]
-        lappend meas {*}[find_meas e${q}s $o [expr {$te + $per - $ramp / 2}]]
-        if {$k == 0} { lappend meas {*}[charge_meas dq $data [expr {$t1 + $high + $ramp}] [expr {$t1 + $per - $ramp}]] }
+        lappend meas {*}[energy_meas e$q [expr {$te - $b}] [expr {$te + $per - $b}]]
+        lappend meas {*}[find_meas e${q}s $o [expr {$te + $per - $b}]]
+        if {$k == 0} { lappend meas {*}[charge_meas dq $data [expr {$t1 + $high + [edge_after $slew]}] [expr {$t1 + $per - $b}]] }
     }
     set tmax [expr {max([dict get $::SEQ TTMAX], 0.1 * 2e3 / $drive * $load)}]
     set x [sim $w $loads [expr {$t1 + 2 * $per}] $tmax $meas]
@@ -253,7 +260,7 @@ proc async_sequence {pins vdd a slew half {init 0.7e-9}} {
     dict set w $data [list 0 [lvl $q0 $vdd]]
     # the clock edge sets the state; the output settles (INIT) before the asynchronous edge
     dict set w $clk [pwl 0 [list [list $t1 $cs $vdd] [list [expr {$t1 + 0.7e-9}] $cs 0]]]
-    set ta [expr {$t1 + 0.9e-9 + $init + $slew / 0.6 / 2}]
+    set ta [expr {$t1 + 0.9e-9 + $init + [edge_before $slew]}]
     set pin [dict get $pins $a]; set act [dict get $pins ${a}_act]
     dict set w $pin [pwl [lvl [expr {!$act}] $vdd] [list [list $ta $slew [lvl $act $vdd]]]]
     list $w $ta $q0
@@ -265,12 +272,12 @@ proc async_point {i pins vdd a o slew load scale} {
     lassign [async_sequence $pins $vdd $a $slew $half [expr {$scale * [seq_settle 0 $load $drive]}]] w ta q0
     set loads [dict create]
     foreach x [dict keys [dict get $pins outputs]] { dict set loads $x [expr {$x eq $o ? $load : $::LOAD_MIN * 1e-12}] }
-    set ramp [expr {$slew / 0.6}]
+    set ramp [edge_span $slew]; set b [edge_before $slew]
     set pdir [expr {[dict get $pins ${a}_act] ? "rise" : "fall"}]
     set odir [expr {[out_level $pins $o [expr {!$q0}]] ? "rise" : "fall"}]
     set meas [concat [edge_meas a $pin $pdir $o $odir [expr {$ta - $ramp}] $vdd] \
-        [energy_meas a [expr {$ta - $ramp / 2}] [expr {$ta + $half}]] [find_meas as $o [expr {$ta + $half}]] \
-        [charge_meas aq $pin [expr {$ta - $ramp / 2}] [expr {$ta + $half}]]]
+        [energy_meas a [expr {$ta - $b}] [expr {$ta + $half}]] [find_meas as $o [expr {$ta + $half}]] \
+        [charge_meas aq $pin [expr {$ta - $b}] [expr {$ta + $half}]]]
     set tmax [expr {max([dict get $::SEQ TTMAX], 0.1 * 2e3 / $drive * $load)}]
     set x [sim $w $loads [expr {$ta + $half + 0.05e-9}] $tmax $meas]
     foreach m {ad at ae as aq} { if {![dict exists $x $m]} { return [list 0 {}] } }
@@ -295,14 +302,9 @@ proc table_points {what body} {
     }
     return $r
 }
-# a pulse from V0 to V1 whose edges cross 50 % at T50 and T50 + WIDTH; narrower than its ramp, a triangle
-proc pulse_edges {v0 v1 t50 width slew} {
-    set r [expr {$slew / ($::SLEW_HI - $::SLEW_LO)}]
-    if {$width >= $r} { return [list [list $t50 $slew $v1] [list [expr {$t50 + $width}] $slew $v0]] }
-    set peak [expr {$v0 + ($v1 - $v0) * (0.5 + $width / (2 * $r))}]
-    # a zero-slew "edge" list entry is not possible here: return raw PWL points as pseudo-edges
-    list [list RAW [expr {$t50 - $r / 2}] $v0 [expr {$t50 + $width / 2}] $peak [expr {$t50 + $width + $r / 2}] $v0]
-}
+# a pulse from V0 to V1 whose edges cross 50 % at T50 and T50 + WIDTH (narrower than its edges, it stops short
+# of V1): raw PWL points as a pseudo-edge
+proc pulse_edges {v0 v1 t50 width slew} { list [list RAW {*}[pulse_pts $t50 $width $slew $v0 $v1]] }
 proc lseq7 {} { set r {}; for {set k 0} {$k < $::NSLEW} {incr k} { lappend r $k }; return $r }
 
 # ------------------------------------------------------------------ searches
@@ -315,13 +317,17 @@ proc lseq7 {} { set r {}; for {set k 0} {$k < $::NSLEW} {incr k} { lappend r $k 
 proc search {lo hi passcmd {limit ""} {vhi ""} {guess ""}} {
     set f [expr {$limit ne ""}]
     set vlo ""; set lo_tried 0
-    # a guess (the neighbouring table point's result) narrows the bracket when it holds
+    # HI is known to pass when its delay is given (a reference run); else it is run once if no run passed
+    set hi_ok [expr {$vhi ne ""}]
+    # a guess (the neighbouring table point's result, or {value span}) narrows the bracket when it holds
+    lassign $guess guess span0
+    if {$span0 eq ""} { set span0 [dict get $::SEQ GUESS_SPAN] }
     if {$guess ne ""} {
-        set a [expr {max($lo, $guess - [dict get $::SEQ GUESS_SPAN])}]
-        set b [expr {min($hi, $guess + [dict get $::SEQ GUESS_SPAN])}]
+        set a [expr {max($lo, $guess - $span0)}]
+        set b [expr {min($hi, $guess + $span0)}]
         lassign [{*}$passcmd $b] ok v
         # above the guess: widen (x 4) until it passes
-        set span [dict get $::SEQ GUESS_SPAN]
+        set span $span0
         while {!$ok && $b < $hi} {
             set lo $b; set vlo $v; set lo_tried 1; set a ""
             set span [expr {$span * 4}]
@@ -329,10 +335,17 @@ proc search {lo hi passcmd {limit ""} {vhi ""} {guess ""}} {
             if {$b >= $hi} break
             lassign [{*}$passcmd $b] ok v
         }
-        if {$ok} { set hi $b; set vhi $v }
-        if {$a ne "" && $a > $lo} {
+        if {$ok} { set hi $b; set vhi $v; set hi_ok 1 }
+        # below the guess: widen (x 4) until it fails, so that a guess too high does not leave the whole
+        # range down to LO to bisect
+        set span $span0
+        while {$a ne "" && $a > $lo} {
             lassign [{*}$passcmd $a] ok v
-            if {$ok} { set hi $a; set vhi $v } else { set lo $a; set vlo $v; set lo_tried 1 }
+            if {!$ok} { set lo $a; set vlo $v; set lo_tried 1; break }
+            set hi $a; set vhi $v; set hi_ok 1
+            set span [expr {$span * 4}]
+            set a [expr {$guess - $span}]
+            if {$a <= $lo} { set a "" }
         }
     }
     if {!$lo_tried} {
@@ -360,7 +373,7 @@ proc search {lo hi passcmd {limit ""} {vhi ""} {guess ""}} {
         if {[info exists ::env(SEARCH_DEBUG)]} { puts "search $k: x=$x ok=$ok v=$v lo=$lo hi=$hi flo=$flo fhi=$fhi" }
         set fx [expr {$f && $v ne "" ? $v - $limit : ""}]
         if {$ok} {
-            set hi $x; set fhi $fx
+            set hi $x; set fhi $fx; set hi_ok 1
             # Illinois: the same end moved twice, halve the other end's value
             if {$last == 1 && $flo ne ""} { set flo [expr {$flo / 2}] }
             set last 1
@@ -370,24 +383,34 @@ proc search {lo hi passcmd {limit ""} {vhi ""} {guess ""}} {
             set last -1
         }
     }
+    # no run passed: the upper end itself must (checked once here rather than before every search)
+    if {!$hi_ok && ![lindex [{*}$passcmd $hi] 0]} {
+        return -code error -errorcode SEARCH_HI_FAILS "the search's upper end [format %.4g $hi] s does not pass"
+    }
+    # said in the log (counted by the Liberty report): a search that ran out of runs with a wide bracket
+    if {$hi - $lo > [dict get $::SEQ SEARCH_TOL] && !($fhi ne "" && $fhi > -0.005 * $limit)} {
+        puts [format "warning: search stopped after %d runs with the bracket %.1f ps wide (%.4f .. %.4f ns)" \
+            $n [expr {($hi - $lo) * 1e12}] [expr {$lo * 1e9}] [expr {$hi * 1e9}]]
+    }
     return $hi
 }
 # the search range of setup, hold, recovery and removal (s): LO fails, HI is the reference (the constrained
 # pin settled before, or held after, the whole clock ramp); set by search_range for each point
 proc search_range {cs ds} {
-    set ::SEARCH_HI [expr {$cs / 0.6 / 2 + $ds / 0.6 / 2 + 0.8e-9}]
+    set ::SEARCH_HI [expr {max([edge_after $ds] + [edge_before $cs], [edge_after $cs] + [edge_before $ds]) + 0.8e-9}]
     set ::SEARCH_LO [expr {-$::SEARCH_HI}]
 }
 
 # One capture: state !V from edge 1 (t1), edge 2 (te) captures V.  The constrained pin moves by EDGES, a
-# Tcl list expression of {T50 SLEW V} edges evaluated with te known; LEAD is its longest ramp.  EXTRA: pin ->
+# Tcl list expression of {T50 SLEW V} edges evaluated with te known; LEAD: how long before its 50 % time
+# its edge starts.  EXTRA: pin ->
 # {V0 EDGES} for an asynchronous pin.  Returns the measurements (cd: CLK -> output delay, cs: the output
 # at the end, cmx/cmn: its extremes after the edge).
 proc capture_run {i pins vdd cs v dedges lead {extra {}}} {
-    set rc [expr {$cs / 0.6}]
+    set rc [edge_span $cs]
     set t1 [expr {0.1e-9 + $rc}]
-    # the earliest move of the constrained pin (te - SEARCH_HI - lead/2) comes 0.5 ns after edge 1
-    set te [expr {$t1 + max(2 * $rc + 0.6e-9, $rc / 2 + $lead / 2 + $::SEARCH_HI + 0.5e-9)}]
+    # the earliest move of the constrained pin (te - SEARCH_HI - lead) comes 0.5 ns after edge 1
+    set te [expr {$t1 + max(2 * $rc + 0.6e-9, [edge_after $cs] + $lead + $::SEARCH_HI + 0.5e-9)}]
     set w [idle_waves $pins $vdd]
     set clk [dict get $pins clk]
     dict set w $clk [pwl 0 [list [list $t1 $cs $vdd] [list [expr {$t1 + $rc + 0.4e-9}] $cs 0] \
@@ -398,12 +421,12 @@ proc capture_run {i pins vdd cs v dedges lead {extra {}}} {
     set target [out_level $pins $o $v]
     set loads [dict create]
     foreach x [dict keys [dict get $pins outputs]] { dict set loads $x [expr {[dict get $::SEQ FIXLOAD] * 1e-12}] }
-    set tend [expr {$te + $rc / 2 + 1.2e-9}]
+    set tend [expr {$te + [edge_after $cs] + 1.2e-9}]
     set odir [expr {$target ? "rise" : "fall"}]
     set lo [string tolower $o]
     set meas [concat [edge_meas c $clk rise $o $odir [expr {$te - $rc}] $vdd] [find_meas cs $o $tend] \
-        [list cmx [format "max v(%s) from=%.6g to=%.6g" $lo [expr {$te - $rc / 2}] $tend]] \
-        [list cmn [format "min v(%s) from=%.6g to=%.6g" $lo [expr {$te - $rc / 2}] $tend]]]
+        [list cmx [format "max v(%s) from=%.6g to=%.6g" $lo [expr {$te - [edge_before $cs]}] $tend]] \
+        [list cmn [format "min v(%s) from=%.6g to=%.6g" $lo [expr {$te - [edge_before $cs]}] $tend]]]
     sim $w $loads [expr {$tend + 0.02e-9}] [dict get $::SEQ CTMAX] $meas [dict get $::SEQ COPT]
 }
 proc seq_q {pins} {
@@ -428,7 +451,7 @@ proc constraint_D {i pins vdd kind drise cs ds {guess ""}} {
     search_range $cs $ds
     set v [expr {$kind eq "setup" ? $drise : !$drise}]
     set target [out_level $pins [seq_q $pins] $v]
-    set lead [expr {$ds / 0.6}]
+    set lead [edge_before $ds]
     set edges [expr {$kind eq "setup" ? "\[list \[expr {\$te - X}\] $ds [lvl $v $vdd]\]" : \
         "\[list \[expr {\$te - $::SEARCH_HI}\] $ds [lvl $v $vdd]\] \[list \[expr {\$te + X}\] $ds [lvl [expr {!$v}] $vdd]\]"}]
     # the reference (D settled long before and held long after) is the same for setup and hold
@@ -458,7 +481,7 @@ proc constraint_async {i pins vdd kind a cs as {guess ""}} {
     set v [expr {!$forced}]
     set o [seq_q $pins]
     set pin [dict get $pins $a]
-    set lead [expr {$as / 0.6}]
+    set lead [edge_before $as]
     set dedges "\[list \[expr {\$te - $::SEARCH_HI}\] 1e-11 [lvl $v $vdd]\]"
     set sign [expr {$kind eq "recovery" ? "-" : "+"}]
     set extra [list $pin [list [lvl $act $vdd] "\[list \[expr {\$te $sign X}\] $as [lvl [expr {!$act}] $vdd]\]"]]
@@ -478,9 +501,10 @@ proc constraint_async {i pins vdd kind a cs as {guess ""}} {
             if {![dict exists $r cmx] || ![dict exists $r cmn]} { return [list 0 ""] }
             list [expr {$out ? [dict get $r cmn] > $vdd / 2 : [dict get $r cmx] < $vdd / 2}] ""
         }} $i $pins $vdd $cs $v $dedges $lead $extra $out]
-        if {![lindex [{*}$pass $::SEARCH_HI] 0]} { error "removal: the edge is not blocked even with the pin released $::SEARCH_HI s after it" }
     }
-    search $::SEARCH_LO $::SEARCH_HI $pass "" "" $guess
+    try {
+        search $::SEARCH_LO $::SEARCH_HI $pass "" "" $guess
+    } trap SEARCH_HI_FAILS {} { error "removal: the edge is not blocked even with the pin released $::SEARCH_HI s after it" }
 }
 
 # minimum pulse widths at clock (or async) slew S: high and low CLK pulses, the async pin's active pulse
@@ -489,7 +513,7 @@ proc mpw {i pins vdd what s {guess ""}} {
     set q [seq_q $pins]
     set pass [list apply {{i pins vdd what s clk data q x} {
         set w [idle_waves $pins $vdd]
-        set rc [expr {$s / 0.6}]
+        set rc [edge_span $s]
         set t1 [expr {0.1e-9 + $rc}]
         set tp [expr {$t1 + 2 * $rc + 1.4e-9}]
         set ds 1e-11
@@ -524,8 +548,9 @@ proc mpw {i pins vdd what s {guess ""}} {
         if {![dict exists $r cs]} { return [list 0 ""] }
         list [expr {abs([dict get $r cs] - [lvl [out_level $pins $q $target] $vdd]) < 0.1 * $vdd}] ""
     }} $i $pins $vdd $what [expr {$s}] $clk $data $q]
-    if {![lindex [{*}$pass 3e-9] 0]} { error "minimum pulse width ($what): even 3 ns does not set the state" }
-    search 0.005e-9 3e-9 $pass "" "" $guess
+    try {
+        search 0.005e-9 3e-9 $pass "" "" $guess
+    } trap SEARCH_HI_FAILS {} { error "minimum pulse width ($what): even 3 ns does not set the state" }
 }
 
 # ------------------------------------------------------------------ leakage states
@@ -559,7 +584,7 @@ proc seq_leakage {i pins vdd} {
             }
             set loads [dict create]
             foreach o [dict keys [dict get $pins outputs]] { dict set loads $o [expr {$::LOAD_MIN * 1e-12}] }
-            set x [sim $w $loads 6e-9 20e-12 [list lk "avg i(vdd) from=5e-9 to=6e-9" lq "find v([string tolower $q]) at=6e-9"]]
+            set x [sim $w $loads 6e-9 20e-12 [list lk "avg i(vdd) from=5e-9 to=6e-9" lq "find v([string tolower $q]) at=6e-9"] [dict get $::SEQ LOPT]]
             if {![dict exists $x lk] || ![dict exists $x lq]} { error "leakage run failed for [when_of $e] Q=$qv" }
             if {abs([dict get $x lq] - [lvl $qv $vdd]) > 0.1 * $vdd} { error "leakage state [when_of $e] did not hold $q=$qv" }
             lappend r "[when_of $e]&[expr {$qv ? $q : "!$q"}]" [fmt [expr {-[dict get $x lk] * $vdd * 1e9}]]
@@ -568,13 +593,39 @@ proc seq_leakage {i pins vdd} {
     return $r
 }
 
+# A 3 x 3 constraint table (related CLK slew x constrained pin slew, CONSTRAINT_SLEWS): dict r -> c -> value
+# (s).  SEARCHCMD cs ps guess -> value.  Each point's search starts from a guess made of the points already
+# found (a good guess makes the search bracket narrow: fewer simulations, same tolerance): the first point
+# from FIRST (or none), along the first row the left neighbour, the first column the point above, elsewhere
+# the plane through the three neighbours above and to the left.
+proc constraint_table {first searchcmd} {
+    set cx $::CONSTRAINT_SLEWS
+    set t [dict create]
+    for {set r 0} {$r < [llength $cx]} {incr r} {
+        for {set c 0} {$c < [llength $cx]} {incr c} {
+            if {$r == 0 && $c == 0} { set g $first
+            } elseif {$r == 0} { set g [dict get $t 0 [expr {$c - 1}]]
+            } elseif {$c == 0} { set g [dict get $t [expr {$r - 1}] 0]
+            } else {
+                # the plane is a close guess (within 25 ps on the flops' tables): a narrower first bracket
+                set g [list [expr {[dict get $t [expr {$r - 1}] $c] + [dict get $t $r [expr {$c - 1}]] \
+                    - [dict get $t [expr {$r - 1}] [expr {$c - 1}]]}] [dict get $::SEQ PLANE_SPAN]]
+            }
+            dict set t $r $c [{*}$searchcmd [expr {[lindex $cx $r] * 1e-9}] [expr {[lindex $cx $c] * 1e-9}] $g]
+        }
+    }
+    return $t
+}
+# the rows of a constraint table in ns, formatted
+proc table_ns {t} {
+    lmap r [lsort -integer [dict keys $t]] { lmap c [lsort -integer [dict keys [dict get $t $r]]] { fmt [expr {[dict get $t $r $c] * 1e9}] } }
+}
+
 # ------------------------------------------------------------------ the whole flop
 proc char_seq {i corner dir} {
     lassign [corner $corner] vdd
     set pins [seq_pins $i]
     set net [bench_head $i $corner]
-    # PWL sources (altered per run) instead of the pulse sources of the combinational bench
-    regsub -all -line {^(Vin_\S+ \S+ 0) PULSE\(.*\)$} $net {\1 PWL(0 0 1 0)} net
     spit $dir/seq.cir "$net.end\n"
     sp_open $dir seq.cir
     set cell [dict get $i cell]
@@ -672,25 +723,17 @@ proc char_seq {i corner dir} {
     # constraints, 3 x 3 (related CLK slew x constrained pin slew)
     set cx $::CONSTRAINT_SLEWS
     set cons [dict create]
-    # hold guesses: the setup of the same point and captured value, negated (the sampling window is narrow)
     set found [dict create]
     foreach kind {setup hold} {
         apply $step "$kind"
         foreach drise {1 0} {
-            set tab {}; set g ""
             set v [expr {$kind eq "setup" ? $drise : !$drise}]
-            foreach cs $cx {
-                set row {}
-                foreach ds $cx {
-                    if {$kind eq "hold"} { set g [expr {-[dict get $found $v $cs $ds]}] }
-                    set g [constraint_D $i $pins $vdd $kind $drise [expr {$cs * 1e-9}] [expr {$ds * 1e-9}] $g]
-                    if {$kind eq "setup"} { dict set found $v $cs $ds $g }
-                    lappend row [fmt [expr {$g * 1e9}]]
-                }
-                lappend tab $row
-                set g [expr {[lindex $row 0] * 1e-9}]
-            }
-            dict set cons [dict get $pins data] ${kind}_rising [expr {$drise ? "rise_constraint" : "fall_constraint"}] $tab
+            # the first hold guess: the setup of the same captured value, negated
+            set first [expr {$kind eq "hold" ? -[dict get $found $v 0 0] : ""}]
+            set t [constraint_table $first [list constraint_D $i $pins $vdd $kind $drise]]
+            if {$kind eq "setup"} { dict set found $v $t }
+            dict set cons [dict get $pins data] ${kind}_rising [expr {$drise ? "rise_constraint" : "fall_constraint"}] \
+                [table_ns $t]
         }
     }
     foreach a {clear preset} {
@@ -700,20 +743,11 @@ proc char_seq {i corner dir} {
         set rel [expr {[dict get $pins ${a}_act] ? "fall_constraint" : "rise_constraint"}]
         foreach kind {recovery removal} {
             apply $step "$kind $pin"
-            set tab {}; set g ""
-            foreach cs $cx {
-                set row {}
-                foreach as $cx {
-                    # removal guesses: the recovery of the same point, negated
-                    if {$kind eq "removal"} { set g [expr {-[dict get $found $a $cs $as]}] }
-                    set g [constraint_async $i $pins $vdd $kind $a [expr {$cs * 1e-9}] [expr {$as * 1e-9}] $g]
-                    if {$kind eq "recovery"} { dict set found $a $cs $as $g }
-                    lappend row [fmt [expr {$g * 1e9}]]
-                }
-                lappend tab $row
-                set g [expr {[lindex $row 0] * 1e-9}]
-            }
-            dict set cons $pin ${kind}_rising $rel $tab
+            # the first removal guess: the recovery of the same point, negated
+            set first [expr {$kind eq "removal" ? -[dict get $found $a 0 0] : ""}]
+            set t [constraint_table $first [list constraint_async $i $pins $vdd $kind $a]]
+            if {$kind eq "recovery"} { dict set found $a $t }
+            dict set cons $pin ${kind}_rising $rel [table_ns $t]
         }
     }
     apply $step "minimum pulse widths"

@@ -9,11 +9,13 @@
 # What is measured (thresholds as the kit: delay 50 %-50 %, transition 20 %-80 %, reported underated):
 #   comb  every input -> output arc, the other inputs at a level that sensitizes it: cell_rise, cell_fall,
 #         rise_transition, fall_transition and internal energy, 7 input slews x 7 loads (lib_common.tcl).
-#         Input ramps are linear: 0-100 % time = slew / 0.6.  Internal energy of an output edge is the
-#         energy from VPWR+VPB during that edge minus C V^2 / 2 (the kit's convention: the flow adds C V^2 / 2
-#         per edge as switching power).  Pin capacitance: charge into the pin during its ramp / VDD, at slew
-#         index 3 and load index 3 (rise and fall separately; capacitance is their mean).  Leakage: DC power
-#         from VPWR+VPB in every input state; cell_leakage_power is their mean.
+#         Inputs switch with the measured edge of an inv_1 chain (char/edge.tcl), stretched to the slew.
+#         Internal energy of an output edge is the energy from VPWR+VPB during that edge minus C V^2 / 2 (the
+#         kit's convention: the flow adds C V^2 / 2 per edge as switching power).  Pin capacitance: charge into
+#         the pin from its edge's start to the next edge's / VDD, at slew index 3 and load index 3 (rise and fall
+#         separately; capacitance is their mean).  It holds the receiving gate's whole Miller charge, so it is
+#         pessimistic: inv_1 A 2.63 fF at tt, where a driving inv_1 in a chain is delayed as by 2.1-2.2 fF.
+#         Leakage: DC power from VPWR+VPB in every input state; cell_leakage_power is their mean.
 #   tie   function and leakage.   phys  area and pg_pins only.
 #   seq   flops: see char/lib_seq.tcl.
 source [file join [file dirname [file normalize [info script]]] lib_common.tcl]
@@ -45,8 +47,8 @@ proc bench_head {i corner} {
         }
     }
     append n "X1 $conn [dict get $i name]\n"
-    # every input a pulse source (altered per point), every output a load capacitor (altered per point)
-    foreach p [dict get $i inputs] { append n "Vin_[string tolower $p] [string tolower $p] 0 PULSE(0 0 0 1p 1p 1n 2n)\n" }
+    # every input a PWL source (altered per point), every output a load capacitor (altered per point)
+    foreach p [dict get $i inputs] { append n "Vin_[string tolower $p] [string tolower $p] 0 PWL(0 0 1 0)\n" }
     foreach p [dict get $i outputs] { append n "Cl_[string tolower $p] [string tolower $p] 0 [expr {$::LOAD_MIN}]p\n" }
     return $n
 }
@@ -71,34 +73,63 @@ proc results {res} {
     return $r
 }
 
-# pulse source text: starts at V1, ramps (RAMP) to V2 at TD, stays PW, ramps back
-proc pulse {v1 v2 td ramp pw} { format {[ %g %g %.6g %.6g %.6g %.6g 1 ]} $v1 $v2 $td $ramp $ramp $pw }
-proc const_src {src v} { ctl "alter @$src\[pulse\] = [pulse $v $v 0 1e-12 1]" }
+# an input source's PWL points (altered per point); a level held
+proc src_pwl {src pts} { ctl "alter @$src\[pwl\] = \[ [join [lmap x $pts {format %.8g $x}] { }] \]" }
+proc const_src {src v} { src_pwl $src [list 0 $v 1 $v] }
+# an input that goes 0 -> VDD -> 0: each edge the measured edge (lib_common.tcl edge_pts) of SLEW, starting
+# at START1 and START2 (each edge lasts edge_span)
+proc up_down {slew vdd start1 start2} {
+    concat 0 0 [edge_pts [expr {$start1 + [edge_before $slew]}] $slew 0 $vdd] \
+               [edge_pts [expr {$start2 + [edge_before $slew]}] $slew $vdd 0]
+}
 
 # ------------------------------------------------------------------ combinational arcs
 # For output O and input P: the first assignment of the other inputs (binary order) under which O follows P;
-# sense from the values of O at P=0 and P=1 over all assignments.
+# sense from the values of O at P=0 and P=1 over all assignments.  A cell with static pins gets each arc once
+# per assignment of them (key `when`, "" without static pins); the static pins have no arcs of their own.
 proc comb_arcs {i} {
     set arcs {}
+    set static [dict get $i static]
     dict for {o fn} [dict get $i spec] {
         set tree [fx_parse $fn]
         set ins [dict get $i inputs]
         foreach p $ins {
+            if {$p in $static} continue
             set others [lsearch -all -inline -not -exact $ins $p]
-            set found 0; set pos 0; set neg 0
-            foreach e [assignments $others] {
-                set y0 [fx_eval $tree [dict merge $e [dict create $p 0]]]
-                set y1 [fx_eval $tree [dict merge $e [dict create $p 1]]]
-                if {$y0 == $y1} continue
-                if {$y1} { incr pos } else { incr neg }
-                if {!$found} { set found 1; set sens $e; set up $y1 }
+            foreach se [assignments $static] {
+                set found 0; set pos 0; set neg 0
+                foreach e [assignments $others] {
+                    if {[dict merge $e $se] ne $e} continue
+                    set y0 [fx_eval $tree [dict merge $e [dict create $p 0]]]
+                    set y1 [fx_eval $tree [dict merge $e [dict create $p 1]]]
+                    if {$y0 == $y1} continue
+                    if {$y1} { incr pos } else { incr neg }
+                    if {!$found} { set found 1; set sens $e; set up $y1 }
+                }
+                if {!$found} continue
+                set sense [expr {$pos && $neg ? "non_unate" : ($pos ? "positive_unate" : "negative_unate")}]
+                lappend arcs [dict create out $o rel $p sens $sens sense $sense up $up when [when_of $se]]
             }
-            if {!$found} continue
-            set sense [expr {$pos && $neg ? "non_unate" : ($pos ? "positive_unate" : "negative_unate")}]
-            lappend arcs [dict create out $o rel $p sens $sens sense $sense up $up]
         }
     }
     return $arcs
+}
+
+# the capacitance of a static pin: its ramp (slew index 3) with the other inputs at 0, both edges
+proc static_cap_point {i p vdd} {
+    set slew [expr {[lindex [slews] 3] * 1e-9}]
+    set ramp [edge_span $slew]
+    set h 1e-9
+    foreach q [dict get $i inputs] { if {$q ne $p} { const_src vin_[string tolower $q] 0 } }
+    set lp [string tolower $p]
+    src_pwl vin_$lp [up_down $slew $vdd 0.05e-9 [expr {0.05e-9 + $ramp + $h}]]
+    foreach q [dict get $i outputs] { ctl [format "alter cl_%s = %.6g" [string tolower $q] [expr {$::LOAD_MIN * 1e-12}]] }
+    set t1 [expr {0.05e-9 + $ramp + $h}]
+    ctl [format "tran %.4g %.6g" $::TMAX [expr {$t1 + $ramp + $h}]]
+    foreach e {rise fall} from [list 0 $t1] to [list $t1 [expr {$t1 + $ramp + $h}]] {
+        ctl [format "meas tran [meas_id [list static $p $e]] integ i(vin_$lp) from=%.6g to=%.6g" $from $to]
+    }
+    ctl "destroy all"
 }
 
 # window after an input ramp for the output to settle: a first guess, lengthened by the retries
@@ -109,7 +140,7 @@ proc comb_point {i arc a si lj vdd scale} {
     set slew [expr {[lindex [slews] $si] * 1e-9}]
     set o [dict get $arc out]; set p [dict get $arc rel]
     set load [expr {[lindex [loads [dict get $i maxcap $o]] $lj] * 1e-12}]
-    set ramp [expr {$slew / ($::SLEW_HI - $::SLEW_LO)}]
+    set ramp [edge_span $slew]
     set h [expr {$scale * [settle_guess $ramp $load [expr {[dict get $i maxcap $o] / $::MAXCAP_1X}]]}]
     set td 0.05e-9
     # a dynamic gate evaluates only after a precharge: its clock, held high for a data arc, rises at 0.01 ns
@@ -123,10 +154,10 @@ proc comb_point {i arc a si lj vdd scale} {
         if {$q eq $p} continue
         set v [expr {[dict get $arc sens $q] * $vdd}]
         if {$q eq $ck && $v > 0} {
-            ctl "alter @vin_[string tolower $q]\[pulse\] = [pulse 0 $v 0.01e-9 1e-11 1]"
+            src_pwl vin_[string tolower $q] [list 0 0 0.01e-9 0 0.02e-9 $v]
         } else { const_src vin_[string tolower $q] $v }
     }
-    ctl "alter @vin_$lp\[pulse\] = [pulse 0 $vdd $td $ramp [expr {$h}]]"
+    src_pwl vin_$lp [up_down $slew $vdd $td $t1]
     foreach q [dict get $i outputs] {
         set c [expr {$q eq $o ? $load : $::LOAD_MIN * 1e-12}]
         ctl [format "alter cl_%s = %.6g" [string tolower $q] $c]
@@ -174,7 +205,7 @@ proc leakage_states {i corner {ck ""}} {
             # a dynamic gate: precharge first (its clock low at t = 0), then the state; mean current 2-3 ns
             dict for {p v} $e {
                 if {$p eq $ck} {
-                    ctl "alter @vin_[string tolower $p]\[pulse\] = [pulse 0 [expr {$v * $vdd}] 0.1e-9 1e-11 1]"
+                    src_pwl vin_[string tolower $p] [list 0 0 0.1e-9 0 0.11e-9 [expr {$v * $vdd}]]
                 } else { const_src vin_[string tolower $p] [expr {$v * $vdd}] }
             }
             ctl "tran 10p 3n"
@@ -208,7 +239,12 @@ proc char_comb {i corner dir} {
     while {[llength $todo]} {
         if {[incr round] > 3} { error "[dict get $i cell] $corner: [llength $todo] points did not settle (first: $todo)" }
         bench_reset
-        if {$round == 1} { set states [leakage_states $i $corner [dyn_clock $i]] }
+        if {$round == 1} {
+            set states [leakage_states $i $corner [dyn_clock $i]]
+            foreach p [dict get $i static] { static_cap_point $i $p $vdd }
+        }
+        # the table points' time-step control (after the leakage runs, which keep ngspice's defaults)
+        ctl "option $::TABLE_OPT"
         foreach t $todo {
             lassign $t a si lj
             comb_point $i [lindex $arcs $a] $a $si $lj $vdd $scale
@@ -256,7 +292,13 @@ proc char_comb {i corner dir} {
         }
         if {![dict exists $d pins $p fall_capacitance]} { dict set d pins $p fall_capacitance [dict get $d pins $p rise_capacitance] }
         dict lappend d arcs [dict create out $o rel $p sense [dict get $arc sense] type $type \
-            index_1 $sl index_2 $ld tables $tab]
+            when [dict get $arc when] index_1 $sl index_2 $ld tables $tab]
+    }
+    foreach p [dict get $i static] {
+        foreach e {rise fall} {
+            if {![dict exists $r [list static $p $e]]} { error "[dict get $i cell] $corner: no capacitance of static pin $p" }
+            dict set d pins $p ${e}_capacitance [fmt [expr {abs([dict get $r [list static $p $e]]) / $vdd * 1e12}]]
+        }
     }
     return $d
 }
@@ -284,6 +326,7 @@ proc char_cell {corner cell dir} {
     if {![file exists [file join $::MODELS $corner.spice]]} { die "no models [file join $::MODELS $corner.spice] (make models)" }
     if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH" }
     if {[catch {cell_info $cell} i]} { die $i }
+    if {[catch {edge_load $corner} msg]} { die $msg }
     file mkdir $dir
     set work [file join $dir $cell]
     file delete -force $work
@@ -374,14 +417,31 @@ proc lib_header {corner} {
     L "    \}"
 }
 
-proc lib_pg_pins {ind} {
+# The supply pins of a cell: the rails and the two bodies; a cell that ties the bodies to the rails itself (the
+# tap: its circuit has no VGND, its two nets are the wells, VNB = VGND and VPB = VPWR) has VGND and VPWR only,
+# as the kit's tapvpwrvgnd_1 and as our LEF (tcl/write_lef.tcl) show it.
+proc lib_pg_pins {i ind} {
+    set tied [expr {"VGND" ni [dict get $i supplies]}]
     foreach {p type bias} {VGND primary_ground VNB VNB pwell "" VPB nwell "" VPWR primary_power VPB} {
+        if {$tied && $p in {VNB VPB}} continue
+        if {$tied} { set bias "" }
         L "$ind    pg_pin ([q $p]) \{"
         L "$ind        pg_type : $type;"
         L "$ind        voltage_name : [q $p];"
-        if {$bias ne ""} { L "$ind        related_bias_pin : [q $bias];" } else { L "$ind        physical_connection : device_layer;" }
+        if {$bias ne ""} { L "$ind        related_bias_pin : [q $bias];" }
+        if {$p in {VNB VPB}} { L "$ind        physical_connection : device_layer;" }
         L "$ind    \}"
     }
+}
+
+# the condition of an arc on a cell's static pins (none when the arc has no `when`); SDF too for a timing group
+proc arc_when {arc ind {sdf 1}} {
+    if {![dict exists $arc when] || [dict get $arc when] eq ""} return
+    set w [dict get $arc when]
+    L "${ind}when : [q $w];"
+    if {!$sdf} return
+    set sdf [join [lmap t [split $w &] {expr {[string index $t 0] eq "!" ? "[string range $t 1 end] == 1'b0" : "$t == 1'b1"}}] " && "]
+    L "${ind}sdf_cond : [q $sdf];"
 }
 
 proc lib_cell {i d} {
@@ -394,7 +454,7 @@ proc lib_cell {i d} {
     if {$kind eq "phys"} {
         # tap, fill, decap: area and supplies only
         L "$ind    dont_touch : true;"
-        lib_pg_pins $ind
+        lib_pg_pins $i $ind
         L "$ind\}"
         return
     }
@@ -408,7 +468,7 @@ proc lib_cell {i d} {
         L "$ind        value : $v;"
         L "$ind    \}"
     }
-    lib_pg_pins $ind
+    lib_pg_pins $i $ind
     if {$kind eq "seq"} { lib_ff $i $ind }
     foreach p [dict get $i inputs] {
         set pd [dict get $d pins $p]
@@ -444,6 +504,7 @@ proc lib_cell {i d} {
             L "$ind            related_pin : [q [dict get $arc rel]];"
             L "$ind            timing_sense : [dict get $arc sense];"
             L "$ind            timing_type : [dict get $arc type];"
+            arc_when $arc "$ind            "
             foreach tn {cell_rise rise_transition cell_fall fall_transition} {
                 if {[dict exists $t $tn]} { table "$ind            " $tn del_7x7 [dict get $arc index_1] [dict get $arc index_2] [dict get $t $tn] }
             }
@@ -455,6 +516,7 @@ proc lib_cell {i d} {
             if {![dict exists $t rise_power] && ![dict exists $t fall_power]} continue
             L "$ind        internal_power () \{"
             L "$ind            related_pin : [q [dict get $arc rel]];"
+            arc_when $arc "$ind            " 0
             foreach tn {rise_power fall_power} {
                 if {[dict exists $t $tn]} { table "$ind            " $tn power_7x7 [dict get $arc index_1] [dict get $arc index_2] [dict get $t $tn] }
             }

@@ -5,9 +5,35 @@
 # 60-80 fF of false capacitance (TOOLCHAIN.md).  Its .ext/.sim/.res.ext files go to DIR/rc/, so the
 # LVS extraction's .ext beside the cell is left alone.
 proc die {msg} { puts stderr "error: $msg"; exit 1 }
+source [file join [file dirname [file normalize [info script]]] rc_caps.tcl]
 proc has_devices {ext} {
     set f [open $ext]; set t [read $f]; close $f
     regexp -line {^device } $t
+}
+# Magic writes the coupling capacitors in the order of a hash table keyed by memory addresses, which change with
+# the build folder's path: the same cell built in two folders gave the same capacitors in another order, and
+# ngspice, whose matrix is built in element order, then differed in the 7th digit (Liberty not reproducible).
+# Canonical form: in each subckt the R and C elements, each with its two nodes in sorted order, sorted by
+# (nodes, value) and renumbered, after the devices (whose order Magic keeps stable).
+proc canonical_rc {file} {
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set out {}; set rc {R {} C {}}
+    foreach line $lines {
+        if {[regexp {^([RC])\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> k a b v]} {
+            dict lappend rc $k [list {*}[lsort [list $a $b]] $v]
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            foreach k {R C} {
+                set n 0
+                foreach e [lsort -dictionary [dict get $rc $k]] { lappend out "$k$n [join $e { }]"; incr n }
+            }
+            set rc {R {} C {}}
+        }
+        lappend out $line
+    }
+    set f [open $file.tmp w]; puts -nonewline $f [join $out \n]; close $f
+    file rename -force $file.tmp $file
 }
 foreach v {CELL DIR} { if {![info exists ::env($v)]} { die "extract_rc.tcl needs env $v" } }
 set name [expr {[info exists ::env(LIB)] ? $::env(LIB) : "sky130_lp_sc_12t"}]__$::env(CELL)
@@ -46,5 +72,20 @@ if {[has_devices $name.ext]} {
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
-ext2spice -o [file join $dir $name.rc.spice]
+set out [file join $dir $name.rc.spice]
+if {[has_devices $name.ext]} {
+    # Magic's own extresist writing counts a labelled net's coupling twice and grounds an unlabelled one's
+    # (tcl/rc_caps.tcl): resistors from that writing, every capacitor from the plain one, placed on its nodes
+    ext2spice -o ${name}_r.spice
+    ext2spice extresist off
+    ext2spice -o ${name}_c.spice
+    if {[catch {rc_assemble ${name}_r.spice ${name}_c.spice $name.res.ext $out} r]} { die "RC assembly: $r" }
+    lassign $r nc total placed lost
+    if {abs($placed - $total) > 1e-6 * $total} { die "RC assembly placed $placed fF of $total fF" }
+    # a wire on no device is kept (LVS judges a cell; its damaged copies must still simulate)
+    puts [format "rc capacitance: %.3f fF extracted, %.3f fF placed on %d capacitors, %.3f fF on wires touching no device" $total $placed $nc $lost]
+} else {
+    ext2spice -o $out
+}
+canonical_rc $out
 quit -noprompt

@@ -44,6 +44,7 @@ run in KLayout's own Python. `make views` copies the built LEF (and Liberty) int
 | dom_ao21_1 | Domino AND-OR, X = (A1 & A2) \| B1 | as dom_buf_1 |
 | ilp_inv_1 | ILP gate, Y = !A while CLK = 1 (0 in precharge) | as dom_buf_1, NAND(DYN, CLK) + inverter, keeper 0.42/0.15 on the NAND |
 | ilp_aoi21_1 | ILP AND-OR-invert, Y = !((A1 & A2) \| B1) | as ilp_inv_1 |
+| dlyinv_1 | delay inverter Y = !A; static S = 1 switches a MOS capacitor (3 fingers) onto Y through an nfet | 0.65 / 1.00, switch 0.65, capacitor 3 x 0.65/0.15 |
 
 All pull-ups of the row cells are pfet_01v8 (the kit's hd cells use pfet_01v8_hvt: ours are faster and leak
 more; `reports/cells.md` compares them). The flip-flops, when they land, use pfet_01v8_hvt pull-ups.
@@ -71,21 +72,48 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
   the ILP chain built with the cut NAND-to-CLK gate failing where the sound chain passes; two damaged claims
   (an edge stated one step off, sliding claimed at a passing point) rejected.
 - The committed LEF equals the built one; every LEF signal pin lies on its li1 and reaches a track crossing.
+- The Liberty files (`char/char.mk`): each committed file equals the one built (byte for byte; a clean clone
+  in another folder builds the same bytes, see Views); OpenSTA reads each with no warning and lists every
+  cell; functions and flop groups equal the Verilog models; one arc of every cell re-simulated in a fresh
+  bench within 10 %; the LEF and each Liberty give every cell the same pins and supply pins.
 - Damaged copies each check must reject (tests/cases): an li1 gap below the rule (both DRC engines), the
   only contact of a node removed and two inputs of nand2_1 swapped (LVS), an output cut (LVS and
   simulation), a supply short, a decap and a tie cell without gates, the ILP gate's NAND-to-CLK wire cut
-  (LVS and simulation), a LEF pin moved off its shape, and a kit cell offered as ours.
+  (LVS and simulation), a LEF pin moved off its shape, a kit cell offered as ours, a committed Liberty with
+  one number changed in its 7th digit, a Liberty delay halved, a Liberty function changed, a Liberty row cut
+  short, a LEF without inv_1's VNB pin (as Magic writes it), dlyinv_1's Liberty with its S conditions
+  swapped (re-simulation of every condition of the arc), and the clock generator with two select bits swapped.
 
 ## Views
 
 - `views/sky130_lp_sc_12t.lef`: every cell, with our SITE declared in the same file (the kit's tech LEF
-  serves unchanged). A signal pin is li1 only; a signal net's internal met1 is written as OBS.
+  serves unchanged). A signal pin is li1 only; a signal net's internal met1 is written as OBS. Supply pins
+  as the kit's sky130_fd_sc_hd LEF: VPWR and VGND on the met1 rails, VPB on nwell and VNB on pwell (the p-well
+  half of the row, added by `tcl/write_lef.tcl`: Magic writes no pin for a label on pwell). The tap ties the
+  wells to the rails itself, so like the kit's tapvpwrvgnd_1 it has two supply pins, VPWR (with the n-well)
+  and VGND (with the p-well); its Liberty cell has the same two pg_pins.
 - `views/sky130_lp_sc_12t__tt_025C_1v80.lib`, `__ss_100C_1v60.lib`: NLDM 7 x 7 tables, internal power,
   leakage, pin capacitance, functions, pg_pins, flop timing checks; characterized in ngspice from the Magic
-  RC extraction. Characterizer: our own Tcl (`char/liberty.tcl`), because lctime (librecell), which the issue
-  asked to try first, is not served by the package index here (HTTP 403). A full characterization of all
-  cells at both corners took 943 s on two jobs of a heavily shared machine (about 14 min expected on two free
-  cores; the flops are three quarters of it).
+  RC extraction.  A static pin (dlyinv_1's S, declared in `char/lib_cells.tcl`) has no arc of its own: every
+  arc of the other inputs is characterized at each of its levels and written with `when` / `sdf_cond`, so
+  OpenSTA takes the worst by default and the exact table under `set_case_analysis` (S = 1 adds about 15 ps
+  to a rising Y at tt, almost nothing to a falling one). Characterizer: our own Tcl (`char/liberty.tcl`), because lctime (librecell), which the issue
+  asked to try first, is not served by the package index here (HTTP 403).
+- Reproducible: Magic writes an RC netlist's capacitors in hash-table order, which changed with the build
+  folder's path, and ngspice's results move in the 7th digit with the element order (shuffling nand2_1's
+  capacitors moved one value from -0.2915619 to -0.2915645). `tcl/extract_rc.tcl` therefore writes the R and
+  C elements sorted (canonical netlist); a clone built in another folder then gave identical .dat files for
+  every cell at both corners, so the 7 printed digits are stable and the committed Liberty is compared byte
+  for byte in `make test`.
+- Time: `make lib-time` characterizes every cell at both corners from an empty `build/char` on two cores
+  (taskset -c 0,1, make -j2; cells already built) and `make lib-report` puts the time into
+  `reports/views.md`: 499 s (8.3 min) on this shared machine at load average 2-3 (608 s at load 8-5 with
+  one step less; the code before these changes: 2138 s at load 5-9). The flops are 85 % of it. Cut
+  by the KLU solver (half the time per Newton iteration, same results), a time-step control that follows
+  the output edges (chgtol=1e-17) instead of 2 ps / 10 ps steps everywhere (tables closer to 2 ps steps
+  than before for the flops, within 1.2 % for the other cells), and flop constraint searches that start
+  from the neighbouring points' results (the old search stopped 20-27 ps high at some table corners);
+  `char/lib_common.tcl` and `char/lib_seq.tcl` give the accuracy measured for each setting.
 
 ## Reports
 
@@ -98,3 +126,46 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
 - `make sweep` writes `reports/robustness.md`: the Domino and ILP chains' duty-cycle and skew windows at tt
   and ss at two frequencies beside the paper's figures, failure classes, each chain's frequency limit, the
   stage-by-stage loss of a one, and the run time (one ngspice session per corner; it takes about an hour).
+  `make block` builds and checks the block alone (the same checks as in `make test`): OpenROAD place and
+  route, merge, both DRC engines, LVS, iverilog, OpenSTA at tt and ss, and ngspice on the Magic RC
+  extraction of the whole routed block (KLU solver, supplies ideal) with the ring periods checked against
+  OpenSTA's (-5 % .. +15 %) and the first divider stages at f/2 and f/4.  The RC netlist of a block
+  (`blocks/platform/magic_rc.tcl`) takes its resistors from extresist and its capacitors from the plain
+  extraction (`rc_caps.tcl`: Magic's own extresist writing counts coupling twice or grounds it); check
+  rc_check (both blocks) compares its connectivity with the schematic and each net's C with the extraction's.
+- `make report-dynamic` writes `reports/dynamic.md`: the Domino and ILP gates' area, keeper, evaluation,
+  precharge and data delays, energy per cycle and dynamic-node swing at tt and ss, the two-phase generator's
+  tap table, and (a placeholder until the sweep harness lands) the chains' maximum clock frequency.
+
+## The chains block (issue 6)
+
+`make chains` builds and checks `blocks/chains` (also part of `make test`): the ten-stage Domino and ILP chains
+of `pipeline/chain.tcl` (`chain_cells`, the one statement of their topology), each launched and captured by a
+dfbbp_1, hand-placed one chain per row and routed on our platform; both DRC engines, LVS to transistors,
+iverilog on the routed netlist, and the RC extraction the sweep harness reads:
+`build/chains/block/chains_dom.tcl` and `chains_ilp.tcl` are the block descriptions for
+`PIPE_SOURCE=block PIPE_LAUNCH=dfbbp PIPE_BLOCK_DOM=... PIPE_BLOCK_ILP=...` (the block's own flops launch, so
+the ideal launch cannot drive it). A tt ngspice run through those descriptions carries a 1 through all ten
+stages of each chain.
+
+The two-phase clock generator (`pipeline/gen.v`, `blocks/chains/config.tcl` CLKGEN 1) sits in the same block:
+its cells flat (`gen_<path>`), hand-placed and dont_touch, the two phases mirrored about the chain rows and every
+cell at its twin's x (the flow checks it, `ALIKE`), each phase's duty line under its reference line. Block
+pins: CK, D0-D2 (duty code), S0-S2 (skew code), each chain's launch and capture flop clocks, D, SET_B, RESET_B
+and Q. CLK1 and CLK2 are inner nets, named by probes at the generator's output pins. `describe` writes the
+chains' descriptions on `rc/chains_rc_ideal.spice`, the RC netlist without the generator's transistors
+(checked: as many as its schematic instances hold, CLK1 and CLK2 left on gates only), so the sweep harness
+drives CLK1 and CLK2 from ideal sources at any duty and skew; `chains_gen.tcl` describes the whole netlist for
+`make chains-gen-taps` (the generator's taps with the chains as its load). iverilog checks the generator's
+Verilog too: with the delay inverter's delay set by its S pin every duty and skew code gives its exact high
+time and skew (`tb.v`). `chains/library_used` checks that ro_div and chains place every library cell.
+
+## Two-phase clock generator (`pipeline/gen.v`, top `clkgen2ph`)
+
+From one clock CK it makes CLK1 and CLK2, library cells only: duty code D[2:0] (both phases' overlap) and
+skew code S[2:0] (CLK2 against CLK1) are static select pins switching dlyinv_1 capacitors in 14-stage
+delay lines; NAND set/reset latches and pulse shapers make each phase.  `make gen-table` characterizes
+every duty code at the skew code nearest zero and every skew code at a fixed duty code, at tt and ss, in
+ngspice on the cells' RC extractions (one session per corner), into `pipeline/gen_taps.md`;
+`make gen-stepcheck` checks its time step.  `make test` re-runs it (gen/taps) and must reject a copy with
+select bits 0 and 2 swapped in every line (gen/case_sel_swap).

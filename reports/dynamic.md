@@ -1,0 +1,70 @@
+# Dynamic gates and the two-phase clock generator
+
+Written by `make report-dynamic` (char/dyn_report.tcl) from measured runs: ngspice on each gate's Magic RC extraction (tt = 1.80 V 25 C, ss = 1.60 V 100 C), the swing bench char/dyn.tcl and the generator's tap characterization (pipeline/gen.tcl).
+
+## Gates
+
+Bench (char/dyn_report.tcl): clock period 4 ns (precharge then evaluation), 100 ps ramps, 5 fF on the output; the data input switches the pull-down through its series path (the `on` vector).  Evaluation: CLK rise to the output's change (Domino X rises with DYN discharging; ILP Y rises with DYN held high, the NAND's path).  Precharge: CLK fall to the output's fall.  Data: a data input rising 300 ps into the evaluation to the output's change (Domino X rises, ILP Y falls).  Energy per cycle: VPWR charge x VDD over one whole cycle, repeated steadily, with DYN discharged every cycle and with DYN held (input drivers not included).  Swing: the lowest DYN where it must stay high over every ordered pair of input vectors, early and late inputs (char/dyn.tcl, limit 0.80 x VDD).
+
+| cell | area um2 | keeper W/L um (gate) | on vector |
+|---|---|---|---|
+| dom_buf_1 | 11.26 | 0.42 / 0.45 (X) | A=1 |
+| dom_ao21_1 | 13.14 | 0.42 / 0.45 (X) | A1=1 A2=1 B1=0 |
+| ilp_inv_1 | 16.89 | 0.42 / 0.15 (NA) | A=1 |
+| ilp_aoi21_1 | 18.77 | 0.42 / 0.15 (NA) | A1=1 A2=1 B1=0 |
+
+| tt | evaluation ps | precharge ps | data ps | energy, DYN discharged fJ | energy, DYN held fJ | DYN min V | swing x VDD |
+|---|---|---|---|---|---|---|---|
+| dom_buf_1 | 144.2 | 118.4 | 138.5 | 52.05 | 0.00 | 1.753 | 0.974 |
+| dom_ao21_1 | 187.4 | 132.3 | 181.5 | 57.75 | 0.00 | 1.728 | 0.960 |
+| ilp_inv_1 | 133.1 | 123.0 | 194.3 | 24.46 | 46.15 | 1.604 | 0.891 |
+| ilp_aoi21_1 | 132.8 | 122.9 | 255.9 | 33.95 | 46.18 | 1.595 | 0.886 |
+
+| ss | evaluation ps | precharge ps | data ps | energy, DYN discharged fJ | energy, DYN held fJ | DYN min V | swing x VDD |
+|---|---|---|---|---|---|---|---|
+| dom_buf_1 | 209.1 | 159.0 | 197.5 | 42.19 | 0.01 | 1.552 | 0.970 |
+| dom_ao21_1 | 286.2 | 176.8 | 270.9 | 46.89 | 0.01 | 1.529 | 0.956 |
+| ilp_inv_1 | 190.9 | 164.0 | 291.6 | 19.96 | 37.16 | 1.454 | 0.909 |
+| ilp_aoi21_1 | 190.5 | 163.8 | 412.7 | 27.93 | 37.19 | 1.450 | 0.906 |
+
+## Two-phase clock generator taps
+
+Written by `make gen-table` (pipeline/gen.tcl) from `pipeline/gen.v` (top `clkgen2ph`) on the cells' RC extractions joined by ideal wires.  Bench: CK an ideal 50 % clock at 1 GHz (1000.0 ps) with 20 ps edges, 50 fF on CLK1 and on CLK2; tt = 1.80 V 25 C, ss = 1.60 V 100 C; one ngspice session per corner, one tran per select setting.
+
+Duty sweep `D<k>`: duty code D = k at the skew code S = 4 (the code nearest zero skew at both corners). Skew sweep `S<k>`: skew code S = k at the duty code D = 3.  duty: high time over the period (VDD/2 crossings); overlap: mean high time - T/2, ps; skew: CLK2 against CLK1 (mean of the rising and the falling edges, minus T/2), ps, > 0 when CLK2 is late.  `-`: no clock (a phase does not swing within 10 % of both rails).
+
+Range (from the rows below): at tt duty 50.3-72.7 % (CLK1) in steps of about 32.1 ps, skew -118.2 to 105.9 ps in steps of about 32.0 ps; at ss duty 49.1-81.8 % (CLK1) in steps of about 46.5 ps, skew -161.9 to 114.9 ps in steps of about 39.5 ps.  The paper's windows (Domino 53-61 %, +/-25 ps; ILP 52-76 %, +/-56 ps at 4 GHz) scale with the stage delay.  Our gates' data delays (reports/dynamic.md: 150-280 ps at tt, 215-450 ps at ss into 5 fF) put Domino's overlap limit near 150-210 ps (65-71 %) at tt and 215-300 ps (72-80 %) at ss, within the duty codes; ILP's upper limit may lie beyond the top code (the codes then show ILP still passing there), and the skew codes span about +/-100 ps at tt, +/-130 ps at ss.  3 bits each keep the characterization within make test's time (pipeline/gen.tcl says why).
+
+Independence (measured, from the rows below): at tt the duty sweep moves the skew by 3.7 ps over its 8 codes, the skew sweep moves CLK2's duty by 1.20 % and CLK1's by 0.42 %; at ss the duty sweep moves the skew by 5.3 ps over its 8 codes, the skew sweep moves CLK2's duty by 0.35 % and CLK1's by 0.28 %.
+
+Time step: the runs take STEP 20 ps; `make gen-stepcheck` ran the end taps again at a tenth of it; largest differences:
+
+    stepcheck tt: STEP 20 ps against 2 ps on D0 D7 S0 S7: duty1 0.57 %, duty2 0.79 %, overlap 2.6 ps, skew 3.7 ps
+    stepcheck ss: STEP 20 ps against 2 ps on D0 D7 S0 S7: duty1 0.22 %, duty2 0.09 %, overlap 1.4 ps, skew 1.3 ps
+
+`make test` (gen/taps) re-runs both corners and requires every tap within 1.0 % (duty) and 5.0 ps (overlap, skew) of this table, both duty cycles strictly increasing over the duty sweep, the skew strictly increasing over the skew sweep, and S = 4 the skew code nearest zero.
+
+| tap | D | S | tt duty CLK1 % | tt duty CLK2 % | tt overlap ps | tt skew ps | ss duty CLK1 % | ss duty CLK2 % | ss overlap ps | ss skew ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| D0 | 0 | 4 | 50.29 | 48.72 | -5.0 | 8.4 | 49.14 | 48.19 | -13.3 | -5.3 |
+| D1 | 1 | 4 | 53.00 | 52.15 | 25.7 | 12.1 | 53.49 | 52.74 | 31.1 | -4.3 |
+| D2 | 2 | 4 | 56.40 | 54.84 | 56.2 | 8.6 | 57.78 | 56.76 | 72.7 | -5.3 |
+| D3 | 3 | 4 | 59.85 | 58.47 | 91.6 | 9.6 | 62.10 | 61.39 | 117.5 | -3.6 |
+| D4 | 4 | 4 | 63.06 | 61.51 | 122.9 | 8.6 | 66.42 | 65.44 | 159.3 | -4.5 |
+| D5 | 5 | 4 | 65.98 | 64.82 | 154.0 | 10.7 | 70.71 | 69.90 | 203.1 | -3.4 |
+| D6 | 6 | 4 | 69.34 | 67.84 | 185.9 | 9.0 | 75.78 | 74.60 | 251.9 | -3.3 |
+| D7 | 7 | 4 | 72.67 | 71.33 | 220.0 | 10.0 | 81.79 | 80.59 | 311.9 | 0.0 |
+| S0 | 3 | 0 | 59.84 | 57.55 | 86.9 | -118.2 | 62.08 | 61.07 | 115.7 | -161.9 |
+| S1 | 3 | 1 | 59.88 | 58.75 | 93.2 | -87.1 | 62.14 | 61.11 | 116.3 | -123.1 |
+| S2 | 3 | 2 | 59.88 | 57.75 | 88.1 | -54.1 | 62.15 | 61.13 | 116.4 | -83.4 |
+| S3 | 3 | 3 | 59.89 | 58.60 | 92.5 | -25.0 | 62.13 | 61.25 | 116.9 | -44.8 |
+| S4 | 3 | 4 | 59.85 | 58.47 | 91.6 | 9.6 | 62.10 | 61.39 | 117.5 | -3.6 |
+| S5 | 3 | 5 | 59.73 | 57.64 | 86.9 | 42.1 | 62.07 | 61.30 | 116.8 | 34.5 |
+| S6 | 3 | 6 | 59.56 | 58.60 | 90.8 | 71.4 | 61.97 | 61.37 | 116.7 | 75.1 |
+| S7 | 3 | 7 | 59.47 | 58.33 | 89.0 | 105.9 | 61.87 | 61.42 | 116.5 | 114.9 |
+
+## Maximum clock frequency of the chains at 50 % duty and above
+
+PLACEHOLDER until the sweep harness (pipeline/sweep.tcl, another branch) lands: this section reads `fmax {dom HZ ilp HZ}` from `build/pipeline/sweep_<corner>/result.tcl` when that file holds it.
+
+Not measured yet (no sweep result with `fmax`).
