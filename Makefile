@@ -74,3 +74,4 @@ test: all
 
 clean:
 	rm -rf $(B)
+include pipeline/pipeline.mk

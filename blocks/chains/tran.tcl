@@ -32,7 +32,7 @@ foreach fam $fams {
     if {![file readable $f]} { die "no block description $f" }
     set desc [regsub -all -line {^#.*$} [slurp $f] ""]
     set spec [dict merge $desc [dict create fam $fam tag $fam source block launch dfbbp \
-        clk1 c1 clk2 c2 clk1b c1b in ${fam}_in d ${fam}_d]]
+        clk1 c1 clk2 c2 clk1b c1b clkc c1 in ${fam}_in d ${fam}_d]]
     if {[catch {chain_netlist $spec} c]} { die "chain_netlist ($fam): $c" }
     set d "* chains block, RC extraction, tt: a 1 through the $fam chain (blocks/chains/tran.tcl)\n$head"
     append d [dict get $c text]
