@@ -4,7 +4,7 @@
 #   tclsh char/dyn_report.tcl report OUT.md TT_DIR SS_DIR DYN_TT DYN_SS GEN_TABLE SWEEP_DIR CELL...
 #       reports/dynamic.md from two runs, the swing benches' results (char/dyn.tcl, DYN_<corner>/<cell>.txt),
 #       the generator's tap table (pipeline/gen_taps.md) and, when present, the sweep harness's results
-#       (SWEEP_DIR/sweep_<corner>/result.tcl, key fmax)
+#       (SWEEP_DIR/sweep_<corner>/result.tcl, key limit: make sweep)
 # env BUILD (default build), MODELS (default $BUILD/models).
 #
 # Bench (each gate alone, its own sources; one tran for all): clock period PERIOD, CLK low in the first half
@@ -210,18 +210,19 @@ proc report {out dtt dss ytt yss gentab sweepdir args} {
     regsub {^# [^\n]*\n+} $t {} t
     append md $t
     append md "\n## Maximum clock frequency of the chains at 50 % duty and above\n\n"
-    append md "PLACEHOLDER until the sweep harness (pipeline/sweep.tcl, another branch) lands: this section reads "
-    append md "`fmax {dom HZ ilp HZ}` from `build/pipeline/sweep_<corner>/result.tcl` when that file holds it.\n\n"
+    append md "From `make sweep` (pipeline/sweep.tcl, `build/pipeline/sweep_<corner>/result.tcl`, key `limit`): the highest\n"
+    append md "frequency at which the chain, RC-extracted, with its launch and capture ([limit_launch $sweepdir]), passes at zero\n"
+    append md "skew with one duty of 50-85 %; grid 0.4-3.2 GHz, then bisection to 50 MHz. reports/robustness.md has the windows.\n\n"
     set rows ""
     foreach k {tt ss} {
         set f [file join $sweepdir sweep_$k result.tcl]
-        if {[file exists $f] && [dict exists [slurp $f] fmax]} {
-            set fm [dict get [slurp $f] fmax]
-            append rows "| $k | [fghz $fm dom] | [fghz $fm ilp] |\n"
+        if {[file exists $f] && [dict exists [slurp $f] limit]} {
+            set lim [dict get [slurp $f] limit]
+            append rows "| $k | [fghz $lim dom] | [fghz $lim ilp] |\n"
         }
     }
     if {$rows eq ""} {
-        append md "Not measured yet (no sweep result with `fmax`).\n"
+        append md "Not measured (no sweep result with `limit`: make sweep).\n"
     } else {
         append md "| corner | Domino GHz | ILP GHz |\n|---|---|---|\n$rows"
     }
@@ -229,7 +230,17 @@ proc report {out dtt dss ytt yss gentab sweepdir args} {
     spit $out $md
     puts "wrote $out"
 }
-proc fghz {fm fam} { expr {[dict exists $fm $fam] ? [format %.2f [expr {[dict get $fm $fam] / 1e9}]] : "-"} }
+# the chain's highest passing frequency (GHz), or "-"
+proc fghz {lim fam} {
+    if {![dict exists $lim $fam fmax] || [dict get $lim $fam fmax] eq ""} { return - }
+    format %.2f [expr {[dict get $lim $fam fmax] / 1e9}]
+}
+# the launch/capture the limit scan used (ideal, or the chains' dfbbp_1), from the tt result
+proc limit_launch {sweepdir} {
+    set f [file join $sweepdir sweep_tt result.tcl]
+    if {![file exists $f] || ![dict exists [slurp $f] limit launch]} { return "unknown" }
+    expr {[dict get [slurp $f] limit launch] eq "ideal" ? "an ideal source and sampler" : "dfbbp_1"}
+}
 
 set args [lassign $argv mode]
 switch -- $mode {

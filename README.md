@@ -45,9 +45,12 @@ run in KLayout's own Python. `make views` copies the built LEF (and Liberty) int
 | ilp_inv_1 | ILP gate, Y = !A while CLK = 1 (0 in precharge) | as dom_buf_1, NAND(DYN, CLK) + inverter, keeper 0.42/0.15 on the NAND |
 | ilp_aoi21_1 | ILP AND-OR-invert, Y = !((A1 & A2) \| B1) | as ilp_inv_1 |
 | dlyinv_1 | delay inverter Y = !A; static S = 1 switches a MOS capacitor (3 fingers) onto Y through an nfet | 0.65 / 1.00, switch 0.65, capacitor 3 x 0.65/0.15 |
+| dfrtp_1, dfrtp_2 | D flip-flop, rising CLK, active-low RESET_B; Q | master/slave C2MOS latches, pfet_01v8_hvt pull-ups; output 0.65 / 1.00, x1 or x2 fingers |
+| dfstp_1 | as dfrtp_1 with active-low SET_B | as dfrtp_1 |
+| dfbbp_1 | D flip-flop with RESET_B and SET_B; Q and Q_N (the chains' launch and capture flop) | as dfrtp_1 |
 
 All pull-ups of the row cells are pfet_01v8 (the kit's hd cells use pfet_01v8_hvt: ours are faster and leak
-more; `reports/cells.md` compares them). The flip-flops, when they land, use pfet_01v8_hvt pull-ups.
+more; `reports/cells.md` compares them). The flip-flops use pfet_01v8_hvt pull-ups (`reports/flops.md`).
 
 Each cell function has a folder `cells/<function>/` with `layout.tcl` (the layout for all its drives, on the
 kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the CDL) and `model.v`.
@@ -135,7 +138,7 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
   rc_check (both blocks) compares its connectivity with the schematic and each net's C with the extraction's.
 - `make report-dynamic` writes `reports/dynamic.md`: the Domino and ILP gates' area, keeper, evaluation,
   precharge and data delays, energy per cycle and dynamic-node swing at tt and ss, the two-phase generator's
-  tap table, and (a placeholder until the sweep harness lands) the chains' maximum clock frequency.
+  tap table, and each chain's maximum clock frequency (from `make sweep`'s results).
 
 ## The chains block (issue 6)
 
