@@ -74,6 +74,13 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
   (each must come out as reported); the Domino chain beyond its maximum duty reported as a sliding failure;
   the ILP chain built with the cut NAND-to-CLK gate failing where the sound chain passes; two damaged claims
   (an edge stated one step off, sliding claimed at a passing point) rejected.
+- Each cell's RC netlist (rc_cell) and each block's (rc_check): connectivity equal to the schematic, each net's
+  C equal to the plain extraction's; damaged copies (Magic's own extresist netlist, a short, an open) rejected.
+- The blocks (blocks/, `make block`, `make chains`): ro_div and chains placed and routed by OpenROAD, merged,
+  0 errors in both DRC engines, LVS to transistors, iverilog on the routed netlist, OpenSTA at tt and ss,
+  ngspice on the block's RC extraction (ring periods within -5 %..+15 % of OpenSTA's, dividers at f/2 and
+  f/4), the chains carrying a 1 through ten stages, and every library cell placed in one block or the other
+  (library_used); each with its damaged case (a swapped divider, a cell too close, STA claimed too fast...).
 - The committed LEF equals the built one; every LEF signal pin lies on its li1 and reaches a track crossing.
 - The Liberty files (`char/char.mk`): each committed file equals the one built (byte for byte; a clean clone
   in another folder builds the same bytes, see Views); OpenSTA reads each with no warning and lists every
