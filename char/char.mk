@@ -18,10 +18,28 @@ char_corner = $(patsubst %/,%,$(dir $(1)))
 char_cell   = $(notdir $(1))
 
 .PHONY: liberty views-lib
-# the flops take longest: started first, so that two jobs finish together
-CHAR_FIRST    := $(foreach k,$(LIB_CORNERS),$(foreach c,$(filter df%,$(CELLS)),$(B)/char/$(k)/$(c).dat))
+# A flop is characterized in parts (char/lib_seq.tcl SEQ_PARTS), each its own job and ngspice session, then
+# merged: as one job a flop took up to 450 s and left the other core idle at the end.
+SEQ_PARTS     := clk async dcons acons mpw
+SEQ_CELLS     := $(filter df%,$(CELLS))
+# Longest first (longest-processing-time order: two cores finish together): the flops' parts and the longer
+# cells, ordered by their times in make lib-time (reports/views.md), each at both corners; the rest follow
+# through $(LIBERTY).
+CHAR_ORDER    := dfbbp_1.async dfbbp_1.clk dfbbp_1.dcons dfbbp_1.acons dfrtp_2.dcons dfrtp_1.dcons dfrtp_2.clk \
+                 dfstp_1.dcons dfbbp_1.mpw dfrtp_1.clk ilp_aoi21_1 dfstp_1.clk dfstp_1.acons dfrtp_1.async \
+                 dom_ao21_1 dfrtp_2.mpw dfstp_1.async dfrtp_2.async dfrtp_2.acons dfrtp_1.acons dfstp_1.mpw \
+                 dfrtp_1.mpw buf_8 ilp_inv_1 dom_buf_1 nor2_1 dlyinv_1
+CHAR_FIRST    := $(foreach s,$(CHAR_ORDER),$(if $(filter $(firstword $(subst ., ,$(s))),$(CELLS)),\
+                   $(foreach k,$(LIB_CORNERS),$(B)/char/$(k)/$(s).dat)))
+CHAR_EDGES    := $(foreach k,$(LIB_CORNERS),$(B)/char/$(k)/edge.tcl)
 all: $(CHAR_FIRST) $(LIBERTY)
-liberty: $(CHAR_FIRST) $(LIBERTY)
+# the edges in a make of their own first: a job whose edge was still being made when make came to it would
+# be put off to the end (and the longest jobs come first)
+.PHONY: liberty-jobs
+liberty:
+	@$(MAKE) --no-print-directory -s $(CHAR_EDGES)
+	@$(MAKE) --no-print-directory liberty-jobs
+liberty-jobs: $(CHAR_FIRST) $(LIBERTY)
 
 # the input edge of every bench at one corner: a node of an inv_1 chain (char/edge.tcl)
 $(B)/char/%/edge.tcl: $(MODELS)/%.spice $(B)/cells/inv_1/rc.done char/edge.tcl char/lib_common.tcl char/lib_cells.tcl tcl/circuit.tcl
@@ -30,13 +48,29 @@ $(B)/char/%/edge.tcl: $(MODELS)/%.spice $(B)/cells/inv_1/rc.done char/edge.tcl c
 	@grep '^edge $*:' $(@D)/edge.log | tail -1
 
 # one cell at one corner (stem: <corner>/<cell>)
-$(B)/char/%.dat: $(MODELS)/$$(call char_corner,$$*).spice $(B)/cells/$$(call char_cell,$$*)/rc.done \
-                 $(B)/char/$$(call char_corner,$$*)/edge.tcl \
-                 cells/$$(call func,$$(call char_cell,$$*))/circuit.tcl $(CHAR_SRC)
+CHAR_DEPS = $(MODELS)/$$(call char_corner,$$*).spice $(B)/cells/$$(call char_cell,$$*)/rc.done \
+            $(B)/char/$$(call char_corner,$$*)/edge.tcl cells/$$(call func,$$(call char_cell,$$*))/circuit.tcl $(CHAR_SRC)
+$(B)/char/%.dat: $(CHAR_DEPS)
 	@mkdir -p $(@D)
 	@echo "characterize $(call char_cell,$*) ($(call char_corner,$*)): cell $(call pos_of,$(call char_cell,$*)) of $(words $(CELLS))"
 	@tclsh char/liberty.tcl cell $(call char_corner,$*) $(call char_cell,$*) $(@D) > $(@D)/$(call char_cell,$*).log 2>&1 \
 		|| { grep -E '^error' $(@D)/$(call char_cell,$*).log | head -3; tail -3 $(@D)/$(call char_cell,$*).log; exit 1; }
+
+# one part of a flop at one corner (stem: <corner>/<cell>; the shorter stem wins over the rule above)
+define SEQ_PART
+$(B)/char/%.$(1).dat: $$(CHAR_DEPS)
+	@mkdir -p $$(@D)
+	@echo "characterize $$(call char_cell,$$*) ($$(call char_corner,$$*)) part $(1): cell $$(call pos_of,$$(call char_cell,$$*)) of $(words $(CELLS))"
+	@tclsh char/liberty.tcl cell $$(call char_corner,$$*) $$(call char_cell,$$*) $$(@D) $(1) > $$(@D)/$$(call char_cell,$$*).$(1).log 2>&1 \
+		|| { grep -E '^error' $$(@D)/$$(call char_cell,$$*).$(1).log | head -3; tail -3 $$(@D)/$$(call char_cell,$$*).$(1).log; exit 1; }
+endef
+$(foreach p,$(SEQ_PARTS),$(eval $(call SEQ_PART,$(p))))
+# a flop's .dat: its parts merged
+define SEQ_MERGE
+$(B)/char/$(1)/$(2).dat: $(foreach p,$(SEQ_PARTS),$(B)/char/$(1)/$(2).$(p).dat) char/liberty.tcl char/lib_seq.tcl
+	@tclsh char/liberty.tcl merge $(1) $(2) $$(@D) > $$(@D)/$(2).log 2>&1 || { cat $$(@D)/$(2).log; exit 1; }
+endef
+$(foreach k,$(LIB_CORNERS),$(foreach c,$(SEQ_CELLS),$(eval $(call SEQ_MERGE,$(k),$(c)))))
 
 
 define LIB_CORNER

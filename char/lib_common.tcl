@@ -26,9 +26,12 @@ set ::SLEW_HI 0.8
 # default its time-step control does not see the output edge, and only 2 ps steps everywhere kept it resolved.
 # With chgtol=1e-17 and trtol=1 the control follows the edges and 10 ps steps do: dom_ao21_1 tt against 0.5 ps
 # steps, every table value within 1.2 % (2 ps with the defaults: 0.15 %) with 56 % fewer Newton iterations.
+# 20 ps steps (the inputs' edges through lib_common.tcl input_sources): ilp_aoi21_1, nor2_1, dom_ao21_1, buf_8
+# and inv_1 at tt against 2 ps steps, delays within 0.51 %, transitions 1.95 %, pin capacitance 0.22 %, internal
+# energy 0.64 % (3.6 % on entries under 0.004 pJ), in 25 % less time than 10 ps steps (0.38, 1.42, 0.66 %).
 # The leakage runs keep the defaults.  SPICEOPT goes into every deck (also the flops', char/lib_seq.tcl):
 # the KLU solver, the same results in half the time.
-set ::TMAX 10e-12
+set ::TMAX 20e-12
 set ::TABLE_OPT {trtol=1 reltol=1e-3 chgtol=1e-17}
 set ::SPICEOPT {.options klu}
 
@@ -79,6 +82,109 @@ proc edge_pts {t50 slew v0 v1} {
         lappend p [expr {$t50 + $u * $slew}] [expr {$v0 + ($v1 - $v0) * $x}]
     }
     return $p
+}
+
+# ------------------------------------------------------------------ the input sources
+# Every bench input IN is driven by three sources, so that the edge keeps its measured shape without a
+# time-step breakpoint at each of its 15 corners (ngspice cuts its step to a tenth of the way to the next
+# breakpoint after each one: a PWL edge cost about 70 time points whatever its slew):
+#   Vu_in   node u_in, a PWL "phase": across an edge it runs linearly through one region of the edge table
+#           (3 corners: the edge's start, its 50 % time, its end), between edges it moves through a flat part;
+#   Bin_in  V = VDD x pwl(v(u_in), the edge table): the measured edge, point for point the PWL it replaces;
+#   Vin_in  in series to the input node: a PWL of raw points (pulses narrower than their edges, the dynamic
+#           gates' clock, levels), 0 otherwise; its current is the pin's current.
+# The edge table runs over NPER periods, each: a rising edge (u from its first to its last point), a flat 1
+# of length 1, a falling edge, a flat 0 of length 1; the phase starts at -0.5 (level 0) or in the first flat 1.
+# Against the PWL edges, on the 49 CLK -> Q points of dfbbp_1 at tt: delays within 0.08 %, transitions
+# 0.44 %, energies 0.1 %, with 24 % less time; without the 50 % corner up to 34 % off.
+set ::NPER 4
+proc edge_geometry {} {
+    set r [dict get $::EDGE rise]; set f [dict get $::EDGE fall]
+    set lr [expr {[lindex $r end-1] - [lindex $r 0]}]
+    set lf [expr {[lindex $f end-1] - [lindex $f 0]}]
+    dict create lr $lr lf $lf per [expr {$lr + $lf + 2.0}] ur0 [lindex $r 0] uf0 [lindex $f 0] \
+        urn [lindex $r end-1] ufn [lindex $f end-1]
+}
+# the edge table {c level ...} (level 0..1) over NPER periods
+proc edge_table {} {
+    set g [edge_geometry]
+    set t [list -1 0]
+    for {set k 0} {$k < $::NPER} {incr k} {
+        set c0 [expr {$k * [dict get $g per]}]
+        foreach {u x} [dict get $::EDGE rise] { lappend t [format %.6f [expr {$c0 + $u - [dict get $g ur0]}]] $x }
+        set c1 [expr {$c0 + [dict get $g lr] + 1}]
+        foreach {u x} [dict get $::EDGE fall] { lappend t [format %.6f [expr {$c1 + $u - [dict get $g uf0]}]] [expr {1 - $x}] }
+    }
+    lappend t [format %.6f [expr {$::NPER * [dict get $g per] + 1}]] 0
+}
+# the netlist of input IN (lower case) at supply VDD
+proc input_sources {in vdd} {
+    set n "Vin_$in $in ${in}_b PWL(0 0 1 0)\n"
+    append n "Bin_$in ${in}_b 0 V = $vdd * pwl(v(u_$in)"
+    foreach {c x} [edge_table] { append n "\n+ , $c, $x" }
+    append n ")\nVu_$in u_$in 0 PWL(0 -0.5 1 -0.5)\n"
+}
+# The sources' PWLs {phase raw} of a wave: level V0 at 0, then EDGES, each {T50 SLEW V} (the measured edge
+# crossing 50 % at T50, from the level before to V, a rail) or {RAW t v ...} (raw points, added to the level
+# held; an edge after them needs them back at 0).  An edge to the level already held is none.
+proc wave_pwls {v0 edges vdd} {
+    set g [edge_geometry]
+    set high [expr {$v0 > 0.5 * $vdd}]
+    if {abs($v0 - ($high ? $vdd : 0)) > 1e-9} { error "wave level $v0 is not a rail (0 or $vdd)" }
+    # the next region: rising edges of period k start at k per, falling ones lr + 1 later
+    set k 0
+    set c [expr {$high ? [dict get $g lr] + 0.5 : -0.5}]
+    set ph [list 0 $c]; set raw {}; set tl 0; set rawend 0
+    foreach e $edges {
+        if {[lindex $e 0] eq "RAW"} {
+            set base [expr {$high ? $vdd : 0}]
+            foreach {t v} [lrange $e 1 end] { lappend raw $t [expr {$v - $base}] }
+            set rawend [expr {[lindex $e end] - $base}]
+            unset -nocomplain last
+            continue
+        }
+        if {abs($rawend) > 1e-9} { error "an edge after raw points that did not return to their level" }
+        lassign $e t50 slew v1
+        set up [expr {$v1 > 0.5 * $vdd}]
+        if {abs($v1 - ($up ? $vdd : 0)) > 1e-9} { error "edge to $v1: not a rail (0 or $vdd)" }
+        if {$up == $high} continue
+        # an edge that starts before the one before it ended: the two make a pulse narrower than its edges
+        # (pulse_pts), raw points instead of that edge
+        if {[info exists last] && $t50 + [dict get $g [expr {$up ? "ur0" : "uf0"}]] * $slew <= $tl} {
+            lassign $last lt50 lslew lk lhigh
+            if {$lslew != $slew || $t50 < $lt50} { error "overlapping edges of different slews, or in reverse order" }
+            set ph [lrange $ph 0 end-6]; set k $lk; set high $lhigh
+            set base [expr {$high ? $vdd : 0}]
+            foreach {t v} [pulse_pts $lt50 [expr {$t50 - $lt50}] $slew $base [expr {$high ? 0 : $vdd}]] {
+                lappend raw $t [expr {$v - $base}]
+            }
+            set tl [lindex $raw end-1]
+            unset last
+            continue
+        }
+        set last [list $t50 $slew $k $high]
+        if {$k >= $::NPER} { error "more than $::NPER rising edges in one wave" }
+        if {$up} {
+            set c0 [expr {$k * [dict get $g per]}]; set u0 [dict get $g ur0]; set un [dict get $g urn]
+        } else {
+            set c0 [expr {$k * [dict get $g per] + [dict get $g lr] + 1}]; set u0 [dict get $g uf0]; set un [dict get $g ufn]
+            incr k
+        }
+        set ts [expr {$t50 + $u0 * $slew}]
+        if {$ts <= $tl} { error "edge at [format %.4g $t50] s starts before the previous one ended" }
+        lappend ph $ts $c0 $t50 [expr {$c0 - $u0}] [expr {$t50 + $un * $slew}] [expr {$c0 + $un - $u0}]
+        set tl [expr {$t50 + $un * $slew}]
+        set high $up
+    }
+    # the raw PWL starts at 0 at time 0 unless its own points do
+    if {![llength $raw] || [lindex $raw 0] > 0} { set raw [linsert $raw 0 0 0] }
+    list $ph $raw
+}
+# ngspice alter commands setting input IN to a wave (see wave_pwls)
+proc wave_alters {in v0 edges vdd} {
+    lassign [wave_pwls $v0 $edges $vdd] ph raw
+    set ph [join [lmap x $ph {format %.10g $x}] { }]; set raw [join [lmap x $raw {format %.10g $x}] { }]
+    return "alter @vu_$in\[pwl\] = \[ $ph \]\nalter @vin_$in\[pwl\] = \[ $raw \]"
 }
 
 # ------------------------------------------------------------------ Liberty function expressions

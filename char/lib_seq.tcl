@@ -27,12 +27,13 @@
 # resolved.  With chgtol=1e-17 and trtol=2 the control follows the edges and TTMAX can be large: against 2 ps
 # steps, on 16 points of the dfrtp_1 tt grid, transitions were within 1.7 % and delays 0.22 % with 9 % fewer
 # Newton iterations than 10 ps steps with the defaults (4.9 % and 0.14 %); trtol=1: 1.2 % for 11 % more.
-# CTMAX, COPT: of the searches (a CLK -> Q delay within 1 % of 2 ps steps; the searches compare delays of the
-# same bench, their transitions are not used; trtol=1 chgtol=1e-17 found the same setups within 5 ps with
-# 2.5 times the Newton iterations).  LOPT: of the leakage runs (as before; their mean current over 1 ns moved with
+# CTMAX, COPT: of the searches (the searches compare delays of the same bench, their transitions are not
+# used).  On 80 runs of the dfrtp_1 tt setup/hold searches, against 2 ps steps with trtol=1 chgtol=1e-17:
+# chgtol=1e-16 and 200 ps steps gave the CLK -> Q delays within 2.2 % (mean 0.38 %) with 18 % fewer time
+# points and 12 % less time than chgtol=1e-14 and 40 ps steps (3.2 %, mean 0.74 %); 400 ps steps 5.5 %.  LOPT: of the leakage runs (as before; their mean current over 1 ns moved with
 # the options).  Every set names all three options: ngspice keeps an option until it is set again.
 # The deck itself asks for KLU (SPICEOPT).
-set ::SEQ [dict create TTMAX 100e-12 CTMAX 40e-12 TOPT {trtol=2 reltol=1e-3 chgtol=1e-17} COPT {trtol=7 reltol=1e-3 chgtol=1e-14} LOPT {trtol=7 reltol=1e-3 chgtol=1e-14} DSLEW 0.05 DEGRADE 0.10 CLOAD_INDEX 0 SEARCH_ITER 12 BISECT_ITER 10 SEARCH_TOL 5e-12 GUESS_SPAN 0.04e-9 PLANE_SPAN 0.015e-9 FIXLOAD 0.0017]
+set ::SEQ [dict create TTMAX 100e-12 CTMAX 200e-12 TOPT {trtol=2 reltol=1e-3 chgtol=1e-17} COPT {trtol=7 reltol=1e-3 chgtol=1e-16} LOPT {trtol=7 reltol=1e-3 chgtol=1e-14} DSLEW 0.05 DEGRADE 0.10 CLOAD_INDEX 0 SEARCH_ITER 12 BISECT_ITER 10 SEARCH_TOL 5e-12 GUESS_SPAN 0.04e-9 PLANE_SPAN 0.015e-9 FIXLOAD 0.0017]
 
 # ------------------------------------------------------------------ the interactive session
 proc sp_open {dir deck} {
@@ -60,11 +61,15 @@ proc sp_close {} {
     catch {close $::SP}
     close $::SPLOG
 }
-# one simulation: WAVES {pin pwl-list}, LOADS {pin farad}, TSTOP, TMAX, MEAS {name text}; returns name -> value
+# one simulation: WAVES {pin wave}, LOADS {pin farad}, TSTOP, TMAX, MEAS {name text}; returns name -> value
 proc sim {waves loads tstop tmax meas {opts ""}} {
     if {$opts eq ""} { set opts [dict get $::SEQ TOPT] }
     set c "option $opts\n"
-    dict for {p w} $waves { append c "alter @vin_[string tolower $p]\[pwl\] = \[ [join [lmap x $w {format %.6g $x}] { }] \]\n" }
+    # a wave from pwl, or PWL points (a level: {0 V})
+    dict for {p w} $waves {
+        if {[lindex $w 0] ne "WAVE"} { set w [list WAVE 0 [list [list RAW {*}$w]]] }
+        append c [wave_alters [string tolower $p] [lindex $w 1] [lindex $w 2] $::VDD] \n
+    }
     dict for {p v} $loads { append c [format "alter cl_%s = %.6g\n" [string tolower $p] $v] }
     append c [format "tran %.4g %.6g 0 %.4g\n" [expr {$tmax / 2}] $tstop $tmax]
     foreach {n m} $meas { append c "meas tran $n $m\n" }
@@ -77,18 +82,9 @@ proc sim {waves loads tstop tmax meas {opts ""}} {
     return $r
 }
 
-# a PWL list: starts at V0; each edge {T50 SLEW V} is the measured input edge (lib_common.tcl edge_pts)
-# crossing 50 % at T50; it starts edge_before and ends edge_after the slew from T50 (lib_common.tcl)
-proc pwl {v0 edges} {
-    set w [list 0 $v0]; set v $v0
-    foreach e $edges {
-        if {[lindex $e 0] eq "RAW"} { lappend w {*}[lrange $e 1 end]; set v [lindex $e end]; continue }
-        lassign $e t50 slew v1
-        lappend w {*}[edge_pts $t50 $slew $v $v1]
-        set v $v1
-    }
-    return $w
-}
+# a wave for sim: starts at V0; each edge {T50 SLEW V} is the measured input edge crossing 50 % at T50 (it
+# starts edge_before and ends edge_after the slew from T50, lib_common.tcl); {RAW t v ...} raw PWL points
+proc pwl {v0 edges} { list WAVE $v0 $edges }
 
 # ------------------------------------------------------------------ the flop's pins
 # dict: clk data clear clear_act preset preset_act outputs {PIN IQ|IQN} iq iqn inputs
@@ -153,7 +149,7 @@ proc charge_meas {tag pin from to} { list $tag [format "integ i(vin_%s) from=%.6
 # the three-edge sequence: CLK high for HIGH, period PER; D = DFIRST at edge 1, flips for edges 2 and 3
 # (it moves in the middle of the low phase, far from either edge)
 proc clk_sequence {pins vdd slew high per {dfirst 0}} {
-    set t1 [expr {0.1e-9 + [edge_span $slew]}]
+    set t1 [expr {0.1e-9 + [edge_before $slew]}]
     set edges {}
     foreach k {0 1 2} {
         set tr [expr {$t1 + $k * $per}]
@@ -169,6 +165,8 @@ proc clk_sequence {pins vdd slew high per {dfirst 0}} {
 proc clk_high {slew} { expr {[edge_span $slew] + 0.6e-9} }
 
 proc seq_settle {slew load drive} { expr {[edge_span $slew] + 0.8e-9 + 5 * 8e3 / $drive * $load} }
+# the same from the 50 % time of an edge (the window after an edge that starts nothing else)
+proc seq_settle_after {slew load drive} { expr {[edge_after $slew] + 0.8e-9 + 5 * 8e3 / $drive * $load} }
 
 # the clock-only energies per CLK slew (D equal to the state): the CLK pin's rise/fall power and charge
 proc clock_power {i pins corner vdd} {
@@ -217,7 +215,7 @@ proc clk_point {i pins vdd o slew load scale} {
         set clkedges {}
     } else {
         set q0 0
-        set t0 [expr {0.1e-9 + $ramp}]
+        set t0 [expr {0.1e-9 + $b}]
         set clkedges [list [list $t0 $slew $vdd] [list [expr {$t0 + $high}] $slew 0]]
         set t1 [expr {$t0 + $per}]
     }
@@ -268,7 +266,7 @@ proc async_sequence {pins vdd a slew half {init 0.7e-9}} {
 proc async_point {i pins vdd a o slew load scale} {
     set pin [dict get $pins $a]
     set drive [expr {[dict get $i maxcap $o] / $::MAXCAP_1X}]
-    set half [expr {$scale * [seq_settle $slew $load $drive]}]
+    set half [expr {$scale * [seq_settle_after $slew $load $drive]}]
     lassign [async_sequence $pins $vdd $a $slew $half [expr {$scale * [seq_settle 0 $load $drive]}]] w ta q0
     set loads [dict create]
     foreach x [dict keys [dict get $pins outputs]] { dict set loads $x [expr {$x eq $o ? $load : $::LOAD_MIN * 1e-12}] }
@@ -302,9 +300,9 @@ proc table_points {what body} {
     }
     return $r
 }
-# a pulse from V0 to V1 whose edges cross 50 % at T50 and T50 + WIDTH (narrower than its edges, it stops short
-# of V1): raw PWL points as a pseudo-edge
-proc pulse_edges {v0 v1 t50 width slew} { list [list RAW {*}[pulse_pts $t50 $width $slew $v0 $v1]] }
+# a pulse from V0 to V1 whose edges cross 50 % at T50 and T50 + WIDTH: two edges (narrower than its edges, it
+# stops short of V1: lib_common.tcl wave_pwls makes it pulse_pts)
+proc pulse_edges {v0 v1 t50 width slew} { list [list $t50 $slew $v1] [list [expr {$t50 + $width}] $slew $v0] }
 proc lseq7 {} { set r {}; for {set k 0} {$k < $::NSLEW} {incr k} { lappend r $k }; return $r }
 
 # ------------------------------------------------------------------ searches
@@ -408,12 +406,18 @@ proc search_range {cs ds} {
 # at the end, cmx/cmn: its extremes after the edge).
 proc capture_run {i pins vdd cs v dedges lead {extra {}}} {
     set rc [edge_span $cs]
-    set t1 [expr {0.1e-9 + $rc}]
-    # the earliest move of the constrained pin (te - SEARCH_HI - lead) comes 0.5 ns after edge 1
-    set te [expr {$t1 + max(2 * $rc + 0.6e-9, [edge_after $cs] + $lead + $::SEARCH_HI + 0.5e-9)}]
+    # edge 1 only stores the state: a fast edge (DSLEW) at the start, whatever the measured edge's slew
+    set s1 [expr {[dict get $::SEQ DSLEW] * 1e-9}]
+    set r1 [edge_span $s1]
+    set t1 [expr {0.1e-9 + [edge_before $s1]}]
+    # the earliest move of the constrained pin (te - SEARCH_HI - lead) comes 0.5 ns after edge 1, and the
+    # measured edge starts after edge 1 has fallen.  The same for every run of a search: a run placed by its
+    # own x instead shortens the clock's low phase before te, and with 0.35 ns of it the setup at the
+    # smallest slews came out 90 ps larger.
+    set te [expr {$t1 + max(2 * $r1 + 0.6e-9 + [edge_before $cs], [edge_after $s1] + $lead + $::SEARCH_HI + 0.5e-9)}]
     set w [idle_waves $pins $vdd]
     set clk [dict get $pins clk]
-    dict set w $clk [pwl 0 [list [list $t1 $cs $vdd] [list [expr {$t1 + $rc + 0.4e-9}] $cs 0] \
+    dict set w $clk [pwl 0 [list [list $t1 $s1 $vdd] [list [expr {$t1 + $r1 + 0.4e-9}] $s1 0] \
         [list $te $cs $vdd] [list [expr {$te + $rc + 2e-9}] $cs 0]]]
     dict set w [dict get $pins data] [pwl [lvl [expr {!$v}] $vdd] [apply [list {te} "list $dedges"] $te]]
     dict for {p pw} $extra { dict set w $p [pwl [lindex $pw 0] [apply [list {te} "list [lindex $pw 1]"] $te]] }
@@ -424,7 +428,8 @@ proc capture_run {i pins vdd cs v dedges lead {extra {}}} {
     set tend [expr {$te + [edge_after $cs] + 1.2e-9}]
     set odir [expr {$target ? "rise" : "fall"}]
     set lo [string tolower $o]
-    set meas [concat [edge_meas c $clk rise $o $odir [expr {$te - $rc}] $vdd] [find_meas cs $o $tend] \
+    # measured from the start of the measured edge (edge 1 has ended before it)
+    set meas [concat [edge_meas c $clk rise $o $odir [expr {$te - [edge_before $cs]}] $vdd] [find_meas cs $o $tend] \
         [list cmx [format "max v(%s) from=%.6g to=%.6g" $lo [expr {$te - [edge_before $cs]}] $tend]] \
         [list cmn [format "min v(%s) from=%.6g to=%.6g" $lo [expr {$te - [edge_before $cs]}] $tend]]]
     sim $w $loads [expr {$tend + 0.02e-9}] [dict get $::SEQ CTMAX] $meas [dict get $::SEQ COPT]
@@ -454,8 +459,9 @@ proc constraint_D {i pins vdd kind drise cs ds {guess ""}} {
     set lead [edge_before $ds]
     set edges [expr {$kind eq "setup" ? "\[list \[expr {\$te - X}\] $ds [lvl $v $vdd]\]" : \
         "\[list \[expr {\$te - $::SEARCH_HI}\] $ds [lvl $v $vdd]\] \[list \[expr {\$te + X}\] $ds [lvl [expr {!$v}] $vdd]\]"}]
-    # the reference (D settled long before and held long after) is the same for setup and hold
-    set key [list $cs $ds $v]
+    # the reference (D settled long before and held long after) is the same for setup and hold, and for every
+    # D slew (D has long settled): one per CLK slew and captured value
+    set key [list $cs $v]
     if {[dict exists $::REFS $key]} {
         set ref [dict get $::REFS $key]
     } else {
@@ -487,7 +493,14 @@ proc constraint_async {i pins vdd kind a cs as {guess ""}} {
     set extra [list $pin [list [lvl $act $vdd] "\[list \[expr {\$te $sign X}\] $as [lvl [expr {!$act}] $vdd]\]"]]
     if {$kind eq "recovery"} {
         set target [out_level $pins $o $v]
-        set ref [capture_run $i $pins $vdd $cs $v $dedges $lead [string map [list X $::SEARCH_HI] $extra]]
+        # the reference (released long before): one per pin and CLK slew, whatever the pin's slew
+        set key [list $a $cs]
+        if {[dict exists $::REFS $key]} {
+            set ref [dict get $::REFS $key]
+        } else {
+            set ref [capture_run $i $pins $vdd $cs $v $dedges $lead [string map [list X $::SEARCH_HI] $extra]]
+            dict set ::REFS $key $ref
+        }
         if {![lindex [capture_ok $ref $vdd $target ""] 0]} { error "recovery reference capture failed (CLK slew $cs, pin slew $as)" }
         set pass [list apply {{i pins vdd cs v dedges lead extra target refd x} {
             capture_ok [capture_run $i $pins $vdd $cs $v $dedges $lead [string map [list X $x] $extra]] $vdd $target $refd
@@ -513,23 +526,27 @@ proc mpw {i pins vdd what s {guess ""}} {
     set q [seq_q $pins]
     set pass [list apply {{i pins vdd what s clk data q x} {
         set w [idle_waves $pins $vdd]
-        set rc [edge_span $s]
-        set t1 [expr {0.1e-9 + $rc}]
-        set tp [expr {$t1 + 2 * $rc + 1.4e-9}]
+        # edge 1 only stores the state: a fast edge (DSLEW) at the start; the pulse's first edge starts where
+        # it would after a fast edge 1, and the state is read the pulse's last edge's extent + 1.2 ns after it
+        set s1 [expr {[dict get $::SEQ DSLEW] * 1e-9}]
+        set r1 [edge_span $s1]
+        set ra [edge_after $s]
+        set t1 [expr {0.1e-9 + [edge_before $s1]}]
+        set tp [expr {$t1 + 2 * $r1 + 1.4e-9 + [edge_before $s]}]
         set ds 1e-11
         switch $what {
             high {
                 # state 0 from edge 1, then D = 1; a high pulse of x at tp must make Q = 1
                 set target 1
-                dict set w $data [pwl 0 [list [list [expr {$t1 + 1.5 * $rc + 0.8e-9}] $ds $vdd]]]
-                dict set w $clk [pwl 0 [concat [list [list $t1 $s $vdd] [list [expr {$t1 + $rc + 0.4e-9}] $s 0]] \
+                dict set w $data [pwl 0 [list [list [expr {$t1 + 1.5 * $r1 + 0.8e-9}] $ds $vdd]]]
+                dict set w $clk [pwl 0 [concat [list [list $t1 $s1 $vdd] [list [expr {$t1 + $r1 + 0.4e-9}] $s1 0]] \
                     [pulse_edges 0 $vdd $tp $x $s]]]
             }
             low {
                 # state 0 from edge 1, CLK stays high, D = 1; after a low pulse of x the rising edge must make Q = 1
                 set target 1
-                dict set w $data [pwl 0 [list [list [expr {$t1 + $rc + 0.6e-9}] $ds $vdd] [list [expr {$tp + $x + $rc + 1e-9}] $ds 0]]]
-                dict set w $clk [pwl 0 [concat [list [list $t1 $s $vdd]] [pulse_edges $vdd 0 $tp $x $s]]]
+                dict set w $data [pwl 0 [list [list [expr {$t1 + $r1 + 0.6e-9}] $ds $vdd] [list [expr {$tp + $x + $ra + 1e-9}] $ds 0]]]
+                dict set w $clk [pwl 0 [concat [list [list $t1 $s1 $vdd]] [pulse_edges $vdd 0 $tp $x $s]]]
             }
             default {
                 # async pin $what (clear or preset): the opposite state from edge 1, then an active pulse of x
@@ -541,7 +558,7 @@ proc mpw {i pins vdd what s {guess ""}} {
                 dict set w $pin [pwl [lvl [expr {!$act}] $vdd] [pulse_edges [lvl [expr {!$act}] $vdd] [lvl $act $vdd] $tp $x $s]]
             }
         }
-        set tend [expr {$tp + $x + $rc + 1.2e-9}]
+        set tend [expr {$tp + $x + $ra + 1.2e-9}]
         set loads [dict create]
         foreach o [dict keys [dict get $pins outputs]] { dict set loads $o [expr {[dict get $::SEQ FIXLOAD] * 1e-12}] }
         set r [sim $w $loads [expr {$tend + 0.05e-9}] [dict get $::SEQ CTMAX] [find_meas cs $q $tend] [dict get $::SEQ COPT]]
@@ -595,23 +612,40 @@ proc seq_leakage {i pins vdd} {
 
 # A 3 x 3 constraint table (related CLK slew x constrained pin slew, CONSTRAINT_SLEWS): dict r -> c -> value
 # (s).  SEARCHCMD cs ps guess -> value.  Each point's search starts from a guess made of the points already
-# found (a good guess makes the search bracket narrow: fewer simulations, same tolerance): the first point
-# from FIRST (or none), along the first row the left neighbour, the first column the point above, elsewhere
-# the plane through the three neighbours above and to the left.
-proc constraint_table {first searchcmd} {
+# found (a good guess makes the search bracket narrow: fewer simulations, same tolerance).  Without REF: the
+# first point from FIRST (or none), along the first row the left neighbour, the first column the point above,
+# elsewhere the plane through the three neighbours above and to the left.  With REF (a table already found)
+# and SIGN: the same rule applied to the table's offset from SIGN x REF, which is smoother than the table
+# itself: setup + hold of the same D edge (the capture aperture) and recovery + removal stay within a few tens
+# of ps across a table whose values move by 0.3 ns, and so do the two setup tables' difference; the first
+# point's offset from FIRSTOFF ("" : no guess).
+proc constraint_table {first searchcmd {ref ""} {sign 1} {firstoff ""}} {
     set cx $::CONSTRAINT_SLEWS
     set t [dict create]
+    # the table the neighbour rule runs on: the values, or their offsets from SIGN x REF
+    set u [dict create]
     for {set r 0} {$r < [llength $cx]} {incr r} {
         for {set c 0} {$c < [llength $cx]} {incr c} {
-            if {$r == 0 && $c == 0} { set g $first
-            } elseif {$r == 0} { set g [dict get $t 0 [expr {$c - 1}]]
-            } elseif {$c == 0} { set g [dict get $t [expr {$r - 1}] 0]
+            set base [expr {$ref eq "" ? 0.0 : $sign * [dict get $ref $r $c]}]
+            if {$r == 0 && $c == 0} {
+                if {$ref eq ""} { set g $first } elseif {$firstoff eq ""} { set g "" } else {
+                    set g [list [expr {$base + $firstoff}] [dict get $::SEQ GUESS_SPAN]]
+                }
             } else {
-                # the plane is a close guess (within 25 ps on the flops' tables): a narrower first bracket
-                set g [list [expr {[dict get $t [expr {$r - 1}] $c] + [dict get $t $r [expr {$c - 1}]] \
-                    - [dict get $t [expr {$r - 1}] [expr {$c - 1}]]}] [dict get $::SEQ PLANE_SPAN]]
+                if {$r == 0} { set e [dict get $u 0 [expr {$c - 1}]]
+                } elseif {$c == 0} { set e [dict get $u [expr {$r - 1}] 0]
+                } else {
+                    set e [expr {[dict get $u [expr {$r - 1}] $c] + [dict get $u $r [expr {$c - 1}]] \
+                        - [dict get $u [expr {$r - 1}] [expr {$c - 1}]]}]
+                }
+                # the plane (and any offset guess) is close (within 25 ps on the flops' tables): a narrower
+                # first bracket; a lone neighbour of the table itself gets the default span
+                set g [expr {$ref eq "" && ($r == 0 || $c == 0) ? $e : [list [expr {$base + $e}] [dict get $::SEQ PLANE_SPAN]]}]
             }
+            set n0 $::SPN
             dict set t $r $c [{*}$searchcmd [expr {[lindex $cx $r] * 1e-9}] [expr {[lindex $cx $c] * 1e-9}] $g]
+            dict set u $r $c [expr {[dict get $t $r $c] - $base}]
+            puts [format "  point %d %d: %.4f ns, guess %s, %d simulations" $r $c [expr {[dict get $t $r $c] * 1e9}] $g [expr {$::SPN - $n0}]]
         }
     }
     return $t
@@ -622,7 +656,26 @@ proc table_ns {t} {
 }
 
 # ------------------------------------------------------------------ the whole flop
-proc char_seq {i corner dir} {
+# The flop's characterization in parts, each its own ngspice session (its own job in char/char.mk, so that two
+# cores stay busy: a whole flop was one job of up to 450 s): part -> the sections it runs, in order.
+# Setup and hold share a part (hold starts from setup's result and reuses its reference runs), as do
+# recovery and removal.  char/liberty.tcl merge joins the parts' .dat files into the cell's.
+set ::SEQ_PARTS {
+    clk   {clock_power clk_tables}
+    async {leakage async_tables}
+    dcons {setup_hold}
+    acons {recovery_removal}
+    mpw   {min_pulse}
+}
+proc seq_part_names {} { dict keys $::SEQ_PARTS }
+
+proc char_seq {i corner dir {parts ""}} {
+    if {$parts eq ""} { set parts [seq_part_names] }
+    set sections {}
+    foreach p $parts {
+        if {![dict exists $::SEQ_PARTS $p]} { error "unknown flop part '$p' (know: [seq_part_names])" }
+        lappend sections {*}[dict get $::SEQ_PARTS $p]
+    }
     lassign [corner $corner] vdd
     set pins [seq_pins $i]
     set net [bench_head $i $corner]
@@ -630,28 +683,34 @@ proc char_seq {i corner dir} {
     sp_open $dir seq.cir
     set cell [dict get $i cell]
     set sl [slews]
+    set clk [dict get $pins clk]
+    set cx $::CONSTRAINT_SLEWS
     set d [dict create cell $cell corner $corner leakage {} pins [dict create] arcs {} seq [dict create]]
     set t0 [clock milliseconds]
     set step {{what} {
         upvar cell cell corner corner t0 t0
         puts [format "%s %s: %s (%.1f s, %d simulations)" $cell $corner $what [expr {([clock milliseconds] - $t0) / 1000.0}] $::SPN]
     }}
-    apply $step "leakage"
-    dict set d leakage [seq_leakage $i $pins $vdd]
-    apply $step "clock power"
-    set cp [clock_power $i $pins $corner $vdd]
-    set clk [dict get $pins clk]
-    set rp {}; set fp {}
-    foreach s $sl {
-        lappend rp [fmt [expr {-$vdd * [dict get $cp $s re] * 1e12}]]
-        lappend fp [fmt [expr {-$vdd * [dict get $cp $s fe] * 1e12}]]
+    if {"leakage" in $sections} {
+        apply $step "leakage"
+        dict set d leakage [seq_leakage $i $pins $vdd]
     }
-    set s3 [lindex $sl 3]
-    dict set d pins $clk rise_capacitance [fmt [expr {abs([dict get $cp $s3 qr]) / $vdd * 1e12}]]
-    dict set d pins $clk fall_capacitance [fmt [expr {abs([dict get $cp $s3 qf]) / $vdd * 1e12}]]
-    dict set d seq clock_power [dict create index_1 $sl rise_power $rp fall_power $fp]
-    # CLK -> outputs
-    dict for {o f} [dict get $pins outputs] {
+    if {"clock_power" in $sections} {
+        apply $step "clock power"
+        set cp [clock_power $i $pins $corner $vdd]
+        set rp {}; set fp {}
+        foreach s $sl {
+            lappend rp [fmt [expr {-$vdd * [dict get $cp $s re] * 1e12}]]
+            lappend fp [fmt [expr {-$vdd * [dict get $cp $s fe] * 1e12}]]
+        }
+        set s3 [lindex $sl 3]
+        dict set d pins $clk rise_capacitance [fmt [expr {abs([dict get $cp $s3 qr]) / $vdd * 1e12}]]
+        dict set d pins $clk fall_capacitance [fmt [expr {abs([dict get $cp $s3 qf]) / $vdd * 1e12}]]
+        dict set d seq clock_power [dict create index_1 $sl rise_power $rp fall_power $fp]
+    }
+    # CLK -> outputs (their energies less the clock-only energy: clock_power first)
+    if {"clk_tables" in $sections} {
+      dict for {o f} [dict get $pins outputs] {
         apply $step "$clk -> $o"
         set ld [loads [dict get $i maxcap $o]]
         set pts [table_points "$cell $clk -> $o" {
@@ -683,9 +742,11 @@ proc char_seq {i corner dir} {
             dict set d pins [dict get $pins data] [dict create rise_capacitance $c fall_capacitance $c]
         }
         dict lappend d arcs [dict create out $o rel $clk sense non_unate type rising_edge index_1 $sl index_2 $ld tables $tab]
+      }
     }
     # clear / preset -> outputs
-    foreach a {clear preset} {
+    if {"async_tables" in $sections} {
+      foreach a {clear preset} {
         set pin [dict get $pins $a]
         if {$pin eq ""} continue
         set act [dict get $pins ${a}_act]
@@ -719,55 +780,95 @@ proc char_seq {i corner dir} {
                 dict set d pins $pin [dict create rise_capacitance $c fall_capacitance $c]
             }
         }
+      }
     }
     # constraints, 3 x 3 (related CLK slew x constrained pin slew)
-    set cx $::CONSTRAINT_SLEWS
     set cons [dict create]
     set found [dict create]
-    foreach kind {setup hold} {
+    if {"setup_hold" in $sections} {
+      # found: kind -> drise -> table.  Guesses (constraint_table): the falling-D setup from the rising-D one
+      # (their difference), each hold from the setup of the same D edge (their sum); the first hold point
+      # from the setup of the same captured value, negated
+      foreach kind {setup hold} {
         apply $step "$kind"
         foreach drise {1 0} {
             set v [expr {$kind eq "setup" ? $drise : !$drise}]
-            # the first hold guess: the setup of the same captured value, negated
-            set first [expr {$kind eq "hold" ? -[dict get $found $v 0 0] : ""}]
-            set t [constraint_table $first [list constraint_D $i $pins $vdd $kind $drise]]
-            if {$kind eq "setup"} { dict set found $v $t }
+            set cmd [list constraint_D $i $pins $vdd $kind $drise]
+            if {$kind eq "setup" && $drise} {
+                set t [constraint_table "" $cmd]
+            } elseif {$kind eq "setup"} {
+                set t [constraint_table "" $cmd [dict get $found setup 1] 1 0.0]
+            } else {
+                set s [dict get $found setup $drise]
+                set off [expr {$drise ? [dict get $s 0 0] - [dict get $found setup 0 0 0] \
+                                      : [dict get $found hold 1 0 0] + [dict get $found setup 1 0 0]}]
+                set t [constraint_table "" $cmd $s -1 $off]
+            }
+            dict set found $kind $drise $t
             dict set cons [dict get $pins data] ${kind}_rising [expr {$drise ? "rise_constraint" : "fall_constraint"}] \
                 [table_ns $t]
         }
+      }
     }
-    foreach a {clear preset} {
+    if {"recovery_removal" in $sections} {
+      foreach a {clear preset} {
         set pin [dict get $pins $a]
         if {$pin eq ""} continue
         # the release edge: rising for an active-low pin
         set rel [expr {[dict get $pins ${a}_act] ? "fall_constraint" : "rise_constraint"}]
         foreach kind {recovery removal} {
             apply $step "$kind $pin"
-            # the first removal guess: the recovery of the same point, negated
-            set first [expr {$kind eq "removal" ? -[dict get $found $a 0 0] : ""}]
-            set t [constraint_table $first [list constraint_async $i $pins $vdd $kind $a]]
-            if {$kind eq "recovery"} { dict set found $a $t }
+            set cmd [list constraint_async $i $pins $vdd $kind $a]
+            # removal from the recovery of the same point (their sum), the first point from its negation
+            if {$kind eq "recovery"} {
+                set t [constraint_table "" $cmd]
+                dict set found $a $t
+            } else { set t [constraint_table "" $cmd [dict get $found $a] -1 0.0] }
             dict set cons $pin ${kind}_rising $rel [table_ns $t]
         }
+      }
     }
-    apply $step "minimum pulse widths"
-    set mp [dict create]
-    foreach what {high low} c {rise_constraint fall_constraint} {
-        set g ""
-        dict set mp $clk $c [lmap s $cx {set g [mpw $i $pins $vdd $what [expr {$s * 1e-9}] $g]; fmt [expr {$g * 1e9}]}]
+    if {[dict size $cons]} { dict set d seq constraints $cons }
+    if {"min_pulse" in $sections} {
+        apply $step "minimum pulse widths"
+        set mp [dict create]
+        foreach what {high low} c {rise_constraint fall_constraint} {
+            set g ""
+            dict set mp $clk $c [lmap s $cx {set g [mpw $i $pins $vdd $what [expr {$s * 1e-9}] $g]; fmt [expr {$g * 1e9}]}]
+        }
+        foreach a {clear preset} {
+            set pin [dict get $pins $a]
+            if {$pin eq ""} continue
+            set c [expr {[dict get $pins ${a}_act] ? "rise_constraint" : "fall_constraint"}]
+            set g ""
+            dict set mp $pin $c [lmap s $cx {set g [mpw $i $pins $vdd $a [expr {$s * 1e-9}] $g]; fmt [expr {$g * 1e9}]}]
+        }
+        dict set d seq mpw $mp
     }
-    foreach a {clear preset} {
-        set pin [dict get $pins $a]
-        if {$pin eq ""} continue
-        set c [expr {[dict get $pins ${a}_act] ? "rise_constraint" : "fall_constraint"}]
-        set g ""
-        dict set mp $pin $c [lmap s $cx {set g [mpw $i $pins $vdd $a [expr {$s * 1e-9}] $g]; fmt [expr {$g * 1e9}]}]
-    }
-    dict set d seq constraints $cons
-    dict set d seq mpw $mp
     dict set d seq constraint_index $cx
     apply $step "done"
     sp_close
+    return $d
+}
+# the flop's .dat from its parts' (each a dict as char_seq returns), in the order of SEQ_PARTS: the arcs in the
+# order one whole run makes them (CLK arcs, then clear, then preset), pins and constraints joined by pin
+proc seq_merge {ds} {
+    set d [lindex $ds 0]
+    foreach k {leakage pins arcs seq} { dict set d $k [dict get $d $k] }
+    foreach x [lrange $ds 1 end] {
+        if {[dict get $x leakage] ne ""} { dict set d leakage [dict get $x leakage] }
+        dict set d pins [dict merge [dict get $d pins] [dict get $x pins]]
+        dict set d arcs [concat [dict get $d arcs] [dict get $x arcs]]
+        dict for {k v} [dict get $x seq] {
+            if {$k eq "constraints" && [dict exists $d seq constraints]} {
+                dict set d seq constraints [dict merge [dict get $d seq constraints] $v]
+            } else { dict set d seq $k $v }
+        }
+    }
+    # the constraint index last, as one whole run writes it
+    set ci [dict get $d seq constraint_index]
+    dict unset d seq constraint_index
+    dict set d seq constraint_index $ci
     return $d
 }
 

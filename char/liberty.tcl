@@ -4,6 +4,9 @@
 #       characterize one cell at one corner in one ngspice session (models loaded once; every table point is
 #       an `alter` + `tran` in that session); points whose output had not settled are run again, with a
 #       longer window, in one more session.  Writes OUTDIR/CELL.dat (a Tcl dict, numbers already formatted).
+#   tclsh char/liberty.tcl cell CORNER FLOP OUTDIR PART
+#       one part of a flop (char/lib_seq.tcl SEQ_PARTS), its own session and job: OUTDIR/FLOP.PART.dat;
+#   tclsh char/liberty.tcl merge CORNER FLOP OUTDIR   joins the parts into OUTDIR/FLOP.dat.
 #   tclsh char/liberty.tcl lib CORNER DATDIR OUTFILE CELL...
 #       write the Liberty file of the library from the cells' .dat files.
 # What is measured (thresholds as the kit: delay 50 %-50 %, transition 20 %-80 %, reported underated):
@@ -38,6 +41,8 @@ proc bench_head {i corner} {
     append n ".include [file join $::MODELS $corner.spice]\n.temp $temp\n$::SPICEOPT\n"
     append n ".subckt [dict get $i name] $ports\n$body.ends\n"
     append n "Vdd vdd 0 DC $vdd\n"
+    # the inputs' levels (src_pwl, sim)
+    set ::VDD $vdd
     set conn {}
     foreach p $ports {
         switch -- $p {
@@ -47,8 +52,9 @@ proc bench_head {i corner} {
         }
     }
     append n "X1 $conn [dict get $i name]\n"
-    # every input a PWL source (altered per point), every output a load capacitor (altered per point)
-    foreach p [dict get $i inputs] { append n "Vin_[string tolower $p] [string tolower $p] 0 PWL(0 0 1 0)\n" }
+    # every input its sources (lib_common.tcl input_sources, altered per point), every output a load capacitor
+    # (altered per point)
+    foreach p [dict get $i inputs] { append n [input_sources [string tolower $p] $vdd] }
     foreach p [dict get $i outputs] { append n "Cl_[string tolower $p] [string tolower $p] 0 [expr {$::LOAD_MIN}]p\n" }
     return $n
 }
@@ -73,14 +79,15 @@ proc results {res} {
     return $r
 }
 
-# an input source's PWL points (altered per point); a level held
-proc src_pwl {src pts} { ctl "alter @$src\[pwl\] = \[ [join [lmap x $pts {format %.8g $x}] { }] \]" }
-proc const_src {src v} { src_pwl $src [list 0 $v 1 $v] }
-# an input that goes 0 -> VDD -> 0: each edge the measured edge (lib_common.tcl edge_pts) of SLEW, starting
-# at START1 and START2 (each edge lasts edge_span)
+# input IN (lower case, altered per point): raw PWL points (no edge); a level held; the measured edges
+# (lib_common.tcl wave_pwls)
+proc src_pwl {in pts} { ctl [wave_alters $in 0 [list [list RAW {*}$pts]] $::VDD] }
+proc const_src {in v} { src_pwl $in [list 0 $v 1 $v] }
+proc src_wave {in v0 edges} { ctl [wave_alters $in $v0 $edges $::VDD] }
+# the edges of an input that goes 0 -> VDD -> 0: each the measured edge of SLEW, starting at START1 and
+# START2 (each edge lasts edge_span)
 proc up_down {slew vdd start1 start2} {
-    concat 0 0 [edge_pts [expr {$start1 + [edge_before $slew]}] $slew 0 $vdd] \
-               [edge_pts [expr {$start2 + [edge_before $slew]}] $slew $vdd 0]
+    list [list [expr {$start1 + [edge_before $slew]}] $slew $vdd] [list [expr {$start2 + [edge_before $slew]}] $slew 0]
 }
 
 # ------------------------------------------------------------------ combinational arcs
@@ -120,9 +127,9 @@ proc static_cap_point {i p vdd} {
     set slew [expr {[lindex [slews] 3] * 1e-9}]
     set ramp [edge_span $slew]
     set h 1e-9
-    foreach q [dict get $i inputs] { if {$q ne $p} { const_src vin_[string tolower $q] 0 } }
+    foreach q [dict get $i inputs] { if {$q ne $p} { const_src [string tolower $q] 0 } }
     set lp [string tolower $p]
-    src_pwl vin_$lp [up_down $slew $vdd 0.05e-9 [expr {0.05e-9 + $ramp + $h}]]
+    src_wave $lp 0 [up_down $slew $vdd 0.05e-9 [expr {0.05e-9 + $ramp + $h}]]
     foreach q [dict get $i outputs] { ctl [format "alter cl_%s = %.6g" [string tolower $q] [expr {$::LOAD_MIN * 1e-12}]] }
     set t1 [expr {0.05e-9 + $ramp + $h}]
     ctl [format "tran %.4g %.6g" $::TMAX [expr {$t1 + $ramp + $h}]]
@@ -154,10 +161,10 @@ proc comb_point {i arc a si lj vdd scale} {
         if {$q eq $p} continue
         set v [expr {[dict get $arc sens $q] * $vdd}]
         if {$q eq $ck && $v > 0} {
-            src_pwl vin_[string tolower $q] [list 0 0 0.01e-9 0 0.02e-9 $v]
-        } else { const_src vin_[string tolower $q] $v }
+            src_pwl [string tolower $q] [list 0 0 0.01e-9 0 0.02e-9 $v]
+        } else { const_src [string tolower $q] $v }
     }
-    src_pwl vin_$lp [up_down $slew $vdd $td $t1]
+    src_wave $lp 0 [up_down $slew $vdd $td $t1]
     foreach q [dict get $i outputs] {
         set c [expr {$q eq $o ? $load : $::LOAD_MIN * 1e-12}]
         ctl [format "alter cl_%s = %.6g" [string tolower $q] $c]
@@ -197,7 +204,7 @@ proc leakage_states {i corner {ck ""}} {
     set states [assignments [dict get $i inputs]]
     foreach e $states {
         if {$ck eq ""} {
-            dict for {p v} $e { const_src vin_[string tolower $p] [expr {$v * $vdd}] }
+            dict for {p v} $e { const_src [string tolower $p] [expr {$v * $vdd}] }
             ctl "op"
             set id [meas_id [list leak [when_of $e]]]
             ctl "let $id = -i(vdd) * $vdd\nprint $id\ndestroy all"
@@ -205,8 +212,8 @@ proc leakage_states {i corner {ck ""}} {
             # a dynamic gate: precharge first (its clock low at t = 0), then the state; mean current 2-3 ns
             dict for {p v} $e {
                 if {$p eq $ck} {
-                    src_pwl vin_[string tolower $p] [list 0 0 0.1e-9 0 0.11e-9 [expr {$v * $vdd}]]
-                } else { const_src vin_[string tolower $p] [expr {$v * $vdd}] }
+                    src_pwl [string tolower $p] [list 0 0 0.1e-9 0 0.11e-9 [expr {$v * $vdd}]]
+                } else { const_src [string tolower $p] [expr {$v * $vdd}] }
             }
             ctl "tran 10p 3n"
             set id [meas_id [list leak [when_of $e]]]
@@ -321,27 +328,49 @@ proc char_tie {i corner dir} {
     dict create cell [dict get $i cell] corner $corner leakage [leak_of $r $states] pins {} arcs {}
 }
 
-proc char_cell {corner cell dir} {
+proc char_cell {corner cell dir {part ""}} {
     corner $corner
     if {![file exists [file join $::MODELS $corner.spice]]} { die "no models [file join $::MODELS $corner.spice] (make models)" }
     if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH" }
     if {[catch {cell_info $cell} i]} { die $i }
     if {[catch {edge_load $corner} msg]} { die $msg }
+    if {$part ne "" && ([dict get $i kind] ne "seq" || $part ni [seq_part_names])} {
+        die "$cell has no part '$part' (only flops are characterized in parts: [seq_part_names])"
+    }
+    # a part writes CELL.PART.dat, in its own work folder
+    set name [expr {$part eq "" ? $cell : "$cell.$part"}]
     file mkdir $dir
-    set work [file join $dir $cell]
+    set work [file join $dir $name]
     file delete -force $work
     file mkdir $work
     set t0 [clock milliseconds]
     switch [dict get $i kind] {
         comb - dyn { set d [char_comb $i $corner $work] }
-        seq  { set d [char_seq $i $corner $work] }
+        seq  { set d [char_seq $i $corner $work $part] }
         tie  { set d [char_tie $i $corner $work] }
         phys { set d [dict create cell $cell corner $corner leakage {} pins {} arcs {}] }
     }
     # written whole, then renamed: a failed run leaves no .dat
-    spit $dir/$cell.dat.tmp "[dat_text $d]\n"
+    spit $dir/$name.dat.tmp "[dat_text $d]\n"
+    file rename -force $dir/$name.dat.tmp $dir/$name.dat
+    puts [format "%s %s: characterized in %.1f s" $name $corner [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+# a flop's .dat from its parts' .dat files (DIR/CELL.PART.dat, every part of SEQ_PARTS); its time is the sum of
+# the parts' (their logs DIR/CELL.PART.log)
+proc merge_cell {corner cell dir} {
+    set ds {}; set t 0.0
+    foreach part [seq_part_names] {
+        set f [file join $dir $cell.$part.dat]
+        if {![file exists $f]} { die "no characterization $f (part $part of $cell at $corner)" }
+        set d [slurp $f]
+        if {[dict get $d corner] ne $corner || [dict get $d cell] ne $cell} { die "$f is not $cell at $corner" }
+        lappend ds $d
+        set log [file join $dir $cell.$part.log]
+        if {[file exists $log] && [regexp {characterized in ([0-9.]+) s} [slurp $log] -> s]} { set t [expr {$t + $s}] }
+    }
+    spit $dir/$cell.dat.tmp "[dat_text [seq_merge $ds]]\n"
     file rename -force $dir/$cell.dat.tmp $dir/$cell.dat
-    puts [format "%s %s: characterized in %.1f s" $cell $corner [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    puts [format "%s %s: characterized in %.1f s (the sum of its parts: %s)" $cell $corner $t [seq_part_names]]
 }
 # a dict, one key per line (stable text)
 proc dat_text {d} { join [lmap {k v} $d {list $k $v}] \n }
@@ -551,11 +580,12 @@ proc write_lib {corner datdir outfile cells} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set args [lassign $argv mode]
     switch -- $mode {
-        cell { if {[llength $args] != 3} { die "usage: liberty.tcl cell CORNER CELL OUTDIR" }; char_cell {*}$args }
+        cell { if {[llength $args] ni {3 4}} { die "usage: liberty.tcl cell CORNER CELL OUTDIR \[PART\]" }; char_cell {*}$args }
+        merge { if {[llength $args] != 3} { die "usage: liberty.tcl merge CORNER CELL DIR" }; merge_cell {*}$args }
         lib  {
             if {[llength $args] < 4} { die "usage: liberty.tcl lib CORNER DATDIR OUTFILE CELL..." }
             write_lib [lindex $args 0] [lindex $args 1] [lindex $args 2] [lrange $args 3 end]
         }
-        default { die "usage: liberty.tcl cell CORNER CELL OUTDIR | lib CORNER DATDIR OUTFILE CELL..." }
+        default { die "usage: liberty.tcl cell CORNER CELL OUTDIR \[PART\] | merge CORNER CELL DIR | lib CORNER DATDIR OUTFILE CELL..." }
     }
 }

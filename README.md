@@ -102,13 +102,21 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
   for byte in `make test`.
 - Time: `make lib-time` characterizes every cell at both corners from an empty `build/char` on two cores
   (taskset -c 0,1, make -j2; cells already built) and `make lib-report` puts the time into
-  `reports/views.md`: 499 s (8.3 min) on this shared machine at load average 2-3 (608 s at load 8-5 with
-  one step less; the code before these changes: 2138 s at load 5-9). The flops are 85 % of it. Cut
-  by the KLU solver (half the time per Newton iteration, same results), a time-step control that follows
-  the output edges (chgtol=1e-17) instead of 2 ps / 10 ps steps everywhere (tables closer to 2 ps steps
-  than before for the flops, within 1.2 % for the other cells), and flop constraint searches that start
-  from the neighbouring points' results (the old search stopped 20-27 ps high at some table corners);
-  `char/lib_common.tcl` and `char/lib_seq.tcl` give the accuracy measured for each setting.
+  `reports/views.md`: 423 s (7.0 min) wall, 823 s CPU; the flops are 86 % of it (sum of the cells' times). Since the
+  inputs became a measured inv_1-chain edge (1255 s, most of it flops), three changes brought it back: each
+  flop is characterized in five parts (CLK arcs, async arcs, setup/hold, recovery/removal, pulse widths),
+  each its own job and ngspice session, started longest first (`char/char.mk` CHAR_ORDER), so both cores
+  finish together; an input edge is a behavioural source reading a PWL "phase" through the edge table
+  (`char/lib_common.tcl` input_sources) instead of a 15-corner PWL whose breakpoints each cut the time step;
+  and hold tables guessed from setup (their sum is smooth), removal from recovery, with the reference runs
+  shared across D slews. Earlier: the KLU solver (half the time per Newton iteration, same results) and a
+  time-step control that follows the output edges (chgtol=1e-17). `char/lib_common.tcl` and
+  `char/lib_seq.tcl` give the accuracy measured for each setting. Against the previous views the
+  combinational tables moved by at most 1.7 %, flop delays by under 5 ps, constraints by up to 17 ps at tt
+  and 68 ps at ss (dfbbp_1's recovery at a 1.5 ns pin slew: the capture run now gives the clock a full low
+  phase before the measured edge, which a run placed by its own search value had shortened), flop leakage by
+  up to 27 % (dfbbp_1 at ss: its leakage method is still unsettled); and dfbbp_1's RESET_B -> Q fall transition at ss, which the old views gave as
+  -3.1 and -4.2 ns at its two slowest input slews (a broken measurement window), now reads 0.095 ns.
 
 ## Reports
 

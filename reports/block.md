@@ -61,10 +61,10 @@ Sources: `blocks/` (platform in `blocks/platform/`, block in `blocks/ro_div/`, s
 | case_osc_sta_long | PASS (rejected: error: tt inverter ring: OpenSTA's period is +27.3 % off ngspice's (allowed -5 .. +15 %)) |
 | case_osc_sta_short | PASS (rejected: error: tt inverter ring: OpenSTA's period is -14.0 % off ngspice's (allowed -5 .. +15 %)) |
 | case_rc_check_magic | PASS (rejected: error: net a_10033_4176#: 0.000 fF to nets in the RC netlist, 0.062 fF extracted) |
-| case_rc_check_open | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-sta/build/block/case_rc_check_open/rc_check.log)) |
-| case_rc_check_short | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-sta/build/block/case_rc_check_short/rc_check.log)) |
+| case_rc_check_open | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-lib/build/block/case_rc_check_open/rc_check.log)) |
+| case_rc_check_short | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-lib/build/block/case_rc_check_short/rc_check.log)) |
 | case_sim_swap | PASS (rejected: FAIL dividers cleared by reset at 5000) |
-| case_spacing_klayout | PASS (rejected: error: ro_div has 3 KLayout DRC errors (report /work/wt-sta/build/block/case_spacing/drc_klayout.lyrdb)) |
+| case_spacing_klayout | PASS (rejected: error: ro_div has 3 KLayout DRC errors (report /work/wt-lib/build/block/case_spacing/drc_klayout.lyrdb)) |
 | case_spacing_magic | PASS (rejected: error: ro_div has 11 Magic DRC errors) |
 | case_sta_fast | PASS (rejected: error: tt minimum pulse width violated:) |
 | div_ss | PASS |
@@ -90,11 +90,11 @@ Simulation (iverilog, routed netlist, cells/*/model.v): out_inv period 2560 ns (
 
 ## Timing (OpenSTA, our Liberty, OpenRCX parasitics of the route)
 
-- tt inverter ring: loop delay 1.334 ns, period 2.669 ns (375 MHz); first divider stage setup slack 1.8321 ns, hold slack 0.6533 ns; stages 2-8 worst setup 4.4700 ns, hold 0.6485 ns; clock-to-Q rise/fall 0.4342/0.4298 ns
-- tt NAND ring: loop delay 1.928 ns, period 3.856 ns (259 MHz); first divider stage setup slack 3.0235 ns, hold slack 0.6507 ns; stages 2-8 worst setup 6.8731 ns, hold 0.6499 ns; clock-to-Q rise/fall 0.4380/0.4317 ns
+- tt inverter ring: loop delay 1.335 ns, period 2.670 ns (375 MHz); first divider stage setup slack 1.8328 ns, hold slack 0.6565 ns; stages 2-8 worst setup 4.4724 ns, hold 0.6517 ns; clock-to-Q rise/fall 0.4347/0.4313 ns
+- tt NAND ring: loop delay 1.929 ns, period 3.857 ns (259 MHz); first divider stage setup slack 3.0240 ns, hold slack 0.6539 ns; stages 2-8 worst setup 6.8752 ns, hold 0.6532 ns; clock-to-Q rise/fall 0.4385/0.4331 ns
 - tt minimum pulse width: met
-- ss inverter ring: loop delay 1.918 ns, period 3.835 ns (261 MHz); first divider stage setup slack 2.4642 ns, hold slack 1.0482 ns; stages 2-8 worst setup 6.2630 ns, hold 1.0467 ns; clock-to-Q rise/fall 0.6961/0.6773 ns
-- ss NAND ring: loop delay 2.856 ns, period 5.713 ns (175 MHz); first divider stage setup slack 4.3475 ns, hold slack 1.0437 ns; stages 2-8 worst setup 10.0612 ns, hold 1.0479 ns; clock-to-Q rise/fall 0.7011/0.6796 ns
+- ss inverter ring: loop delay 1.920 ns, period 3.841 ns (260 MHz); first divider stage setup slack 2.4690 ns, hold slack 1.0317 ns; stages 2-8 worst setup 6.2717 ns, hold 1.0336 ns; clock-to-Q rise/fall 0.6967/0.6794 ns
+- ss NAND ring: loop delay 2.858 ns, period 5.716 ns (175 MHz); first divider stage setup slack 4.3507 ns, hold slack 1.0270 ns; stages 2-8 worst setup 10.0666 ns, hold 1.0354 ns; clock-to-Q rise/fall 0.7018/0.6817 ns
 - ss minimum pulse width: met
 
 ## Oscillators in ngspice (Magic RC extraction of the routed block) against OpenSTA
@@ -109,17 +109,17 @@ nets equals the plain C extraction's (Magic's own extresist writing fails this: 
 
 | corner | ring | ngspice period | ngspice MHz | OpenSTA period | OpenSTA MHz | OpenSTA vs ngspice | q0 / ring | q1 / ring | ngspice run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inverter | 2.503 ns | 400 | 2.669 ns | 375 | +6.6 % | 2.000 | 3.999 | 115 s, 25.1 ns |
-| tt | NAND | 3.631 ns | 275 | 3.856 ns | 259 | +6.2 % | 2.000 | 4.000 | 115 s, 25.1 ns |
-| ss | inverter | 3.604 ns | 277 | 3.835 ns | 261 | +6.4 % | 2.001 | 4.001 | 152 s, 36.3 ns |
-| ss | NAND | 5.477 ns | 183 | 5.713 ns | 175 | +4.3 % | 2.000 | 4.000 | 152 s, 36.3 ns |
+| tt | inverter | 2.503 ns | 400 | 2.670 ns | 375 | +6.7 % | 2.000 | 3.999 | 36 s, 25.1 ns |
+| tt | NAND | 3.631 ns | 275 | 3.857 ns | 259 | +6.2 % | 2.000 | 4.000 | 36 s, 25.1 ns |
+| ss | inverter | 3.604 ns | 277 | 3.841 ns | 260 | +6.6 % | 2.001 | 4.001 | 44 s, 36.3 ns |
+| ss | NAND | 5.478 ns | 183 | 5.716 ns | 175 | +4.4 % | 2.000 | 4.000 | 44 s, 36.3 ns |
 
 Damaged cases: OpenSTA's periods scaled as for rings 6 stages longer (37/31) and shorter (25/31) must fail
 osc_tt (case_osc_sta_long, case_osc_sta_short); the planted-fault block (dfrtp_1 D <-> RESET_B) simulated the
 same way must fail div_tt (case_div_swap).
-In that fault block the rings run (inverter 2.4972 ns) and the divider stages measure, in ring periods: di_q0 0.999, di_q1 0.999, dn_q0 1.000, dn_q1 1.005.
+In that fault block the rings run (inverter 2.4974 ns) and the divider stages measure, in ring periods: di_q0 0.999, di_q1 0.999, dn_q0 1.000, dn_q1 1.005.
 
-OpenSTA's period is longer than ngspice's on 4 of 4 rings; OpenSTA vs ngspice +4.3 to +6.6 %.
+OpenSTA's period is longer than ngspice's on 4 of 4 rings; OpenSTA vs ngspice +4.4 to +6.7 %.
 OpenSTA's wires are a fraction of a percent of each loop (sta_*.log), so the gap is the cells' NLDM arcs
 against the transistors of the same extraction: each of the 62 arcs a loop is read from a 7x7 table at a
 ramp input between grid points, and the error has the same sign on every stage.
@@ -131,39 +131,39 @@ of one make run in parallel on a machine shared with other jobs: where wall exce
 
 | step | wall s | CPU s |
 |---|---|---|
-| verilog | 0.1 | 0.0 |
-| route | 30.8 | 27.6 |
-| schematic | 0.3 | 0.1 |
-| sim | 0.4 | 0.2 |
-| sta | 0.7 | 0.4 |
-| merge | 4.3 | 3.9 |
-| extract | 2.2 | 1.8 |
-| lvs | 0.5 | 0.3 |
-| drc_magic | 4.0 | 3.5 |
-| rc | 8.9 | 7.7 |
-| rc_check | 0.8 | 0.6 |
-| drc_klayout | 13.2 | 10.8 |
-| spice_tt | 115.4 | 104.7 |
-| osc_tt | 0.1 | 0.0 |
-| div_tt | 0.1 | 0.0 |
-| spice_ss | 151.8 | 135.7 |
-| osc_ss | 0.1 | 0.0 |
-| div_ss | 0.1 | 0.0 |
-| all steps, one after another | 333.8 | 297.3 |
+| verilog | 0.0 | 0.0 |
+| route | 19.5 | 19.1 |
+| merge | 2.1 | 2.1 |
+| schematic | 0.1 | 0.1 |
+| sim | 0.1 | 0.1 |
+| sta | 0.2 | 0.2 |
+| drc_klayout | 5.0 | 4.8 |
+| rc | 4.0 | 4.0 |
+| extract | 1.1 | 1.1 |
+| rc_check | 0.4 | 0.4 |
+| lvs | 0.1 | 0.1 |
+| drc_magic | 2.1 | 2.0 |
+| spice_tt | 36.0 | 36.0 |
+| osc_tt | 0.0 | 0.0 |
+| div_tt | 0.0 | 0.0 |
+| spice_ss | 44.0 | 43.8 |
+| osc_ss | 0.0 | 0.0 |
+| div_ss | 0.0 | 0.0 |
+| all steps, one after another | 114.7 | 113.8 |
 
 Inside route (OpenROAD):
 
 | stage | seconds |
 |---|---|
-| read | 0.034 |
-| floorplan | 0.009 |
-| ring_placement | 0.032 |
-| pdn | 0.013 |
-| global_place | 0.037 |
-| resize | 0.081 |
-| detail_place | 0.004 |
-| fill | 0.021 |
-| global_route | 0.091 |
-| detail_route | 28.718 |
-| write | 0.014 |
-| parasitics | 0.027 |
+| read | 0.021 |
+| floorplan | 0.005 |
+| ring_placement | 0.023 |
+| pdn | 0.007 |
+| global_place | 0.019 |
+| resize | 0.035 |
+| detail_place | 0.003 |
+| fill | 0.007 |
+| global_route | 0.052 |
+| detail_route | 18.654 |
+| write | 0.009 |
+| parasitics | 0.045 |
