@@ -91,9 +91,10 @@ LIB_CASE_CELL := inv_1
 LIB_WHEN_CELL := dlyinv_1
 LEF_OUT := $(B)/views/$(LIB).lef
 LIB_TESTS := $(foreach k,$(LIB_CORNERS),$(T)/lib/committed_$(k).res $(T)/lib/sta_$(k).res $(T)/lib/func_$(k).res \
-                 $(T)/lib/lef_pins_$(k).res $(foreach c,$(CELLS),$(T)/lib_resim_$(k)/$(c).res)) \
+                 $(T)/lib/sane_$(k).res $(T)/lib/lef_pins_$(k).res $(foreach c,$(CELLS),$(T)/lib_resim_$(k)/$(c).res)) \
              $(T)/lib/case_committed_changed.res $(T)/lib/case_lef_no_vnb.res \
              $(T)/lib/case_sta_row_short.res $(T)/lib/case_func_changed.res \
+             $(T)/lib/case_transition_negative.res $(T)/lib/case_transition_falling.res \
              $(T)/lib_resim_tt/case_$(LIB_CASE_CELL)_halved.res \
              $(if $(filter $(LIB_WHEN_CELL),$(CELLS)),$(T)/lib_resim_tt/case_$(LIB_WHEN_CELL)_when_swapped.res)
 tests-run: $(LIB_TESTS)
@@ -113,6 +114,9 @@ $(T)/lib/sta_$(1).res: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib char/lib_sta.tcl
 # its functions and flop groups equal the Verilog models, its pins the circuits
 $(T)/lib/func_$(1).res: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib char/lib_func.tcl $(wildcard cells/*/model.v)
 	@$(R) lib/func_$(1) tclsh char/lib_func.tcl $$< $(CELLS)
+# every delay and transition positive, every transition rising with load
+$(T)/lib/sane_$(1).res: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib char/lib_sane.tcl char/lib_parse.tcl
+	@$(R) lib/sane_$(1) tclsh char/lib_sane.tcl $$<
 # one arc of every cell re-simulated in a fresh bench (an ngspice session per cell, cells in parallel)
 $(B)/char/resim/$(1)/%.txt: $(B)/views/$(LIB)__$(LIBNAME_$(1)).lib $(LIBCHECK_SRC) $(B)/char/$(1)/edge.tcl
 	@mkdir -p $$(@D)
@@ -139,6 +143,11 @@ $(B)/cases/lib_row_short.lib: $(LIB_TT) tests/cases/lib_row_short.tcl
 	@mkdir -p $(@D); tclsh tests/cases/lib_row_short.tcl $< $@
 $(T)/lib/case_sta_row_short.res: $(B)/cases/lib_row_short.lib char/lib_sta.tcl
 	@$(R) --expect-fail lib/case_sta_row_short tclsh char/lib_sta.tcl $< $(CELLS)
+
+$(B)/cases/lib_transition_%.lib: $(LIB_TT) tests/cases/lib_transition_bad.tcl
+	@mkdir -p $(@D); tclsh tests/cases/lib_transition_bad.tcl $< $@ inv_1 $* > $@.log
+$(T)/lib/case_transition_%.res: $(B)/cases/lib_transition_%.lib char/lib_sane.tcl
+	@$(R) --expect-fail lib/case_transition_$* tclsh char/lib_sane.tcl $<
 
 $(B)/cases/lib_func_changed.lib: $(LIB_TT) tests/cases/lib_func_changed.tcl
 	@mkdir -p $(@D); tclsh tests/cases/lib_func_changed.tcl $< $@

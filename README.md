@@ -70,13 +70,13 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
 - The Liberty files (`char/char.mk`): each committed file equals the one built (byte for byte; a clean clone
   in another folder builds the same bytes, see Views); OpenSTA reads each with no warning and lists every
   cell; functions and flop groups equal the Verilog models; one arc of every cell re-simulated in a fresh
-  bench within 10 %; the LEF and each Liberty give every cell the same pins and supply pins.
+  bench within 10 %; every delay and transition of every table positive, every transition rising with load; the LEF and each Liberty give every cell the same pins and supply pins.
 - Damaged copies each check must reject (tests/cases): an li1 gap below the rule (both DRC engines), the
   only contact of a node removed and two inputs of nand2_1 swapped (LVS), an output cut (LVS and
   simulation), a supply short, a decap and a tie cell without gates, the ILP gate's NAND-to-CLK wire cut
   (LVS and simulation), a LEF pin moved off its shape, a kit cell offered as ours, a committed Liberty with
   one number changed in its 7th digit, a Liberty delay halved, a Liberty function changed, a Liberty row cut
-  short, a LEF without inv_1's VNB pin (as Magic writes it), dlyinv_1's Liberty with its S conditions
+  short, a Liberty transition negated and one falling with load, a LEF without inv_1's VNB pin (as Magic writes it), dlyinv_1's Liberty with its S conditions
   swapped (re-simulation of every condition of the arc), and the clock generator with two select bits swapped.
 
 ## Views
