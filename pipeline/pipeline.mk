@@ -43,3 +43,18 @@ $(T)/pipeline/case_%.res: $(MODELS)/tt.spice $(PIPE_DEPS) $(PIPE_REPORT) tests/c
 	@$(R) $(if $(filter edge_swapped sliding_inside,$*),--expect-fail) pipeline/case_$* tclsh pipeline/sweep.tcl case \
 		$(if $(filter edge_swapped sliding_inside,$*),-damaged) tests/cases/pipeline_$*.tcl $(B)/pipeline/case_$* $(PIPE_REPORT)
 $(T)/pipeline/case_ilp_clk_cut.res: $(B)/cases/ilp_clk_cut/done
+
+# The committed report's edges re-simulated on the routed chain block's own RC extraction (with its wiring,
+# its own dfbbp_1 flops launching and capturing) instead of the cells' RC netlists joined without wiring:
+# how far the cells-source sweep stands for the block.  Not a check of make test (a disagreement is a finding,
+# not a fault): writes reports/blockcheck.md, each point's verdict on the block beside the report's.
+.PHONY: sweep-blockcheck
+sweep-blockcheck: $(SIM_CORNERS:%=$(B)/pipeline/blockcheck_%/confirm.log)
+	@tclsh pipeline/blockcheck.tcl reports/blockcheck.md $(SIM_CORNERS:%=$(B)/pipeline/blockcheck_%/confirm.log)
+$(B)/pipeline/blockcheck_%/confirm.log: $(MODELS)/%.spice $(PIPE_DEPS) $(PIPE_REPORT) $(TC)/describe.res
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@echo "blockcheck $*: the report's edges on the chain block's extraction (about a minute a point)"
+	@PIPE_SOURCE=block PIPE_BLOCK_DOM=$(CHD)/chains_dom.tcl PIPE_BLOCK_ILP=$(CHD)/chains_ilp.tcl \
+	  tclsh pipeline/sweep.tcl confirm $* $(@D)/run $(PIPE_REPORT) > $(@D)/confirm.tmp 2>&1 || true
+	@grep -q '^confirm $*: ' $(@D)/confirm.tmp || { tail -3 $(@D)/confirm.tmp; exit 1; }
+	@mv $(@D)/confirm.tmp $@
