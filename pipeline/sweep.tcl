@@ -536,10 +536,11 @@ proc conditions {corner} {
 set BUILD [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $ROOT build]}]
 set MODELS [expr {[info exists ::env(MODELS)] ? $::env(MODELS) : [file join $BUILD models]}]
 source [file join $HERE report.tcl]
+source [file join $HERE blockedges.tcl]
 # (a driver may source this file for its procedures only)
 if {[info exists ::SWEEP_NOMAIN]} return
 set args [lassign $argv mode]
-set usage "usage: sweep.tcl sweep CORNER OUTDIR | report OUT.md DIR... | confirm CORNER OUTDIR REPORT | case ?-damaged? CASEFILE OUTDIR REPORT"
+set usage "usage: sweep.tcl sweep CORNER OUTDIR | report OUT.md DIR... | confirm CORNER OUTDIR REPORT | case ?-damaged? CASEFILE OUTDIR REPORT | blockedges CORNER FAM test|low OUTDIR REPORT"
 proc check_corner {c} {
     if {![dict exists $::CORNERS $c]} { die "unknown corner '$c' (know [dict keys $::CORNERS])" }
     if {![file exists $::MODELS/$c.spice]} { die "no models $::MODELS/$c.spice (make models)" }
@@ -557,6 +558,11 @@ switch -- $mode {
         check_corner [lindex $args 0]
         if {[catch {confirm {*}$args} msg]} { die $msg }
         exit $msg
+    }
+    blockedges {
+        if {[llength $args] != 5} { die $usage }
+        check_corner [lindex $args 0]
+        if {[catch {blockedges {*}$args} msg]} { die $msg }
     }
     case {
         # -damaged: a case whose stated expectation is false (a damaged input): exit 1 when the harness

@@ -75,9 +75,26 @@ verdict differs is where the wiring moves an edge.
 | ss | ilp | 0.40 GHz skew advanced: D 88.0 % s -990.0 ps | pass | pass | PASS |
 | ss | ilp | 0.40 GHz skew advanced: D 88.0 % s -995.0 ps | fail | **pass** | PASS |
 
-## Summary
+## Summary of the points
 
 - tt dom: 16 points, 11 as the report, 5 differ
 - tt ilp: 16 points, 10 as the report, 6 differ
 - ss dom: 16 points, 10 as the report, 6 differ
 - ss ilp: 16 points, 9 as the report, 7 differ
+
+## The windows searched on the block
+
+From the report's edges (pipeline/blockedges.tcl): the duty window at zero skew to 1 %, then the skew
+window at the report's best duty (moved into the block's duty window if it fell outside) to 5 ps; the
+best duty is not searched again.  Report: reports/robustness.md (cells joined, no wiring).
+
+| corner | chain | f (GHz) | duty, report (%) | duty, block (%) | skew at duty (%) | skew window, report (ps) | skew window, block (ps) | tolerance, report / block (ps) | runs |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | Domino | 0.80 | 54.0..68.0 | 54.0..69.0 | 60.0 | -95.0 .. +95.0 | -120.0 .. +90.0 | 95.0 / 90.0 | 16 |
+| tt | Domino | 0.40 | 52.0..59.0 | 52.0..59.0 | 55.0 | -100.0 .. +95.0 | -120.0 .. +90.0 | 95.0 / 90.0 | 13 |
+| tt | ILP | 0.80 | 49.0..90.0 | 49.0..89.0 | 89.0 | -515.0 .. +525.0 | -510.0 .. +510.0 | 515.0 / 510.0 | 13 |
+| tt | ILP | 0.40 | 50.0..95.0 | 50.0..94.0 | 94.0 | -1140.0 .. +1150.0 | -1140.0 .. +1120.0 | 1140.0 / 1120.0 | 13 |
+| ss | Domino | 0.80 | 58.0..76.0 | 60.0..79.0 | 65.0 | -100.0 .. +115.0 | -180.0 .. +95.0 | 100.0 / 95.0 | 26 |
+| ss | Domino | 0.40 | 54.0..64.0 | 54.0..64.0 | 58.0 | -155.0 .. +130.0 | -190.0 .. +125.0 | 130.0 / 125.0 | 16 |
+| ss | ILP | 0.80 | 62.0..76.0 | 50.0..85.0 | 68.0 | -50.0 .. +200.0 | -275.0 .. +230.0 | 50.0 / 230.0 | 36 |
+| ss | ILP | 0.40 | 50.0..88.0 | 50.0..89.0 | 88.0 | -990.0 .. +960.0 | -995.0 .. +955.0 | 960.0 / 955.0 | 13 |
