@@ -11,7 +11,7 @@ shuttle test chip that compares inverting ILP dynamic gates with Domino in a two
     make test   # every check; ends with "N passed, N failed"
 
 Both run in parallel on every core. From a clean clone on two cores (taskset -c 0,1, `.ci/run`), `make test`
-took 1520 s (25 min) for 295 checks; `make sweep` (not part of it) about 2 hours. Needed on PATH: magic, netgen, klayout,
+took 1520 s (25 min) for 295 checks; `make sweep` (not part of it) 85-130 min. Needed on PATH: magic, netgen, klayout,
 ngspice, iverilog, tclsh, with `PDK_ROOT` holding sky130A. No Python package is installed: layout scripts
 run in KLayout's own Python. `make views` copies the built LEF (and Liberty) into `views/`.
 
@@ -144,7 +144,7 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
 - `make block-report` writes `reports/block.md`: the ro_div block (rings, dividers, every row cell).
 - `make sweep` writes `reports/robustness.md`: the Domino and ILP chains' duty-cycle and skew windows at tt
   and ss at two frequencies beside the paper's figures, failure classes, each chain's frequency limit, the
-  stage-by-stage loss of a one, and the run time (one ngspice session per corner, the corners in parallel; about 2 hours).
+  stage-by-stage loss of a one, and the run time (one ngspice session per corner, the corners in parallel; 85 min on this machine, 129 min at a higher load).
 - `make sweep-blockcheck` writes `reports/blockcheck.md`: both sides of every edge in `reports/robustness.md`
   simulated again on the routed chains block's own RC extraction (wiring, the block's dfbbp_1 flops), beside
   the report's verdict: how far the cells-joined netlists of `make sweep` stand for the block.

@@ -3,7 +3,7 @@
 Written by `make sweep` (pipeline/sweep.tcl) from its own run: every figure below is measured in that run.
 Do not edit by hand. `make test` re-simulates both sides of every edge in the last table.
 
-Run time: one ngspice session per corner, run in parallel: tt: 436 simulated points in 7724 s; ss: 422 simulated points in 6913 s (wall time of the sweep about 129 min).
+Run time: one ngspice session per corner, run in parallel: tt: 436 simulated points in 5109 s; ss: 422 simulated points in 4561 s (wall time of the sweep about 85 min).
 
 ## Conditions
 
