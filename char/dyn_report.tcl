@@ -230,10 +230,12 @@ proc report {out dtt dss ytt yss gentab sweepdir args} {
     spit $out $md
     puts "wrote $out"
 }
-# the chain's highest passing frequency (GHz), or "-"
+# the chain's highest passing frequency (GHz), or "-"; ">= F" when nothing of the grid failed (no ffail)
 proc fghz {lim fam} {
     if {![dict exists $lim $fam fmax] || [dict get $lim $fam fmax] eq ""} { return - }
-    format %.2f [expr {[dict get $lim $fam fmax] / 1e9}]
+    set g [format %.2f [expr {[dict get $lim $fam fmax] / 1e9}]]
+    if {![dict exists $lim $fam ffail] || [dict get $lim $fam ffail] eq ""} { return ">= $g (the grid's top)" }
+    return $g
 }
 # the launch/capture the limit scan used (ideal, or the chains' dfbbp_1), from the tt result
 proc limit_launch {sweepdir} {

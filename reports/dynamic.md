@@ -33,38 +33,43 @@ Written by `make gen-table` (pipeline/gen.tcl) from `pipeline/gen.v` (top `clkge
 
 Duty sweep `D<k>`: duty code D = k at the skew code S = 4 (the code nearest zero skew at both corners). Skew sweep `S<k>`: skew code S = k at the duty code D = 3.  duty: high time over the period (VDD/2 crossings); overlap: mean high time - T/2, ps; skew: CLK2 against CLK1 (mean of the rising and the falling edges, minus T/2), ps, > 0 when CLK2 is late.  `-`: no clock (a phase does not swing within 10 % of both rails).
 
-Range (from the rows below): at tt duty 50.3-72.7 % (CLK1) in steps of about 32.1 ps, skew -118.2 to 105.9 ps in steps of about 32.0 ps; at ss duty 49.1-81.8 % (CLK1) in steps of about 46.5 ps, skew -161.9 to 114.9 ps in steps of about 39.5 ps.  The paper's windows (Domino 53-61 %, +/-25 ps; ILP 52-76 %, +/-56 ps at 4 GHz) scale with the stage delay.  Our gates' data delays (reports/dynamic.md: 150-280 ps at tt, 215-450 ps at ss into 5 fF) put Domino's overlap limit near 150-210 ps (65-71 %) at tt and 215-300 ps (72-80 %) at ss, within the duty codes; ILP's upper limit may lie beyond the top code (the codes then show ILP still passing there), and the skew codes span about +/-100 ps at tt, +/-130 ps at ss.  3 bits each keep the characterization within make test's time (pipeline/gen.tcl says why).
+Range (from the rows below): at tt duty 50.2-72.6 % (CLK1) in steps of about 32.1 ps, skew -118.3 to 105.7 ps in steps of about 32.0 ps; at ss duty 49.1-81.8 % (CLK1) in steps of about 46.5 ps, skew -161.9 to 114.8 ps in steps of about 39.5 ps.  The paper's windows (Domino 53-61 %, +/-25 ps; ILP 52-76 %, +/-56 ps at 4 GHz) scale with the stage delay.  Our gates' data delays (reports/dynamic.md: 150-280 ps at tt, 215-450 ps at ss into 5 fF) put Domino's overlap limit near 150-210 ps (65-71 %) at tt and 215-300 ps (72-80 %) at ss, within the duty codes; ILP's upper limit may lie beyond the top code (the codes then show ILP still passing there), and the skew codes span about +/-100 ps at tt, +/-130 ps at ss.  3 bits each keep the characterization within make test's time (pipeline/gen.tcl says why).
 
-Independence (measured, from the rows below): at tt the duty sweep moves the skew by 3.7 ps over its 8 codes, the skew sweep moves CLK2's duty by 1.20 % and CLK1's by 0.42 %; at ss the duty sweep moves the skew by 5.3 ps over its 8 codes, the skew sweep moves CLK2's duty by 0.35 % and CLK1's by 0.28 %.
+Independence (measured, from the rows below): at tt the duty sweep moves the skew by 3.6 ps over its 8 codes, the skew sweep moves CLK2's duty by 1.21 % and CLK1's by 0.45 %; at ss the duty sweep moves the skew by 5.2 ps over its 8 codes, the skew sweep moves CLK2's duty by 0.34 % and CLK1's by 0.28 %.
 
 Time step: the runs take STEP 20 ps; `make gen-stepcheck` ran the end taps again at a tenth of it; largest differences:
 
-    stepcheck tt: STEP 20 ps against 2 ps on D0 D7 S0 S7: duty1 0.57 %, duty2 0.79 %, overlap 2.6 ps, skew 3.7 ps
-    stepcheck ss: STEP 20 ps against 2 ps on D0 D7 S0 S7: duty1 0.22 %, duty2 0.09 %, overlap 1.4 ps, skew 1.3 ps
+    stepcheck tt: STEP 20 ps against 2 ps on D0 D7 S0 S7: duty1 0.56 %, duty2 0.80 %, overlap 2.6 ps, skew 3.6 ps
+    stepcheck ss: STEP 20 ps against 2 ps on D0 D7 S0 S7: duty1 0.21 %, duty2 0.08 %, overlap 1.4 ps, skew 1.3 ps
 
 `make test` (gen/taps) re-runs both corners and requires every tap within 1.0 % (duty) and 5.0 ps (overlap, skew) of this table, both duty cycles strictly increasing over the duty sweep, the skew strictly increasing over the skew sweep, and S = 4 the skew code nearest zero.
 
 | tap | D | S | tt duty CLK1 % | tt duty CLK2 % | tt overlap ps | tt skew ps | ss duty CLK1 % | ss duty CLK2 % | ss overlap ps | ss skew ps |
 |---|---|---|---|---|---|---|---|---|---|---|
-| D0 | 0 | 4 | 50.29 | 48.72 | -5.0 | 8.4 | 49.14 | 48.19 | -13.3 | -5.3 |
-| D1 | 1 | 4 | 53.00 | 52.15 | 25.7 | 12.1 | 53.49 | 52.74 | 31.1 | -4.3 |
-| D2 | 2 | 4 | 56.40 | 54.84 | 56.2 | 8.6 | 57.78 | 56.76 | 72.7 | -5.3 |
-| D3 | 3 | 4 | 59.85 | 58.47 | 91.6 | 9.6 | 62.10 | 61.39 | 117.5 | -3.6 |
-| D4 | 4 | 4 | 63.06 | 61.51 | 122.9 | 8.6 | 66.42 | 65.44 | 159.3 | -4.5 |
-| D5 | 5 | 4 | 65.98 | 64.82 | 154.0 | 10.7 | 70.71 | 69.90 | 203.1 | -3.4 |
-| D6 | 6 | 4 | 69.34 | 67.84 | 185.9 | 9.0 | 75.78 | 74.60 | 251.9 | -3.3 |
-| D7 | 7 | 4 | 72.67 | 71.33 | 220.0 | 10.0 | 81.79 | 80.59 | 311.9 | 0.0 |
-| S0 | 3 | 0 | 59.84 | 57.55 | 86.9 | -118.2 | 62.08 | 61.07 | 115.7 | -161.9 |
-| S1 | 3 | 1 | 59.88 | 58.75 | 93.2 | -87.1 | 62.14 | 61.11 | 116.3 | -123.1 |
-| S2 | 3 | 2 | 59.88 | 57.75 | 88.1 | -54.1 | 62.15 | 61.13 | 116.4 | -83.4 |
-| S3 | 3 | 3 | 59.89 | 58.60 | 92.5 | -25.0 | 62.13 | 61.25 | 116.9 | -44.8 |
-| S4 | 3 | 4 | 59.85 | 58.47 | 91.6 | 9.6 | 62.10 | 61.39 | 117.5 | -3.6 |
-| S5 | 3 | 5 | 59.73 | 57.64 | 86.9 | 42.1 | 62.07 | 61.30 | 116.8 | 34.5 |
-| S6 | 3 | 6 | 59.56 | 58.60 | 90.8 | 71.4 | 61.97 | 61.37 | 116.7 | 75.1 |
-| S7 | 3 | 7 | 59.47 | 58.33 | 89.0 | 105.9 | 61.87 | 61.42 | 116.5 | 114.9 |
+| D0 | 0 | 4 | 50.24 | 48.69 | -5.3 | 8.4 | 49.11 | 48.18 | -13.6 | -5.3 |
+| D1 | 1 | 4 | 52.96 | 52.13 | 25.5 | 12.0 | 53.46 | 52.72 | 30.9 | -4.3 |
+| D2 | 2 | 4 | 56.35 | 54.81 | 55.8 | 8.5 | 57.75 | 56.75 | 72.5 | -5.3 |
+| D3 | 3 | 4 | 59.80 | 58.45 | 91.3 | 9.5 | 62.07 | 61.38 | 117.2 | -3.6 |
+| D4 | 4 | 4 | 63.02 | 61.48 | 122.5 | 8.5 | 66.38 | 65.42 | 159.0 | -4.5 |
+| D5 | 5 | 4 | 65.94 | 64.80 | 153.7 | 10.6 | 70.68 | 69.89 | 202.8 | -3.4 |
+| D6 | 6 | 4 | 69.30 | 67.81 | 185.6 | 8.9 | 75.74 | 74.59 | 251.7 | -3.3 |
+| D7 | 7 | 4 | 72.62 | 71.30 | 219.6 | 9.9 | 81.76 | 80.58 | 311.7 | -0.1 |
+| S0 | 3 | 0 | 59.79 | 57.52 | 86.5 | -118.3 | 62.04 | 61.06 | 115.5 | -161.9 |
+| S1 | 3 | 1 | 59.84 | 58.73 | 92.9 | -87.2 | 62.11 | 61.10 | 116.0 | -123.1 |
+| S2 | 3 | 2 | 59.84 | 57.74 | 87.9 | -54.1 | 62.12 | 61.11 | 116.2 | -83.4 |
+| S3 | 3 | 3 | 59.85 | 58.57 | 92.1 | -25.0 | 62.10 | 61.24 | 116.7 | -44.8 |
+| S4 | 3 | 4 | 59.80 | 58.45 | 91.3 | 9.5 | 62.07 | 61.38 | 117.2 | -3.6 |
+| S5 | 3 | 5 | 59.69 | 57.63 | 86.6 | 42.0 | 62.03 | 61.28 | 116.6 | 34.5 |
+| S6 | 3 | 6 | 59.49 | 58.57 | 90.3 | 71.2 | 61.94 | 61.35 | 116.4 | 75.1 |
+| S7 | 3 | 7 | 59.40 | 58.32 | 88.6 | 105.7 | 61.84 | 61.40 | 116.2 | 114.8 |
 
 ## Maximum clock frequency of the chains at 50 % duty and above
 
-PLACEHOLDER until the sweep harness (pipeline/sweep.tcl, another branch) lands: this section reads `fmax {dom HZ ilp HZ}` from `build/pipeline/sweep_<corner>/result.tcl` when that file holds it.
+From `make sweep` (pipeline/sweep.tcl, `build/pipeline/sweep_<corner>/result.tcl`, key `limit`): the highest
+frequency at which the chain, RC-extracted, with its launch and capture (an ideal source and sampler), passes at zero
+skew with one duty of 50-85 %; grid 0.4-3.2 GHz, then bisection to 50 MHz. reports/robustness.md has the windows.
 
-Not measured yet (no sweep result with `fmax`).
+| corner | Domino GHz | ILP GHz |
+|---|---|---|
+| tt | 2.98 | >= 3.20 (the grid's top) |
+| ss | 1.90 | 2.98 |
