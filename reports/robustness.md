@@ -14,7 +14,7 @@ Run time: one ngspice session per corner, run in parallel: tt: 436 simulated poi
 | chains | ten stages S C S C S C S C S C; odd stages on CLK1, even on CLK2; Domino S = dom_buf_1, C = dom_ao21_1; ILP S = ilp_inv_1, C = ilp_aoi21_1 |
 | complex stages | data on A1 (the top nfet of the A1-over-A2 series stack: the series, worst path), A2 tied high and B1 tied low by one conb_1 per chain |
 | load | each S stage drives the next C stage and the A input of a dummy inv_1 (fan-out 2); each C stage drives only the next S stage; stage 10 drives the capture flop's D |
-| netlist | cells: each cell's Magic RC extraction (build/cells/<c>/*.rc.spice), joined at the ports with no wiring R or C (the routed chain block's extraction will replace it: PIPE_SOURCE=block) |
+| netlist | cells: each cell's Magic RC extraction (build/cells/<c>/*.rc.spice), joined at the ports with no wiring R or C; `make sweep-blockcheck` (reports/blockcheck.md) simulates every edge below again, and searches each window, on the routed chain block's extraction (PIPE_SOURCE=block, about four times slower a point) |
 | launch / capture | dfbbp_1 (its RC extraction, SET_B and RESET_B tied high by the chain's conb_1) launches into stage 1 and captures from stage 10. Neither flop is clocked by CLK1 or CLK2: at high duty their low phase, (1 - D) T, is shorter than the flop needs, and the flop's master (open while its clock is low) needs about 60 % of a period at ss. Each has its own clock of the chain's period, high 40 %: the launch clock CLKL rises LTCQ + (1 - D) T/2 before CLK1, LTCQ being the middle of the flop's Q transition measured in the chain (from the earliest moment Q leaves its old level by LO x VDD to the latest it comes within LO x VDD of the new one), so that its Q (stage 1's input) moves only in the middle of stage 1's precharge (CLK1 low) and is at its bit through stage 1's evaluation (the judgement checks stage 1's input through every evaluation: class launch); its D changes 100.0 ps after each launch edge (its hold is negative), leaving it the rest of the period. The capture clock CLKC rises CAPD (or half of CLK2's low phase if less) after a reference: CLK2's fall, where stage 10, a CLK2 stage, ends its output pulse by precharging; or, in the ILP chain, CLK1's next rise + CUT if that comes first, where stage 9's next bit cuts an ILP 1 short (stage 10 is still evaluating during the overlap: a 1 needs its DYN high, which the next input can still discharge; a Domino 1 cannot be undone that way). The flop samples D before its edge (negative hold), so a late edge gives its setup the whole of stage 10's output pulse; CLKC follows CLK2 (and CLK1), so duty and skew move it with stage 10's pulse. CAPD, for each chain (each has its own capture clock), = the latest edge at which it captures at the test frequency at its lowest working duty of the 5 % grid (the shortest output pulse), less 50.0 ps: the latest edge leaves the most setup to a weak, late 1. The captured bit is read from Q QREAD after the edge. A wrong capture where every stage was right is class capture (it is named only when the chain has no failure of its own). Latency 5 cycles. Measured per corner (table "Flop clocks") |
 | clocks | ideal PULSE sources, linear edges of 30.0 ps (0-100 %); duty cycle and skew at the 50 % crossings; skew moves CLK2 (+ delayed, - advanced) |
 | data | 2 warm-up zeros (simulated from the DC operating point, not judged), then the 16 judged bits: groups of consecutive ones and zeros, then 6 bits of PRBS7 (x^7+x^6+1, shifted in from the seed 0110011): 1110001100101010 |
