@@ -10,11 +10,16 @@
 # Launch/capture: dfbbp_1 launches into each chain and captures from it, on their own clocks (pipeline/sim.tcl,
 # chain.tcl: placed from the flop's CLK-to-Q measured in the chain, so that the flops are not the limit of any
 # window).  PIPE_LAUNCH=ideal (an ideal source and sampler) is the fallback, kept for comparison.
+# Netlist: the routed chains block's RC extraction (blocks/chains, make chains), each chain alone (describe.tcl);
+# PIPE_SOURCE=cells joins the cells' own RC netlists without wiring instead.
 PIPE_LAUNCH ?= dfbbp
-export PIPE_LAUNCH
+PIPE_SOURCE ?= cells
+export PIPE_LAUNCH PIPE_SOURCE
+export PIPE_BLOCK_DOM := $(CHD)/chains_dom.tcl
+export PIPE_BLOCK_ILP := $(CHD)/chains_ilp.tcl
 PIPE_CELLS  := dom_buf_1 dom_ao21_1 ilp_inv_1 ilp_aoi21_1 inv_1 conb_1 $(filter dfbbp_1,$(CELLS))
 PIPE_SRC    := pipeline/sweep.tcl pipeline/sim.tcl pipeline/chain.tcl pipeline/report.tcl
-PIPE_DEPS   := $(PIPE_SRC) $(foreach c,$(PIPE_CELLS),$(B)/cells/$(c)/rc.done)
+PIPE_DEPS   := $(PIPE_SRC) $(foreach c,$(PIPE_CELLS),$(B)/cells/$(c)/rc.done) $(if $(filter block,$(PIPE_SOURCE)),$(TC)/describe.res)
 PIPE_REPORT := reports/robustness.md
 
 .PHONY: sweep
@@ -42,29 +47,4 @@ $(T)/pipeline/case_%.res: $(MODELS)/tt.spice $(PIPE_DEPS) $(PIPE_REPORT) tests/c
 	@rm -rf $(B)/pipeline/case_$*
 	@$(R) $(if $(filter edge_swapped sliding_inside,$*),--expect-fail) pipeline/case_$* tclsh pipeline/sweep.tcl case \
 		$(if $(filter edge_swapped sliding_inside,$*),-damaged) tests/cases/pipeline_$*.tcl $(B)/pipeline/case_$* $(PIPE_REPORT)
-$(T)/pipeline/case_ilp_clk_cut.res: $(B)/cases/ilp_clk_cut/done
-
-# The windows searched again on the block from the report's edges (pipeline/blockedges.tcl), one ngspice
-# session per corner, chain and frequency (stem: <corner>_<fam>_<test|low>)
-BLOCK_WIN := $(foreach c,$(SIM_CORNERS),$(foreach f,dom ilp,$(foreach q,test low,$(B)/pipeline/blockwin_$(c)_$(f)_$(q)/result.tcl)))
-BLOCK_ENV := PIPE_SOURCE=block PIPE_BLOCK_DOM=$(CHD)/chains_dom.tcl PIPE_BLOCK_ILP=$(CHD)/chains_ilp.tcl
-$(B)/pipeline/blockwin_%/result.tcl: $(PIPE_DEPS) $(PIPE_REPORT) $(TC)/describe.res pipeline/blockedges.tcl $(SIM_CORNERS:%=$(MODELS)/%.spice)
-	@rm -rf $(@D) && mkdir -p $(@D)
-	@echo "blockedges $(subst _, ,$*): started"
-	@$(BLOCK_ENV) tclsh pipeline/sweep.tcl blockedges $(subst _, ,$*) $(@D) $(PIPE_REPORT) > $(@D)/progress.log 2>&1 \
-	  || { tail -3 $(@D)/progress.log; exit 1; }
-	@tail -1 $(@D)/progress.log
-
-# The committed report's edges re-simulated on the routed chain block's own RC extraction (with its wiring,
-# its own dfbbp_1 flops launching and capturing) instead of the cells' RC netlists joined without wiring:
-# how far the cells-source sweep stands for the block.  Not a check of make test (a disagreement is a finding,
-# not a fault): writes reports/blockcheck.md, each point's verdict on the block beside the report's.
-.PHONY: sweep-blockcheck
-sweep-blockcheck: $(SIM_CORNERS:%=$(B)/pipeline/blockcheck_%/confirm.log) $(BLOCK_WIN)
-	@tclsh pipeline/blockcheck.tcl reports/blockcheck.md $(SIM_CORNERS:%=$(B)/pipeline/blockcheck_%/confirm.log) -- $(BLOCK_WIN)
-$(B)/pipeline/blockcheck_%/confirm.log: $(MODELS)/%.spice $(PIPE_DEPS) $(PIPE_REPORT) $(TC)/describe.res
-	@rm -rf $(@D) && mkdir -p $(@D)
-	@echo "blockcheck $*: the report's edges on the chain block's extraction (about a minute a point)"
-	@$(BLOCK_ENV) tclsh pipeline/sweep.tcl confirm $* $(@D)/run $(PIPE_REPORT) > $(@D)/confirm.tmp 2>&1 || true
-	@grep -q '^confirm $*: ' $(@D)/confirm.tmp || { tail -3 $(@D)/confirm.tmp; exit 1; }
-	@mv $(@D)/confirm.tmp $@
+$(T)/pipeline/case_ilp_clk_cut.res: $(B)/cases/ilp_clk_cut/done $(TC)/case_ilp_clk_cut_build.res

@@ -44,7 +44,7 @@ proc report {out args} {
     lappend L "| chains | ten stages S C S C S C S C S C; odd stages on CLK1, even on CLK2; Domino S = dom_buf_1, C = dom_ao21_1; ILP S = ilp_inv_1, C = ilp_aoi21_1 |" \
         "| complex stages | data on A1 (the top nfet of the A1-over-A2 series stack: the series, worst path), A2 tied high and B1 tied low by one conb_1 per chain |" \
         "| load | each S stage drives the next C stage and the A input of a dummy inv_1 (fan-out 2); each C stage drives only the next S stage; stage 10 drives [expr {[dict get $c0 launch] eq "dfbbp" ? "the capture flop's D" : "an inv_1 input standing for the capture flop's D"}] |" \
-        "| netlist | [dict get $c0 source]: [expr {[dict get $c0 source] eq "cells" ? "each cell's Magic RC extraction (build/cells/<c>/*.rc.spice), joined at the ports with no wiring R or C; `make sweep-blockcheck` (reports/blockcheck.md) simulates every edge below again, and searches each window, on the routed chain block's extraction (PIPE_SOURCE=block, about four times slower a point)" : "the routed chain block's extraction"}] |" \
+        "| netlist | [netlist_text $R] |" \
         "| launch / capture | [launch_text $R] |" \
         "| clocks | ideal PULSE sources, linear edges of [fmt_ps [dict get $c0 slew]] ps (0-100 %); duty cycle and skew at the 50 % crossings; skew moves CLK2 (+ delayed, - advanced) |" \
         "| data | [dict get $c0 warmup] warm-up zeros (simulated from the DC operating point, not judged), then the [llength [dict get $c0 seq]] judged bits: groups of consecutive ones and zeros, then [expr {[llength [dict get $c0 seq]] - [llength $::GROUPS]}] bits of PRBS7 (x^7+x^6+1, shifted in from the seed 0110011): [join [dict get $c0 seq] {}] |" \
@@ -92,7 +92,7 @@ proc report {out args} {
             lappend L "| [fam $f] | $c | [expr {$fm eq "" ? "below the grid" : [format %.2f [expr {$fm / 1e9}]]}] | [expr {$ff eq "" ? "above the grid" : [format %.2f [expr {$ff / 1e9}]]}] | [expr {$fm eq "" ? "-" : [pct [dict get $g $fm]]}] | [join $scan {; }] |"
         }
     }
-    lappend L "" "The launch/capture flop alone (dfbbp_1 RC netlist, Q into 2 fF, its clock high [format %.0f [expr {[dict get $c0 floph] * 100}]] % of the period as in the chains, D changing [fmt_ps [dict get $c0 dhold]] ps after each edge; it works at a frequency when Q holds every captured bit at the next edge):" "" \
+    lappend L "" "The launch/capture flop alone (dfbbp_1 RC netlist, Q into 2 fF, its clock high [format %.0f [expr {[dict get $c0 floph] * 100}]] % of the period as in the chains, D changing [fmt_ps [dict get $c0 dhold]] ps after each edge; it works at a frequency when Q holds every captured bit within [format %.0f [expr {$::FLOPTOL * 100}]] % of VDD at the next edge, and a bit captured twice stays there throughout: a slave that closes undecided lets Q creep off its rail):" "" \
         "| corner | highest working f (GHz) | lowest failing f (GHz) |" "|---|---|---|"
     dict for {c r} $R {
         set x [dict get $r flop]
@@ -264,7 +264,7 @@ proc freq_why {R} {
         lappend fl "$c [expr {$x eq "" ? "-" : [format %.2f [expr {$x / 1e9}]]}]"
         if {[launch_short $R] eq "dfbbp" && ($x eq "" || $x < $ft)} { set ok 0; lappend notes "the dfbbp_1 alone fails at the test frequency at $c" }
     }
-    set s [format "Why %.2f GHz: the launch and capture dfbbp_1 must work there at both corners, and alone they work up to (GHz) %s, the slow one's master latch needing about 60 %% of a period to write at ss; the chains themselves go faster (their limits, below, in GHz: %s), and at %.2f GHz each family still passes at least %d points of the coarse duty grid at every corner, so both windows are measured whole. The paper's 4 GHz is out of reach of these cells in this process." \
+    set s [format "Why %.2f GHz: the launch and capture dfbbp_1 must work there at both corners, and alone they work up to (GHz) %s (Q within 10 %% of its rail at the next edge, and flat while a bit repeats); the chains themselves go faster (their limits, below, in GHz: %s), and at %.2f GHz each family still passes at least %d points of the coarse duty grid at every corner, so both windows are measured whole. The paper's 4 GHz is out of reach of these cells in this process." \
         [expr {$ft / 1e9}] [join $fl {, }] [join $lims {, }] [expr {$ft / 1e9}] $::FREQ_MIN_PASS]
     if {!$ok} { set s "NOTE: this run does not support the choice of the test frequency ([join $notes {; }]): revisit FREQ in pipeline/sweep.tcl." }
     return $s
@@ -413,16 +413,23 @@ proc run_case {file dir report} {
         }
     }
     set chains [list [chain_spec $fam $fam {}]]
-    if {[dict exists $text subst]} {
-        lassign [dict get $text subst] cell nl
-        set nl [file join $::BUILD $nl]
-        if {![file exists $nl]} { error "no damaged netlist $nl" }
-        lappend chains [chain_spec $fam ${fam}x [dict create $cell $nl]]
+    # the damaged chain: a block's description (a damaged block, block source) or a cell's netlist (cells source)
+    if {[dict exists $text damaged]} {
+        set dd [dict get $text damaged]
+        if {[pipe_source] eq "block"} {
+            set f [file join $::BUILD [dict get $dd block]]
+            lappend chains [chain_spec $fam ${fam}x {} "" "" $f]
+        } else {
+            lassign [dict get $dd cell] cell nl
+            set nl [file join $::BUILD $nl]
+            if {![file exists $nl]} { error "no damaged netlist $nl" }
+            lappend chains [chain_spec $fam ${fam}x [dict create $cell $nl]]
+        }
     }
     set todo [dict create]; set want [dict create]
     foreach q [dict get $text points] {
         set ch [dict get $q chain]; set tag [expr {$ch eq "damaged" ? "${fam}x" : $fam}]
-        if {$ch ni {sound damaged} || ($ch eq "damaged" && ![dict exists $text subst])} { error "$file: bad chain '$ch'" }
+        if {$ch ni {sound damaged} || ($ch eq "damaged" && ![dict exists $text damaged])} { error "$file: bad chain '$ch'" }
         if {![regexp {^(min|max|best)([+-][0-9]+)?$} [dict get $q duty] -> base off]} { error "$file: bad duty '[dict get $q duty]'" }
         if {![dict exists $ed $base]} { error "$report states no $base duty for $fam $corner at [ghz $T] GHz" }
         set du [expr {[dict get $ed $base] + ($off eq "" ? 0 : $off)}]
@@ -461,7 +468,8 @@ proc launch_text {R} {
     if {[dict get $c0 launch] eq "ideal"} {
         return "ideal (the documented fallback, PIPE_LAUNCH=ideal): stage 1's input is a source whose bit crosses 50 % [fmt_ps [dict get $c0 tcq]] ps after CLK1's fall (the launch edge: stage 1 precharging), ramp [fmt_ps [dict get $c0 slew]] ps; stage 10 is read at CLK1's rise (the capture edge: inside stage 10's evaluation whenever the phases overlap) and loaded by an inv_1 input standing for the flop's D; latency 5 cycles"
     }
-    set s "dfbbp_1 (its RC extraction, SET_B and RESET_B tied high by the chain's conb_1) launches into stage 1 and captures from stage 10. Neither flop is clocked by CLK1 or CLK2: at high duty their low phase, (1 - D) T, is shorter than the flop needs, and the flop's master (open while its clock is low) needs about 60 % of a period at ss. Each has its own clock of the chain's period, high [format %.0f [expr {[dict get $c0 floph] * 100}]] %: "
+    set ties [expr {[dict get $c0 source] eq "block" ? "the launch flop's SET_B and RESET_B block pins held high, the capture flop's tied high by the chain's conb_1 as routed" : "SET_B and RESET_B tied high by the chain's conb_1"}]
+    set s "dfbbp_1 (its RC extraction, $ties) launches into stage 1 and captures from stage 10. Neither flop is clocked by CLK1 or CLK2: at high duty their low phase, (1 - D) T, is shorter than the flop needs, and the flop's master (open while its clock is low) needs about 60 % of a period at ss. Each has its own clock of the chain's period, high [format %.0f [expr {[dict get $c0 floph] * 100}]] %: "
     append s "the launch clock CLKL rises LTCQ + (1 - D) T/2 before CLK1, LTCQ being the middle of the flop's Q transition measured in the chain (from the earliest moment Q leaves its old level by LO x VDD to the latest it comes within LO x VDD of the new one), so that its Q (stage 1's input) moves only in the middle of stage 1's precharge (CLK1 low) and is at its bit through stage 1's evaluation (the judgement checks stage 1's input through every evaluation: class launch); its D changes [fmt_ps [dict get $c0 dhold]] ps after each launch edge (its hold is negative), leaving it the rest of the period. "
     append s "The capture clock CLKC rises CAPD (or half of CLK2's low phase if less) after a reference: CLK2's fall, where stage 10, a CLK2 stage, ends its output pulse by precharging; or, in the ILP chain, CLK1's next rise + CUT if that comes first, where stage 9's next bit cuts an ILP 1 short (stage 10 is still evaluating during the overlap: a 1 needs its DYN high, which the next input can still discharge; a Domino 1 cannot be undone that way). The flop samples D before its edge (negative hold), so a late edge gives its setup the whole of stage 10's output pulse; CLKC follows CLK2 (and CLK1), so duty and skew move it with stage 10's pulse. CAPD, for each chain (each has its own capture clock), = the latest edge at which it captures at the test frequency at its lowest working duty of the 5 % grid (the shortest output pulse), less [fmt_ps [dict get $c0 margin]] ps: the latest edge leaves the most setup to a weak, late 1. The captured bit is read from Q QREAD after the edge. A wrong capture where every stage was right is class capture (it is named only when the chain has no failure of its own). Latency 5 cycles. Measured per corner (table \"Flop clocks\")"
     return $s
@@ -504,12 +512,13 @@ proc read_flop_clocks {file corner} {
     }
     return 0
 }
-proc acc_text {R} {
+# the rechecks of the sweep's points (pipeline/sweep.tcl recheck): KEY accuracy (time step) or cut (block source)
+proc recheck_lines {R key} {
     set l {}
     dict for {c r} $R {
-        if {[dict exists $r accuracy_error]} { lappend l "$c: ERROR in this run: [dict get $r accuracy_error]" }
-        if {![dict exists $r accuracy]} continue
-        dict for {f a} [dict get $r accuracy] {
+        if {[dict exists $r ${key}_error]} { lappend l "$c: ERROR in this run: [dict get $r ${key}_error]" }
+        if {![dict exists $r $key]} continue
+        dict for {f a} [dict get $r $key] {
             set s "[fam $f] $c: "
             if {[dict get $a dt] eq ""} { append s "no waveform comparison (a simulator failure)" } else {
                 append s [format "crossings within %.1f ps, peaks within %.3f V" [expr {[dict get $a dt] * 1e12}] [dict get $a dv]]
@@ -520,8 +529,24 @@ proc acc_text {R} {
             lappend l $s
         }
     }
+    return $l
+}
+proc netlist_text {R} {
+    set c0 [dict get [lindex [dict values $R] 0] conditions]
+    if {[dict get $c0 source] eq "cells"} {
+        return "cells: each cell's Magic RC extraction (build/cells/<c>/*.rc.spice), joined at the ports with no wiring R or C"
+    }
+    return "block: the Magic RC extraction of the routed chains block (blocks/chains, make chains: every device, the R and C of every routed wire, coupling C; supplies ideal), each chain alone (blocks/chains/describe.tcl: the other chain, the clock generator and the decaps cut out, their wires' coupling to this chain's wires kept as capacitance to ground), CLK1 and CLK2 from ideal sources at the generator's output pins, the block's own dfbbp_1 launching and capturing; the frequency-limit scan takes the same chain without its flops (ideal launch into stage 1, stage 10 read at its wire). The cut, measured: [cut_text $R]"
+}
+proc acc_text {R} {
+    set l [recheck_lines $R accuracy]
     if {![llength $l]} { return "no time-step check in this run" }
     return "checked in this run with a [fmt_ps $::ACC_TSTEP] ps step at the test frequency, at each family's best-duty point and on both sides of each of its edges: [join $l {; }]"
+}
+proc cut_text {R} {
+    set l [recheck_lines $R cut]
+    if {![llength $l]} { return "not checked in this run" }
+    return "each chain alone against the whole block (the other chain idle beside it, its gates on the clock wires), in this run at the test frequency, at each family's best-duty point and on both sides of each of its edges: [join $l {; }]"
 }
 proc ngver {} {
     if {[catch {exec ngspice -v} v]} { set v "" }

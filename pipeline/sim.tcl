@@ -638,8 +638,13 @@ proc cal_run {corner tag pt} {
 
 # ------------------------------------------------------------------ the flop alone: its highest frequency
 # dfbbp_1 (RC netlist; SET_B, RESET_B high) alone, Q into 2 fF, its clock high FLOPH of the period (as CLKL and
-# CLKC); D changes DHOLD after each edge; after each edge Q must hold the bit just captured (within LO x VDD)
-# when the next edge comes.  Its own circuit (chain_flop) in the corner's session.
+# CLKC); D changes DHOLD after each edge.  The flop works when Q holds the bit each edge captured within
+# FLOPTOL x VDD at the next edge, and a bit captured twice in a row keeps Q within FLOPTOL x VDD from where it
+# first arrived there to the next change: a slave latch that closes undecided (our dfbbp_1 at ss,
+# 0.8 GHz: s and sb both near 1 V) lets Q creep 0.1-0.5 V off its rail within the cycle and across the
+# next edge, which the looser LO x VDD read at the edge alone had passed.  Its own circuit (chain_flop) in the
+# corner's session.
+set FLOPTOL 0.10
 set FLOPBITS {1 1 0 1 0 0 1 0 1 1 0}
 proc write_flop_deck {dir corner} {
     lassign [dict get $::CORNERS $corner] vdd temp
@@ -680,11 +685,23 @@ proc flop_point {corner T} {
     ng_cmd "destroy all" 60
     set w [read_wave $::NGDIR/wave.txt {v(fq)}]
     set bad {}
+    set tol [expr {$::FLOPTOL * $vdd}]
+    set tl [dict get $w t]; set vl [dict get $w v(fq)]
     set i 0
     foreach b $::FLOPBITS {
         # captured at edge i ((i+1) T), read just before edge i+1
-        set v [at [dict get $w t] [dict get $w v(fq)] [expr {($i + 2) * $T - 5e-12}]]
-        if {abs($v - $b * $vdd) > [p LO] * $vdd} { lappend bad [format "bit %d: Q %.2f V for D %d" $i $v $b] }
+        set v [at $tl $vl [expr {($i + 2) * $T - 5e-12}]]
+        if {abs($v - $b * $vdd) > $tol} { lappend bad [format "bit %d: Q %.2f V for D %d at the next edge" $i $v $b] }
+        # the same bit again at edge i+1: Q flat from where it first came within the tolerance after edge i to
+        # just before edge i+2
+        if {$i + 1 < [llength $::FLOPBITS] && [lindex $::FLOPBITS $i+1] == $b} {
+            set lv [expr {$b ? $vdd - $tol : $tol}]
+            set j [idx $tl [expr {($i + 1) * $T}]]
+            while {$j < [llength $tl] && ($b ? [lindex $vl $j] < $lv : [lindex $vl $j] > $lv)} { incr j }
+            lassign [window $tl $vl [lindex $tl $j] [expr {($i + 3) * $T - 5e-12}] [expr {$vdd / 2}]] mx mn
+            set off [expr {$b ? $vdd - $mn : $mx}]
+            if {$off > $tol} { lappend bad [format "bit %d: Q %.2f V off its rail while captured again" $i $off] }
+        }
         incr i
     }
     if {[llength $bad]} { return [list 0 [join $bad {, }]] }

@@ -12,8 +12,9 @@
 #                                                           one test case of tests/cases (make test): exit 0
 #                                                           when the case's expectation holds (see the file);
 #                                                           -damaged: see main below
-# env BUILD (default build), MODELS (default $BUILD/models), PIPE_SOURCE (cells, the default, or block:
-# the netlist the chains are built from, pipeline/chain.tcl), PIPE_LAUNCH (ideal; see chain.tcl).
+# env BUILD (default build), MODELS (default $BUILD/models), PIPE_SOURCE (block, with PIPE_BLOCK_DOM and
+# PIPE_BLOCK_ILP, the chains block's descriptions, as make runs it; or cells: the netlist the chains are built
+# from, pipeline/chain.tcl), PIPE_LAUNCH (ideal; see chain.tcl).
 set HERE [file dirname [file normalize [info script]]]
 set ROOT [file dirname $HERE]
 source [file join $HERE chain.tcl]
@@ -385,11 +386,11 @@ proc loss_runs {corner out} {
     return $loss
 }
 
-# ------------------------------------------------------------------ accuracy of the time step
-# At the test frequency, again with a step of ACC_TSTEP: each family's best-duty point (the largest change of
-# any stage's 50 % rising crossing and of any output peak, over every stage and bit) and both sides of every
-# edge (does each keep its verdict?).
-set ACC_TSTEP 5e-12
+# ------------------------------------------------------------------ rechecks of the points
+# At the test frequency each family's best-duty point and both sides of every edge run again another way
+# (on the chain of tag <fam>SUFFIX, SUFFIX "" for the sweep's own), against the sweep's own runs: the largest change of any stage's 50 %
+# rising crossing and of any output peak at the best-duty point, over every stage and bit, and the edge points
+# whose verdict changed (LABELS: how the sweep and the recheck ran, for those lines).
 proc acc_points {tag T pts} {
     set out {}
     foreach q $pts {
@@ -398,7 +399,7 @@ proc acc_points {tag T pts} {
     }
     return [list done $out]
 }
-proc accuracy_check {corner out} {
+proc recheck {corner out suffix labels} {
     set T [expr {1.0 / [dict get $::FREQ test]}]
     set jobs [dict create]; set want [dict create]
     foreach fam {dom ilp} {
@@ -410,43 +411,56 @@ proc accuracy_check {corner out} {
                 $b [dict get $sw del] $b [dict get $sw del_fail] $b [dict get $sw adv] $b [dict get $sw adv_fail]] {
             if {$su ne "" && $du ne ""} { lappend pts [list $du $su] }
         }
-        dict set jobs $fam [list acc_points $fam $T $pts]
+        dict set jobs $fam$suffix [list acc_points $fam$suffix $T $pts]
         dict set want $fam $pts
     }
     if {![dict size $jobs]} { return {} }
-    puts "== $corner: time-step check, tran step [fmt_ps $::ACC_TSTEP] ps against [fmt_ps [p TSTEP]] ps"
-    set keep [p TSTEP]
-    dict set ::P TSTEP $::ACC_TSTEP
     set res [lockstep $corner $jobs]
-    dict set ::P TSTEP $keep
+    lassign $labels la lb
     set acc [dict create]
-    dict for {fam rl} $res {
-        set pts [dict get $want $fam]
+    dict for {fam pts} $want {
+        set rl [dict get $res $fam$suffix]
         set changed {}
         foreach q $pts r $rl {
             set ref [dict get $::CACHE $fam [list $T {*}$q]]
             if {[dict get $ref pass] != [dict get $r pass]} {
-                lappend changed [format "D %s %% s %+.1f ps: %s with %s ps, %s with %s ps" [pct [lindex $q 0]] \
-                    [expr {[skew_of [lindex $q 1]] * 1e12}] [short $ref] [fmt_ps $keep] [short $r] [fmt_ps $::ACC_TSTEP]]
+                lappend changed [format "D %s %% s %+.1f ps: %s %s, %s %s" [pct [lindex $q 0]] \
+                    [expr {[skew_of [lindex $q 1]] * 1e12}] [short $ref] $la [short $r] $lb]
             }
         }
-        set a [dict get [dict get $::CACHE $fam [list $T {*}[lindex $pts 0]]] m]; set b [dict get [lindex $rl 0] m]
-        set dt ""; set dv ""
-        if {[dict size $a] && [dict size $b]} {
-            set dt 0; set dv 0
-            dict for {k bits} $a {
-                dict for {n x} $bits {
-                    set y [dict get $b $k $n]
-                    if {[dict get $x up] ne "" && [dict get $y up] ne ""} {
-                        set dt [expr {max($dt, abs([dict get $x up] - [dict get $y up]))}]
-                    }
-                    set dv [expr {max($dv, abs([dict get $x peak] - [dict get $y peak]))}]
-                }
-            }
-        }
+        lassign [wave_diff [dict get [dict get $::CACHE $fam [list $T {*}[lindex $pts 0]]] m] [dict get [lindex $rl 0] m]] dt dv
         dict set acc $fam [dict create dt $dt dv $dv edges [expr {[llength $pts] - 1}] changed $changed]
     }
     return $acc
+}
+# the largest change of a 50 % rising crossing and of a peak between two runs' measurements (judge's m)
+proc wave_diff {a b} {
+    if {![dict size $a] || ![dict size $b]} { return {"" ""} }
+    set dt 0; set dv 0
+    dict for {k bits} $a {
+        dict for {n x} $bits {
+            set y [dict get $b $k $n]
+            if {[dict get $x up] ne "" && [dict get $y up] ne ""} { set dt [expr {max($dt, abs([dict get $x up] - [dict get $y up]))}] }
+            set dv [expr {max($dv, abs([dict get $x peak] - [dict get $y peak]))}]
+        }
+    }
+    list $dt $dv
+}
+# the time step: again with a step of ACC_TSTEP
+set ACC_TSTEP 5e-12
+proc accuracy_check {corner out} {
+    puts "== $corner: time-step check, tran step [fmt_ps $::ACC_TSTEP] ps against [fmt_ps [p TSTEP]] ps"
+    set keep [p TSTEP]
+    dict set ::P TSTEP $::ACC_TSTEP
+    try {
+        return [recheck $corner $out "" [list "with [fmt_ps $keep] ps" "with [fmt_ps $::ACC_TSTEP] ps"]]
+    } finally { dict set ::P TSTEP $keep }
+}
+# the block source: each chain alone (the other chain and the decaps cut out, blocks/chains/describe.tcl) against
+# the whole block, the other chain idle beside it and its gates on the clock wires
+proc cut_check {corner out} {
+    puts "== $corner: the chains alone against the whole block"
+    recheck $corner $out w {alone {in the whole block}}
 }
 
 # ------------------------------------------------------------------ sweep
@@ -458,9 +472,11 @@ proc sweep {corner dir} {
     set chains {}
     foreach fam {dom ilp} { lappend chains [chain_spec $fam $fam {}] }
     set lm [launch_mode]
-    # (a block holds its own flops: its chains have no ideal launch, and its limit scan runs with the flops)
-    set ideal [expr {$lm eq "dfbbp" && [pipe_source] eq "cells"}]
+    # (a block's description gives its chains without their flops for the ideal launch: variant ideal)
+    set ideal [expr {$lm eq "dfbbp"}]
     if {$ideal} { foreach fam {dom ilp} { lappend chains [chain_spec $fam ${fam}i {} ideal] } }
+    # the cut check's chains (a block's whole, tag <fam>w)
+    if {[pipe_source] eq "block"} { foreach fam {dom ilp} { lappend chains [chain_spec $fam ${fam}w {} "" whole] } }
     write_deck $dir $corner $chains
     write_flop_deck $dir $corner
     ng_open $dir
@@ -487,6 +503,9 @@ proc sweep {corner dir} {
     spit $dir/result.partial.tcl $out
     if {[catch {loss_runs $corner $out} x]} { puts "error: loss of a one: $x"; dict set out loss_error $x } else { dict set out loss $x }
     if {[catch {accuracy_check $corner $out} x]} { puts "error: time-step check: $x"; dict set out accuracy_error $x } else { dict set out accuracy $x }
+    if {[pipe_source] eq "block"} {
+        if {[catch {cut_check $corner $out} x]} { puts "error: cut check: $x"; dict set out cut_error $x } else { dict set out cut $x }
+    }
     ng_close
     dict set out runs $::NRUN
     dict set out retries $::NRETRY
@@ -507,17 +526,29 @@ proc launch_mode {} {
     return ideal
 }
 proc pipe_source {} { expr {[info exists ::env(PIPE_SOURCE)] ? $::env(PIPE_SOURCE) : "cells"} }
-proc chain_spec {fam tag subst {launch ""}} {
-    set src [pipe_source]
+# VARIANT (block source): a variant of the description, "whole" (the chain in the whole block beside the other
+# chain, for the measure of the cut); the ideal launch takes the description's variant "ideal" (the chain
+# without its flops).  DESC: another description file than PIPE_BLOCK_<FAM> (a damaged block's).
+proc chain_spec {fam tag subst {launch ""} {variant ""} {desc ""}} {
+    set src [expr {$desc ne "" ? "block" : [pipe_source]}]
     if {$launch eq ""} { set launch [launch_mode] }
     set spec [dict create fam $fam tag $tag source $src celldir [file join $::BUILD cells] subst $subst launch $launch]
     if {$src eq "block"} {
         # PIPE_BLOCK_<FAM>: a Tcl dict file {file NETLIST subckt NAME portmap {...} dynmap {...}} (chain.tcl)
-        set v PIPE_BLOCK_[string toupper $fam]
-        if {![info exists ::env($v)] || ![file exists $::env($v)]} { error "PIPE_SOURCE=block needs $v, the chain block's description" }
+        if {$desc eq ""} {
+            set v PIPE_BLOCK_[string toupper $fam]
+            if {![info exists ::env($v)] || ![file exists $::env($v)]} { error "PIPE_SOURCE=block needs $v, the chain block's description" }
+            set desc $::env($v)
+        }
+        if {![file exists $desc]} { error "no block description $desc" }
         # (comment lines starting with # are dropped)
-        set d [join [lmap l [split [slurp $::env($v)] \n] {expr {[string match "#*" [string trim $l]] ? [continue] : $l}}] \n]
-        if {[catch {dict size $d}]} { error "$::env($v) is not a Tcl dict" }
+        set d [join [lmap l [split [slurp $desc] \n] {expr {[string match "#*" [string trim $l]] ? [continue] : $l}}] \n]
+        if {[catch {dict size $d}]} { error "$desc is not a Tcl dict" }
+        if {$launch eq "ideal" && $variant eq ""} { set variant ideal }
+        if {$variant ne ""} {
+            if {![dict exists $d variants $variant]} { error "$desc has no variant '$variant'" }
+            set d [dict merge $d [dict get $d variants $variant]]
+        }
         set spec [dict merge $spec $d]
         if {[dict size $subst]} { error "a damaged cell cannot be substituted into a block netlist" }
     }
@@ -536,11 +567,10 @@ proc conditions {corner} {
 set BUILD [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $ROOT build]}]
 set MODELS [expr {[info exists ::env(MODELS)] ? $::env(MODELS) : [file join $BUILD models]}]
 source [file join $HERE report.tcl]
-source [file join $HERE blockedges.tcl]
 # (a driver may source this file for its procedures only)
 if {[info exists ::SWEEP_NOMAIN]} return
 set args [lassign $argv mode]
-set usage "usage: sweep.tcl sweep CORNER OUTDIR | report OUT.md DIR... | confirm CORNER OUTDIR REPORT | case ?-damaged? CASEFILE OUTDIR REPORT | blockedges CORNER FAM test|low OUTDIR REPORT"
+set usage "usage: sweep.tcl sweep CORNER OUTDIR | report OUT.md DIR... | confirm CORNER OUTDIR REPORT | case ?-damaged? CASEFILE OUTDIR REPORT"
 proc check_corner {c} {
     if {![dict exists $::CORNERS $c]} { die "unknown corner '$c' (know [dict keys $::CORNERS])" }
     if {![file exists $::MODELS/$c.spice]} { die "no models $::MODELS/$c.spice (make models)" }
@@ -558,11 +588,6 @@ switch -- $mode {
         check_corner [lindex $args 0]
         if {[catch {confirm {*}$args} msg]} { die $msg }
         exit $msg
-    }
-    blockedges {
-        if {[llength $args] != 5} { die $usage }
-        check_corner [lindex $args 0]
-        if {[catch {blockedges {*}$args} msg]} { die $msg }
     }
     case {
         # -damaged: a case whose stated expectation is false (a damaged input): exit 1 when the harness

@@ -108,16 +108,19 @@ if {$::CLKGEN} {
     lappend ::ALIKE [list [concat {*}[lmap t {A B ld} {gen_cells p1 $t}]] [concat {*}[lmap t {A B ld} {gen_cells p2 $t}]] x]
     dict set ::BLOCK dont_touch_nets {CLK1 CLK2 gen_*}
 }
-# nets labelled in the RC extraction (ports of its subckt): each stage's input and outputs; cell-internal
+# nets labelled in the RC extraction (ports of its subckt): each stage's input and outputs, the tie cell's HI
+# and LO (where describe.tcl's cut of the flops stops); cell-internal
 # nodes labelled there too (not ports): each stage's dynamic node, {name instance label}
 dict set ::BLOCK probes {}
 dict set ::BLOCK inner_probes {}
 # the generator's outputs, where the sweep harness's ideal clocks enter (at the buf_8 output pins)
 if {$::CLKGEN} { dict set ::BLOCK probes {CLK1 CLK2} }
 foreach fam [dict get $::BLOCK families] {
-    dict lappend ::BLOCK probes [chain_net $fam IN]
+    dict lappend ::BLOCK probes [chain_net $fam IN] [chain_net $fam HI] [chain_net $fam LO]
     for {set k 1} {$k <= $::NSTAGE} {incr k} {
         dict lappend ::BLOCK probes [chain_net $fam O$k]
         dict lappend ::BLOCK inner_probes [list ${fam}_dyn$k [chain_inst $fam $k] DYN]
     }
+    # the launch flop's Q_N (open): its inverter hangs on stage 1's input, where the cut of the flops stops
+    dict lappend ::BLOCK inner_probes [list ${fam}_qn0 [chain_inst $fam F0] Q_N]
 }

@@ -1,14 +1,17 @@
 # tclsh blocks/chains/describe.tcl RC_NETLIST DIR : the block descriptions pipeline/chain.tcl chain_block reads,
 # one per family, DIR/chains_<fam>.tcl: file, subckt, portmap (chain_cells' roles -> the RC netlist's ports),
-# tie (the other chain's inputs, held idle) and dynmap (each stage's DYN node inside the subckt, labelled by the
-# flow's inner probes).  Every port and node named must exist in the netlist.
-# With the clock generator (config.tcl CLKGEN 1) the descriptions read DIR/rc/<top>_rc_ideal.spice: the RC
-# netlist without the generator's transistors, so that the harness's ideal sources drive CLK1 and CLK2 at the
-# generator's output pins alone (proc cut_generator says how and what it checks; the generator's ports are
-# then tied low).  DIR/<top>_sch.spice (the LVS schematic) gives the generator's transistor count.
+# tie (ports held at 0 or 1: the other chain's), dynmap (each stage's DYN node inside the subckt, labelled by
+# the flow's inner probes) and variants (ideal: the chain without its flops; whole: the whole block).  Every
+# port and node named must exist in the netlist.
+# With the clock generator (config.tcl CLKGEN 1) the RC netlist first loses the generator's transistors
+# (DIR/rc/<top>_rc_ideal.spice), so that the harness's ideal sources drive CLK1 and CLK2 at the generator's
+# output pins alone (proc cut_generator says how and what it checks; the generator's ports are then tied low).
+# Each chain is then cut out of it alone (proc cut_chain): DIR/rc/<top>_rc_<fam>_chain.spice, and without its
+# flops <top>_rc_<fam>_noflops.spice.  DIR/<top>_sch.spice (the LVS schematic) gives the transistor counts.
 source [file join [file dirname [info script]] config.tcl]
 proc die {m} { puts "error: $m"; exit 1 }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 if {[llength $argv] != 2} { die "usage: describe.tcl RC_NETLIST DIR" }
 lassign $argv rc dir
 set rc [file normalize $rc]
@@ -34,67 +37,119 @@ proc sch_devices {sch prefix} {
     return $n
 }
 
-# The RC netlist BODY without the generator: its nets are those reached from its ports (config.tcl GEN ports)
-# through transistors' drains, gates and sources, never through CLK1, CLK2 or the supplies (a node is a net's
-# name or name.tN / name.nN of its resistor tree).  Out go the transistors on those nets, their resistors, and
-# the capacitors between them and ground; a capacitor from one of them to another net now goes to ground (a
-# quiet generator net held by its source).  Checks: as many transistors out as the schematic's generator
-# instances hold, and CLK1 and CLK2 left on transistor gates only (no driver).  Returns the new body.
-proc cut_generator {body sch} {
-    set stop {CLK1 CLK2 VPWR VGND}
-    set gports [lmap {p n} [dict get $::GEN ports] {expr {$n in $stop ? [continue] : $n}}]
-    set lines [split $body \n]
-    # transistors: index -> the nets of drain, gate, source
+# The RC netlist BODY (a list of lines) as a graph: transistor index -> the nets of its drain, gate and source
+# (a node is a net's name or name.tN / name.nN of its resistor tree), and net -> its transistors.
+proc net_graph {lines} {
     set tnets {}; set bynet {}
     foreach line $lines {
         if {![regexp {^X} $line]} continue
-        set ns [lmap n [lrange $line 1 3] {lindex [split $n .] 0}]
+        set ns [lmap n [lrange $line 1 3] {bnet $n}]
         set i [dict size $tnets]
         dict set tnets $i $ns
         foreach n $ns { dict lappend bynet $n $i }
     }
-    set gen [dict create]; set todo $gports
+    list $tnets $bynet
+}
+proc bnet {n} { lindex [split $n .] 0 }
+# the nets reached from SEEDS through transistors' drains, gates and sources, never through a net of STOP
+proc reach {graph seeds stop} {
+    lassign $graph tnets bynet
+    set got [dict create]; set todo $seeds
     while {[llength $todo]} {
         set todo [lassign $todo n]
-        if {[dict exists $gen $n] || $n in $stop} continue
-        dict set gen $n 1
+        if {[dict exists $got $n] || $n in $stop} continue
+        dict set got $n 1
         if {![dict exists $bynet $n]} continue
         foreach i [dict get $bynet $n] { lappend todo {*}[dict get $tnets $i] }
     }
-    set ::GENNETS $gen
-    set out {}; set cut 0; set i 0
-    foreach line $lines {
+    return $got
+}
+# BODY without the transistors on the nets GONE (a dict), their resistors, and the capacitors between them and
+# ground; a capacitor from one of them to a kept net now goes to ground (a quiet net, held by its source or
+# idle).  With DECAPS also the transistors whose drain, gate and source are all supplies (decap_4: inert
+# between the ideal supplies).  Returns {body cut}, cut the number of transistors taken out.
+proc cut_nets {body gone {decaps 0}} {
+    set out {}; set cut 0
+    foreach line [split $body \n] {
         switch -regexp -- $line {
             {^X} {
-                set gn 0
-                foreach n [dict get $tnets $i] { if {[dict exists $gen $n]} { set gn 1 } }
-                incr i
-                if {$gn} { incr cut; continue }
+                set ns [lmap n [lrange $line 1 3] {bnet $n}]
+                set g [expr {$decaps && [llength [lsearch -all -inline -not -regexp $ns {^(VPWR|VGND)$}]] == 0}]
+                foreach n $ns { if {[dict exists $gone $n]} { set g 1 } }
+                if {$g} { incr cut; continue }
             }
-            {^R} { if {[gnet [lindex $line 1]] || [gnet [lindex $line 2]]} continue }
+            {^R} { if {[dict exists $gone [bnet [lindex $line 1]]] || [dict exists $gone [bnet [lindex $line 2]]]} continue }
             {^C} {
                 lassign $line name a b v
-                set ga [gnet $a]; set gb [gnet $b]
-                if {($ga || $a eq "0" || $a eq "VGND") && ($gb || $b eq "0" || $b eq "VGND")} continue
+                set ga [dict exists $gone [bnet $a]]; set gb [dict exists $gone [bnet $b]]
+                if {($ga || $a in {0 VGND}) && ($gb || $b in {0 VGND})} continue
                 if {$ga} { set line "$name VGND $b $v" } elseif {$gb} { set line "$name $a VGND $v" }
             }
         }
         lappend out $line
     }
-    foreach line $out {
+    list [join $out \n] $cut
+}
+proc transistors {body} { llength [lsearch -all -regexp [split $body \n] {^X}] }
+
+# The RC netlist BODY without the generator: its nets are those reached from its ports (config.tcl GEN ports),
+# never through CLK1, CLK2 or the supplies.  Checks: as many transistors out as the schematic's generator
+# instances hold, and CLK1 and CLK2 left on transistor gates only (no driver).  Returns the new body.
+proc cut_generator {body sch} {
+    set gports [lmap {p n} [dict get $::GEN ports] {expr {$n in {CLK1 CLK2} ? [continue] : $n}}]
+    set gone [reach [net_graph [split $body \n]] $gports {CLK1 CLK2 VPWR VGND}]
+    lassign [cut_nets $body $gone] out cut
+    foreach line [split $out \n] {
         if {[regexp {^X} $line]} {
             foreach k {1 3} {
-                set n [lindex [split [lindex $line $k] .] 0]
+                set n [bnet [lindex $line $k]]
                 if {$n in {CLK1 CLK2}} { die "after the generator cut $n is still driven: [lrange $line 0 5]" }
             }
         }
     }
     set want [sch_devices $sch [dict get $::GEN prefix]]
     if {$cut != $want} { die "the generator cut took $cut transistors out of the RC netlist, its instances hold $want" }
-    puts "generator cut: $cut transistors out ([dict size $gen] nets); CLK1 and CLK2 left on gates only"
-    join $out \n
+    puts "generator cut: $cut transistors out ([dict size $gone] nets); CLK1 and CLK2 left on gates only"
+    return $out
 }
-proc gnet {n} { dict exists $::GENNETS [lindex [split $n .] 0] }
+
+# One chain of the block alone, for the sweep harness: BODY without the other chains' transistors (reached
+# from their roles' nets, never through CLK1, CLK2 or the supplies) and without the decaps (inert between the
+# ideal supplies); with NOFLOPS also without the chain's launch and capture flops (reached from their clock,
+# data and set/reset nets and the launch flop's Q_N, never through stage 1's input, stage 10's output or the
+# tie cell's HI on the capture flop's SET_B and RESET_B), for the ideal launch and capture of the
+# frequency-limit scan.  A point then solves one chain: 12-17 s at tt, 0.8 GHz, against 56-57 s in the whole
+# block (measured).  What the cut changes (the other chain's gates off the clock wires) make sweep measures
+# (reports/robustness.md, netlist).  Checks: the transistors left are exactly those of the schematic's
+# instances of this chain (its flops excepted with NOFLOPS).
+proc cut_chain {body sch fam noflops} {
+    set graph [net_graph [split $body \n]]
+    set seeds {}
+    foreach other [dict get $::BLOCK families] {
+        if {$other eq $fam} continue
+        foreach r [chain_roles] { lappend seeds [chain_net $other $r] }
+        for {set k 1} {$k <= $::NSTAGE} {incr k} { lappend seeds ${other}_dyn$k }
+    }
+    set stop {CLK1 CLK2 VPWR VGND}
+    set gone [reach $graph $seeds $stop]
+    if {$noflops} {
+        set fseeds [concat [lmap r {CLK1B CLKC D Q SB0 RB0} {chain_net $fam $r}] ${fam}_qn0]
+        if {![dict exists [lindex $graph 1] ${fam}_qn0]} { die "no node ${fam}_qn0 (the probe of the launch flop's Q_N)" }
+        set gone [dict merge $gone [reach $graph $fseeds [concat $stop [lmap r {IN O10 HI} {chain_net $fam $r}]]]]
+    }
+    lassign [cut_nets $body $gone 1] out cut
+    set want [sch_devices $sch [chain_inst $fam ""]]
+    if {$noflops} { incr want -[sch_devices $sch [chain_inst $fam F]] }
+    set left [transistors $out]
+    if {$left != $want} { die "the $fam chain cut (noflops $noflops) left $left transistors, its instances hold $want" }
+    return $out
+}
+# the roles with a block port: the clocks, stage 1's input (the launch flop's Q), the flops' pins, the outputs
+proc chain_roles {} {
+    set roles {CLK1 CLK2 IN CLK1B CLKC D Q SB0 RB0}
+    for {set k 1} {$k <= $::NSTAGE} {incr k} { lappend roles O$k }
+    return $roles
+}
 
 # one description file: about, file, subckt, portmap, tie, then EXTRA (key value ...)
 proc write_desc {f about file pm tie {extra {}}} {
@@ -105,11 +160,11 @@ proc write_desc {f about file pm tie {extra {}}} {
     puts "wrote $f"
 }
 
+set sch [file join $dir ${top}_sch.spice]
+if {![file readable $sch]} { die "no schematic $sch (the transistor counts of the cuts)" }
 set file $rc
 set gtie {}
 if {$::CLKGEN} {
-    set sch [file join $dir ${top}_sch.spice]
-    if {![file readable $sch]} { die "no schematic $sch for the generator's transistor count" }
     set body [cut_generator $body $sch]
     set file [file join [file dirname $rc] ${sub}_ideal.spice]
     set fh [open $file w]
@@ -119,14 +174,13 @@ if {$::CLKGEN} {
     puts "wrote $file"
     foreach {- n} [dict get $::GEN ports] { if {$n ni {CLK1 CLK2}} { dict set gtie $n 0 } }
 }
-# roles with a block port: the clocks, stage 1's input (the launch flop's Q), the stage outputs, the flops' pins
-set roles {CLK1 CLK2 IN CLK1B CLKC D Q SB0 RB0}
-for {set k 1} {$k <= $::NSTAGE} {incr k} { lappend roles O$k }
 # an idle chain: clocks and data low, set/reset released
 set IDLE {CLK1B 0 CLKC 0 D 0 SB0 1 RB0 1}
+# each chain three ways: alone with its flops (the harness's netlist), alone without them (ideal launch and
+# capture: the frequency-limit scan), and the whole block beside the other chain (make sweep measures the cut)
 foreach fam [dict get $::BLOCK families] {
     set pm [dict create VPWR VPWR VGND VGND]
-    foreach r $roles { dict set pm $r [chain_net $fam $r] }
+    foreach r [chain_roles] { dict set pm $r [chain_net $fam $r] }
     dict for {r p} $pm { if {$p ni $ports} { die "$rc: subckt $sub has no port $p (role $r of $fam)" } }
     set tie $gtie
     foreach other [dict get $::BLOCK families] {
@@ -139,8 +193,23 @@ foreach fam [dict get $::BLOCK families] {
         if {![regexp "\[ \n\]$n\[ \n.\]" $body]} { die "$rc: no node $n (the DYN probe of stage $k)" }
         dict set dyn O$k $n
     }
-    write_desc [file join $dir chains_$fam.tcl] \
-        "the $fam chain of the routed chains block, for pipeline/chain.tcl chain_block" $file $pm $tie [list dynmap $dyn]
+    # alone: the ports left on no transistor (the other chain's, and without the flops their pins) are held at 0
+    # (quiet wires); without its flops the chain keeps only the roles of its stages
+    set ipm [dict filter $pm script {r p} {expr {$r ni {CLK1B CLKC D Q SB0 RB0}}}]
+    set alone {}
+    foreach {v noflops vpm} [list chain 0 $pm noflops 1 $ipm] {
+        set f [file join [file dirname $rc] ${sub}_${fam}_$v.spice]
+        set cb [cut_chain $body $sch $fam $noflops]
+        spit $f "* $file: the $fam chain alone[expr {$noflops ? ", without its flops" : ""}] (blocks/chains/describe.tcl)\n.subckt $sub $ports\n$cb\n.ends\n"
+        puts "wrote $f ([transistors $cb] transistors)"
+        set vtie $tie
+        set bynet [lindex [net_graph [split $cb \n]] 1]
+        foreach p $ports { if {$p ni [dict values $vpm] && ![dict exists $vtie $p] && ![dict exists $bynet $p]} { dict set vtie $p 0 } }
+        dict set alone $v [dict create file $f portmap $vpm tie $vtie]
+    }
+    set variants [dict create ideal [dict get $alone noflops] whole [dict create file $file tie $tie]]
+    write_desc [file join $dir chains_$fam.tcl] "the $fam chain of the routed chains block, for pipeline/chain.tcl chain_block" \
+        [dict get $alone chain file] $pm [dict get $alone chain tie] [list dynmap $dyn variants $variants]
 }
 
 # the generator in the block, for pipeline/gen.tcl block (its taps on the block's RC extraction, the chains as

@@ -145,9 +145,6 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
 - `make sweep` writes `reports/robustness.md`: the Domino and ILP chains' duty-cycle and skew windows at tt
   and ss at two frequencies beside the paper's figures, failure classes, each chain's frequency limit, the
   stage-by-stage loss of a one, and the run time (one ngspice session per corner, the corners in parallel; 85 min on this machine, 129 min at a higher load).
-- `make sweep-blockcheck` writes `reports/blockcheck.md`: both sides of every edge in `reports/robustness.md`
-  simulated again on the routed chains block's own RC extraction (wiring, the block's dfbbp_1 flops), beside
-  the report's verdict: how far the cells-joined netlists of `make sweep` stand for the block.
   `make block` builds and checks the block alone (the same checks as in `make test`): OpenROAD place and
   route, merge, both DRC engines, LVS, iverilog, OpenSTA at tt and ss, and ngspice on the Magic RC
   extraction of the whole routed block (KLU solver, supplies ideal) with the ring periods checked against
@@ -164,18 +161,20 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
 `make chains` builds and checks `blocks/chains` (also part of `make test`): the ten-stage Domino and ILP chains
 of `pipeline/chain.tcl` (`chain_cells`, the one statement of their topology), each launched and captured by a
 dfbbp_1, hand-placed one chain per row and routed on our platform; both DRC engines, LVS to transistors,
-iverilog on the routed netlist, and the RC extraction the sweep harness reads:
-`build/chains/block/chains_dom.tcl` and `chains_ilp.tcl` are the block descriptions for
-`PIPE_SOURCE=block PIPE_LAUNCH=dfbbp PIPE_BLOCK_DOM=... PIPE_BLOCK_ILP=...` (the block's own flops launch, so
-the ideal launch cannot drive it). A tt ngspice run through those descriptions carries a 1 through all ten
-stages of each chain.
+iverilog on the routed netlist, and the RC extraction the sweep harness simulates (`make sweep` and the
+pipeline checks of `make test`): `build/chains/block/chains_dom.tcl` and `chains_ilp.tcl` are the block
+descriptions (`PIPE_BLOCK_DOM`, `PIPE_BLOCK_ILP`; pipeline/pipeline.mk sets them). Each chain is simulated
+alone, cut out of the block's RC netlist with its wiring and its own launch and capture dfbbp_1 (and, for the
+frequency-limit scan, once more without the flops); `describe` checks each cut against the schematic's
+transistor count, and `make sweep` measures what the cut changes against the whole block. A tt ngspice run
+through those descriptions carries a 1 through all ten stages of each chain.
 
 The two-phase clock generator (`pipeline/gen.v`, `blocks/chains/config.tcl` CLKGEN 1) sits in the same block:
 its cells flat (`gen_<path>`), hand-placed and dont_touch, the two phases mirrored about the chain rows and every
 cell at its twin's x (the flow checks it, `ALIKE`), each phase's duty line under its reference line. Block
 pins: CK, D0-D2 (duty code), S0-S2 (skew code), each chain's launch and capture flop clocks, D, SET_B, RESET_B
-and Q. CLK1 and CLK2 are inner nets, named by probes at the generator's output pins. `describe` writes the
-chains' descriptions on `rc/chains_rc_ideal.spice`, the RC netlist without the generator's transistors
+and Q. CLK1 and CLK2 are inner nets, named by probes at the generator's output pins. `describe` cuts the
+chains out of `rc/chains_rc_ideal.spice`, the RC netlist without the generator's transistors
 (checked: as many as its schematic instances hold, CLK1 and CLK2 left on gates only), so the sweep harness
 drives CLK1 and CLK2 from ideal sources at any duty and skew; `chains_gen.tcl` describes the whole netlist for
 `make chains-gen-taps` (the generator's taps with the chains as its load). iverilog checks the generator's

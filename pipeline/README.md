@@ -17,7 +17,7 @@ and the matrix holds one chain (half the time of both in one circuit).
 
     make sweep                      # both corners in parallel, writes reports/robustness.md (its run time is in it)
     make sweep PIPE_LAUNCH=ideal    # the fallback: an ideal source into stage 1 and an ideal sampler of stage 10
-    PIPE_SOURCE=block PIPE_BLOCK_DOM=f.tcl PIPE_BLOCK_ILP=g.tcl make sweep   # chains from the routed block
+    make sweep PIPE_SOURCE=cells    # the cells' own RC netlists joined without wiring, instead of the block
 
 ## Launch and capture by dfbbp_1
 
@@ -47,23 +47,27 @@ the chain, measured at the start of each sweep (`calibrate`, reported in the tab
 The flop's own highest frequency (alone, `flop_fmax`: 0.85 GHz at ss) sets the test frequency: the chains
 themselves go faster (the frequency-limit scan runs them with the ideal launch/capture for that reason).
 
-## Block source
+## Block source (the default)
 
-A block description (`PIPE_BLOCK_<FAM>`, written by blocks/chains) is a Tcl dict: `file` (the extracted
-netlist), `subckt`, `portmap` (our roles CLK1 CLK2 IN O1..O10 VPWR VGND VPB VNB, and with the block's own flops
-CLK1B D Q CLKC SB0 RB0 -> its port names), optional `tie` (other inputs held at 0 or 1) and `dynmap` (O1..O10 ->
-the hierarchical name of each stage's dynamic node inside it).  The harness drives CLK1B and CLKC with the
-clocks above.  Checked with blocks/chains' description of the Domino chain (one point at 0.8 GHz, 62 %: PASS,
-66 s a point: the block holds both chains, and both are clocked).  With a block the frequency-limit scan runs
-with the block's flops (there is no ideal launch into it), and the cut-gate case, which substitutes a cell's
-netlist, needs the block's own damaged extraction instead.
+The chains are simulated as laid out: the Magic RC extraction of the routed `blocks/chains` block (`make
+chains`), with its wiring and its own dfbbp_1 launching and capturing.  A block description (`PIPE_BLOCK_<FAM>`,
+written by blocks/chains/describe.tcl) is a Tcl dict: `file` (the extracted netlist), `subckt`, `portmap` (our
+roles CLK1 CLK2 IN O1..O10 VPWR VGND VPB VNB, and with the block's own flops CLK1B D Q CLKC SB0 RB0 -> its port
+names), `tie` (other ports held at 0 or 1), `dynmap` (O1..O10 -> each stage's dynamic node inside it) and
+`variants`: `ideal`, the chain without its flops (the frequency-limit scan drives stage 1 and reads stage 10
+directly), and `whole`, the chain in the whole block.  `file` holds the chain alone: describe.tcl cuts the
+other chain, the clock generator and the decaps out of the block's netlist (one chain solves 3-4x faster than
+the whole block); `make sweep` measures the cut (`cut_check`: each family's best-duty point and both sides of
+its edges again in the whole block) and the report states it.  The harness drives CLK1 and CLK2 at the
+generator's output pins, CLK1B and CLKC at the flops' clock pins.  The planted-fault case takes the ILP chain
+of the block merged with the cut ilp_inv_1 (blocks/chains/chains.mk case_ilp_clk_cut_build).
 
 ## Tests (`make test`)
 
 `pipeline/edges_<corner>` re-simulates the passing and the failing point of every edge the committed report
 states (each must come out as reported), with the flop clocks the report states; `pipeline/case_sliding`
 (tests/cases/pipeline_sliding.tcl) runs Domino 2 % above its reported maximum duty, which must be classified
-sliding (and at the maximum, which must pass); `pipeline/case_ilp_clk_cut` builds the ILP chain with the cut
+sliding (and at the maximum, which must pass); `pipeline/case_ilp_clk_cut` takes the ILP chain of the block merged with the cut
 NAND-to-CLK ilp_inv_1 and must see it fail where the sound chain passes.  Damaged claims that must be rejected
 (`case -damaged`): `case_edge_swapped` (Domino's maximum duty stated one step too high) and
 `case_sliding_inside` (sliding claimed at a passing point).
