@@ -9,8 +9,8 @@ LIB_CORNERS   := tt ss
 LIBNAME_tt    := tt_025C_1v80
 LIBNAME_ss    := ss_100C_1v60
 LIBERTY       := $(foreach k,$(LIB_CORNERS),$(B)/views/$(LIB)__$(LIBNAME_$(k)).lib)
-CHAR_SRC      := char/liberty.tcl char/lib_common.tcl char/lib_cells.tcl char/lib_seq.tcl tcl/circuit.tcl char/edge.tcl
-LIBCHECK_SRC  := char/lib_check.tcl char/lib_seq_check.tcl char/lib_parse.tcl char/lib_common.tcl char/lib_cells.tcl \
+CHAR_SRC      := char/liberty.tcl char/bench.tcl char/lib_common.tcl char/lib_cells.tcl char/lib_seq.tcl tcl/circuit.tcl char/edge.tcl
+LIBCHECK_SRC  := char/lib_check.tcl char/lib_seq_check.tcl char/lib_parse.tcl char/bench.tcl char/lib_common.tcl char/lib_cells.tcl \
                  tcl/circuit.tcl
 # position of a cell in CELLS (for "cell n of N" progress lines)
 pos_of = $(strip $(foreach i,$(shell seq $(words $(CELLS))),$(if $(filter $(1),$(word $(i),$(CELLS))),$(i))))
@@ -42,7 +42,7 @@ liberty:
 liberty-jobs: $(CHAR_FIRST) $(LIBERTY)
 
 # the input edge of every bench at one corner: a node of an inv_1 chain (char/edge.tcl)
-$(B)/char/%/edge.tcl: $(MODELS)/%.spice $(B)/cells/inv_1/rc.done char/edge.tcl char/lib_common.tcl char/lib_cells.tcl tcl/circuit.tcl
+$(B)/char/%/edge.tcl: $(MODELS)/%.spice $(B)/cells/inv_1/rc.done char/edge.tcl char/bench.tcl char/lib_common.tcl char/lib_cells.tcl tcl/circuit.tcl
 	@mkdir -p $(@D)
 	@tclsh char/edge.tcl $* $@ > $(@D)/edge.log 2>&1 || { cat $(@D)/edge.log; exit 1; }
 	@grep '^edge $*:' $(@D)/edge.log | tail -1

@@ -20,11 +20,8 @@
 #                      repetition: cycle 2 (DYN discharges every cycle) and cycle 4 (DYN holds); the input
 #                      drivers' energy is not included
 source [file join [file dirname [file normalize [info script]]] lib_common.tcl]
-source [file join $::ROOT tcl circuit.tcl]
 source [file join $::HERE lib_cells.tcl]
-source [file join $::HERE pwl.tcl]
 set P [dict create PERIOD 4e-9 SLEW 0.1e-9 LATE 0.3e-9 LOAD 5e-15 STEP 5e-12]
-proc p {k} { dict get $::P $k }
 # cycles: {mode vector}
 set CYCLES {{early off} {early on} {early on} {early off} {early off} {late on} {early off}}
 
@@ -68,7 +65,8 @@ proc keeper {i} {
 proc t_rise {k} { expr {($k + 0.5) * [p PERIOD]} }
 proc t_fall {k} { expr {($k + 1.0) * [p PERIOD]} }
 
-proc pwl {ev vdd} { pwl_levels $ev $vdd [p SLEW] }
+# a pin from 0 through its events; times to 4 digits
+proc pwl {ev vdd} { pwl_src [level_pts 0 $ev [p SLEW]] $vdd %.4g }
 
 proc bench {i vdd k} {
     set cell [dict get $i cell]
@@ -117,10 +115,8 @@ proc bench {i vdd k} {
 
 proc run {corner dir args} {
     lassign [corner $corner] vdd temp
-    if {![file exists [file join $::MODELS $corner.spice]]} { die "no models [file join $::MODELS $corner.spice]" }
     file mkdir $dir
-    set net "* dynamic gates' figures at $corner ($vdd V, $temp C): char/dyn_report.tcl\n"
-    append net ".include [file join $::MODELS $corner.spice]\n.options klu\n.temp $temp\n"
+    set net [deck_head "dynamic gates' figures at $corner ($vdd V, $temp C): char/dyn_report.tcl" $corner {.options klu}]
     set meas ""; set infos {}; set k 0
     foreach c $args {
         if {[catch {cell_info $c} i]} { die $i }
@@ -132,13 +128,9 @@ proc run {corner dir args} {
     }
     set tstop [expr {[llength $::CYCLES] * [p PERIOD]}]
     spit $dir/figures.cir "$net.control\nset num_threads=1\ntran [p STEP] $tstop\n$meas\nquit\n.endc\n.end\n"
-    spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     puts "dyn figures $corner: [llength $args] gates, one ngspice session"
-    set rc [catch {exec sh -c "cd '$dir' && ngspice -b figures.cir" > $dir/ngspice.log 2>@1} msg]
-    set res [dict create]
-    foreach line [split [slurp $dir/ngspice.log] \n] {
-        if {[regexp {^\s*(g\d+_\w+)\s*=\s*(\S+)} $line -> id v] && [string is double -strict $v]} { dict set res $id $v }
-    }
+    lassign [ngspice_batch $dir figures.cir $dir/ngspice.log] rc msg
+    set res [meas_values $dir/ngspice.log {g\d+_\w+}]
     set out [dict create]
     set k 0
     foreach i $infos {

@@ -5,7 +5,7 @@
 #   build/dynfig/<corner>/figures.tcl   one ngspice session per corner (char/dyn_report.tcl run)
 # The swing comes from the make-test bench's results (build/dyn/<corner>/), the taps from pipeline/gen_taps.md.
 .PHONY: report-dynamic
-DYNREP_DEPS := char/dyn_report.tcl char/pwl.tcl char/lib_common.tcl char/lib_cells.tcl tcl/circuit.tcl \
+DYNREP_DEPS := char/dyn_report.tcl char/bench.tcl char/lib_common.tcl char/lib_cells.tcl tcl/circuit.tcl \
                $(foreach c,$(DYN_CELLS),$(B)/cells/$(c)/rc.done)
 
 $(B)/dynfig/%/figures.tcl: $(MODELS)/%.spice $(DYNREP_DEPS)

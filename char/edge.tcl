@@ -10,7 +10,6 @@
 # Writes OUTFILE: a Tcl dict {corner C rise {u v ...} fall {u v ...}}; v runs 0 -> 1 for both edges (a falling
 # edge is 1 - v of the swing).  Progress and the measured slews go to stdout.
 source [file join [file dirname [file normalize [info script]]] lib_common.tcl]
-source [file join $::ROOT tcl circuit.tcl]
 source [file join $::HERE lib_cells.tcl]
 # chain length and the node sampled: the ramp's own shape is gone after three stages (stages 3 to 7 of such a
 # chain agree to 0.1 ps)
@@ -58,13 +57,12 @@ proc normalize {ts vs} {
 lassign $argv corner out
 if {$out eq ""} { die "usage: edge.tcl CORNER OUTFILE" }
 lassign [corner $corner] vdd temp
-if {![file exists [file join $::MODELS $corner.spice]]} { die "no models [file join $::MODELS $corner.spice] (make models)" }
+models_of $corner
 if {[catch {cell_info inv_1} i]} { die $i }
 lassign [rc_netlist $i] ports body
 set dir [file rootname $out].work
 file delete -force $dir; file mkdir $dir
-set n "* the input edge of the Liberty benches at $corner: char/edge.tcl\n"
-append n ".include [file join $::MODELS $corner.spice]\n.temp $temp\n$::SPICEOPT\n"
+set n [deck_head "the input edge of the Liberty benches at $corner: char/edge.tcl" $corner $::SPICEOPT]
 append n ".subckt [dict get $i name] $ports\n$body.ends\nVdd vdd 0 DC $vdd\n"
 append n "Vin n0 0 PWL(0 0 0.1n 0 0.2n $vdd 1.5n $vdd 1.6n 0)\n"
 for {set k 1} {$k <= $STAGES} {incr k} {
@@ -77,9 +75,9 @@ for {set k 1} {$k <= $STAGES} {incr k} {
 append n "Cend n$STAGES 0 [expr {$::LOAD_MIN}]p\n"
 append n ".control\nset num_threads=1\noption $::TABLE_OPT\ntran 0.1p 3n 0 0.1p\nwrdata node.dat v(n$NODE)\nquit\n.endc\n.end\n"
 spit $dir/edge.cir $n
-spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 puts "edge $corner: chain of [dict get $i cell] x $STAGES, node $NODE"
-if {[catch {exec sh -c "cd '$dir' && ngspice -b edge.cir" > $dir/edge.log 2>@1} msg] && ![file exists $dir/node.dat]} {
+lassign [ngspice_batch $dir edge.cir $dir/edge.log] rc msg
+if {$rc && ![file exists $dir/node.dat]} {
     die "ngspice failed on $dir/edge.cir: [lindex [split $msg \n] 0]"
 }
 # the node rises with the input (an even stage) at about 0.2 ns and falls at about 1.6 ns

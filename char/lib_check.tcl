@@ -12,7 +12,6 @@
 # Cells with no timing arcs are checked to have none in the circuit either (no inputs or no outputs).
 # Flop arcs (rising_edge, clear, preset): the clock or asynchronous pin switches after the state is set up.
 source [file join [file dirname [file normalize [info script]]] lib_common.tcl]
-source [file join $::ROOT tcl circuit.tcl]
 source [file join $::HERE lib_cells.tcl]
 source [file join $::HERE lib_parse.tcl]
 set TOL 0.10
@@ -114,7 +113,7 @@ proc plan_seq {i g p outup} {
 proc run {corner libfile dir args} {
     lassign [corner $corner] vdd temp
     if {![file exists $libfile]} { die "no Liberty file $libfile" }
-    if {![file exists [file join $::MODELS $corner.spice]]} { die "no models [file join $::MODELS $corner.spice]" }
+    models_of $corner
     if {[catch {edge_load $corner} msg]} { die $msg }
     if {[catch {lib_read $libfile} lib]} { die "$libfile: $lib" }
     file mkdir $dir
@@ -150,8 +149,7 @@ proc run {corner libfile dir args} {
 proc check_arc {corner dir i p vdd temp n} {
     set c [dict get $i cell]
     set l [string tolower $c]
-    set net "* re-simulation check of $c at $corner: char/lib_check.tcl\n"
-    append net ".include [file join $::MODELS $corner.spice]\n.temp $temp\n"
+    set net [deck_head "re-simulation check of $c at $corner: char/lib_check.tcl" $corner]
     append net "Vsup vsup 0 DC $vdd\n"
     append net [cell_bench $i $p $vdd]
     set ctl ""
@@ -172,14 +170,10 @@ proc check_arc {corner dir i p vdd temp n} {
     if {$n > 1} { append wd _$n }
     file mkdir $wd
     spit $wd/$c.cir "$net.control\nset num_threads=1\n$ctl\nquit\n.endc\n.end\n"
-    spit $wd/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     set t0 [clock milliseconds]
-    set rc [catch {exec sh -c "cd '$wd' && ngspice -b $c.cir" > $wd/$c.log 2>@1} msg]
+    lassign [ngspice_batch $wd $c.cir $wd/$c.log] rc msg
     puts [format "ngspice %s %s: 5 points in %.1f s" $c $corner [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    set res [dict create]
-    foreach line [split [slurp $wd/$c.log] \n] {
-        if {[regexp {^\s*(m\d+)\s*=\s*(\S+)} $line -> id v] && [string is double -strict $v]} { dict set res $id $v }
-    }
+    set res [meas_values $wd/$c.log]
     set bad {}; set lines {}
     set w [expr {[dict get $p when] ne "" ? " when [dict get $p when]" : ""}]
     lappend lines "arc: [dict get $p rel] -> [dict get $p out] [dict get $p table]$w ([dict get $p type], timing group [dict get $p tindex] of pin [dict get $p out])"
@@ -263,17 +257,6 @@ proc meas_line {c p id vdd} {
     set oedge [expr {[dict get $p table] eq "cell_rise" ? "rise" : "fall"}]
     format "meas tran %s trig v(%s) val=%g %s=1 td=%.6g targ v(%s) val=%g %s=1 td=%.6g" \
         $id $rel $half $redge [expr {[dict get $p t0] - 0.05e-9}] $out $half $oedge [expr {[dict get $p t0] - 0.05e-9}]
-}
-
-proc verdict {args} {
-    set damaged [expr {[lindex $args 0] eq "-damaged"}]
-    lassign [lrange $args $damaged end] dir c
-    if {$c eq ""} { die "usage: lib_check.tcl verdict ?-damaged? OUTDIR CELL" }
-    set f $dir/$c.txt
-    if {![file exists $f]} { puts "error: no result for $c in $dir"; exit [expr {!$damaged}] }
-    set t [slurp $f]
-    puts -nonewline $t
-    exit [expr {$damaged ? [string match "FAIL *" $t] : ![string match "PASS *" $t]}]
 }
 
 set args [lassign $argv mode]

@@ -1,12 +1,7 @@
 # Shared by the Liberty characterizer (char/liberty.tcl) and its checks (char/lib_check.tcl, char/lib_func.tcl):
-# corners, table indices, Liberty function expressions, what a cell is (circuit, RC netlist, LEF, libcell).
-set ::LIB sky130_lp_sc_12t
-# corner -> vdd (V), temperature (C), Liberty name
-set ::CORNERS {tt {1.80 25 tt_025C_1v80} ss {1.60 100 ss_100C_1v60}}
-set ::HERE [file dirname [file normalize [info script]]]
-set ::ROOT [file dirname $::HERE]
-set ::BUILD [expr {[info exists ::env(BUILD)] ? [file normalize $::env(BUILD)] : [file join $::ROOT build]}]
-set ::MODELS [expr {[info exists ::env(MODELS)] ? [file normalize $::env(MODELS)] : [file join $::BUILD models]}]
+# table indices, the input edge, Liberty function expressions, what a cell is (circuit, RC netlist, LEF,
+# libcell).  The library, corners and folders: char/bench.tcl.
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 # Table indices, like the kit's (sky130_fd_sc_hd): 7 input slews from 0.01 to 1.5 ns, geometric (the kit's
 # own values); 7 loads from 0.5 fF to the cell's max_capacitance, geometric.  max_capacitance is MAXCAP_1X
@@ -35,9 +30,6 @@ set ::TMAX 20e-12
 set ::TABLE_OPT {trtol=1 reltol=1e-3 chgtol=1e-17}
 set ::SPICEOPT {.options klu}
 
-proc die {msg} { puts stderr "error: $msg"; exit 1 }
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 # fixed number formatting for everything written to Liberty (byte-for-byte reproducible)
 proc fmt {x} { format %.7f $x }
 proc geom {lo hi n} {
@@ -47,10 +39,6 @@ proc geom {lo hi n} {
 }
 proc slews {} { geom $::SLEW_MIN $::SLEW_MAX $::NSLEW }
 proc loads {maxcap} { geom $::LOAD_MIN $maxcap $::NSLEW }
-proc corner {c} {
-    if {![dict exists $::CORNERS $c]} { die "unknown corner '$c' (know: [dict keys $::CORNERS])" }
-    dict get $::CORNERS $c
-}
 
 # ------------------------------------------------------------------ the input edge
 # Every bench drives the cell's inputs with the edge char/edge.tcl measured at the corner (a node of an inv_1
@@ -287,29 +275,6 @@ proc assignments {vars} {
 proc when_of {env} { join [lmap {k v} $env {expr {$v ? $k : "!$k"}}] & }
 
 # ------------------------------------------------------------------ what a cell is
-proc func_of {cell} {
-    if {![regexp {^(.+)_([0-9]+)$} $cell -> f]} { error "bad cell name '$cell' (FUNCTION_DRIVE)" }
-    return $f
-}
-# the ports and body of subckt NAME in a netlist
-proc read_subckt {file name} {
-    set ports {}; set body {}; set in 0
-    foreach line [split [slurp $file] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> n rest]} {
-            if {$n eq $name} { set in 1; set ports $rest }
-            continue
-        }
-        if {$in && [regexp -nocase {^\.ends} $line]} { return [list $ports $body] }
-        if {$in} { append body $line \n }
-    }
-    error "$file has no subckt $name"
-}
-proc lef_size {cell} {
-    set lef [file join $::BUILD cells $cell ${::LIB}__$cell.lef]
-    if {![file exists $lef]} { error "no LEF $lef (cell not built)" }
-    if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [slurp $lef] -> w h]} { error "no SIZE in $lef" }
-    list $w $h
-}
 # drive of an output: parallel fingers of the weaker of the n and p devices whose drain or source is OUT
 proc cell_drive {devices out} {
     set n 0; set p 0
@@ -325,14 +290,9 @@ proc cell_drive {devices out} {
 proc cell_info {cell {netlist ""}} {
     set f [func_of $cell]
     if {![dict exists $::LIBCELLS $f]} { error "cell '$cell': no Liberty description of '$f' in char/lib_cells.tcl" }
-    set src [file join $::ROOT cells $f circuit.tcl]
-    if {![file exists $src]} { error "unknown cell '$cell' (no cells/$f/circuit.tcl)" }
+    set c [circuit_of $cell]
     set name ${::LIB}__$cell
-    if {![dict exists $::CIRCUITS $name]} { namespace eval :: [list source $src] }
-    if {![dict exists $::CIRCUITS $name]} { error "cells/$f/circuit.tcl has no circuit $name" }
-    set c [dict get $::CIRCUITS $name]
-    set i [dict merge [dict get $::LIBCELLS $f] [dict create name $name cell $cell func $f \
-        model [file join $::ROOT cells $f model.v]]]
+    set i [dict merge [dict get $::LIBCELLS $f] [dict create name $name cell $cell func $f model [model_of $cell]]]
     foreach k {inputs outputs supplies devices} { dict set i $k [dict get $c $k] }
     lassign [lef_size $cell] w h
     dict set i area [format %.4f [expr {$w * $h}]]

@@ -8,7 +8,6 @@
 #   tap, fill, decap (no signal pins): no pins in the Liberty either
 # Prints one line per cell (PASS/FAIL) and exits 1 if any cell fails.
 source [file join [file dirname [file normalize [info script]]] lib_common.tcl]
-source [file join $::ROOT tcl circuit.tcl]
 source [file join $::HERE lib_cells.tcl]
 source [file join $::HERE lib_parse.tcl]
 
@@ -143,10 +142,8 @@ foreach c $cells {
     if {[dict get $i model] ni $models} { lappend models [dict get $i model] }
 }
 append tb "initial begin #[expr {($k + 1) * 1000000}]; \$display(\"ERRORS %0d\", errors); \$finish; end\nendmodule\n"
-spit $dir/tb.v $tb
 if {[llength $tested]} {
-    if {[catch {exec iverilog -g2005 -o $dir/tb.vvp $dir/tb.v {*}$models 2>@1} msg]} { die "iverilog: [lindex [split $msg \n] 0]" }
-    if {[catch {exec vvp -n $dir/tb.vvp} out]} { die "vvp: [lindex [split $out \n] 0]" }
+    if {[catch {iverilog_run $dir $tb $models -g2005} out]} { die [lindex [split $out \n] 0] }
     spit $dir/vvp.log $out
     set fails [dict create]
     foreach line [split $out \n] {

@@ -9,7 +9,7 @@ source [file join $::HERE lib_parse.tcl]
 lassign $argv out ttlib rtt rss
 set cells [lrange $argv 4 end]
 if {![llength $cells]} { die "usage: lib_report.tcl OUT.md TTLIB RESIMDIR_TT RESIMDIR_SS CELL..." }
-set kitlib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+set kitlib [file join $::env(PDK_ROOT) sky130A libs.ref $::KIT lib ${::KIT}__tt_025C_1v80.lib]
 foreach f [list $ttlib $kitlib] { if {![file exists $f]} { die "no Liberty file $f" } }
 
 # one cell group of a large Liberty file, cut out by brace matching and parsed

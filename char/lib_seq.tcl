@@ -37,7 +37,7 @@ set ::SEQ [dict create TTMAX 100e-12 CTMAX 200e-12 TOPT {trtol=2 reltol=1e-3 chg
 
 # ------------------------------------------------------------------ the interactive session
 proc sp_open {dir deck} {
-    spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    spiceinit $dir
     set ::SP [open "|sh -c {cd '$dir' && exec ngspice -p $deck} 2>@1" r+]
     fconfigure $::SP -buffering line
     set ::SPLOG [open $dir/session.log w]

@@ -22,7 +22,6 @@
 #   tie   function and leakage.   phys  area and pg_pins only.
 #   seq   flops: see char/lib_seq.tcl.
 source [file join [file dirname [file normalize [info script]]] lib_common.tcl]
-source [file join $::ROOT tcl circuit.tcl]
 source [file join $::HERE lib_cells.tcl]
 source [file join $::HERE lib_seq.tcl]
 
@@ -37,8 +36,7 @@ proc ctl {text} { append ::CTL $text \n }
 proc bench_head {i corner} {
     lassign [corner $corner] vdd temp
     lassign [rc_netlist $i] ports body
-    set n "* [dict get $i name] at $corner ($vdd V, $temp C): char/liberty.tcl\n"
-    append n ".include [file join $::MODELS $corner.spice]\n.temp $temp\n$::SPICEOPT\n"
+    set n [deck_head "[dict get $i name] at $corner ($vdd V, $temp C): char/liberty.tcl" $corner $::SPICEOPT]
     append n ".subckt [dict get $i name] $ports\n$body.ends\n"
     append n "Vdd vdd 0 DC $vdd\n"
     # the inputs' levels (src_pwl, sim)
@@ -62,15 +60,9 @@ proc bench_head {i corner} {
 # run one deck; returns dict id -> value (only measurements that succeeded)
 proc run_session {dir tag net} {
     spit $dir/$tag.cir "$net.control\nset num_threads=1\n$::CTL\nquit\n.endc\n.end\n"
-    spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    set rc [catch {exec sh -c "cd '$dir' && ngspice -b $tag.cir" > $dir/$tag.log 2>@1} msg]
-    set log [slurp $dir/$tag.log]
-    if {$rc && ![regexp {ngspice-\S+ done} $log]} { error "ngspice failed on $dir/$tag.cir: [lindex [split $msg \n] 0]" }
-    set res [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(m\d+)\s*=\s*(\S+)} $line -> id v] && [string is double -strict $v]} { dict set res $id $v }
-    }
-    return $res
+    lassign [ngspice_batch $dir $tag.cir $dir/$tag.log] rc msg
+    if {$rc && ![regexp {ngspice-\S+ done} [slurp $dir/$tag.log]]} { error "ngspice failed on $dir/$tag.cir: [lindex [split $msg \n] 0]" }
+    meas_values $dir/$tag.log
 }
 # the measured values of a session, by key
 proc results {res} {
@@ -329,9 +321,7 @@ proc char_tie {i corner dir} {
 }
 
 proc char_cell {corner cell dir {part ""}} {
-    corner $corner
-    if {![file exists [file join $::MODELS $corner.spice]]} { die "no models [file join $::MODELS $corner.spice] (make models)" }
-    if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH" }
+    corner $corner; models_of $corner; need_tools ngspice
     if {[catch {cell_info $cell} i]} { die $i }
     if {[catch {edge_load $corner} msg]} { die $msg }
     if {$part ne "" && ([dict get $i kind] ne "seq" || $part ni [seq_part_names])} {
