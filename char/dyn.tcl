@@ -4,8 +4,7 @@
 #                                                  writes OUTDIR/<label>.txt (first line PASS or FAIL ...)
 #   tclsh char/dyn.tcl verdict ?-damaged? OUTDIR LABEL   print one result; exit 0 only on PASS
 #                                                  (-damaged: exit 1 only on a FAIL verdict)
-# ITEM is a cell (build/cells/<c>/<lib>__<c>.rc.spice) or LABEL=CELL@NETLIST (a damaged copy).
-# env BUILD (default build), MODELS (default $BUILD/models, from char/models.tcl).
+# (char/bench.tcl run_checks and verdict: ITEM, exit status, env BUILD and MODELS.)
 #
 # The sequence (per cell): clock period PERIOD, CLK low in the first half (precharge), high in the second
 # (evaluate).  The data inputs take every ordered pair of input vectors (a de Bruijn sequence of the vectors,
@@ -24,52 +23,30 @@
 #   cycles where the model discharges DYN: DYN <= LOW x VDD at the end of evaluation;
 #   ILP, early cycles that discharge: max Y over the evaluation <= GLITCH x VDD (the NAND sees DYN still high
 #     as CLK rises; a larger pulse could discharge the next stage, which is evaluating then).
-set LIB sky130_lp_sc_12t
-set CORNERS {tt {1.80 25} ss {1.60 100}}
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 set P [dict create PERIOD 3e-9 SLEW 0.1e-9 LATE 0.2e-9 SAMPLE 0.05e-9 LOAD 5e-15 \
     FULL 0.10 PRE 0.90 SWING 0.80 LOW 0.10 GLITCH 0.25]
-set HERE [file dirname [file normalize [info script]]]
-set ROOT [file dirname $HERE]
-source [file join $HERE pwl.tcl]
-
-proc die {msg} { puts stderr "error: $msg"; exit 1 }
-proc p {k} { dict get $::P $k }
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 
 # ------------------------------------------------------------------ the cell
+# with its sequence: cycles, ncycles, events (schedule, input_events)
 proc cell_info {label cell netlist} {
-    if {![regexp {^((dom|ilp)_.+)_([0-9]+)$} $cell -> f family]} { error "'$cell' is not a dynamic gate (dom_* or ilp_*)" }
-    set src [file join $::ROOT cells $f circuit.tcl]
-    if {![file exists $src]} { error "unknown cell '$cell' (no cells/$f/circuit.tcl)" }
-    set name ${::LIB}__$cell
-    if {![dict exists $::CIRCUITS $name]} { namespace eval :: [list source $src] }
-    if {![dict exists $::CIRCUITS $name]} { error "cells/$f/circuit.tcl has no circuit $name" }
-    if {![file exists $netlist]} { error "no RC netlist $netlist for $label (run the rc extraction)" }
-    lassign [read_subckt $netlist $name] ports body
-    set c [dict get $::CIRCUITS $name]
-    set in [dict get $c inputs]; set out [dict get $c outputs]
+    if {![regexp {^(dom|ilp)_.+_[0-9]+$} $cell -> family]} { error "'$cell' is not a dynamic gate (dom_* or ilp_*)" }
+    set i [item_of $label $cell $netlist]
+    set name [dict get $i name]
+    set in [dict get $i inputs]; set out [dict get $i outputs]
     if {[lindex $in end] ne "CLK" || [llength $out] != 1} { error "$name: expected inputs ... CLK and one output" }
-    if {![regexp -nocase -line {\sDYN(\s|$)} $body]} {
+    if {![regexp -nocase -line {\sDYN(\s|$)} [dict get $i body]]} {
         error "$name: no node DYN in $netlist (the layout labels it)"
     }
-    set model [file join $::ROOT cells $f model.v]
-    if {![file exists $model]} { error "no Verilog model $model" }
-    dict create label $label cell $cell name $name family $family ports $ports body $body model $model \
-        data [lrange $in 0 end-1] out [lindex $out 0] pins [concat $in $out [dict get $c supplies]]
-}
-
-proc read_subckt {file name} {
-    set ports {}; set body {}; set in 0
-    foreach line [split [slurp $file] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> n rest]} {
-            if {$n eq $name} { set in 1; set ports $rest }
-            continue
-        }
-        if {$in && [regexp -nocase {^\.ends} $line]} { return [list $ports $body] }
-        if {$in} { append body $line \n }
-    }
-    error "$file has no subckt $name"
+    if {![file exists [dict get $i model]]} { error "no Verilog model [dict get $i model]" }
+    dict set i family $family
+    dict set i data [lrange $in 0 end-1]
+    dict set i out [lindex $out 0]
+    set cyc [schedule [llength [dict get $i data]]]
+    dict set i cycles $cyc
+    dict set i ncycles [llength $cyc]
+    dict set i events [input_events $i $cyc]
+    return $i
 }
 
 # ------------------------------------------------------------------ the sequence
@@ -92,7 +69,6 @@ proc db {t p k av seqv} {
         db [expr {$t + 1}] $t $k a seq
     }
 }
-proc bit {v j n} { expr {($v >> ($n - 1 - $j)) & 1} }
 
 # cycles: list of {mode vector}; events: per pin a list of {time value}; the times of the cycle's edges
 proc schedule {n} {
@@ -143,11 +119,8 @@ proc expected {items dir} {
     foreach i $items {
         set l [dict get $i label]
         if {[dict get $i model] ni $models} { lappend models [dict get $i model] }
-        set conn {}
-        foreach x [concat [dict get $i data] CLK] { append tb "reg ${l}_$x;\n"; lappend conn ".$x\(${l}_$x\)" }
         set o [dict get $i out]
-        append tb "wire ${l}_$o;\n"; lappend conn ".$o\(${l}_$o\)"
-        append tb "[dict get $i name] u_$l ([join $conn ,]);\n"
+        append tb [tb_instance $l [dict get $i name] [concat [dict get $i data] CLK] [list $o]]
         # one time-ordered list of assignments and samples, written as relative delays
         set acts {}
         dict for {x e} [dict get $i events] {
@@ -170,14 +143,7 @@ proc expected {items dir} {
         append tb "end\n"
     }
     append tb "endmodule\n"
-    spit $dir/tb.v $tb
-    if {[catch {exec iverilog -o $dir/tb.vvp $dir/tb.v {*}$models 2>@1} msg]} { die "iverilog: $msg" }
-    if {[catch {exec vvp -n $dir/tb.vvp} res]} { die "vvp: $res" }
-    set e [dict create]
-    foreach line [split $res \n] {
-        if {[regexp {^E (\S+) (\d+) ([pe]) (\S+)$} $line -> l k w b]} { dict set e $l $k $w $b }
-    }
-    return $e
+    model_values $dir $tb $models
 }
 
 # ------------------------------------------------------------------ the ngspice deck
@@ -189,7 +155,8 @@ proc meas {i k what args} {
     append ::MEAS "meas tran $id $args\n"
 }
 
-proc pwl {ev vdd} { pwl_levels $ev $vdd [p SLEW] }
+# a pin from 0 through its events; times to 4 digits
+proc pwl {ev vdd} { pwl_src [level_pts 0 $ev [p SLEW]] $vdd %.4g }
 
 proc bench {i vdd} {
     set l [dict get $i label]
@@ -215,11 +182,11 @@ proc bench {i vdd} {
     return $d
 }
 
-proc deck {items corner} {
-    lassign [dict get $::CORNERS $corner] vdd temp
+proc deck {items corner exp} {
+    lassign [corner $corner] vdd temp
     set ::M [dict create]; set ::MEAS ""
-    set d "* dynamic-gate bench, corner $corner ($vdd V, $temp C), written by char/dyn.tcl\n"
-    append d ".include [file normalize $::MODELS/$corner.spice]\n.temp $temp\nVdd vdd 0 DC $vdd\n"
+    set d [deck_head "dynamic-gate bench, corner $corner ($vdd V, $temp C), written by char/dyn.tcl" $corner]
+    append d "Vdd vdd 0 DC $vdd\n"
     set tstop 0
     foreach i $items {
         append d [bench $i $vdd]
@@ -230,8 +197,10 @@ proc deck {items corner} {
 }
 
 # ------------------------------------------------------------------ judging
+# one result per item: list {problems report-lines}.  No measurement (ngspice stopped) is an error, not a
+# FAIL: a damaged copy must be rejected by what its simulation shows, not by a simulation that did not run.
 proc judge {i corner res exp} {
-    lassign [dict get $::CORNERS $corner] vdd
+    lassign [corner $corner] vdd
     set l [dict get $i label]; set fam [dict get $i family]; set o [dict get $i out]
     set v [dict create]
     dict for {id what} $::M {
@@ -289,101 +258,10 @@ proc judge {i corner res exp} {
     }
     list $bad [concat $sum [list ""] $lines]
 }
-proc lseq_ {n} { set r {}; for {set j 0} {$j < $n} {incr j} { lappend r $j }; return $r }
 
-proc pin_problems {i} {
-    set bad {}
-    foreach x [dict get $i pins] { if {$x ni [dict get $i ports]} { lappend bad "circuit pin $x is not a port of the extraction (cut or shorted)" } }
-    foreach x [dict get $i ports] { if {$x ni [dict get $i pins]} { lappend bad "extraction port $x is not a circuit pin" } }
-    return $bad
-}
-
-# ------------------------------------------------------------------ run
-proc parse_items {args} {
-    set items {}
-    foreach a $args {
-        if {[regexp {^([A-Za-z0-9_]+)=([A-Za-z0-9_]+)@(.+)$} $a -> label cell nl]} {
-            lappend items [list $label $cell $nl]
-        } elseif {[regexp {^[A-Za-z0-9_]+$} $a]} {
-            lappend items [list $a $a [file join $::BUILD cells $a ${::LIB}__$a.rc.spice]]
-        } else { die "bad item '$a' (CELL or LABEL=CELL@NETLIST)" }
-    }
-    return $items
-}
-
-proc write_result {dir label corner bad lines} {
-    set head [expr {[llength $bad] ? "FAIL $label $corner: [lindex $bad 0]" : "PASS $label $corner"}]
-    if {[llength $bad] > 1} { append head " (and [expr {[llength $bad]-1}] more)" }
-    spit $dir/$label.txt [join [concat [list $head] [lrange $bad 0 19] [list ""] $lines] \n]\n
-    puts $head
-    if {[llength $bad]} { set ::FAILED 1 } else { incr ::NPASS }
-}
-
-proc run {corner dir args} {
-    if {![dict exists $::CORNERS $corner]} { die "unknown corner '$corner' (know [dict keys $::CORNERS])" }
-    if {![file exists $::MODELS/$corner.spice]} { die "no models $::MODELS/$corner.spice (tclsh char/models.tcl)" }
-    foreach t {ngspice iverilog vvp} { if {[auto_execok $t] eq ""} { die "$t not found on PATH" } }
-    file mkdir $dir
-    set items {}; set all [parse_items {*}$args]; set ::FAILED 0; set ::NPASS 0
-    foreach it $all {
-        lassign $it label cell nl
-        if {[catch {cell_info $label $cell $nl} i]} {
-            puts "error: $label: $i"; spit $dir/$label.txt "error: $label: $i\n"; set ::FAILED 1; continue
-        }
-        set bad [pin_problems $i]
-        if {[llength $bad]} { write_result $dir $label $corner $bad {}; continue }
-        set cyc [schedule [llength [dict get $i data]]]
-        dict set i cycles $cyc
-        dict set i ncycles [llength $cyc]
-        dict set i events [input_events $i $cyc]
-        lappend items $i
-    }
-    if {![llength $items]} { exit 1 }
-    set exp [expected $items $dir]
-    spit $dir/bench.cir [deck $items $corner]
-    spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    set t0 [clock milliseconds]
-    set rc [catch {exec sh -c "cd '$dir' && ngspice -b bench.cir" > $dir/ngspice.log 2>@1} msg]
-    puts "ngspice $corner: [llength $items] cells in [expr {([clock milliseconds]-$t0)/1000.0}] s"
-    set res [dict create]
-    foreach line [split [slurp $dir/ngspice.log] \n] {
-        if {[regexp {^\s*(m\d+)\s*=\s*(\S+)} $line -> id v] && [string is double -strict $v]} { dict set res $id $v }
-    }
-    foreach i $items {
-        # no measurement (ngspice stopped) is an error, not a FAIL: a damaged copy must be rejected by what
-        # its simulation shows, not by a simulation that did not run
-        if {[catch {judge $i $corner $res $exp} r]} {
-            set l [dict get $i label]
-            puts "error: $l: cannot judge: $r"; spit $dir/$l.txt "error: $l $corner: cannot judge: $r\n"; set ::FAILED 1
-            continue
-        }
-        lassign $r bad lines
-        if {$rc && ![llength $bad]} { set bad [list "ngspice failed: $msg"] }
-        write_result $dir [dict get $i label] $corner $bad $lines
-    }
-    puts "dyn $corner: [llength $all] cells, $::NPASS passed, [expr {[llength $all] - $::NPASS}] failed"
-    exit $::FAILED
-}
-
-# A sound cell passes only on PASS.  A damaged copy (-damaged) counts as rejected (exit 1) only on a FAIL
-# verdict: a missing result or a setup error exits 0, so its --expect-fail check fails instead of passing.
-proc verdict {args} {
-    set damaged [expr {[lindex $args 0] eq "-damaged"}]
-    lassign [lrange $args $damaged end] dir label
-    if {$label eq ""} { die "usage: dyn.tcl verdict ?-damaged? OUTDIR LABEL" }
-    set f $dir/$label.txt
-    if {![file exists $f]} { puts "error: no result for $label in $dir (see $dir/run.log)"; exit [expr {!$damaged}] }
-    set t [slurp $f]
-    puts -nonewline $t
-    exit [expr {$damaged ? [string match "FAIL *" $t] : ![string match "PASS *" $t]}]
-}
-
-set BUILD [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $ROOT build]}]
-set MODELS [expr {[info exists ::env(MODELS)] ? $::env(MODELS) : [file join $BUILD models]}]
-source [file join $ROOT tcl circuit.tcl]
 set args [lassign $argv mode]
 switch -- $mode {
-    run     { if {[llength $args] < 3} { die "usage: dyn.tcl run CORNER OUTDIR ITEM..." }; run {*}$args }
+    run     { if {[llength $args] < 3} { die "usage: dyn.tcl run CORNER OUTDIR ITEM..." }; run_checks dyn {*}$args }
     verdict { verdict {*}$args }
     default { die "usage: dyn.tcl run CORNER OUTDIR ITEM... | verdict ?-damaged? OUTDIR LABEL" }
 }

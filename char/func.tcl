@@ -2,10 +2,8 @@
 #   tclsh char/func.tcl run CORNER OUTDIR ITEM...   one ngspice session for all items at one corner;
 #                                                   writes OUTDIR/<label>.txt (first line PASS or FAIL ...)
 #   tclsh char/func.tcl verdict ?-damaged? OUTDIR LABEL   print one result; exit 0 only on PASS
-#                                                   (-damaged: exit 1 only on FAIL, see proc verdict)
-# run exits 1 when any item fails or cannot be set up.
-# ITEM is a cell (inv_1: build/cells/inv_1/<lib>__inv_1.rc.spice) or LABEL=CELL@NETLIST (a damaged copy).
-# env BUILD (default build), MODELS (default $BUILD/models: <corner>.spice from char/models.tcl).
+#                                                   (-damaged: exit 1 only on FAIL)
+# (char/bench.tcl run_checks and verdict: ITEM, exit status, env BUILD and MODELS.)
 #
 # What is checked (the stated tests):
 #  logic cells (inputs and outputs): every input combination, visited as a Gray-code walk (each step one
@@ -20,42 +18,19 @@
 #  tap and fill cells (supply pins only; no devices): every supply pin of the circuit is its own net in the
 #    extraction (a short merges two pins into one and fails) and the supplies draw less than LEAK_MAX.
 # Inputs are driven by PWL ramps of SLEW (0-100 %) and each output is loaded with LOAD.
-set LIB sky130_lp_sc_12t
-set CORNERS {tt {1.80 25} ss {1.60 100}}
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 set P [dict create PERIOD 2e-9 SAMPLE 0.05e-9 SLEW 0.1e-9 LOAD 5e-15 FULL 0.10 \
     TIE_I 10e-6 TIE_DV 0.050 LEAK_MAX 1e-9 DECAP_MIN_FF 2.9 SITE 0.46 AC_F 1e6]
 # supply pins: the rail each is tied to
 set SUPPLY {VPWR 1 VPB 1 VGND 0 VNB 0}
-set HERE [file dirname [file normalize [info script]]]
-set ROOT [file dirname $HERE]
-
-proc die {msg} { puts stderr "error: $msg"; exit 1 }
-proc p {k} { dict get $::P $k }
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
-proc func_of {cell} {
-    if {![regexp {^(.+)_([0-9a-z]+)$} $cell -> f]} { die "bad cell name '$cell'" }
-    return $f
-}
 
 # ------------------------------------------------------------------ what a cell is
 # circuit pins (cells/<func>/circuit.tcl), netlist ports and device count -> dict
 proc cell_info {label cell netlist} {
-    set f [func_of $cell]
-    set src [file join $::ROOT cells $f circuit.tcl]
-    if {![file exists $src]} { error "unknown cell '$cell' (no cells/$f/circuit.tcl)" }
-    set name ${::LIB}__$cell
-    if {![dict exists $::CIRCUITS $name]} { namespace eval :: [list source $src] }
-    if {![dict exists $::CIRCUITS $name]} { error "cells/$f/circuit.tcl has no circuit $name" }
-    if {![file exists $netlist]} { error "no RC netlist $netlist for $label (run the rc extraction)" }
-    lassign [read_subckt $netlist $name] ports body
-    set c [dict get $::CIRCUITS $name]
-    set i [dict create label $label cell $cell name $name ports $ports body $body \
-        model [file join $::ROOT cells $f model.v]]
-    foreach k {inputs outputs supplies} { dict set i $k [dict get $c $k] }
+    set i [item_of $label $cell $netlist]
     # decap or filler is decided by the hand-written circuit, so a damaged decap that lost its devices in
     # the extraction is still tested (and fails) as a decap
-    dict set i ndev [llength [dict get $c devices]]
+    dict set i ndev [llength [dict get $i devices]]
     dict set i kind [kind_of $i]
     check_model $i
     return $i
@@ -77,20 +52,6 @@ proc kind_of {i} {
     expr {[dict get $i ndev] ? "decap" : "passive"}
 }
 
-# the ports and body lines of subckt NAME in a Magic netlist
-proc read_subckt {file name} {
-    set ports {}; set body {}; set in 0
-    foreach line [split [slurp $file] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> n rest]} {
-            if {$n eq $name} { set in 1; set ports $rest }
-            continue
-        }
-        if {$in && [regexp -nocase {^\.ends} $line]} { return [list $ports $body] }
-        if {$in} { append body $line \n }
-    }
-    error "$file has no subckt $name"
-}
-
 # ------------------------------------------------------------------ vectors
 proc gray {n} {
     set v {}
@@ -103,8 +64,6 @@ proc vectors {n} {
     for {set k 0} {$k < (1 << $n)} {incr k} { lappend v $k }
     return $v
 }
-# bit of input j (first input = most significant) in vector value v
-proc bit {v j n} { expr {($v >> ($n - 1 - $j)) & 1} }
 
 # ------------------------------------------------------------------ iverilog: expected outputs
 # One testbench for all items; prints "E label k out value" per vector and output.
@@ -115,10 +74,7 @@ proc expected {items dir} {
         set l [dict get $i label]; set in [dict get $i inputs]; set out [dict get $i outputs]
         if {![llength $out]} continue
         if {[dict get $i model] ni $models} { lappend models [dict get $i model] }
-        set conn {}
-        foreach x $in { append tb "reg ${l}_$x;\n"; lappend conn ".$x\(${l}_$x\)" }
-        foreach x $out { append tb "wire ${l}_$x;\n"; lappend conn ".$x\(${l}_$x\)" }
-        append tb "[dict get $i name] u_$l ([join $conn ,]);\n"
+        append tb [tb_instance $l [dict get $i name] $in $out]
         append tb "initial begin\n"
         set n [llength $in]; set k 0
         foreach v [vectors $n] {
@@ -130,14 +86,7 @@ proc expected {items dir} {
         append tb "end\n"
     }
     append tb "endmodule\n"
-    spit $dir/tb.v $tb
-    if {[catch {exec iverilog -o $dir/tb.vvp $dir/tb.v {*}$models 2>@1} msg]} { die "iverilog: $msg" }
-    if {[catch {exec vvp -n $dir/tb.vvp} res]} { die "vvp: $res" }
-    set e [dict create]
-    foreach line [split $res \n] {
-        if {[regexp {^E (\S+) (\d+) (\S+) (\S+)$} $line -> l k x b]} { dict set e $l $k $x $b }
-    }
-    return $e
+    model_values $dir $tb $models
 }
 
 # ------------------------------------------------------------------ the ngspice deck
@@ -147,10 +96,9 @@ proc net {i pin} { return "n_[dict get $i label]_$pin" }
 proc meas_id {args} { set id m[dict size $::M]; dict set ::M $id $args; return $id }
 
 proc deck {items corner exp} {
-    lassign [dict get $::CORNERS $corner] vdd temp
+    lassign [corner $corner] vdd temp
     set ::M [dict create]
-    set d "* functional bench, corner $corner ($vdd V, $temp C), written by char/func.tcl\n"
-    append d ".include [file normalize $::MODELS/$corner.spice]\n.temp $temp\n"
+    set d [deck_head "functional bench, corner $corner ($vdd V, $temp C), written by char/func.tcl" $corner]
     append d "Vdd vdd 0 DC $vdd\n"
     set tran {}; set op {}; set ac {}; set tstop 0
     foreach i $items {
@@ -187,14 +135,10 @@ proc bench_logic {i vdd tranv tstopv exp} {
     set P [p PERIOD]; set S [p SLEW]
     set d ""
     for {set j 0} {$j < $n} {incr j} {
-        set old [bit [lindex $vs 0] $j $n]
-        set pts "0 [expr {$old * $vdd}]"
-        for {set k 1} {$k < [llength $vs]} {incr k} {
-            set new [bit [lindex $vs $k] $j $n]
-            if {$new != $old} { append pts " [expr {$k*$P}] [expr {$old*$vdd}] [expr {$k*$P+$S}] [expr {$new*$vdd}]" }
-            set old $new
-        }
-        append d "V[net $i [lindex $in $j]] [net $i [lindex $in $j]] 0 PWL($pts)\n"
+        set ev {}
+        for {set k 1} {$k < [llength $vs]} {incr k} { lappend ev [list [expr {$k*$P}] [bit [lindex $vs $k] $j $n]] }
+        set pts [level_pts [bit [lindex $vs 0] $j $n] $ev $S]
+        append d "V[net $i [lindex $in $j]] [net $i [lindex $in $j]] 0 [pwl_src $pts $vdd]\n"
     }
     foreach x [dict get $i outputs] {
         append d "C[net $i $x] [net $i $x] 0 [p LOAD]\n"
@@ -247,25 +191,16 @@ proc bench_supplies {i vdd opv acv} {
 }
 
 # ------------------------------------------------------------------ judging
-proc pin_problems {i} {
-    set want [concat [dict get $i inputs] [dict get $i outputs] [dict get $i supplies]]
-    set have [dict get $i ports]
-    set bad {}
-    foreach x $want { if {$x ni $have} { lappend bad "circuit pin $x is not a port of the extraction (cut or shorted)" } }
-    foreach x $have { if {$x ni $want} { lappend bad "extraction port $x is not a circuit pin" } }
-    return $bad
-}
-
 # width in sites from the cell's LEF SIZE
-proc sites {cell} {
-    set lef [file join $::BUILD cells $cell ${::LIB}__$cell.lef]
-    if {![file exists $lef] || ![regexp {SIZE\s+(\S+)\s+BY} [slurp $lef] -> w]} { error "no LEF SIZE in $lef" }
-    expr {round($w / [p SITE])}
-}
+proc sites {cell} { expr {round([lindex [lef_size $cell] 0] / [p SITE])} }
 
-# one result per item: list {problems report-lines}
+# one result per item: list {problems report-lines}; an item that cannot be judged fails
 proc judge {i corner res exp} {
-    lassign [dict get $::CORNERS $corner] vdd
+    if {[catch {judge_item $i $corner $res $exp} r]} { return [list [list "cannot judge: $r"] {}] }
+    return $r
+}
+proc judge_item {i corner res exp} {
+    lassign [corner $corner] vdd
     set l [dict get $i label]; set lines {}; set bad {}
     dict for {id what} $::M {
         lassign $what ml kind k x
@@ -292,7 +227,6 @@ proc judge_logic {i vdd k x v exp badv} {
     }
     list $line
 }
-proc lseq_ {n} { set r {}; for {set j 0} {$j < $n} {incr j} { lappend r $j }; return $r }
 
 proc judge_tie {i vdd k x v exp badv} {
     upvar $badv bad
@@ -323,86 +257,9 @@ proc judge_cap {i vdd k x v exp badv} {
     list $line
 }
 
-# ------------------------------------------------------------------ run
-proc parse_items {args} {
-    set items {}
-    foreach a $args {
-        if {[regexp {^([A-Za-z0-9_]+)=([A-Za-z0-9_]+)@(.+)$} $a -> label cell nl]} {
-            lappend items [list $label $cell $nl]
-        } elseif {[regexp {^[A-Za-z0-9_]+$} $a]} {
-            lappend items [list $a $a [file join $::BUILD cells $a ${::LIB}__$a.rc.spice]]
-        } else { die "bad item '$a' (CELL or LABEL=CELL@NETLIST)" }
-    }
-    return $items
-}
-
-proc write_result {dir label corner bad lines} {
-    set head [expr {[llength $bad] ? "FAIL $label $corner: [lindex $bad 0]" : "PASS $label $corner"}]
-    if {[llength $bad] > 1} { append head " (and [expr {[llength $bad]-1}] more)" }
-    spit $dir/$label.txt [join [concat [list $head] $bad [list ""] $lines] \n]\n
-    puts $head
-    if {[llength $bad]} { set ::FAILED 1 } else { incr ::NPASS }
-}
-
-proc run {corner dir args} {
-    if {![dict exists $::CORNERS $corner]} { die "unknown corner '$corner' (know [dict keys $::CORNERS])" }
-    if {![file exists $::MODELS/$corner.spice]} { die "no models $::MODELS/$corner.spice (tclsh char/models.tcl)" }
-    foreach t {ngspice iverilog vvp} { if {[auto_execok $t] eq ""} { die "$t not found on PATH" } }
-    file mkdir $dir
-    set items {}; set n 0; set all [parse_items {*}$args]; set ::FAILED 0; set ::NPASS 0
-    foreach it $all {
-        lassign $it label cell nl
-        puts "cell [incr n] of [llength $all]: $label ($corner)"
-        # a cell that cannot be set up gets an "error" result, not FAIL (a damaged copy must not count it
-        # as rejected), and the other cells still run
-        if {[catch {cell_info $label $cell $nl} i]} {
-            puts "error: $label: $i"; spit $dir/$label.txt "error: $label: $i\n"; set ::FAILED 1; continue
-        }
-        set bad [pin_problems $i]
-        if {[llength $bad]} { write_result $dir $label $corner $bad {}; continue }
-        lappend items $i
-    }
-    if {![llength $items]} { exit 1 }
-    set exp [expected $items $dir]
-    spit $dir/bench.cir [deck $items $corner $exp]
-    # the kit's ngspice behaviour (spinit) beside the deck; ngspice reads .spiceinit from the current folder
-    spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    set t0 [clock milliseconds]
-    set rc [catch {exec sh -c "cd '$dir' && ngspice -b bench.cir" > $dir/ngspice.log 2>@1} msg]
-    puts "ngspice $corner: [llength $items] cells in [expr {([clock milliseconds]-$t0)/1000.0}] s"
-    set res [dict create]
-    foreach line [split [slurp $dir/ngspice.log] \n] {
-        if {[regexp {^\s*(m\d+)\s*=\s*(\S+)} $line -> id v] && [string is double -strict $v]} { dict set res $id $v }
-    }
-    foreach i $items {
-        if {[catch {judge $i $corner $res $exp} r]} { set r [list [list "cannot judge: $r"] {}] }
-        lassign $r bad lines
-        if {$rc && ![llength $bad]} { set bad [list "ngspice failed: $msg"] }
-        write_result $dir [dict get $i label] $corner $bad $lines
-    }
-    puts "sim $corner: [llength $all] cells, $::NPASS passed, [expr {[llength $all] - $::NPASS}] failed"
-    exit $::FAILED
-}
-
-# A sound cell passes only on PASS.  A damaged copy (-damaged) counts as rejected (exit 1) only on a FAIL
-# verdict: a missing result or a setup error exits 0, so its --expect-fail check fails instead of passing.
-proc verdict {args} {
-    set damaged [expr {[lindex $args 0] eq "-damaged"}]
-    lassign [lrange $args $damaged end] dir label
-    if {$label eq ""} { die "usage: func.tcl verdict ?-damaged? OUTDIR LABEL" }
-    set f $dir/$label.txt
-    if {![file exists $f]} { puts "error: no result for $label in $dir (see $dir/run.log)"; exit [expr {!$damaged}] }
-    set t [slurp $f]
-    puts -nonewline $t
-    exit [expr {$damaged ? [string match "FAIL *" $t] : ![string match "PASS *" $t]}]
-}
-
-set BUILD [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $ROOT build]}]
-set MODELS [expr {[info exists ::env(MODELS)] ? $::env(MODELS) : [file join $BUILD models]}]
-source [file join $ROOT tcl circuit.tcl]
 set args [lassign $argv mode]
 switch -- $mode {
-    run     { if {[llength $args] < 3} { die "usage: func.tcl run CORNER OUTDIR ITEM..." }; run {*}$args }
+    run     { if {[llength $args] < 3} { die "usage: func.tcl run CORNER OUTDIR ITEM..." }; run_checks sim {*}$args }
     verdict { verdict {*}$args }
     default { die "usage: func.tcl run CORNER OUTDIR ITEM... | verdict ?-damaged? OUTDIR LABEL" }
 }

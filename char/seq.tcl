@@ -5,9 +5,7 @@
 #   tclsh char/seq.tcl verdict ?-damaged? OUTDIR LABEL   print one result; exit 0 only on PASS
 #                                                  (-damaged: exit 1 only on FAIL, as in char/func.tcl)
 #   tclsh char/seq.tcl timing                      print the stimulus schedule (times in ns)
-# run exits 1 when any item fails or cannot be set up.
-# ITEM is a cell (dfrtp_1: build/cells/dfrtp_1/<lib>__dfrtp_1.rc.spice) or LABEL=CELL@NETLIST (a damaged copy).
-# env BUILD (default build), MODELS (default $BUILD/models: <corner>.spice from char/models.tcl).
+# (char/bench.tcl run_checks and verdict: ITEM, exit status, env BUILD and MODELS.)
 #
 # The cell must have inputs CLK and D (rising-edge flop) and may have RESET_B and SET_B (active low,
 # asynchronous).  Every cell gets the same timed stimulus (proc schedule):
@@ -26,22 +24,10 @@
 #   Pins a cell does not have skip their events; the clock runs through all CYCLES cycles.
 # Every output is sampled SAMPLE (0.1 ns) before every clock edge, rising and falling, and must be on the
 # side of VDD/2 the model gives, within FULL (10 %) of that rail.  Each output is loaded with LOAD (5 fF).
-set LIB sky130_lp_sc_12t
-set CORNERS {tt {1.80 25} ss {1.60 100}}
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 set P [dict create PERIOD 6e-9 CYCLES 23 SAMPLE 0.1e-9 SLEW 0.1e-9 LOAD 5e-15 FULL 0.10 STEP 100e-12]
 set SUPPLY {VPWR 1 VPB 1 VGND 0 VNB 0}
 set ASYNC {RESET_B SET_B}
-set HERE [file dirname [file normalize [info script]]]
-set ROOT [file dirname $HERE]
-
-proc die {msg} { puts stderr "error: $msg"; exit 1 }
-proc p {k} { dict get $::P $k }
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
-proc func_of {cell} {
-    if {![regexp {^(.+)_([0-9a-z]+)$} $cell -> f]} { die "bad cell name '$cell'" }
-    return $f
-}
 
 # ------------------------------------------------------------------ the stimulus
 # Events {cycle fraction pin value comment}: pin A is the cell's first asynchronous pin (RESET_B, else SET_B).
@@ -104,18 +90,8 @@ proc ps {t} { expr {round($t * 1e12)} }
 
 # ------------------------------------------------------------------ what a cell is
 proc cell_info {label cell netlist} {
-    set f [func_of $cell]
-    set src [file join $::ROOT cells $f circuit.tcl]
-    if {![file exists $src]} { error "unknown cell '$cell' (no cells/$f/circuit.tcl)" }
-    set name ${::LIB}__$cell
-    if {![dict exists $::CIRCUITS $name]} { namespace eval :: [list source $src] }
-    if {![dict exists $::CIRCUITS $name]} { error "cells/$f/circuit.tcl has no circuit $name" }
-    if {![file exists $netlist]} { error "no RC netlist $netlist for $label (run the rc extraction)" }
-    lassign [read_subckt $netlist $name] ports body
-    set c [dict get $::CIRCUITS $name]
-    set i [dict create label $label cell $cell name $name ports $ports body $body \
-        model [file join $::ROOT cells $f model.v]]
-    foreach k {inputs outputs supplies} { dict set i $k [dict get $c $k] }
+    set i [item_of $label $cell $netlist]
+    set name [dict get $i name]
     foreach x {CLK D} { if {$x ni [dict get $i inputs]} { error "$name has no input $x: not a D flip-flop" } }
     foreach x [dict get $i inputs] {
         if {$x ni [concat CLK D $::ASYNC]} { error "$name: input $x is not one this bench drives (CLK D $::ASYNC)" }
@@ -127,29 +103,6 @@ proc cell_info {label cell netlist} {
     return $i
 }
 
-# the ports and body lines of subckt NAME in a Magic netlist
-proc read_subckt {file name} {
-    set ports {}; set body {}; set in 0
-    foreach line [split [slurp $file] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> n rest]} {
-            if {$n eq $name} { set in 1; set ports $rest }
-            continue
-        }
-        if {$in && [regexp -nocase {^\.ends} $line]} { return [list $ports $body] }
-        if {$in} { append body $line \n }
-    }
-    error "$file has no subckt $name"
-}
-
-proc pin_problems {i} {
-    set want [concat [dict get $i inputs] [dict get $i outputs] [dict get $i supplies]]
-    set have [dict get $i ports]
-    set bad {}
-    foreach x $want { if {$x ni $have} { lappend bad "circuit pin $x is not a port of the extraction (cut or shorted)" } }
-    foreach x $have { if {$x ni $want} { lappend bad "extraction port $x is not a circuit pin" } }
-    return $bad
-}
-
 # ------------------------------------------------------------------ iverilog: expected outputs
 # One testbench for all items, on the same timed stimulus (times in ps); prints "E label k out value".
 proc expected {items dir} {
@@ -159,10 +112,7 @@ proc expected {items dir} {
     foreach i $items {
         set l [dict get $i label]; set in [dict get $i inputs]; set out [dict get $i outputs]
         if {[dict get $i model] ni $models} { lappend models [dict get $i model] }
-        set conn {}
-        foreach x $in { append tb "reg ${l}_$x = 1'b[initial $x];\n"; lappend conn ".$x\(${l}_$x\)" }
-        foreach x $out { append tb "wire ${l}_$x;\n"; lappend conn ".$x\(${l}_$x\)" }
-        append tb "[dict get $i name] u_$l ([join $conn ,]);\n"
+        append tb [tb_instance $l [dict get $i name] $in $out [concat {*}[lmap x $in {list $x [initial $x]}]]]
         foreach e [schedule $in] {
             lassign $e t pin v
             lappend acts [list [ps $t] 1 "${l}_$pin = 1'b$v;"]
@@ -186,14 +136,7 @@ proc expected {items dir} {
         append tb "  $code\n"
     }
     append tb "end\nendmodule\n"
-    spit $dir/tb.v $tb
-    if {[catch {exec iverilog -o $dir/tb.vvp $dir/tb.v {*}$models 2>@1} msg]} { die "iverilog: $msg" }
-    if {[catch {exec vvp -n $dir/tb.vvp} res]} { die "vvp: $res" }
-    set e [dict create]
-    foreach line [split $res \n] {
-        if {[regexp {^E (\S+) (\d+) (\S+) (\S+)$} $line -> l k x b]} { dict set e $l $k $x $b }
-    }
-    return $e
+    model_values $dir $tb $models
 }
 
 # ------------------------------------------------------------------ the ngspice deck
@@ -203,13 +146,12 @@ proc pin_net {i pin} {
     net $i $pin
 }
 
-proc deck {items corner} {
-    lassign [dict get $::CORNERS $corner] vdd temp
+proc deck {items corner exp} {
+    lassign [corner $corner] vdd temp
     set ::M [dict create]
     set S [p SLEW]; set P [p PERIOD]
-    set d "* sequential bench, corner $corner ($vdd V, $temp C), written by char/seq.tcl\n"
     # KLU: the same levels as the default solver (within 1e-11 V here) in half the time
-    append d ".include [file normalize $::MODELS/$corner.spice]\n.temp $temp\n.options klu\n"
+    set d [deck_head "sequential bench, corner $corner ($vdd V, $temp C), written by char/seq.tcl" $corner {.options klu}]
     append d "Vdd vdd 0 DC $vdd\n"
     set meas ""
     foreach i $items {
@@ -219,15 +161,8 @@ proc deck {items corner} {
         append d "V[net $i CLK] [net $i CLK] 0 PULSE(0 $vdd [expr {$P / 2}] $S $S [expr {$P / 2 - $S}] $P)\n"
         foreach x [dict get $i inputs] {
             if {$x eq "CLK"} continue
-            set old [initial $x]
-            set pts "0 [expr {$old * $vdd}]"
-            foreach e [schedule [dict get $i inputs]] {
-                lassign $e t pin v
-                if {$pin ne $x || $v == $old} continue
-                append pts " $t [expr {$old * $vdd}] [expr {$t + $S}] [expr {$v * $vdd}]"
-                set old $v
-            }
-            append d "V[net $i $x] [net $i $x] 0 PWL($pts)\n"
+            set ev [lmap e [schedule [dict get $i inputs]] { lassign $e t pin v; expr {$pin eq $x ? [list $t $v] : [continue]} }]
+            append d "V[net $i $x] [net $i $x] 0 [pwl_src [level_pts [initial $x] $ev $S] $vdd]\n"
         }
         foreach x [dict get $i outputs] {
             append d "C[net $i $x] [net $i $x] 0 [p LOAD]\n"
@@ -245,8 +180,14 @@ proc deck {items corner} {
 }
 
 # ------------------------------------------------------------------ judging
+# one result per item: list {problems report-lines}, the stimulus first; an item that cannot be judged fails
 proc judge {i corner res exp} {
-    lassign [dict get $::CORNERS $corner] vdd
+    if {[catch {judge_item $i $corner $res $exp} r]} { set r [list [list "cannot judge: $r"] {}] }
+    lassign $r bad lines
+    list $bad [concat [list [stimulus]] $lines]
+}
+proc judge_item {i corner res exp} {
+    lassign [corner $corner] vdd
     set l [dict get $i label]; set lines {}; set bad {}
     set smp [samples]
     dict for {id what} $::M {
@@ -273,74 +214,9 @@ proc judge {i corner res exp} {
 }
 
 # ------------------------------------------------------------------ run
-proc parse_items {args} {
-    set items {}
-    foreach a $args {
-        if {[regexp {^([A-Za-z0-9_]+)=([A-Za-z0-9_]+)@(.+)$} $a -> label cell nl]} {
-            lappend items [list $label $cell $nl]
-        } elseif {[regexp {^[A-Za-z0-9_]+$} $a]} {
-            lappend items [list $a $a [file join $::BUILD cells $a ${::LIB}__$a.rc.spice]]
-        } else { die "bad item '$a' (CELL or LABEL=CELL@NETLIST)" }
-    }
-    return $items
-}
-
-proc write_result {dir label corner bad lines} {
-    set head [expr {[llength $bad] ? "FAIL $label $corner: [lindex $bad 0]" : "PASS $label $corner"}]
-    if {[llength $bad] > 1} { append head " (and [expr {[llength $bad]-1}] more)" }
+proc stimulus {} {
     set P [p PERIOD]
-    set note "stimulus: CLK period [format %g [expr {$P*1e9}]] ns, [p CYCLES] cycles, input ramps [format %g [expr {[p SLEW]*1e9}]] ns; samples [format %g [expr {[p SAMPLE]*1e9}]] ns before every clock edge; load [format %g [expr {[p LOAD]*1e15}]] fF; levels within [expr {round([p FULL]*100)}] % of the rails"
-    spit $dir/$label.txt [join [concat [list $head] $bad [list "" $note] $lines] \n]\n
-    puts $head
-    if {[llength $bad]} { set ::FAILED 1 } else { incr ::NPASS }
-}
-
-proc run {corner dir args} {
-    if {![dict exists $::CORNERS $corner]} { die "unknown corner '$corner' (know [dict keys $::CORNERS])" }
-    if {![file exists $::MODELS/$corner.spice]} { die "no models $::MODELS/$corner.spice (tclsh char/models.tcl)" }
-    foreach t {ngspice iverilog vvp} { if {[auto_execok $t] eq ""} { die "$t not found on PATH" } }
-    file mkdir $dir
-    set items {}; set n 0; set all [parse_items {*}$args]; set ::FAILED 0; set ::NPASS 0
-    foreach it $all {
-        lassign $it label cell nl
-        puts "cell [incr n] of [llength $all]: $label ($corner)"
-        if {[catch {cell_info $label $cell $nl} i]} {
-            puts "error: $label: $i"; spit $dir/$label.txt "error: $label: $i\n"; set ::FAILED 1; continue
-        }
-        set bad [pin_problems $i]
-        if {[llength $bad]} { write_result $dir $label $corner $bad {}; continue }
-        lappend items $i
-    }
-    if {![llength $items]} { exit 1 }
-    set exp [expected $items $dir]
-    spit $dir/bench.cir [deck $items $corner]
-    spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    set t0 [clock milliseconds]
-    set rc [catch {exec sh -c "cd '$dir' && ngspice -b bench.cir" > $dir/ngspice.log 2>@1} msg]
-    puts "ngspice $corner: [llength $items] flops in [expr {([clock milliseconds]-$t0)/1000.0}] s"
-    set res [dict create]
-    foreach line [split [slurp $dir/ngspice.log] \n] {
-        if {[regexp {^\s*(m\d+)\s*=\s*(\S+)} $line -> id v] && [string is double -strict $v]} { dict set res $id $v }
-    }
-    foreach i $items {
-        if {[catch {judge $i $corner $res $exp} r]} { set r [list [list "cannot judge: $r"] {}] }
-        lassign $r bad lines
-        if {$rc && ![llength $bad]} { set bad [list "ngspice failed: $msg"] }
-        write_result $dir [dict get $i label] $corner $bad $lines
-    }
-    puts "seq $corner: [llength $all] cells, $::NPASS passed, [expr {[llength $all] - $::NPASS}] failed"
-    exit $::FAILED
-}
-
-proc verdict {args} {
-    set damaged [expr {[lindex $args 0] eq "-damaged"}]
-    lassign [lrange $args $damaged end] dir label
-    if {$label eq ""} { die "usage: seq.tcl verdict ?-damaged? OUTDIR LABEL" }
-    set f $dir/$label.txt
-    if {![file exists $f]} { puts "error: no result for $label in $dir (see $dir/run.log)"; exit [expr {!$damaged}] }
-    set t [slurp $f]
-    puts -nonewline $t
-    exit [expr {$damaged ? [string match "FAIL *" $t] : ![string match "PASS *" $t]}]
+    return "stimulus: CLK period [format %g [expr {$P*1e9}]] ns, [p CYCLES] cycles, input ramps [format %g [expr {[p SLEW]*1e9}]] ns; samples [format %g [expr {[p SAMPLE]*1e9}]] ns before every clock edge; load [format %g [expr {[p LOAD]*1e15}]] fF; levels within [expr {round([p FULL]*100)}] % of the rails"
 }
 
 proc timing {} {
@@ -351,12 +227,9 @@ proc timing {} {
     }
 }
 
-set BUILD [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $ROOT build]}]
-set MODELS [expr {[info exists ::env(MODELS)] ? $::env(MODELS) : [file join $BUILD models]}]
-source [file join $ROOT tcl circuit.tcl]
 set args [lassign $argv mode]
 switch -- $mode {
-    run     { if {[llength $args] < 3} { die "usage: seq.tcl run CORNER OUTDIR ITEM..." }; run {*}$args }
+    run     { if {[llength $args] < 3} { die "usage: seq.tcl run CORNER OUTDIR ITEM..." }; run_checks seq {*}$args }
     verdict { verdict {*}$args }
     timing  { timing }
     default { die "usage: seq.tcl run CORNER OUTDIR ITEM... | verdict ?-damaged? OUTDIR LABEL | timing" }

@@ -7,7 +7,7 @@
 # be rejected by LVS and by the bench at each corner.
 DYN_CELLS := $(filter dom_% ilp_%,$(CELLS))
 DYN_CASES := $(if $(filter ilp_inv_1,$(CELLS)),ilp_clk_cut)
-DYN_DEPS  := char/dyn.tcl char/pwl.tcl tcl/circuit.tcl $(wildcard cells/dom_*/circuit.tcl cells/dom_*/model.v cells/ilp_*/circuit.tcl cells/ilp_*/model.v)
+DYN_DEPS  := char/dyn.tcl char/bench.tcl tcl/circuit.tcl $(wildcard cells/dom_*/circuit.tcl cells/dom_*/model.v cells/ilp_*/circuit.tcl cells/ilp_*/model.v)
 
 DYN_RES := $(foreach k,$(SIM_CORNERS),$(foreach c,$(DYN_CELLS) $(DYN_CASES),$(T)/dyn_$(k)/$(c).res)) \
            $(DYN_CASES:%=$(T)/lvs/%.res)

@@ -15,8 +15,8 @@ SIM_CASES   := inv_2_cut tap_1_short $(if $(filter decap_4,$(CELLS)),decap_4_nog
                $(if $(filter conb_1,$(CELLS)),conb_1_nogate)
 SEQ_CASES   := $(if $(filter dfrtp_1,$(CELLS)),dfrtp_1_swap)
 LVS_CASES   := inv_2_cut inv_1_nocont nand2_1_swap $(SEQ_CASES)
-SIM_DEPS    := char/func.tcl tcl/circuit.tcl $(wildcard cells/*/circuit.tcl cells/*/model.v)
-SEQ_DEPS    := char/seq.tcl tcl/circuit.tcl tcl/flop_circuit.tcl $(wildcard cells/df*/circuit.tcl cells/df*/model.v)
+SIM_DEPS    := char/func.tcl char/bench.tcl tcl/circuit.tcl $(wildcard cells/*/circuit.tcl cells/*/model.v)
+SEQ_DEPS    := char/seq.tcl char/bench.tcl tcl/circuit.tcl tcl/flop_circuit.tcl $(wildcard cells/df*/circuit.tcl cells/df*/model.v)
 
 # the flip-flops get the clocked bench (char/seq.tcl), every other cell the combinational one
 SEQ_CELLS := $(filter df%,$(CELLS))
