@@ -7,7 +7,7 @@
 # comparison as markdown fragments: append them to COMPARE_EXTRA (prerequisites, appended in that order).
 .PHONY: report-cells compare-prereqs
 CMP          := $(B)/compare
-COMPARE_DEPS := char/compare.tcl tcl/circuit.tcl $(wildcard cells/*/circuit.tcl cells/*/model.v)
+COMPARE_DEPS := char/compare.tcl char/bench.tcl tcl/circuit.tcl $(wildcard cells/*/circuit.tcl cells/*/model.v)
 COMPARE_EXTRA ?=
 
 # the make run's own start goes into the report's run time; the cells to time are known only from their models
@@ -27,8 +27,13 @@ $(CMP)/kit/mag.done: $(CMP)/kit/cells.list char/compare_kit.tcl
 	@CELLS="$$(cat $<)" OUT=$(@D) $(MAGIC) char/compare_kit.tcl > $(@D)/mag.log 2>&1 || { tail -3 $(@D)/mag.log; exit 1; }
 	@touch $@
 
-$(CMP)/kit/%/rc.done: $(CMP)/kit/mag.done tcl/extract_rc.tcl
-	@LIB=sky130_fd_sc_hd CELL=$* DIR=$(@D) $(MAGIC) tcl/extract_rc.tcl > $(@D)/rc.log 2>&1 || { tail -3 $(@D)/rc.log; exit 1; }
-	@test -s $(@D)/sky130_fd_sc_hd__$*.rc.spice || { echo "error: kit $* gave no RC netlist (see $(@D)/rc.log)"; exit 1; }
-	@touch $@
-	@echo "kit $* extracted"
+# a kit cell's RC netlist (tcl/extract_rc.tcl with LIB=sky130_fd_sc_hd) from its layout in $(1)/kit (also
+# char/flops.mk)
+define KIT_RC
+$(1)/kit/%/rc.done: $(1)/kit/mag.done tcl/extract_rc.tcl
+	@LIB=sky130_fd_sc_hd CELL=$$* DIR=$$(@D) $$(MAGIC) tcl/extract_rc.tcl > $$(@D)/rc.log 2>&1 || { tail -3 $$(@D)/rc.log; exit 1; }
+	@test -s $$(@D)/sky130_fd_sc_hd__$$*.rc.spice || { echo "error: kit $$* gave no RC netlist (see $$(@D)/rc.log)"; exit 1; }
+	@touch $$@
+	@echo "kit $$* extracted"
+endef
+$(eval $(call KIT_RC,$(CMP)))

@@ -19,39 +19,20 @@
 #    tested cell's own supply source over the period after the edge (the copies have their own supply);
 #    input capacitance: charge the input source delivers over each edge's period / VDD, mean of both edges
 #    (5 fF bench; it includes the Miller charge).
-set LIB sky130_lp_sc_12t
-set KIT sky130_fd_sc_hd
-set P [dict create VDD 1.80 TEMP 25 SLEW 0.1e-9 T1 0.1e-9 T2 1.3e-9 TSTOP 2.5e-9 STEP 10e-12 LIGHT 1e-15 \
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+set P [dict create SLEW 0.1e-9 T1 0.1e-9 T2 1.3e-9 TSTOP 2.5e-9 STEP 10e-12 LIGHT 1e-15 \
     AREA_AIM 1.5]
 set LOADS {c5f {5 fF} fo4 {4 copies of itself}}
-set HERE [file dirname [file normalize [info script]]]
-set ROOT [file dirname $HERE]
-
-proc die {msg} { puts stderr "error: $msg"; exit 1 }
-proc p {k} { dict get $::P $k }
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
-proc func_of {cell} {
-    if {![regexp {^(.+)_([0-9a-z]+)$} $cell -> f]} { die "bad cell name '$cell'" }
-    return $f
-}
+# the bench's corner: tt
+lassign [corner tt] VDD TEMP
 
 # ------------------------------------------------------------------ what a cell is
-proc circuit_of {cell} {
-    set src [file join $::ROOT cells [func_of $cell] circuit.tcl]
-    if {![file exists $src]} { die "unknown cell '$cell' (no cells/[func_of $cell]/circuit.tcl)" }
-    set name ${::LIB}__$cell
-    if {![dict exists $::CIRCUITS $name]} { namespace eval :: [list source $src] }
-    if {![dict exists $::CIRCUITS $name]} { die "cells/[func_of $cell]/circuit.tcl has no circuit $name" }
-    dict get $::CIRCUITS $name
-}
-
 # the single combinational assign of the cell's model as a Tcl expression in $v(pin), or "" if the model is
 # sequential (or a loop, or not written yet), has no inputs, or more than one output
 proc logic_expr {cell} {
     set c [circuit_of $cell]
     if {[llength [dict get $c inputs]] == 0 || [llength [dict get $c outputs]] != 1} { return "" }
-    set m [file join $::ROOT cells [func_of $cell] model.v]
+    set m [model_of $cell]
     if {![file exists $m]} { return "" }
     if {![regexp "module\\s+${::LIB}__$cell\\M(.*?)endmodule" [slurp $m] -> text]} { die "$m has no module ${::LIB}__$cell" }
     if {[regexp {\m(always|reg|initial)\M} $text]} { return "" }
@@ -83,50 +64,14 @@ proc sensitise {cell} {
     return $r
 }
 
-proc kit_lef_sizes {} {
-    set lef [file join $::env(PDK_ROOT) sky130A libs.ref $::KIT lef $::KIT.lef]
-    if {![file exists $lef]} { die "no kit LEF $lef" }
-    set s [dict create]; set m ""
-    foreach line [split [slurp $lef] \n] {
-        if {[regexp {^\s*MACRO\s+(\S+)} $line -> m]} continue
-        if {$m ne "" && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)} $line -> w h]} { dict set s $m [list $w $h]; set m "" }
-    }
-    return $s
-}
-proc our_size {cell} {
-    set lef [file join $::BUILD cells $cell ${::LIB}__$cell.lef]
-    if {![file exists $lef]} { die "no LEF $lef (run make)" }
-    if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} [slurp $lef] -> w h]} { die "no SIZE in $lef" }
-    list $w $h
-}
 proc has_kit {cell} { dict exists $::KITSIZE ${::KIT}__$cell }
 proc timed {cells} {
     lmap c $cells { if {[has_kit $c] && [logic_expr $c] ne ""} { set c } else continue }
 }
 
-# ports and body of subckt NAME ('+' continuations joined)
-proc read_subckt {file name} {
-    if {![file exists $file]} { die "no RC netlist $file" }
-    set text [regsub -all {\n\+} [slurp $file] { }]
-    set ports {}; set body {}; set in 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> n rest]} {
-            if {$n eq $name} { set in 1; set ports [string trim $rest] }
-            continue
-        }
-        if {$in && [regexp -nocase {^\.ends} $line]} { return [list $ports $body] }
-        if {$in} { append body $line \n }
-    }
-    die "$file has no subckt $name"
-}
-
 # ------------------------------------------------------------------ the decks
-# sides: ours and kit.  A bench is one (side, cell, pin) at one load; its nets are <id>_<pin>.
-proc subckt_name {side cell} { expr {$side eq "ours" ? "${::LIB}__$cell" : "${::KIT}__$cell"} }
-proc netlist {side cell} {
-    if {$side eq "ours"} { return [file join $::BUILD cells $cell ${::LIB}__$cell.rc.spice] }
-    file join $::KITDIR $cell ${::KIT}__$cell.rc.spice
-}
+# sides: ours and kit (char/bench.tcl subckt_name, netlist).  A bench is one (side, cell, pin) at one load;
+# its nets are <id>_<pin>.
 
 # an instance of a cell: signal pins from the map, supplies to vdd (or the given supply net) and 0
 proc inst {name side cell pinmap vnet} {
@@ -163,9 +108,9 @@ proc sessions {cells} {
 }
 
 proc deck {load cells sens} {
-    set vdd [p VDD]; set S [p SLEW]; set T1 [p T1]; set T2 [p T2]
-    set d "* cell comparison bench, load $load, tt ($vdd V, [p TEMP] C), written by char/compare.tcl\n"
-    append d ".include [file normalize $::MODELS/tt.spice]\n.temp [p TEMP]\nVdd vdd 0 DC $vdd\n"
+    set vdd $::VDD; set S [p SLEW]; set T1 [p T1]; set T2 [p T2]
+    set d [deck_head "cell comparison bench, load $load, tt ($vdd V, $::TEMP C), written by char/compare.tcl" tt]
+    append d "Vdd vdd 0 DC $vdd\n"
     foreach side {ours kit} {
         foreach c $cells {
             lassign [read_subckt [netlist $side $c] [subckt_name $side $c]] ports body
@@ -182,7 +127,7 @@ proc deck {load cells sens} {
                 set id b[incr b]
                 dict set ::M $id [list $side $c $pin]
                 set map [dict create $pin ${id}_in $out ${id}_out]
-                append d "V${id}_in ${id}_in 0 PWL(0 0 $T1 0 [expr {$T1+$S}] $vdd $T2 $vdd [expr {$T2+$S}] 0)\n"
+                append d "V${id}_in ${id}_in 0 [pwl_src [level_pts 0 [list [list $T1 1] [list $T2 0]] $S] $vdd]\n"
                 foreach {o v} [dict get $s others] {
                     dict set map $o [expr {$v ? "vdd" : "0"}]
                 }
@@ -215,21 +160,13 @@ proc deck {load cells sens} {
 }
 
 # ------------------------------------------------------------------ results
-proc parse_log {file} {
-    set r [dict create]
-    foreach line [split [slurp $file] \n] {
-        if {[regexp {^\s*(b\d+_[a-z]+\d)\s*=\s*(\S+)} $line -> k v] && [string is double -strict $v]} { dict set r $k $v }
-    }
-    return $r
-}
-
 # per bench: {dr df tr tf er ef cin}, output edge r/f (s, J, F); "" where a measurement is missing
 proc bench_values {res id inverting} {
     set g {}
     foreach k {d1 d2 ta1 tb1 ta2 tb2 q1 q2 c1 c2} {
         dict set g $k [expr {[dict exists $res ${id}_$k] ? [dict get $res ${id}_$k] : ""}]
     }
-    set vdd [p VDD]
+    set vdd $::VDD
     set t1 [expr {[dict get $g ta1] ne "" && [dict get $g tb1] ne "" ? abs([dict get $g tb1] - [dict get $g ta1]) : ""}]
     set t2 [expr {[dict get $g ta2] ne "" && [dict get $g tb2] ne "" ? abs([dict get $g tb2] - [dict get $g ta2]) : ""}]
     set e1 [expr {[dict get $g q1] ne "" ? -[dict get $g q1] * $vdd : ""}]
@@ -251,9 +188,8 @@ proc report {outmd args} {
     if {[info exists ::env(T0)] && [string is wide -strict $::env(T0)]} { set t0 $::env(T0) }
     set cells $args
     if {![llength $cells]} { die "no cells to compare" }
-    if {![file exists $::MODELS/tt.spice]} { die "no models $::MODELS/tt.spice (make models)" }
-    if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH" }
-    foreach c $cells { circuit_of $c; our_size $c }
+    models_of tt; need_tools ngspice
+    foreach c $cells { circuit_of $c; lef_size $c }
     set tc [timed $cells]
     set sens [dict create]
     foreach c $tc { dict set sens $c [sensitise $c] }
@@ -264,15 +200,14 @@ proc report {outmd args} {
     foreach {sess load scells} [sessions $tc] {
         set dir [file join $::WORK $sess]; file delete -force $dir; file mkdir $dir
         spit $dir/bench.cir [deck $load $scells $sens]
-        spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
         puts "compare: ngspice session $sess, into [dict get $::LOADS $load]: [llength $scells] cells x 2 sides, [dict size $::M] benches"
-        lappend runs $sess $load $::M [open "|sh -c {cd '$dir' && exec ngspice -b bench.cir > ngspice.log 2>&1}" r]
+        lappend runs $sess $load $::M [ngspice_start $dir bench.cir ngspice.log]
     }
     set V [dict create]
     foreach {sess load M ch} $runs {
         set log [file join $::WORK $sess ngspice.log]
         if {[catch {close $ch} msg]} { die "ngspice session $sess failed (see $log): [lindex [split $msg \n] 0]" }
-        set res [parse_log $log]
+        set res [meas_values $log {b\d+_[a-z]+\d}]
         if {![dict size $res]} { die "ngspice gave no measurements in session $sess (see $log)" }
         puts "compare: session $sess done after [format %.1f [expr {([clock milliseconds] - $tsim) / 1000.0}]] s"
         dict for {id what} $M {
@@ -287,7 +222,7 @@ proc report {outmd args} {
     append o "- Ours: `build/cells/<cell>/` (LEF, Magic RC netlist from tcl/extract_rc.tcl). Kit: the cell read from\n"
     append o "  `sky130_fd_sc_hd.gds` into Magic (char/compare_kit.tcl) and RC-extracted by the same command sequence\n"
     append o "  (tcl/extract_rc.tcl with LIB=sky130_fd_sc_hd), under build/compare/kit/. The kit's Liberty tables are not used.\n"
-    append o "- Bench: ngspice, tt models (build/models/tt.spice), [p VDD] V, [p TEMP] C; ours and the kit's cells in the\n"
+    append o "- Bench: ngspice, tt models (build/models/tt.spice), $::VDD V, $::TEMP C; ours and the kit's cells in the\n"
     append o "  same deck and session (three sessions at once: 5 fF; 4 copies, split in two). Input: ideal linear ramp of [format %.2f [expr {[p SLEW]*1e9}]] ns **0-100 %**\n"
     append o "  ([format %.2f [expr {[p SLEW]*0.8e9}]] ns 10-90 %); other inputs held at the first values that let the pin switch the output.\n"
     append o "- Loads: 5 fF; or 4 RC-extracted copies of the same cell (ours load ours, the kit's load the kit's) on the\n"
@@ -305,7 +240,7 @@ proc report {outmd args} {
     append o "## Area (LEF SIZE)\n\n| cell | ours W x H (um) | ours um2 | kit W x H (um) | kit um2 | ratio | aim <= [p AREA_AIM] |\n|---|---|---:|---|---:|---:|---|\n"
     set verdict [dict create]
     foreach c $cells {
-        lassign [our_size $c] w h; set a [expr {$w * $h}]
+        lassign [lef_size $c] w h; set a [expr {$w * $h}]
         if {[has_kit $c]} {
             lassign [dict get $::KITSIZE ${::KIT}__$c] kw kh; set ka [expr {$kw * $kh}]
             set r [expr {$a / $ka}]
@@ -377,18 +312,16 @@ proc report {outmd args} {
     puts "compare: wrote $outmd ([llength $cells] cells, [llength $tc] timed) in [format %.1f $total] s"
 }
 
-set BUILD [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $ROOT build]}]
-set MODELS [expr {[info exists ::env(MODELS)] ? $::env(MODELS) : [file join $BUILD models]}]
 set WORK [expr {[info exists ::env(WORK)] ? $::env(WORK) : [file join $BUILD compare]}]
 set KITDIR [expr {[info exists ::env(KITDIR)] ? $::env(KITDIR) : [file join $WORK kit]}]
 set EXTRA [expr {[info exists ::env(EXTRA)] ? $::env(EXTRA) : {}}]
 if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
-set CIRCUITS [dict create]
-source [file join $ROOT tcl circuit.tcl]
-set KITSIZE [kit_lef_sizes]
 set args [lassign $argv mode]
-switch -- $mode {
-    timed  { foreach c $args { circuit_of $c }; puts [timed $args] }
-    report { if {[llength $args] < 2} { die "usage: compare.tcl report OUT.md CELL..." }; report {*}$args }
-    default { die "usage: compare.tcl timed CELL... | report OUT.md CELL..." }
-}
+if {[catch {
+    set KITSIZE [lindex [lef_read [kit_lef]] 0]
+    switch -- $mode {
+        timed  { foreach c $args { circuit_of $c }; puts [timed $args] }
+        report { if {[llength $args] < 2} { die "usage: compare.tcl report OUT.md CELL..." }; report {*}$args }
+        default { die "usage: compare.tcl timed CELL... | report OUT.md CELL..." }
+    }
+} msg]} { die $msg }

@@ -7,7 +7,7 @@
 .PHONY: report-flops
 FLOPS      := $(B)/flops
 FLOP_CELLS := $(filter df%,$(CELLS))
-FLOPS_DEPS := char/flops.tcl tcl/circuit.tcl tcl/flop_circuit.tcl $(wildcard cells/df*/circuit.tcl)
+FLOPS_DEPS := char/flops.tcl char/bench.tcl tcl/circuit.tcl tcl/flop_circuit.tcl $(wildcard cells/df*/circuit.tcl)
 
 # the make run's own start goes into the report's run time
 report-flops:
@@ -16,18 +16,14 @@ report-flops:
 	 T0=$$t0 tclsh char/flops.tcl report reports/flops.md $(FLOPS)/tt $(FLOPS)/ss $(FLOP_CELLS)
 
 # every kit flop in one Magic session (the GDS library is read once)
-$(FLOPS)/kit/mag.done: char/compare_kit.tcl char/flops.tcl
+$(FLOPS)/kit/mag.done: char/compare_kit.tcl char/flops.tcl char/bench.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
 	@CELLS="$(FLOP_CELLS)" OUT=$(@D) $(MAGIC) char/compare_kit.tcl > $(@D)/mag.log 2>&1 || { tail -3 $(@D)/mag.log; exit 1; }
 	@for c in $(FLOP_CELLS); do tclsh char/flops.tcl kitports $(@D)/$$c $$c || exit 1; done > $(@D)/kitports.log; \
 	 rc=$$?; cat $(@D)/kitports.log; exit $$rc
 	@touch $@
 
-$(FLOPS)/kit/%/rc.done: $(FLOPS)/kit/mag.done tcl/extract_rc.tcl
-	@LIB=sky130_fd_sc_hd CELL=$* DIR=$(@D) $(MAGIC) tcl/extract_rc.tcl > $(@D)/rc.log 2>&1 || { tail -3 $(@D)/rc.log; exit 1; }
-	@test -s $(@D)/sky130_fd_sc_hd__$*.rc.spice || { echo "error: kit $* gave no RC netlist (see $(@D)/rc.log)"; exit 1; }
-	@touch $@
-	@echo "kit $* extracted"
+$(eval $(call KIT_RC,$(FLOPS)))
 
 $(SIM_CORNERS:%=$(FLOPS)/%/done): $(FLOPS)/%/done: $(MODELS)/%.spice $(FLOPS_DEPS) \
 		$(foreach c,$(FLOP_CELLS),$(B)/cells/$(c)/rc.done $(FLOPS)/kit/$(c)/rc.done)

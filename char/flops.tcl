@@ -49,80 +49,19 @@
 #        still falling (13 nA at 17 ns, 2.3 nA at 27 ns: floating stack nodes settle in microseconds).  Why
 #        gmin 1e-15: at the default 1e-12 S the gmin currents (about 20 pA a cell) swamp the device
 #        leakage; 1e-17 S moved the result by under 0.5 %.
-set LIB sky130_lp_sc_12t
-set KIT sky130_fd_sc_hd
-set CORNERS {tt {1.80 25} ss {1.60 100}}
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 set P [dict create SLEW 0.1e-9 STEP 20e-12 STEP_BIS 20e-12 TMAIN 18e-9 TBIS 4.5e-9 TC 2.5e-9 TINIT 0.2e-9 \
     THIGH 1e-9 TFIN 4.4e-9 TLEAK 1e-3 BISECT 10 PUSH 1.10 SU_LO -0.4e-9 SU_HI 1.1e-9 HO_LO -0.75e-9 HO_HI 0.75e-9 \
     HO_D 1.3e-9 GMIN_LEAK 1e-15 SETTLED 0.02 \
     FULL 0.10 QN_LOAD 5e-15 AREA_AIM 1.5 CQ_AIM 1.10 SU_AIM 0.10]
-set HERE [file dirname [file normalize [info script]]]
-set ROOT [file dirname $HERE]
-
-proc die {msg} { puts stderr "error: $msg"; exit 1 }
-proc p {k} { dict get $::P $k }
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
-proc func_of {cell} {
-    if {![regexp {^(.+)_([0-9a-z]+)$} $cell -> f]} { die "bad cell name '$cell'" }
-    return $f
-}
-
 # ------------------------------------------------------------------ cells
-proc circuit_of {cell} {
-    set src [file join $::ROOT cells [func_of $cell] circuit.tcl]
-    if {![file exists $src]} { die "unknown cell '$cell' (no cells/[func_of $cell]/circuit.tcl)" }
-    set name ${::LIB}__$cell
-    if {![dict exists $::CIRCUITS $name]} { namespace eval :: [list source $src] }
-    if {![dict exists $::CIRCUITS $name]} { die "cells/[func_of $cell]/circuit.tcl has no circuit $name" }
-    set c [dict get $::CIRCUITS $name]
+# (char/bench.tcl: circuit_of, subckt_name and netlist of ours and the kit's cell, lef_read, kit_lef)
+proc check_flop {cell} {
+    set c [circuit_of $cell]
     foreach x {CLK D} { if {$x ni [dict get $c inputs]} { die "$cell has no input $x: not a D flip-flop" } }
     if {"Q" ni [dict get $c outputs]} { die "$cell has no output Q" }
-    return $c
 }
 proc has {cell pin} { expr {$pin in [concat [dict get [circuit_of $cell] inputs] [dict get [circuit_of $cell] outputs]]} }
-
-proc subckt_name {side cell} { expr {$side eq "ours" ? "${::LIB}__$cell" : "${::KIT}__$cell"} }
-proc netlist {side cell} {
-    if {$side eq "ours"} { return [file join $::BUILD cells $cell ${::LIB}__$cell.rc.spice] }
-    file join $::KITDIR $cell ${::KIT}__$cell.rc.spice
-}
-# ports and body of subckt NAME ('+' continuations joined)
-proc read_subckt {file name} {
-    if {![file exists $file]} { die "no RC netlist $file" }
-    set text [regsub -all {\n\+} [slurp $file] { }]
-    set ports {}; set body {}; set in 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> n rest]} {
-            if {$n eq $name} { set in 1; set ports [string trim $rest] }
-            continue
-        }
-        if {$in && [regexp -nocase {^\.ends} $line]} { return [list $ports $body] }
-        if {$in} { append body $line \n }
-    }
-    die "$file has no subckt $name"
-}
-
-# LEF: {name {w h}} sizes, and per macro per pin the list of {layer x1 y1 x2 y2}
-proc lef_read {file} {
-    if {![file exists $file]} { die "no LEF $file" }
-    set size [dict create]; set pins [dict create]; set m ""; set pin ""; set layer ""
-    foreach line [split [slurp $file] \n] {
-        if {[regexp {^\s*MACRO\s+(\S+)} $line -> m]} { set pin ""; continue }
-        if {[regexp {^\s*END\s+(\S+)} $line -> e] && $e eq $m} { set m ""; continue }
-        if {$m eq ""} continue
-        if {[regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)} $line -> w h]} { dict set size $m [list $w $h] }
-        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} continue
-        if {$pin ne "" && [regexp {^\s*END\s+(\S+)} $line -> e] && $e eq $pin} { set pin ""; continue }
-        if {$pin ne "" && [regexp {^\s*LAYER\s+(\S+)} $line -> layer]} continue
-        if {$pin ne "" && [regexp {^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b c d]} {
-            set have [expr {[dict exists $pins $m $pin] ? [dict get $pins $m $pin] : {}}]
-            dict set pins $m $pin [linsert $have end [list $layer $a $b $c $d]]
-        }
-    }
-    list $size $pins
-}
-proc kit_lef {} { file join $::env(PDK_ROOT) sky130A libs.ref $::KIT lef $::KIT.lef }
 
 # ------------------------------------------------------------------ kitports
 proc kitports {dir cell} {
@@ -188,17 +127,9 @@ proc benches {cells} {
 # the value a setup/hold bench captures at TC
 proc captured {kind} { dict get {su_r 1 su_f 0 ho_r 0 ho_f 1} $kind }
 
-proc pwl {pts vdd} {
-    set o {}
-    foreach {t v} $pts { lappend o [format %.4g $t] [expr {$v * $vdd}] }
-    return "PWL([join $o { }])"
-}
-# the same points as an alter vector
-proc pwlvec {pts vdd} {
-    set o {}
-    foreach {t v} $pts { lappend o [format %.4g $t] [expr {$v * $vdd}] }
-    return "\[ [join $o { }] \]"
-}
+# points {t level ...} as a PWL source and as an alter vector; times to 4 digits
+proc pwl {pts vdd} { pwl_src $pts $vdd %.4g }
+proc pwlvec {pts vdd} { return "\[ [pwl_vals $pts $vdd %.4g] \]" }
 # pulses rising at the given times, each HIGH long, as PWL points (levels 0/1)
 proc pulses {rises high} {
     set S [p SLEW]; set pts {0 0}
@@ -207,16 +138,15 @@ proc pulses {rises high} {
 }
 # a level starting at v0 that toggles at the given times (levels 0/1)
 proc edges {v0 changes} {
-    set S [p SLEW]; set pts [list 0 $v0]; set v $v0
-    foreach t $changes { lappend pts $t $v [expr {$t+$S}] [expr {1-$v}]; set v [expr {1-$v}] }
-    return $pts
+    set v $v0
+    level_pts $v0 [lmap t $changes { list $t [set v [expr {1 - $v}]] }] [p SLEW]
 }
 
 proc deck {corner cells B} {
-    lassign [dict get $::CORNERS $corner] vdd temp
+    lassign [corner $corner] vdd temp
     set S [p SLEW]; set h [expr {$vdd / 2}]
-    set d "* flop comparison bench, $corner ($vdd V, $temp C), written by char/flops.tcl\n"
-    append d ".include [file normalize $::MODELS/$corner.spice]\n.temp $temp\n.options klu noinit\nVdd vdd 0 DC $vdd\n"
+    set d [deck_head "flop comparison bench, $corner ($vdd V, $temp C), written by char/flops.tcl" $corner {.options klu noinit}]
+    append d "Vdd vdd 0 DC $vdd\n"
     foreach side {ours kit} {
         foreach c $cells {
             set nm [subckt_name $side $c]
@@ -356,19 +286,16 @@ proc print_lines {names} {
 
 # ------------------------------------------------------------------ run
 proc run {corner dir args} {
-    if {![dict exists $::CORNERS $corner]} { die "unknown corner '$corner' (know [dict keys $::CORNERS])" }
-    if {![file exists $::MODELS/$corner.spice]} { die "no models $::MODELS/$corner.spice (make models)" }
-    if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH" }
+    corner $corner; models_of $corner; need_tools ngspice
     if {![llength $args]} { die "no cells" }
-    foreach c $args { circuit_of $c }
+    foreach c $args { check_flop $c }
     set ::BISIDS {}; set ::PORTS [dict create]
     set B [benches $args]
     file mkdir $dir
     spit $dir/bench.cir [deck $corner $args $B]
-    spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     set t0 [clock milliseconds]
     puts "flops $corner: [dict size $B] instances, [llength $::BISIDS] bisections"
-    set ch [open "|sh -c {cd '$dir' && exec ngspice -b bench.cir 2>&1}" r]
+    set ch [ngspice_start $dir bench.cir]
     set log [open $dir/ngspice.log w]
     while {[gets $ch line] >= 0} {
         puts $log $line
@@ -379,10 +306,7 @@ proc run {corner dir args} {
     }
     close $log
     if {[catch {close $ch} msg]} { die "ngspice at $corner failed (see $dir/ngspice.log): [lindex [split $msg \n] 0]" }
-    set res [dict create]
-    foreach line [split [slurp $dir/ngspice.log] \n] {
-        if {[regexp {^\s*(b\d+_[a-z0-9]+)\s*=\s*(\S+)} $line -> k v] && [string is double -strict $v]} { dict set res $k $v }
-    }
+    set res [meas_values $dir/ngspice.log {b\d+_[a-z0-9]+}]
     if {![dict size $res]} { die "ngspice gave no results at $corner (see $dir/ngspice.log)" }
     # results.txt: one line per instance: id side cell main-bench bisection-bench, then key=value
     set o "# char/flops.tcl run $corner [join $args { }]: [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s\n"
@@ -398,7 +322,7 @@ proc run {corner dir args} {
 # ------------------------------------------------------------------ report
 # results of one corner -> dict side cell metric value ("" when missing or not applicable)
 proc load_results {dir corner} {
-    lassign [dict get $::CORNERS $corner] vdd
+    lassign [corner $corner] vdd
     set f [file join $dir results.txt]
     if {![file exists $f]} { die "no results $f (run char/flops.tcl run $corner)" }
     set R [dict create]
@@ -501,7 +425,7 @@ proc report {outmd ttdir ssdir args} {
     if {[info exists ::env(T0)] && [string is wide -strict $::env(T0)]} { set t0 $::env(T0) }
     set cells $args
     if {![llength $cells]} { die "no cells" }
-    foreach c $cells { circuit_of $c }
+    foreach c $cells { check_flop $c }
     lassign [lef_read [kit_lef]] ksize
     set V [dict create tt [load_results $ttdir tt] ss [load_results $ssdir ss]]
     set runs {}
@@ -549,10 +473,7 @@ proc report {outmd ttdir ssdir args} {
     append o "## Area (LEF SIZE)\n\n| cell | ours W x H (um) | ours um2 | kit W x H (um) | kit um2 | ratio | aim <= [p AREA_AIM] x |\n|---|---|---:|---|---:|---:|---|\n"
     set verdict [dict create]
     foreach c $cells {
-        set lef [file join $::BUILD cells $c ${::LIB}__$c.lef]
-        lassign [lef_read $lef] os
-        if {![dict exists $os ${::LIB}__$c]} { die "no SIZE for ${::LIB}__$c in $lef (run make)" }
-        lassign [dict get $os ${::LIB}__$c] w h
+        lassign [lef_size $c] w h
         if {![dict exists $ksize ${::KIT}__$c]} { die "the kit LEF has no ${::KIT}__$c" }
         lassign [dict get $ksize ${::KIT}__$c] kw kh
         set a [expr {$w*$h}]; set ka [expr {$kw*$kh}]; set r [expr {$a/$ka}]
@@ -561,7 +482,7 @@ proc report {outmd ttdir ssdir args} {
         append o [format "| %s | %.3f x %.3f | %.3f | %.3f x %.3f | %.3f | %.3f | %s |\n" $c $w $h $a $kw $kh $ka $r $v]
     }
     foreach corner {tt ss} {
-        lassign [dict get $::CORNERS $corner] vdd temp
+        lassign [corner $corner] vdd temp
         append o "\n## $corner ($vdd V, $temp C)\n\n"
         append o "| cell | quantity | unit | ours | kit | ours / kit | aim | verdict |\n|---|---|---|---:|---:|---:|---|---|\n"
         foreach c $cells {
@@ -606,16 +527,14 @@ proc report {outmd ttdir ssdir args} {
     puts "flops: wrote $outmd ([llength $cells] cells) in [format %.1f $total] s"
 }
 
-set BUILD [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $ROOT build]}]
-set MODELS [expr {[info exists ::env(MODELS)] ? $::env(MODELS) : [file join $BUILD models]}]
 set KITDIR [expr {[info exists ::env(KITDIR)] ? $::env(KITDIR) : [file join $BUILD flops kit]}]
 if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
-set CIRCUITS [dict create]
-source [file join $ROOT tcl circuit.tcl]
 set args [lassign $argv mode]
-switch -- $mode {
-    kitports { if {[llength $args] != 2} { die "usage: flops.tcl kitports DIR CELL" }; kitports {*}$args }
-    run      { if {[llength $args] < 3} { die "usage: flops.tcl run CORNER OUTDIR CELL..." }; run {*}$args }
-    report   { if {[llength $args] < 4} { die "usage: flops.tcl report OUT.md TTDIR SSDIR CELL..." }; report {*}$args }
-    default  { die "usage: flops.tcl kitports DIR CELL | run CORNER OUTDIR CELL... | report OUT.md TTDIR SSDIR CELL..." }
-}
+if {[catch {
+    switch -- $mode {
+        kitports { if {[llength $args] != 2} { die "usage: flops.tcl kitports DIR CELL" }; kitports {*}$args }
+        run      { if {[llength $args] < 3} { die "usage: flops.tcl run CORNER OUTDIR CELL..." }; run {*}$args }
+        report   { if {[llength $args] < 4} { die "usage: flops.tcl report OUT.md TTDIR SSDIR CELL..." }; report {*}$args }
+        default  { die "usage: flops.tcl kitports DIR CELL | run CORNER OUTDIR CELL... | report OUT.md TTDIR SSDIR CELL..." }
+    }
+} msg]} { die $msg }
