@@ -2,21 +2,18 @@
 # same results as the kit's full sky130.lib.spice.  Simulates an extracted inverter (default inv_2) with both
 # and compares rise/fall delay, supply current and output samples to 6 significant digits.  Takes ~10 s
 # (the full library is slow to load), so it is run on demand (make models-check), not in every make test.
-proc die {msg} { puts stderr "error: $msg"; exit 1 }
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 lassign $argv corner cell
 if {$cell eq ""} { set cell inv_2 }
-set corners {tt {1.80 25} ss {1.60 100}}
-if {![dict exists $corners $corner]} { die "unknown corner '$corner'" }
-lassign [dict get $corners $corner] vdd temp
-set name sky130_lp_sc_12t__$cell
-set nl $root/build/cells/$cell/$name.rc.spice
-set trim $root/build/models/$corner.spice
-foreach f [list $nl $trim] { if {![file exists $f]} { die "missing $f" } }
+lassign [corner $corner] vdd temp
+set name ${::LIB}__$cell
+set nl [file join $::BUILD cells $cell $name.rc.spice]
+if {![file exists $nl]} { die "missing $nl" }
+set trim [models_of $corner]
 set full "$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice"
-set dir $root/build/models/check_$corner
+set dir [file join $::MODELS check_$corner]
 file mkdir $dir
-set h [open $dir/.spiceinit w]; puts $h "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"; close $h
+spiceinit $dir
 
 proc deck {models} {
     global vdd temp nl name
