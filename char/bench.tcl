@@ -244,6 +244,18 @@ proc run_checks {bench corner dir args} {
     puts "$bench $corner: [llength $all] cells, $::NPASS passed, [expr {[llength $all] - $::NPASS}] failed"
     exit $::FAILED
 }
+# the fault of logic level V (volts) of output X, sampled WHERE, against the model's WANT: the model gives no
+# 0 or 1, V is on the wrong side of VDD/2, or not within FULL x VDD of its rail; "" when none
+proc level_fault {where x v want vdd} {
+    set vf [format %.3f $v]
+    if {$vf eq "-0.000"} { set vf 0.000 }
+    if {$want ni {0 1}} { return "model gives $x=$want at $where" }
+    if {($v > $vdd / 2) != $want} { return "mismatch at $where: $x=$vf V, model $want" }
+    if {$want ? ($v < $vdd * (1 - [p FULL])) : ($v > $vdd * [p FULL])} {
+        return "weak level at $where: $x=$vf V not within [expr {[p FULL]*100}] % of the rail"
+    }
+    return ""
+}
 proc item_error {dir label msg} { puts "error: $msg"; spit $dir/$label.txt "error: $msg\n"; set ::FAILED 1 }
 # the result: PASS, or FAIL with the first fault and how many more; the first 20 faults; a blank line; LINES
 proc write_result {dir label corner bad lines} {

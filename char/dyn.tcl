@@ -222,12 +222,8 @@ proc judge {i corner res exp} {
         set keep [expr {$fam eq "dom" ? $we eq "0" : $we eq "1"}]
         foreach {w want val} [list p $wp [dict get $m outp] e $we [dict get $m oute]] {
             set when [expr {$w eq "p" ? "end of precharge" : "end of evaluation"}]
-            if {$want ni {0 1}} { lappend bad "model gives $o=$want at the $when, $tag"; continue }
-            if {($val > $vdd / 2) != $want} {
-                lappend bad "mismatch at the $when, $tag: $o=[format %.3f $val] V, model $want"
-            } elseif {$want ? ($val < $vdd * (1 - [p FULL])) : ($val > $vdd * [p FULL])} {
-                lappend bad "weak level at the $when, $tag: $o=[format %.3f $val] V"
-            }
+            set f [level_fault "the $when, $tag" $o $val $want $vdd]
+            if {$f ne ""} { lappend bad $f }
         }
         set dp [dict get $m dynp]
         if {$dp < [p PRE] * $vdd} { lappend bad "DYN precharged only to [format %.3f $dp] V before $tag" }

@@ -218,13 +218,8 @@ proc judge_logic {i vdd k x v exp badv} {
     set in [dict get $i inputs]; set n [llength $in]; set vec [lindex [vectors $n] $k]
     set ins [join [lmap j [lseq_ $n] {format %s=%s [lindex $in $j] [bit $vec $j $n]}] " "]
     set line [format "vector %2d  %s  %s=%.3f V  model %s" $k $ins $x $v $want]
-    if {$want ni {0 1}} {
-        lappend bad "model gives $x=$want at vector $k ($ins)"
-    } elseif {($v > $vdd / 2) != $want} {
-        lappend bad "mismatch at vector $k ($ins): $x=[format %.3f $v] V, model $want"
-    } elseif {$want ? ($v < $vdd * (1 - [p FULL])) : ($v > $vdd * [p FULL])} {
-        lappend bad "weak level at vector $k ($ins): $x=[format %.3f $v] V not within [expr {[p FULL]*100}] % of the rail"
-    }
+    set f [level_fault "vector $k ($ins)" $x $v $want $vdd]
+    if {$f ne ""} { lappend bad $f }
     list $line
 }
 

@@ -202,13 +202,8 @@ proc judge_item {i corner res exp} {
         set vf [format %.3f $v]
         if {$vf eq "-0.000"} { set vf 0.000 }
         lappend lines "$at  $x=$vf V  model $want"
-        if {$want ni {0 1}} {
-            lappend bad "model gives $x=$want at $at"
-        } elseif {($v > $vdd / 2) != $want} {
-            lappend bad "mismatch at $at: $x=$vf V, model $want"
-        } elseif {$want ? ($v < $vdd * (1 - [p FULL])) : ($v > $vdd * [p FULL])} {
-            lappend bad "weak level at $at: $x=$vf V not within [expr {[p FULL]*100}] % of the rail"
-        }
+        set f [level_fault $at $x $v $want $vdd]
+        if {$f ne ""} { lappend bad $f }
     }
     list $bad $lines
 }
