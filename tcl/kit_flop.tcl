@@ -74,6 +74,8 @@ proc split_gate {c jn jp} {
 # joins its n and p contacts by a met1 column (the channel beside its clock gates is theirs).  The c contact
 # (track 3) reaches a met1 drop to track 1 at m-4, the cb contact (track 7) one up to track 10 at m+2.
 # X's contacts (n, p) both sit on track 5 and join along it; Y's (p on 7, n on 3) cross X in met1 at m-2.
+# The master (feed 0) leaves out the c drop at m-4: its clock gate at m-1 takes CLK, which each cell brings
+# to the contact on li1 (tcl/flop_circuit.tcl says why).
 # Contacts use tracks 3..7 only, so the p devices may be up to 0.73 wide (track 7 contact to p diffusion
 # 0.235, licon.9 + psdm.5a); the n devices must stay 0.42 (track 3).  Track 6 stays free across the latch.
 set ::LATCH {
@@ -83,7 +85,8 @@ set ::LATCH {
     vias  {{-4 3} {2 7} {-2 7} {-2 4} {0 2} {0 9}}
     m1    {{-4 3 -4 1} {2 7 2 10} {-2 7 -2 4} {0 2 0 9}}
 }
-proc crossed_latch {m dir} {
+proc crossed_latch {m dir {feed 1}} {
+    set skip [expr {$feed ? {} : {{-4 3} {-4 3 -4 1}}}]
     set mir {apply {{m dir pts} {
         set out {}
         foreach {c j} $pts { lappend out [expr {$m + $dir * $c}] $j }
@@ -95,8 +98,9 @@ proc crossed_latch {m dir} {
         split_gate [expr {$m + $dir * $c}] $jn $jp
     }
     foreach p [dict get $::LATCH li] { li1 {*}[{*}$mir $m $dir $p] }
-    foreach p [dict get $::LATCH vias] { via_h {*}[{*}$mir $m $dir $p] }
-    foreach p [dict get $::LATCH m1] { m1 {*}[{*}$mir $m $dir $p] }
+    foreach k {vias m1} what {via_h m1} {
+        foreach p [dict get $::LATCH $k] { if {$p ni $skip} { $what {*}[{*}$mir $m $dir $p] } }
+    }
 }
 
 # Draw a wiring table (keys pcs poly li vias m1 pins), each entry a list of arguments
@@ -115,10 +119,10 @@ proc draw_wires {w} {
 #   R:  li1 along track 7 between the NAND contacts (a pin there is clear of met1)
 #   ma, s: met1 track 3 from the latch nodes to their NAND contacts
 # The clock lines (met1 track 1 for c, 10 for cb) must reach M+24 and M+18: the cell draws them from its
-# clock inverters.
+# clock inverters, and brings CLK to the master's clock contact (M-1, 3) or its li1 at M-4.
 proc flop_core_rows {M Y} {
-    list [list [expr {$M - 4}] [list VGND mb k1 c ma cb u1 $Y VGND R n1 ma mb] \
-                               [list VPWR $Y t1 c ma cb j1 mb VPWR R mb ma VPWR]] \
+    list [list [expr {$M - 4}] [list VGND mb k1 CLK ma cb u1 $Y VGND R n1 ma mb] \
+                               [list VPWR $Y t1 CLK ma cb j1 mb VPWR R mb ma VPWR]] \
          [list [expr {$M + 12}] {sb s n2 R VGND sb u2 cb s c k2 mb VGND} {VPWR s sb R VPWR mb j2 cb s c t2 sb VPWR}]
 }
 # Columns relative to M; track numbers as they are
@@ -129,7 +133,7 @@ set ::FLOP_CORE {
     m1    {{0 3 6 3} {6 9 6 5} {8 2 8 5} {12 2 12 4} {14 9 14 4} {12 4 16 4} {20 3 14 3}}
 }
 proc flop_core {M} {
-    crossed_latch $M 1
+    crossed_latch $M 1 0
     crossed_latch [expr {$M + 20}] -1
     dict for {key items} $::FLOP_CORE {
         set moved {}
@@ -142,5 +146,5 @@ proc flop_core {M} {
     }
     draw_wires $w
 }
-# width ranges of the core's runs: the second NAND and the slave get 0.70 pfets
-proc flop_core_widths {M} { list [list [expr {$M + 12}] [expr {$M + 24}] 0.42 0.70] }
+# width ranges of the core's runs: 0.70 pfets in both (tcl/flop_circuit.tcl says why)
+proc flop_core_widths {M} { list [list [expr {$M - 4}] [expr {$M + 24}] 0.42 0.70] }

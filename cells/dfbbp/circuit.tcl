@@ -8,9 +8,9 @@ circuit sky130_lp_sc_12t__dfbbp_1 {CLK D RESET_B SET_B} {Q Q_N} "[flop_clock_cir
     nfet_01v8     n1 SET_B VGND VNB 0.42
     nfet_01v8     mb ma  n1   VNB 0.42
     nfet_01v8     mb Rh  n1   VNB 0.42
-    pfet_01v8_hvt mb SET_B VPWR VPB 0.42
-    pfet_01v8_hvt p1 ma  mb   VPB 0.42
-    pfet_01v8_hvt VPWR Rh p1  VPB 0.42
+    pfet_01v8_hvt mb SET_B VPWR VPB 0.70
+    pfet_01v8_hvt p1 ma  mb   VPB 0.70
+    pfet_01v8_hvt VPWR Rh p1  VPB 0.70
     nfet_01v8     n2 SET_B VGND VNB 0.42
     nfet_01v8     sb s   n2   VNB 0.42
     nfet_01v8     sb Rh  n2   VNB 0.42

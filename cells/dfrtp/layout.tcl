@@ -13,18 +13,19 @@ set DFRTP_ROWS {
     {10 {Dn D VGND} {Dn D VPWR}}
 }
 # Routing outside the core (column track ...).  Contacts: CLK, cb->I2, D, Q's gates (in the break, 43).
-# Q's inverter takes sb from the slave's Y contact (38,7) on met1 track 7.
+# Q's inverter takes sb from the slave's Y contact (38,7) on met1 track 7.  CLK reaches the master's clock contact
+# along li1 track 4 (under the clock inverters' met1), then over Dn on met1 track 3 from column 8 to 12.
 set DFRTP_WIRES {
     pcs   {{0 5} {5 5} {8 5} {43 5}}
     poly  {{3 5 0 5} {11 5 8 5}}
-    li    {{4 5 5 5} {10 n 10 p} {46 n 46 p}}
-    vias  {{2 2} {2 10} {6 1} {6 9} {4 5} {10 7} {43 5}}
-    m1    {{6 1 40 1} {2 10 34 10} {2 2 2 10} {2 5 4 5} {6 1 6 9} {10 7 14 7} {38 7 43 7 43 5}}
+    li    {{4 5 5 5} {10 n 10 p} {46 n 46 p} {0 5 0 4 8 4 8 3}}
+    vias  {{2 2} {2 10} {6 1} {6 9} {4 5} {10 7} {43 5} {8 3} {12 3}}
+    m1    {{6 1 40 1} {2 10 34 10} {2 2 2 10} {2 5 4 5} {6 1 6 9} {10 7 14 7} {38 7 43 7 43 5} {8 3 12 3}}
     pins  {{CLK 0 5 < input} {D 8 5 - input} {RESET_B 26 7 - input} {Q 46 5 - output}}
 }
 # Device widths by column range {first last wn wp}; 0.42 elsewhere.  The clock inverters drive c and cb across
 # the cell from a diffusion run of their own; Q has its own run.
-set DFRTP_W [concat {{2 6 0.65 1.00} {44 48 0.65 1.00}} [flop_core_widths 16]]
+set DFRTP_W [concat {{2 6 0.65 1.00} {10 12 0.42 0.70} {44 48 0.65 1.00}} [flop_core_widths 16]]
 # The output inverter from column 44: fingers of n 0.65 / p 1.00 sharing Q at 46; its gates join on a poly bar
 # (track 5) that runs under Q to the sb contact at 43 in the diffusion break.
 # align: the column put on a vertical routing track (pins D and RESET_B land on tracks clear of met1 either

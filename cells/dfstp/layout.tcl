@@ -12,12 +12,13 @@ set DFSTP_ROWS {
     {2  {cb CLK VGND cb c} {cb CLK VPWR cb c}}
     {42 {VGND s Q} {VPWR s Q}}
 }
-# Routing outside the core.  Contacts: CLK, cb->I2, Q's gate.  D joins the master's Y contact (11,7) along
+# Routing outside the core.  Contacts: CLK, cb->I2, Q's gate.  CLK reaches the master's clock contact along li1
+# track 4 (under the clock inverters' met1) and track 3 from column 10.  D joins the master's Y contact (11,7) along
 # li1 track 7 (its pin at 8, clear of met1); Q's gate takes s from the slave node on met1 track 8.
 set DFSTP_WIRES {
     pcs   {{0 5} {5 5} {41 5}}
     poly  {{3 5 0 5} {43 5 41 5}}
-    li    {{4 5 5 5} {8 7 11 7} {44 n 44 p}}
+    li    {{4 5 5 5} {8 7 11 7} {44 n 44 p} {0 5 0 4 10 4 10 3}}
     vias  {{2 2} {2 10} {6 1} {6 9} {4 5} {41 5}}
     m1    {{6 1 38 1} {2 10 32 10} {2 2 2 10} {2 5 4 5} {6 1 6 9} {34 8 41 8 41 5}}
     pins  {{CLK 0 5 < input} {D 8 7 - input} {SET_B 24 7 - input} {Q 44 5 - output}}
