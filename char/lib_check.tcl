@@ -265,17 +265,6 @@ proc meas_line {c p id vdd} {
         $id $rel $half $redge [expr {[dict get $p t0] - 0.05e-9}] $out $half $oedge [expr {[dict get $p t0] - 0.05e-9}]
 }
 
-proc verdict {args} {
-    set damaged [expr {[lindex $args 0] eq "-damaged"}]
-    lassign [lrange $args $damaged end] dir c
-    if {$c eq ""} { die "usage: lib_check.tcl verdict ?-damaged? OUTDIR CELL" }
-    set f $dir/$c.txt
-    if {![file exists $f]} { puts "error: no result for $c in $dir"; exit [expr {!$damaged}] }
-    set t [slurp $f]
-    puts -nonewline $t
-    exit [expr {$damaged ? [string match "FAIL *" $t] : ![string match "PASS *" $t]}]
-}
-
 set args [lassign $argv mode]
 switch -- $mode {
     run     { if {[llength $args] < 4} { die "usage: lib_check.tcl run CORNER LIBFILE OUTDIR CELL..." }; run {*}$args }

@@ -101,3 +101,30 @@ $(B)/cases/inv_1_rc_short.spice: $(B)/cells/inv_1/rc.done
 	@mkdir -p $(@D); sed 's/^\.ends/Rdamage A Y 1\n.ends/' $(B)/cells/inv_1/$(LIB)__inv_1.rc.spice > $@
 $(T)/rc_cell/case_inv_1_short.res: $(B)/cases/inv_1_rc_short.spice tests/rc_check_cell.sh tests/rc_check.tcl
 	@$(R) --expect-fail rc_cell/case_inv_1_short tests/rc_check_cell.sh $< $(B)/cells/inv_1 inv_1
+
+# Flop resolution at ss (char/resolve.tcl): each flop alone, its RC netlist, at 0.8 GHz with 40, 50 and 60 %
+# high clocks must bring Q (and Q_N) within 10 % of the rail after every edge and keep it there until the
+# next.  Damaged: dfbbp_1 and dfrtp_1 with their master as before the fix (tests/cases/flop_weak.tcl), which
+# miss bits at 40 % and 60 % high.
+RESOLVE    := $(B)/resolve
+WEAK_CASES := $(foreach c,dfbbp_1 dfrtp_1,$(if $(filter $(c),$(CELLS)),$(c)_weak))
+RESOLVE_DEPS := char/resolve.tcl char/lib_common.tcl tcl/circuit.tcl tcl/flop_circuit.tcl $(wildcard cells/df*/circuit.tcl)
+tests-run: $(SEQ_CELLS:%=$(T)/resolve_ss/%.res) $(WEAK_CASES:%=$(T)/resolve_ss/%.res)
+
+$(RESOLVE)/cells/done: $(MODELS)/ss.spice $(foreach c,$(SEQ_CELLS),$(B)/cells/$(c)/rc.done) $(RESOLVE_DEPS)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@tclsh char/resolve.tcl run ss $(@D) $(SEQ_CELLS) > $(@D)/run.log 2>&1; grep -E "^(error|FAIL)" $(@D)/run.log | head -8
+	@touch $@
+
+$(B)/cases/%_weak.rc.spice: $(B)/cells/%/rc.done tests/cases/flop_weak.tcl
+	@mkdir -p $(@D); tclsh tests/cases/flop_weak.tcl $(B)/cells/$*/$(LIB)__$*.rc.spice $@
+
+$(RESOLVE)/cases/done: $(MODELS)/ss.spice $(WEAK_CASES:%=$(B)/cases/%.rc.spice) $(RESOLVE_DEPS)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@tclsh char/resolve.tcl run ss $(@D) $(foreach c,$(WEAK_CASES),$(c)=$(c:_weak=)@$(B)/cases/$(c).rc.spice) > $(@D)/run.log 2>&1 || true
+	@touch $@
+
+$(SEQ_CELLS:%=$(T)/resolve_ss/%.res): $(T)/resolve_ss/%.res: $(RESOLVE)/cells/done
+	@$(R) resolve_ss/$* tclsh char/resolve.tcl verdict $(RESOLVE)/cells $*
+$(WEAK_CASES:%=$(T)/resolve_ss/%.res): $(T)/resolve_ss/%.res: $(RESOLVE)/cases/done
+	@$(R) --expect-fail resolve_ss/$* tclsh char/resolve.tcl verdict -damaged $(RESOLVE)/cases $*
