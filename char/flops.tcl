@@ -41,10 +41,11 @@
 #        bench reports n/a; then BISECT (10) halvings of the 1.5 ns bracket (1.5 ps) give the smallest
 #        passing constraint.
 #  leakage  the setup benches at their loose bound end with CLK low and D = Q (1 for D rising, 0 for D
-#        falling); a last transient to TLEAK = 1 ms with Gear integration, steps up to 0.1 ms and gmin 1e-15 S
-#        settles every node to its DC state: VDD x supply current at 1 ms, accepted when it agrees with the
-#        0.5 ms sample within SETTLED (2 %, against about 1 % of numerical scatter seen between 1 and 5 ms) and
-#        Q is at its rail.  Why not `op`: the slave latch is bistable and a .nodeset on Q did not pick the
+#        falling); a last transient to TLEAK = 2 ms with Gear integration, steps up to 0.2 ms and gmin 1e-15 S
+#        settles every node to its DC state: VDD x supply current at 2 ms, accepted when it agrees with the
+#        1 ms sample within SETTLED (2 %, against about 1 % of numerical scatter seen between 1 and 5 ms) and
+#        Q is at its rail (TLEAK was 1 ms, with the samples at 0.5 and 1 ms, dfrtp_1 at ss with Q = 0 still moved 2.3 %
+#        once its master had 0.70 pfets).  Why not `op`: the slave latch is bistable and a .nodeset on Q did not pick the
 #        state.  Why not a short transient: 15 ns after the last edge our dfrtp_1's supply current was
 #        still falling (13 nA at 17 ns, 2.3 nA at 27 ns: floating stack nodes settle in microseconds).  Why
 #        gmin 1e-15: at the default 1e-12 S the gmin currents (about 20 pA a cell) swamp the device
@@ -53,7 +54,7 @@ set LIB sky130_lp_sc_12t
 set KIT sky130_fd_sc_hd
 set CORNERS {tt {1.80 25} ss {1.60 100}}
 set P [dict create SLEW 0.1e-9 STEP 20e-12 STEP_BIS 20e-12 TMAIN 18e-9 TBIS 4.5e-9 TC 2.5e-9 TINIT 0.2e-9 \
-    THIGH 1e-9 TFIN 4.4e-9 TLEAK 1e-3 BISECT 10 PUSH 1.10 SU_LO -0.4e-9 SU_HI 1.1e-9 HO_LO -0.75e-9 HO_HI 0.75e-9 \
+    THIGH 1e-9 TFIN 4.4e-9 TLEAK 2e-3 BISECT 10 PUSH 1.10 SU_LO -0.4e-9 SU_HI 1.1e-9 HO_LO -0.75e-9 HO_HI 0.75e-9 \
     HO_D 1.3e-9 GMIN_LEAK 1e-15 SETTLED 0.02 \
     FULL 0.10 QN_LOAD 5e-15 AREA_AIM 1.5 CQ_AIM 1.10 SU_AIM 0.10]
 set HERE [file dirname [file normalize [info script]]]
