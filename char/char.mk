@@ -176,19 +176,20 @@ $(B)/reports/views.md: $(LIBERTY) char/lib_report.tcl $(foreach k,$(LIB_CORNERS)
 	@LIB_TIME=$(LIB_TIME) tclsh char/lib_report.tcl $@ $(LIB_TT) $(B)/char/resim/tt $(B)/char/resim/ss $(CELLS)
 
 # The 10-minute budget of the issue, measured as CI would run it: every cell at both corners from an empty
-# build/char on two cores (taskset -c 0,1, its own make -j2; cells, RC netlists and models already built).
-# Writes build/reports/lib_time.txt: wall, user and system seconds, the machine's load average before and
-# after, the cores used.  make lib-report puts it into reports/views.md with each cell's time.
+# build/char on two cores (taskset -c $(LIB_TIME_CORES), 0,1 unless given; its own make -j2; cells, RC netlists and
+# models already built).  Writes build/reports/lib_time.txt: wall, user and system seconds, the machine's load
+# average before and after, the number of cores and the cores used.  make lib-report puts it into reports/views.md with each cell's time.
 LIB_TIME := $(B)/reports/lib_time.txt
+LIB_TIME_CORES ?= 0,1
 .PHONY: lib-time
 lib-time: $(foreach c,$(CELLS),$(B)/cells/$(c)/rc.done) $(LIB_CORNERS:%=$(MODELS)/%.spice)
 	@rm -rf $(B)/char $(LIBERTY) $(LIB_TIME); mkdir -p $(B)/reports
-	@echo "lib-time: characterizing $(words $(CELLS)) cells at $(LIB_CORNERS) on cores 0,1 (log $(B)/reports/lib_time.log)"
+	@echo "lib-time: characterizing $(words $(CELLS)) cells at $(LIB_CORNERS) on cores $(LIB_TIME_CORES) (log $(B)/reports/lib_time.log)"
 	@l0=$$(cut -d' ' -f1 /proc/loadavg); TIMEFORMAT='%R %U %S'; \
-	 { time env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL taskset -c 0,1 $(MAKE) -j2 liberty > $(B)/reports/lib_time.log 2>&1; } \
+	 { time env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL taskset -c $(LIB_TIME_CORES) $(MAKE) -j2 liberty > $(B)/reports/lib_time.log 2>&1; } \
 	   2> $(B)/reports/lib_time.t || { tail -3 $(B)/reports/lib_time.log; exit 1; }; \
-	 echo "$$(tail -1 $(B)/reports/lib_time.t) $$l0 $$(cut -d' ' -f1 /proc/loadavg) $$(taskset -c 0,1 nproc)" > $(LIB_TIME); \
-	 rm -f $(B)/reports/lib_time.t; echo "lib-time: wall user sys load-before load-after cores: $$(cat $(LIB_TIME))"
+	 echo "$$(tail -1 $(B)/reports/lib_time.t) $$l0 $$(cut -d' ' -f1 /proc/loadavg) $$(taskset -c $(LIB_TIME_CORES) nproc) $(LIB_TIME_CORES)" > $(LIB_TIME); \
+	 rm -f $(B)/reports/lib_time.t; echo "lib-time: wall user sys load-before load-after cores which: $$(cat $(LIB_TIME))"
 
 # only the Liberty checks (make lib-test), tallied like make test
 .PHONY: lib-test lib-tests-run

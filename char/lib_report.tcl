@@ -89,8 +89,9 @@ set tf [expr {[info exists ::env(LIB_TIME)] ? $::env(LIB_TIME) : ""}]
 if {$tf eq "" || ![file exists $tf]} {
     append md "Not measured in this build (run \`make lib-time\` before \`make lib-report\`).\n"
 } else {
-    lassign [string trim [slurp $tf]] wall user sys l0 l1 ncore
-    append md [format "Every cell at tt and ss from an empty build/char on %s cores (\`make lib-time\`: taskset -c 0,1, make -j2\n" $ncore]
+    lassign [string trim [slurp $tf]] wall user sys l0 l1 ncore which
+    if {$which eq ""} { set which 0,1 }
+    append md [format "Every cell at tt and ss from an empty build/char on %s cores (\`make lib-time\`: taskset -c %s, make -j2\n" $ncore $which]
     append md [format "liberty; cells, RC netlists and models already built): **%.0f s wall (%.1f min)**, %.0f s user + %.0f s system CPU.\n" \
         $wall [expr {$wall / 60.0}] $user $sys]
     append md "The machine's load average was $l0 before and $l1 after (8 cores shared with other jobs), so the times are\n"

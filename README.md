@@ -46,7 +46,7 @@ run in KLayout's own Python. `make views` copies the built LEF (and Liberty) int
 | ilp_inv_1 | ILP gate, Y = !A while CLK = 1 (0 in precharge) | as dom_buf_1, NAND(DYN, CLK) + inverter, keeper 0.42/0.15 on the NAND |
 | ilp_aoi21_1 | ILP AND-OR-invert, Y = !((A1 & A2) \| B1) | as ilp_inv_1 |
 | dlyinv_1 | delay inverter Y = !A; static S = 1 switches a MOS capacitor (3 fingers) onto Y through an nfet | 0.65 / 1.00, switch 0.65, capacitor 3 x 0.65/0.15 |
-| dfrtp_1, dfrtp_2 | D flip-flop, rising CLK, active-low RESET_B; Q | master/slave C2MOS latches, pfet_01v8_hvt pull-ups; output 0.65 / 1.00, x1 or x2 fingers |
+| dfrtp_1, dfrtp_2 | D flip-flop, rising CLK, active-low RESET_B; Q | master/slave C2MOS latches (master clocked by CLK and cb, slave by cb and c = !cb), pfet_01v8_hvt pull-ups 0.70 in the latches; output 0.65 / 1.00, x1 or x2 fingers |
 | dfstp_1 | as dfrtp_1 with active-low SET_B | as dfrtp_1 |
 | dfbbp_1 | D flip-flop with RESET_B and SET_B; Q and Q_N (the chains' launch and capture flop) | as dfrtp_1 |
 
@@ -68,6 +68,9 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
   its Verilog model run in iverilog: every input combination, levels within 10 % of the rails. Cells with
   no logic get a stated test instead: conb_1 holds HI within 50 mV of VDD and LO within 50 mV of 0 under
   10 uA; decap_4 has at least 2.9 fF a site; tap and fill keep the supplies apart (under 1 nA).
+- Flop resolution at ss (char/resolve.tcl): each flop alone (its RC extraction) at 0.8 GHz, the pipeline's test
+  frequency at ss, with 40, 50 and 60 % high clocks, D changing 100 ps after each edge in runs of one to four
+  1s and 0s: Q (and Q_N) within 10 % of the rail before every next edge and from its arrival until then.
 - The dynamic gates (char/dyn.tcl) over every ordered pair of input vectors at tt and ss: the dynamic node
   keeps 0.8 x VDD when it must stay high and precharges to 0.9 x VDD.
 - The robustness harness (pipeline/, pipeline/README.md): at each corner, both sides of every duty and skew
@@ -93,7 +96,8 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
   (LVS and simulation), a LEF pin moved off its shape, a kit cell offered as ours, a committed Liberty with
   one number changed in its 7th digit, a Liberty delay halved, a Liberty function changed, a Liberty row cut
   short, a Liberty transition negated and one falling with load, a LEF without inv_1's VNB pin (as Magic writes it), dlyinv_1's Liberty with its S conditions
-  swapped (re-simulation of every condition of the arc), and the clock generator with two select bits swapped.
+  swapped (re-simulation of every condition of the arc), the clock generator with two select bits swapped, and dfbbp_1 and dfrtp_1 with
+  their master latch as before the resolution fix (clocked by c, 0.42 um pfets: tests/cases/flop_weak.tcl).
 
 ## Views
 
@@ -117,8 +121,9 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
   every cell at both corners, so the 7 printed digits are stable and the committed Liberty is compared byte
   for byte in `make test`.
 - Time: `make lib-time` characterizes every cell at both corners from an empty `build/char` on two cores
-  (taskset -c 0,1, make -j2; cells already built) and `make lib-report` puts the time into
-  `reports/views.md`: 423 s (7.0 min) wall, 823 s CPU; the flops are 86 % of it (sum of the cells' times). Since the
+  (taskset -c 0,1 or LIB_TIME_CORES=..., make -j2; cells already built) and `make lib-report` puts the time into
+  `reports/views.md`: 423 s (7.0 min) wall, 823 s CPU; the flops are 86 % of it (sum of the cells' times); 566 s
+  wall, 1128 s CPU after the flops' resolution fix (on cores 6,7 with the machine's load average near 8). Since the
   inputs became a measured inv_1-chain edge (1255 s, most of it flops), three changes brought it back: each
   flop is characterized in five parts (CLK arcs, async arcs, setup/hold, recovery/removal, pulse widths),
   each its own job and ngspice session, started longest first (`char/char.mk` CHAR_ORDER), so both cores

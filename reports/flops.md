@@ -24,10 +24,10 @@ Written by `make report-flops` (char/flops.tcl, char/flops.mk); every figure bel
 - Energy per clock cycle: VDD x the charge from the cell's own supply over two 4 ns clock cycles / 2, Q into 5 fF,
   with D toggling (D changes once a cycle: Q rises and falls once in the two cycles) or D still at 0 (only the clock moves).
 - Leakage: VDD x supply current with CLK low and D = Q, for Q = 0 and Q = 1 (the aim uses their mean), after a
-  transient to 1 ms with Gear integration (every node settles to its DC state; floating stack nodes take
+  transient to 2 ms with Gear integration (every node settles to its DC state; floating stack nodes take
   microseconds), gmin 1e-15 S (at the default 1e-12 S the gmin currents, about 20 pA a cell, swamp
-  the device leakage; 1e-17 S changes the result by under 0.5 %); n/a unless the samples at 0.5 and
-  1 ms agree within 2 % and Q is at its rail.
+  the device leakage; 1e-17 S changes the result by under 0.5 %); n/a unless the samples at 1 and
+  2 ms agree within 2 % and Q is at its rail.
 - Input capacitance: charge from the pin's source over each edge / VDD, mean of both edges (includes the Miller
   charge); D with CLK low (master open), CLK with D = 0.
 - Aims (issue 3): CLK-to-Q (rise and fall, each load) no more than 10 % worse than the kit's (ours <= 1.10 x kit), setup
@@ -47,141 +47,141 @@ Written by `make report-flops` (char/flops.tcl, char/flops.mk); every figure bel
 
 | cell | quantity | unit | ours | kit | ours / kit | aim | verdict |
 |---|---|---|---:|---:|---:|---|---|
-| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 408.1 | 384.0 | 1.06 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 418.0 | 429.5 | 0.97 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 533.4 | 508.8 | 1.05 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 483.6 | 501.5 | 0.96 | <= 1.10 x kit | meets |
-| dfrtp_1 | setup, D rising | ps | 341 | 86 | 3.95 | <= kit + 10 % of kit | misses |
-| dfrtp_1 | setup, D falling | ps | 204 | 124 | 1.64 | <= kit + 10 % of kit | misses |
-| dfrtp_1 | hold, D rising | ps | -199 | -45 | - |  |  |
-| dfrtp_1 | hold, D falling | ps | -161 | -35 | - |  |  |
-| dfrtp_1 | RESET_B to Q (fall) | ps | 176.4 | 228.9 | 0.77 |  |  |
-| dfrtp_1 | energy per cycle, D toggling | fJ | 110.38 | 87.59 | 1.26 |  |  |
-| dfrtp_1 | energy per cycle, D still | fJ | 52.74 | 42.26 | 1.25 |  |  |
-| dfrtp_1 | leakage, Q = 0 | pW | 12.7 | 16.3 | 0.78 |  |  |
-| dfrtp_1 | leakage, Q = 1 | pW | 20.5 | 19.3 | 1.07 |  |  |
-| dfrtp_1 | leakage, mean | pW | 16.6 | 17.8 | 0.93 | < kit | meets |
-| dfrtp_1 | D capacitance | fF | 2.00 | 2.16 | 0.92 |  |  |
-| dfrtp_1 | CLK capacitance | fF | 2.75 | 2.07 | 1.33 |  |  |
-| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 410.6 | 388.0 | 1.06 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 429.3 | 457.2 | 0.94 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 484.5 | 458.6 | 1.06 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 474.9 | 510.1 | 0.93 | <= 1.10 x kit | meets |
-| dfrtp_2 | setup, D rising | ps | 341 | 86 | 3.95 | <= kit + 10 % of kit | misses |
-| dfrtp_2 | setup, D falling | ps | 204 | 123 | 1.66 | <= kit + 10 % of kit | misses |
-| dfrtp_2 | hold, D rising | ps | -199 | -47 | - |  |  |
-| dfrtp_2 | hold, D falling | ps | -160 | -35 | - |  |  |
-| dfrtp_2 | RESET_B to Q (fall) | ps | 186.8 | 254.6 | 0.73 |  |  |
-| dfrtp_2 | energy per cycle, D toggling | fJ | 115.32 | 92.47 | 1.25 |  |  |
-| dfrtp_2 | energy per cycle, D still | fJ | 52.82 | 42.25 | 1.25 |  |  |
-| dfrtp_2 | leakage, Q = 0 | pW | 15.4 | 19.0 | 0.81 |  |  |
-| dfrtp_2 | leakage, Q = 1 | pW | 20.7 | 19.5 | 1.06 |  |  |
-| dfrtp_2 | leakage, mean | pW | 18.0 | 19.2 | 0.94 | < kit | meets |
-| dfrtp_2 | D capacitance | fF | 2.00 | 2.16 | 0.92 |  |  |
-| dfrtp_2 | CLK capacitance | fF | 2.75 | 2.07 | 1.33 |  |  |
-| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 364.3 | 543.6 | 0.67 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 319.1 | 414.8 | 0.77 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 495.9 | 665.7 | 0.75 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 411.8 | 474.3 | 0.87 | <= 1.10 x kit | meets |
-| dfstp_1 | setup, D rising | ps | 102 | 60 | 1.71 | <= kit + 10 % of kit | misses |
-| dfstp_1 | setup, D falling | ps | 316 | 82 | 3.86 | <= kit + 10 % of kit | misses |
-| dfstp_1 | hold, D rising | ps | -51 | -44 | - |  |  |
-| dfstp_1 | hold, D falling | ps | -160 | -10 | - |  |  |
-| dfstp_1 | SET_B to Q (rise) | ps | 309.9 | 344.9 | 0.90 |  |  |
-| dfstp_1 | energy per cycle, D toggling | fJ | 104.22 | 93.11 | 1.12 |  |  |
-| dfstp_1 | energy per cycle, D still | fJ | 53.07 | 41.21 | 1.29 |  |  |
-| dfstp_1 | leakage, Q = 0 | pW | 19.0 | 22.1 | 0.86 |  |  |
-| dfstp_1 | leakage, Q = 1 | pW | 10.1 | 14.9 | 0.68 |  |  |
-| dfstp_1 | leakage, mean | pW | 14.6 | 18.5 | 0.79 | < kit | meets |
-| dfstp_1 | D capacitance | fF | 2.11 | 2.49 | 0.85 |  |  |
-| dfstp_1 | CLK capacitance | fF | 2.75 | 2.04 | 1.35 |  |  |
-| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 399.1 | 599.3 | 0.67 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 347.5 | 474.9 | 0.73 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 528.2 | 721.4 | 0.73 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 434.7 | 533.8 | 0.81 | <= 1.10 x kit | meets |
-| dfbbp_1 | setup, D rising | ps | 308 | 73 | 4.20 | <= kit + 10 % of kit | misses |
-| dfbbp_1 | setup, D falling | ps | 334 | 218 | 1.53 | <= kit + 10 % of kit | misses |
-| dfbbp_1 | hold, D rising | ps | -78 | -56 | - |  |  |
-| dfbbp_1 | hold, D falling | ps | -158 | -107 | - |  |  |
-| dfbbp_1 | RESET_B to Q (fall) | ps | 539.2 | 387.9 | 1.39 |  |  |
-| dfbbp_1 | SET_B to Q (rise) | ps | 350.4 | 377.4 | 0.93 |  |  |
-| dfbbp_1 | energy per cycle, D toggling | fJ | 126.38 | 112.88 | 1.12 |  |  |
-| dfbbp_1 | energy per cycle, D still | fJ | 56.17 | 41.88 | 1.34 |  |  |
-| dfbbp_1 | leakage, Q = 0 | pW | 21.8 | 21.7 | 1.01 |  |  |
-| dfbbp_1 | leakage, Q = 1 | pW | 15.5 | 23.8 | 0.65 |  |  |
-| dfbbp_1 | leakage, mean | pW | 18.7 | 22.7 | 0.82 | < kit | meets |
-| dfbbp_1 | D capacitance | fF | 2.12 | 1.81 | 1.17 |  |  |
-| dfbbp_1 | CLK capacitance | fF | 2.75 | 2.06 | 1.33 |  |  |
+| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 412.1 | 384.0 | 1.07 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 401.8 | 429.5 | 0.94 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 537.3 | 508.8 | 1.06 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 467.2 | 501.5 | 0.93 | <= 1.10 x kit | meets |
+| dfrtp_1 | setup, D rising | ps | 297 | 86 | 3.44 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | setup, D falling | ps | 165 | 123 | 1.35 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | hold, D rising | ps | -275 | -45 | - |  |  |
+| dfrtp_1 | hold, D falling | ps | -132 | -35 | - |  |  |
+| dfrtp_1 | RESET_B to Q (fall) | ps | 174.3 | 228.9 | 0.76 |  |  |
+| dfrtp_1 | energy per cycle, D toggling | fJ | 110.11 | 87.59 | 1.26 |  |  |
+| dfrtp_1 | energy per cycle, D still | fJ | 48.81 | 42.26 | 1.15 |  |  |
+| dfrtp_1 | leakage, Q = 0 | pW | 11.2 | 16.3 | 0.69 |  |  |
+| dfrtp_1 | leakage, Q = 1 | pW | 16.2 | 19.3 | 0.84 |  |  |
+| dfrtp_1 | leakage, mean | pW | 13.7 | 17.8 | 0.77 | < kit | meets |
+| dfrtp_1 | D capacitance | fF | 2.27 | 2.16 | 1.05 |  |  |
+| dfrtp_1 | CLK capacitance | fF | 4.91 | 2.07 | 2.37 |  |  |
+| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 415.2 | 388.0 | 1.07 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 413.4 | 457.2 | 0.90 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 488.7 | 458.6 | 1.07 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 459.1 | 510.1 | 0.90 | <= 1.10 x kit | meets |
+| dfrtp_2 | setup, D rising | ps | 297 | 86 | 3.44 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | setup, D falling | ps | 165 | 123 | 1.35 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | hold, D rising | ps | -275 | -47 | - |  |  |
+| dfrtp_2 | hold, D falling | ps | -132 | -35 | - |  |  |
+| dfrtp_2 | RESET_B to Q (fall) | ps | 184.4 | 254.6 | 0.72 |  |  |
+| dfrtp_2 | energy per cycle, D toggling | fJ | 115.01 | 92.47 | 1.24 |  |  |
+| dfrtp_2 | energy per cycle, D still | fJ | 48.85 | 42.25 | 1.16 |  |  |
+| dfrtp_2 | leakage, Q = 0 | pW | 13.9 | 19.0 | 0.73 |  |  |
+| dfrtp_2 | leakage, Q = 1 | pW | 16.4 | 19.5 | 0.84 |  |  |
+| dfrtp_2 | leakage, mean | pW | 15.1 | 19.2 | 0.79 | < kit | meets |
+| dfrtp_2 | D capacitance | fF | 2.27 | 2.16 | 1.05 |  |  |
+| dfrtp_2 | CLK capacitance | fF | 4.91 | 2.07 | 2.37 |  |  |
+| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 346.6 | 543.6 | 0.64 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 323.3 | 414.8 | 0.78 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 478.2 | 665.7 | 0.72 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 415.5 | 474.3 | 0.88 | <= 1.10 x kit | meets |
+| dfstp_1 | setup, D rising | ps | 91 | 60 | 1.51 | <= kit + 10 % of kit | misses |
+| dfstp_1 | setup, D falling | ps | 262 | 82 | 3.20 | <= kit + 10 % of kit | misses |
+| dfstp_1 | hold, D rising | ps | -53 | -44 | - |  |  |
+| dfstp_1 | hold, D falling | ps | -237 | -10 | - |  |  |
+| dfstp_1 | SET_B to Q (rise) | ps | 307.1 | 344.9 | 0.89 |  |  |
+| dfstp_1 | energy per cycle, D toggling | fJ | 102.89 | 93.11 | 1.11 |  |  |
+| dfstp_1 | energy per cycle, D still | fJ | 49.36 | 41.21 | 1.20 |  |  |
+| dfstp_1 | leakage, Q = 0 | pW | 16.1 | 22.1 | 0.73 |  |  |
+| dfstp_1 | leakage, Q = 1 | pW | 8.6 | 14.9 | 0.58 |  |  |
+| dfstp_1 | leakage, mean | pW | 12.4 | 18.5 | 0.67 | < kit | meets |
+| dfstp_1 | D capacitance | fF | 2.39 | 2.49 | 0.96 |  |  |
+| dfstp_1 | CLK capacitance | fF | 4.95 | 2.04 | 2.43 |  |  |
+| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 380.2 | 599.3 | 0.63 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 349.6 | 474.9 | 0.74 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 509.3 | 721.4 | 0.71 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 436.8 | 533.8 | 0.82 | <= 1.10 x kit | meets |
+| dfbbp_1 | setup, D rising | ps | 198 | 73 | 2.70 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | setup, D falling | ps | 277 | 218 | 1.27 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | hold, D rising | ps | -70 | -56 | - |  |  |
+| dfbbp_1 | hold, D falling | ps | -243 | -107 | - |  |  |
+| dfbbp_1 | RESET_B to Q (fall) | ps | 544.3 | 387.9 | 1.40 |  |  |
+| dfbbp_1 | SET_B to Q (rise) | ps | 348.8 | 377.4 | 0.92 |  |  |
+| dfbbp_1 | energy per cycle, D toggling | fJ | 125.03 | 112.88 | 1.11 |  |  |
+| dfbbp_1 | energy per cycle, D still | fJ | 52.39 | 41.88 | 1.25 |  |  |
+| dfbbp_1 | leakage, Q = 0 | pW | 18.9 | 21.6 | 0.87 |  |  |
+| dfbbp_1 | leakage, Q = 1 | pW | 14.1 | 23.8 | 0.59 |  |  |
+| dfbbp_1 | leakage, mean | pW | 16.5 | 22.7 | 0.73 | < kit | meets |
+| dfbbp_1 | D capacitance | fF | 2.40 | 1.81 | 1.33 |  |  |
+| dfbbp_1 | CLK capacitance | fF | 4.96 | 2.06 | 2.40 |  |  |
 
 ## ss (1.60 V, 100 C)
 
 | cell | quantity | unit | ours | kit | ours / kit | aim | verdict |
 |---|---|---|---:|---:|---:|---|---|
-| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 648.9 | 632.2 | 1.03 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 646.3 | 711.5 | 0.91 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 823.8 | 806.0 | 1.02 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 742.2 | 820.1 | 0.90 | <= 1.10 x kit | meets |
-| dfrtp_1 | setup, D rising | ps | 608 | 162 | 3.74 | <= kit + 10 % of kit | misses |
-| dfrtp_1 | setup, D falling | ps | 368 | 218 | 1.68 | <= kit + 10 % of kit | misses |
-| dfrtp_1 | hold, D rising | ps | -352 | -88 | - |  |  |
-| dfrtp_1 | hold, D falling | ps | -271 | -47 | - |  |  |
-| dfrtp_1 | RESET_B to Q (fall) | ps | 252.0 | 356.2 | 0.71 |  |  |
-| dfrtp_1 | energy per cycle, D toggling | fJ | 88.41 | 69.69 | 1.27 |  |  |
-| dfrtp_1 | energy per cycle, D still | fJ | 42.43 | 33.83 | 1.25 |  |  |
-| dfrtp_1 | leakage, Q = 0 | pW | 26.6 | 20.8 | 1.28 |  |  |
-| dfrtp_1 | leakage, Q = 1 | pW | 31.9 | 28.7 | 1.11 |  |  |
-| dfrtp_1 | leakage, mean | pW | 29.3 | 24.7 | 1.18 | < kit | misses |
-| dfrtp_1 | D capacitance | fF | 1.94 | 2.10 | 0.92 |  |  |
-| dfrtp_1 | CLK capacitance | fF | 2.70 | 2.03 | 1.33 |  |  |
-| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 659.9 | 645.9 | 1.02 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 663.9 | 759.0 | 0.87 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 766.1 | 748.4 | 1.02 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 729.7 | 839.5 | 0.87 | <= 1.10 x kit | meets |
-| dfrtp_2 | setup, D rising | ps | 608 | 162 | 3.74 | <= kit + 10 % of kit | misses |
-| dfrtp_2 | setup, D falling | ps | 366 | 217 | 1.69 | <= kit + 10 % of kit | misses |
-| dfrtp_2 | hold, D rising | ps | -352 | -88 | - |  |  |
-| dfrtp_2 | hold, D falling | ps | -271 | -48 | - |  |  |
-| dfrtp_2 | RESET_B to Q (fall) | ps | 267.9 | 401.6 | 0.67 |  |  |
+| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 654.8 | 633.1 | 1.03 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 621.7 | 711.5 | 0.87 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 829.6 | 806.0 | 1.03 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 717.5 | 818.9 | 0.88 | <= 1.10 x kit | meets |
+| dfrtp_1 | setup, D rising | ps | 466 | 162 | 2.87 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | setup, D falling | ps | 284 | 218 | 1.30 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | hold, D rising | ps | -410 | -88 | - |  |  |
+| dfrtp_1 | hold, D falling | ps | -217 | -48 | - |  |  |
+| dfrtp_1 | RESET_B to Q (fall) | ps | 248.5 | 356.2 | 0.70 |  |  |
+| dfrtp_1 | energy per cycle, D toggling | fJ | 88.41 | 69.68 | 1.27 |  |  |
+| dfrtp_1 | energy per cycle, D still | fJ | 39.36 | 33.78 | 1.17 |  |  |
+| dfrtp_1 | leakage, Q = 0 | pW | 27.0 | 20.8 | 1.30 |  |  |
+| dfrtp_1 | leakage, Q = 1 | pW | 32.8 | 28.7 | 1.14 |  |  |
+| dfrtp_1 | leakage, mean | pW | 29.9 | 24.7 | 1.21 | < kit | misses |
+| dfrtp_1 | D capacitance | fF | 2.22 | 2.10 | 1.05 |  |  |
+| dfrtp_1 | CLK capacitance | fF | 4.85 | 2.03 | 2.39 |  |  |
+| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 666.1 | 646.8 | 1.03 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 640.0 | 759.0 | 0.84 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 772.4 | 748.4 | 1.03 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 705.6 | 838.3 | 0.84 | <= 1.10 x kit | meets |
+| dfrtp_2 | setup, D rising | ps | 466 | 162 | 2.87 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | setup, D falling | ps | 283 | 217 | 1.30 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | hold, D rising | ps | -410 | -88 | - |  |  |
+| dfrtp_2 | hold, D falling | ps | -217 | -48 | - |  |  |
+| dfrtp_2 | RESET_B to Q (fall) | ps | 264.6 | 401.6 | 0.66 |  |  |
 | dfrtp_2 | energy per cycle, D toggling | fJ | 92.28 | 73.42 | 1.26 |  |  |
-| dfrtp_2 | energy per cycle, D still | fJ | 42.43 | 33.82 | 1.25 |  |  |
-| dfrtp_2 | leakage, Q = 0 | pW | 25.9 | 20.2 | 1.29 |  |  |
-| dfrtp_2 | leakage, Q = 1 | pW | 35.8 | 32.6 | 1.10 |  |  |
-| dfrtp_2 | leakage, mean | pW | 30.9 | 26.4 | 1.17 | < kit | misses |
-| dfrtp_2 | D capacitance | fF | 1.94 | 2.10 | 0.92 |  |  |
-| dfrtp_2 | CLK capacitance | fF | 2.70 | 2.03 | 1.33 |  |  |
-| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 568.8 | 933.0 | 0.61 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 488.2 | 664.7 | 0.73 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 755.7 | 1101.5 | 0.69 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 623.2 | 752.7 | 0.83 | <= 1.10 x kit | meets |
-| dfstp_1 | setup, D rising | ps | 204 | 121 | 1.68 | <= kit + 10 % of kit | misses |
-| dfstp_1 | setup, D falling | ps | 565 | 146 | 3.86 | <= kit + 10 % of kit | misses |
-| dfstp_1 | hold, D rising | ps | -94 | -78 | - |  |  |
-| dfstp_1 | hold, D falling | ps | -283 | -1 | - |  |  |
-| dfstp_1 | SET_B to Q (rise) | ps | 489.5 | 550.2 | 0.89 |  |  |
-| dfstp_1 | energy per cycle, D toggling | fJ | 83.51 | 74.23 | 1.13 |  |  |
-| dfstp_1 | energy per cycle, D still | fJ | 42.78 | 33.09 | 1.29 |  |  |
-| dfstp_1 | leakage, Q = 0 | pW | 26.3 | 31.8 | 0.83 |  |  |
-| dfstp_1 | leakage, Q = 1 | pW | 27.7 | 27.5 | 1.01 |  |  |
-| dfstp_1 | leakage, mean | pW | 27.0 | 29.7 | 0.91 | < kit | meets |
-| dfstp_1 | D capacitance | fF | 2.04 | 2.43 | 0.84 |  |  |
-| dfstp_1 | CLK capacitance | fF | 2.70 | 1.99 | 1.35 |  |  |
-| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 627.0 | 964.2 | 0.65 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 528.7 | 770.6 | 0.69 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 808.4 | 1130.9 | 0.71 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 655.5 | 857.9 | 0.76 | <= 1.10 x kit | meets |
-| dfbbp_1 | setup, D rising | ps | 583 | 135 | 4.33 | <= kit + 10 % of kit | misses |
-| dfbbp_1 | setup, D falling | ps | 598 | 388 | 1.54 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | energy per cycle, D still | fJ | 39.38 | 33.77 | 1.17 |  |  |
+| dfrtp_2 | leakage, Q = 0 | pW | 26.3 | 20.2 | 1.30 |  |  |
+| dfrtp_2 | leakage, Q = 1 | pW | 36.6 | 32.6 | 1.12 |  |  |
+| dfrtp_2 | leakage, mean | pW | 31.5 | 26.4 | 1.19 | < kit | misses |
+| dfrtp_2 | D capacitance | fF | 2.22 | 2.10 | 1.05 |  |  |
+| dfrtp_2 | CLK capacitance | fF | 4.85 | 2.03 | 2.39 |  |  |
+| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 543.1 | 933.9 | 0.58 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 493.8 | 664.7 | 0.74 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 730.1 | 1101.5 | 0.66 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 628.0 | 752.6 | 0.83 | <= 1.10 x kit | meets |
+| dfstp_1 | setup, D rising | ps | 177 | 121 | 1.46 | <= kit + 10 % of kit | misses |
+| dfstp_1 | setup, D falling | ps | 409 | 146 | 2.79 | <= kit + 10 % of kit | misses |
+| dfstp_1 | hold, D rising | ps | -101 | -78 | - |  |  |
+| dfstp_1 | hold, D falling | ps | -343 | -1 | - |  |  |
+| dfstp_1 | SET_B to Q (rise) | ps | 484.4 | 551.3 | 0.88 |  |  |
+| dfstp_1 | energy per cycle, D toggling | fJ | 82.59 | 74.22 | 1.11 |  |  |
+| dfstp_1 | energy per cycle, D still | fJ | 39.90 | 33.04 | 1.21 |  |  |
+| dfstp_1 | leakage, Q = 0 | pW | 26.6 | 31.8 | 0.83 |  |  |
+| dfstp_1 | leakage, Q = 1 | pW | 28.0 | 27.5 | 1.02 |  |  |
+| dfstp_1 | leakage, mean | pW | 27.3 | 29.7 | 0.92 | < kit | meets |
+| dfstp_1 | D capacitance | fF | 2.34 | 2.43 | 0.96 |  |  |
+| dfstp_1 | CLK capacitance | fF | 4.89 | 1.99 | 2.45 |  |  |
+| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 593.0 | 963.0 | 0.62 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 532.8 | 770.6 | 0.69 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 774.1 | 1130.9 | 0.68 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 660.1 | 857.9 | 0.77 | <= 1.10 x kit | meets |
+| dfbbp_1 | setup, D rising | ps | 347 | 135 | 2.58 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | setup, D falling | ps | 432 | 390 | 1.11 | <= kit + 10 % of kit | misses |
 | dfbbp_1 | hold, D rising | ps | -127 | -105 | - |  |  |
-| dfbbp_1 | hold, D falling | ps | -229 | -177 | - |  |  |
-| dfbbp_1 | RESET_B to Q (fall) | ps | 835.0 | 590.2 | 1.41 |  |  |
-| dfbbp_1 | SET_B to Q (rise) | ps | 548.4 | 610.9 | 0.90 |  |  |
-| dfbbp_1 | energy per cycle, D toggling | fJ | 101.22 | 89.84 | 1.13 |  |  |
-| dfbbp_1 | energy per cycle, D still | fJ | 45.30 | 33.54 | 1.35 |  |  |
-| dfbbp_1 | leakage, Q = 0 | pW | 36.5 | 35.7 | 1.02 |  |  |
-| dfbbp_1 | leakage, Q = 1 | pW | 34.4 | 50.5 | 0.68 |  |  |
-| dfbbp_1 | leakage, mean | pW | 35.5 | 43.1 | 0.82 | < kit | meets |
-| dfbbp_1 | D capacitance | fF | 2.08 | 1.75 | 1.19 |  |  |
-| dfbbp_1 | CLK capacitance | fF | 2.70 | 2.02 | 1.34 |  |  |
+| dfbbp_1 | hold, D falling | ps | -340 | -179 | - |  |  |
+| dfbbp_1 | RESET_B to Q (fall) | ps | 842.7 | 590.2 | 1.43 |  |  |
+| dfbbp_1 | SET_B to Q (rise) | ps | 545.5 | 609.7 | 0.89 |  |  |
+| dfbbp_1 | energy per cycle, D toggling | fJ | 100.28 | 89.84 | 1.12 |  |  |
+| dfbbp_1 | energy per cycle, D still | fJ | 42.41 | 33.58 | 1.26 |  |  |
+| dfbbp_1 | leakage, Q = 0 | pW | 36.7 | 35.7 | 1.03 |  |  |
+| dfbbp_1 | leakage, Q = 1 | pW | 34.8 | 50.5 | 0.69 |  |  |
+| dfbbp_1 | leakage, mean | pW | 35.8 | 43.1 | 0.83 | < kit | meets |
+| dfbbp_1 | D capacitance | fF | 2.35 | 1.75 | 1.34 |  |  |
+| dfbbp_1 | CLK capacitance | fF | 4.89 | 2.02 | 2.42 |  |  |
 
 ## Verdict against the aims
 
@@ -192,4 +192,4 @@ Written by `make report-flops` (char/flops.tcl, char/flops.mk); every figure bel
 | dfstp_1 | misses | meets | meets | misses (2 of 2) | misses (2 of 2) | meets | meets |
 | dfbbp_1 | misses | meets | meets | misses (2 of 2) | misses (2 of 2) | meets | meets |
 
-Run time: 610.3 s for the make target (ngspice sessions, run at once: tt 605.2 s, ss 580.5 s); cells already built are not rebuilt.
+Run time: 376.2 s for the make target (ngspice sessions, run at once: tt 355.5 s, ss 368.2 s); cells already built are not rebuilt.

@@ -42,14 +42,14 @@ Written by `char/lib_report.tcl` from `sky130_lp_sc_12t__tt_025C_1v80.lib` and t
 | ilp_aoi21_1 | ss | A2 -> Y cell_fall (combinational_fall, timing group 1 of pin Y) | PASS | -0.3 % |
 | dlyinv_1 | tt | A -> Y cell_rise when S (combinational, timing group 1 of pin Y) | PASS | -2.5 % |
 | dlyinv_1 | ss | A -> Y cell_rise when S (combinational, timing group 1 of pin Y) | PASS | -1.9 % |
-| dfrtp_1 | tt | RESET_B -> Q cell_fall (clear, timing group 1 of pin Q) | PASS | -3.8 % |
-| dfrtp_1 | ss | RESET_B -> Q cell_fall (clear, timing group 1 of pin Q) | PASS | -3.2 % |
-| dfrtp_2 | tt | CLK -> Q cell_rise (rising_edge, timing group 0 of pin Q) | PASS | -0.6 % |
-| dfrtp_2 | ss | CLK -> Q cell_rise (rising_edge, timing group 0 of pin Q) | PASS | -0.5 % |
-| dfstp_1 | tt | CLK -> Q cell_rise (rising_edge, timing group 0 of pin Q) | PASS | -0.6 % |
-| dfstp_1 | ss | CLK -> Q cell_rise (rising_edge, timing group 0 of pin Q) | PASS | -0.6 % |
-| dfbbp_1 | tt | CLK -> Q_N cell_fall (rising_edge, timing group 0 of pin Q_N) | PASS | +0.6 % |
-| dfbbp_1 | ss | CLK -> Q_N cell_fall (rising_edge, timing group 0 of pin Q_N) | PASS | +6.1 % |
+| dfrtp_1 | tt | RESET_B -> Q cell_fall (clear, timing group 1 of pin Q) | PASS | -5.0 % |
+| dfrtp_1 | ss | RESET_B -> Q cell_fall (clear, timing group 1 of pin Q) | PASS | -4.2 % |
+| dfrtp_2 | tt | CLK -> Q cell_rise (rising_edge, timing group 0 of pin Q) | PASS | -0.5 % |
+| dfrtp_2 | ss | CLK -> Q cell_rise (rising_edge, timing group 0 of pin Q) | PASS | -0.6 % |
+| dfstp_1 | tt | CLK -> Q cell_rise (rising_edge, timing group 0 of pin Q) | PASS | -0.7 % |
+| dfstp_1 | ss | CLK -> Q cell_rise (rising_edge, timing group 0 of pin Q) | PASS | -0.7 % |
+| dfbbp_1 | tt | CLK -> Q_N cell_fall (rising_edge, timing group 0 of pin Q_N) | PASS | -0.3 % |
+| dfbbp_1 | ss | CLK -> Q_N cell_fall (rising_edge, timing group 0 of pin Q_N) | PASS | +0.6 % |
 
 ## Against the kit's tt_025C_1v80 table at 0.1 ns slew, 5 fF (delay, ns)
 
@@ -85,55 +85,55 @@ Written by `char/lib_report.tcl` from `sky130_lp_sc_12t__tt_025C_1v80.lib` and t
 | ilp_inv_1 | (none) | | | | |
 | ilp_aoi21_1 | (none) | | | | |
 | dlyinv_1 | (none) | | | | |
-| dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | CLK -> Q cell_rise | 0.4300 | 0.3504 | 1.23 |
-| dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | CLK -> Q cell_fall | 0.4408 | 0.3860 | 1.14 |
-| dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | RESET_B -> Q cell_fall | 0.2047 | 0.2326 | 0.88 |
-| dfrtp_2 | sky130_fd_sc_hd__dfrtp_2 | CLK -> Q cell_rise | 0.4335 | 0.3628 | 1.19 |
-| dfrtp_2 | sky130_fd_sc_hd__dfrtp_2 | CLK -> Q cell_fall | 0.4532 | 0.4093 | 1.11 |
-| dfrtp_2 | sky130_fd_sc_hd__dfrtp_2 | RESET_B -> Q cell_fall | 0.2167 | 0.2568 | 0.84 |
-| dfstp_1 | sky130_fd_sc_hd__dfstp_1 | CLK -> Q cell_rise | 0.3870 | 0.5271 | 0.73 |
-| dfstp_1 | sky130_fd_sc_hd__dfstp_1 | CLK -> Q cell_fall | 0.3407 | 0.3769 | 0.90 |
-| dfstp_1 | sky130_fd_sc_hd__dfstp_1 | SET_B -> Q cell_rise | 0.3352 | 0.3830 | 0.88 |
-| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | CLK -> Q cell_rise | 0.4249 | 0.5285 | 0.80 |
-| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | CLK -> Q cell_fall | 0.3705 | 0.4596 | 0.81 |
-| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | RESET_B -> Q cell_fall | 0.5655 | 0.3587 | 1.58 |
-| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | SET_B -> Q cell_rise | 0.3767 | 0.3999 | 0.94 |
-| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | CLK -> Q_N cell_rise | 0.4273 | 0.4212 | 1.01 |
-| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | CLK -> Q_N cell_fall | 0.4374 | 0.4655 | 0.94 |
-| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | RESET_B -> Q_N cell_rise | 0.6231 | 0.3211 | 1.94 |
-| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | SET_B -> Q_N cell_fall | 0.3897 | 0.3337 | 1.17 |
+| dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | CLK -> Q cell_rise | 0.4346 | 0.3504 | 1.24 |
+| dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | CLK -> Q cell_fall | 0.4248 | 0.3860 | 1.10 |
+| dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | RESET_B -> Q cell_fall | 0.2026 | 0.2326 | 0.87 |
+| dfrtp_2 | sky130_fd_sc_hd__dfrtp_2 | CLK -> Q cell_rise | 0.4382 | 0.3628 | 1.21 |
+| dfrtp_2 | sky130_fd_sc_hd__dfrtp_2 | CLK -> Q cell_fall | 0.4376 | 0.4093 | 1.07 |
+| dfrtp_2 | sky130_fd_sc_hd__dfrtp_2 | RESET_B -> Q cell_fall | 0.2141 | 0.2568 | 0.83 |
+| dfstp_1 | sky130_fd_sc_hd__dfstp_1 | CLK -> Q cell_rise | 0.3700 | 0.5271 | 0.70 |
+| dfstp_1 | sky130_fd_sc_hd__dfstp_1 | CLK -> Q cell_fall | 0.3455 | 0.3769 | 0.92 |
+| dfstp_1 | sky130_fd_sc_hd__dfstp_1 | SET_B -> Q cell_rise | 0.3321 | 0.3830 | 0.87 |
+| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | CLK -> Q cell_rise | 0.4053 | 0.5285 | 0.77 |
+| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | CLK -> Q cell_fall | 0.3733 | 0.4596 | 0.81 |
+| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | RESET_B -> Q cell_fall | 0.5742 | 0.3587 | 1.60 |
+| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | SET_B -> Q cell_rise | 0.3749 | 0.3999 | 0.94 |
+| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | CLK -> Q_N cell_rise | 0.4302 | 0.4212 | 1.02 |
+| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | CLK -> Q_N cell_fall | 0.4179 | 0.4655 | 0.90 |
+| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | RESET_B -> Q_N cell_rise | 0.6319 | 0.3211 | 1.97 |
+| dfbbp_1 | sky130_fd_sc_hd__dfbbp_1 | SET_B -> Q_N cell_fall | 0.3883 | 0.3337 | 1.16 |
 
 ## Characterization time
 
-Every cell at tt and ss from an empty build/char on 2 cores (`make lib-time`: taskset -c 0,1, make -j2
-liberty; cells, RC netlists and models already built): **423 s wall (7.0 min)**, 823 s user + 21 s system CPU.
-The machine's load average was 0.72 before and 4.04 after (8 cores shared with other jobs), so the times are
+Every cell at tt and ss from an empty build/char on 2 cores (`make lib-time`: taskset -c 6,7, make -j2
+liberty; cells, RC netlists and models already built): **566 s wall (9.4 min)**, 1099 s user + 29 s system CPU.
+The machine's load average was 7.93 before and 6.22 after (8 cores shared with other jobs), so the times are
 upper bounds for two free cores.
 
 | cell | tt (s) | ss (s) |
 |---|---|---|
-| inv_1 | 0.7 | 0.7 |
-| inv_2 | 1.1 | 1.1 |
-| inv_4 | 1.8 | 1.8 |
-| buf_2 | 1.4 | 1.4 |
-| buf_8 | 5.8 | 5.7 |
-| clkbuf_4 | 2.1 | 2.2 |
-| nand2_1 | 1.9 | 2.0 |
-| nor2_1 | 3.0 | 3.5 |
+| inv_1 | 0.7 | 0.8 |
+| inv_2 | 1.3 | 1.3 |
+| inv_4 | 2.3 | 2.4 |
+| buf_2 | 1.9 | 2.0 |
+| buf_8 | 7.1 | 6.9 |
+| clkbuf_4 | 2.9 | 3.0 |
+| nand2_1 | 2.6 | 2.8 |
+| nor2_1 | 4.0 | 4.5 |
 | conb_1 | 0.1 | 0.1 |
 | tap_1 | 0.0 | 0.0 |
 | fill_1 | 0.0 | 0.0 |
 | fill_2 | 0.0 | 0.0 |
 | decap_4 | 0.0 | 0.0 |
-| dom_buf_1 | 3.9 | 3.8 |
-| dom_ao21_1 | 11.1 | 10.9 |
-| ilp_inv_1 | 6.5 | 6.5 |
-| ilp_aoi21_1 | 17.5 | 17.7 |
-| dlyinv_1 | 3.2 | 3.1 |
-| dfrtp_1 | 69.3 | 68.5 |
-| dfrtp_2 | 72.5 | 71.1 |
-| dfstp_1 | 66.1 | 60.9 |
-| dfbbp_1 | 156.1 | 152.2 |
+| dom_buf_1 | 4.9 | 4.8 |
+| dom_ao21_1 | 13.8 | 14.0 |
+| ilp_inv_1 | 7.7 | 8.3 |
+| ilp_aoi21_1 | 21.1 | 21.6 |
+| dlyinv_1 | 3.6 | 3.2 |
+| dfrtp_1 | 93.7 | 91.9 |
+| dfrtp_2 | 100.7 | 98.7 |
+| dfstp_1 | 86.1 | 84.0 |
+| dfbbp_1 | 208.0 | 207.4 |
 
-Sum of the cells' times: 837 s (they run two at a time).  Flop searches that stopped before
+Sum of the cells' times: 1120 s (they run two at a time).  Flop searches that stopped before
 their 5 ps tolerance (a warning in the cell's log): 0.
