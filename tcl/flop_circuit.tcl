@@ -9,14 +9,19 @@
 # hvt pfets, and ma was 0.8 V at the edge; at 60 % high dfrtp_1 and dfstp_1 missed a bit the same way.
 # Now (char/resolve.tcl measures it):
 #   - the master's clocked pfet and its feedback nfet take CLK itself: the master opens as CLK falls, not
-#     two inverter delays later (CLK drives 1.1 um more gate, its pin capacitance about 1 fF more);
+#     two inverter delays later.  The price: CLK's pin capacitance 2.70 -> 4.9 fF at ss (reports/flops.md;
+#     1.1 um more gate and the CLK wire to the master), and a 0-0 overlap of CLK and cb at CLK's fall in
+#     which both latches' input pfets conduct; a race through it must cross ma, mb and s within one
+#     inverter delay, and char/resolve.tcl (D changing while CLK is high) passes at tt and ss;
 #   - the master's pfets (and every pfet of their diffusion run: the first NAND or OAI, dfrtp's input
 #     inverter) are 0.70, as the slave's already were: the most a pfet of the crossed latch may be
 #     (tcl/kit_flop.tcl), with no column more;
 #   - c still clocks the slave: CLK there would let D run through both latches while cb is still low
 #     after CLK rises, and the slave needs the full high phase anyway.
-# A bigger cb inverter (two fingers) opened the master sooner at 60 % high but shut the slave sooner at
-# 40 % high (dfbbp_1 then failed at 0.95 GHz, 40 % high): left at one finger.
+# Result at ss, each flop alone (char/resolve.tcl scan): dfbbp_1 decides every bit to 1.02 GHz at 40 % high
+# (failed 0.8 before) and to 0.90 GHz at 60 %; dfrtp_1 and dfstp_1 pass 1.0 GHz at 60 % (failed 0.8 before).
+# A bigger cb inverter (two fingers, tried on the RC netlist) opened the master sooner at 60 % high but shut
+# the slave sooner at 40 % high (dfbbp_1 then failed at 0.95 GHz, 40 % high): left at one finger.
 
 # the clock inverters: CLK -> cb -> c
 proc flop_clock_circuit {} {
