@@ -25,7 +25,7 @@ Sources: `blocks/` (platform in `blocks/platform/`, block in `blocks/ro_div/`, s
 | core | 55.66 x 48.96 um (12 rows) |
 | cell area (without fill/decap) | 1576.51 um2 |
 | utilisation (core) | 57.9 % |
-| signal wire length (routed) | 1316.8 um |
+| signal wire length (routed) | 1327.0 um |
 | router violations | 0 |
 | hand-placed ring cells (fixed, dont_touch) | 64, all in place after the flow |
 
@@ -35,20 +35,20 @@ Sources: `blocks/` (platform in `blocks/platform/`, block in `blocks/ro_div/`, s
 | buf_8 | 1 |
 | clkbuf_4 | 2 |
 | conb_1 | 1 |
-| decap_4 | 128 |
+| decap_4 | 131 |
 | dfbbp_1 | 1 |
 | dfrtp_1 | 16 |
 | dfrtp_2 | 1 |
 | dfstp_1 | 1 |
-| fill_1 | 40 |
-| fill_2 | 30 |
+| fill_1 | 30 |
+| fill_2 | 29 |
 | inv_1 | 46 |
 | inv_2 | 1 |
 | inv_4 | 1 |
 | nand2_1 | 35 |
 | nor2_1 | 1 |
 | tap_1 | 36 |
-| total | 345 |
+| total | 337 |
 
 ## Checks (make test)
 
@@ -56,15 +56,15 @@ Sources: `blocks/` (platform in `blocks/platform/`, block in `blocks/ro_div/`, s
 |---|---|
 | case_dfrtp_swap | PASS (rejected: error: ro_div layout does not match its CDL) |
 | case_dfrtp_swap_build | PASS |
-| case_div_swap | PASS (rejected: error: tt di_q0 divides by 0.999, not 2) |
+| case_div_swap | PASS (rejected: error: tt di_q0 divides by 1.000, not 2) |
 | case_merge_no_tech_lef | PASS (rejected: error: merged GDS has no vias on mcon (LEF paths not resolved?)) |
-| case_osc_sta_long | PASS (rejected: error: tt inverter ring: OpenSTA's period is +27.3 % off ngspice's (allowed -5 .. +15 %)) |
-| case_osc_sta_short | PASS (rejected: error: tt inverter ring: OpenSTA's period is -14.0 % off ngspice's (allowed -5 .. +15 %)) |
-| case_rc_check_magic | PASS (rejected: error: net a_10033_4176#: 0.000 fF to nets in the RC netlist, 0.062 fF extracted) |
-| case_rc_check_open | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-lib/build/block/case_rc_check_open/rc_check.log)) |
-| case_rc_check_short | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-lib/build/block/case_rc_check_short/rc_check.log)) |
+| case_osc_sta_long | PASS (rejected: error: tt inverter ring: OpenSTA's period is +27.6 % off ngspice's (allowed -5 .. +15 %)) |
+| case_osc_sta_short | PASS (rejected: error: tt inverter ring: OpenSTA's period is -13.8 % off ngspice's (allowed -5 .. +15 %)) |
+| case_rc_check_magic | PASS (rejected: error: net a_10013_4176#: 0.000 fF to nets in the RC netlist, 0.103 fF extracted) |
+| case_rc_check_open | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-flopfix/build/block/case_rc_check_open/rc_check.log)) |
+| case_rc_check_short | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-flopfix/build/block/case_rc_check_short/rc_check.log)) |
 | case_sim_swap | PASS (rejected: FAIL dividers cleared by reset at 5000) |
-| case_spacing_klayout | PASS (rejected: error: ro_div has 3 KLayout DRC errors (report /work/wt-lib/build/block/case_spacing/drc_klayout.lyrdb)) |
+| case_spacing_klayout | PASS (rejected: error: ro_div has 3 KLayout DRC errors (report /work/wt-flopfix/build/block/case_spacing/drc_klayout.lyrdb)) |
 | case_spacing_magic | PASS (rejected: error: ro_div has 11 Magic DRC errors) |
 | case_sta_fast | PASS (rejected: error: tt minimum pulse width violated:) |
 | div_ss | PASS |
@@ -90,11 +90,11 @@ Simulation (iverilog, routed netlist, cells/*/model.v): out_inv period 2560 ns (
 
 ## Timing (OpenSTA, our Liberty, OpenRCX parasitics of the route)
 
-- tt inverter ring: loop delay 1.335 ns, period 2.670 ns (375 MHz); first divider stage setup slack 1.8328 ns, hold slack 0.6565 ns; stages 2-8 worst setup 4.4724 ns, hold 0.6517 ns; clock-to-Q rise/fall 0.4347/0.4313 ns
-- tt NAND ring: loop delay 1.929 ns, period 3.857 ns (259 MHz); first divider stage setup slack 3.0240 ns, hold slack 0.6539 ns; stages 2-8 worst setup 6.8752 ns, hold 0.6532 ns; clock-to-Q rise/fall 0.4385/0.4331 ns
+- tt inverter ring: loop delay 1.333 ns, period 2.665 ns (375 MHz); first divider stage setup slack 1.8741 ns, hold slack 0.6583 ns; stages 2-8 worst setup 4.4588 ns, hold 0.6683 ns; clock-to-Q rise/fall 0.4590/0.4272 ns
+- tt NAND ring: loop delay 1.898 ns, period 3.797 ns (263 MHz); first divider stage setup slack 3.0177 ns, hold slack 0.6389 ns; stages 2-8 worst setup 6.7261 ns, hold 0.6587 ns; clock-to-Q rise/fall 0.4430/0.4182 ns
 - tt minimum pulse width: met
-- ss inverter ring: loop delay 1.920 ns, period 3.841 ns (260 MHz); first divider stage setup slack 2.4690 ns, hold slack 1.0317 ns; stages 2-8 worst setup 6.2717 ns, hold 1.0336 ns; clock-to-Q rise/fall 0.6967/0.6794 ns
-- ss NAND ring: loop delay 2.858 ns, period 5.716 ns (175 MHz); first divider stage setup slack 4.3507 ns, hold slack 1.0270 ns; stages 2-8 worst setup 10.0666 ns, hold 1.0354 ns; clock-to-Q rise/fall 0.7018/0.6817 ns
+- ss inverter ring: loop delay 1.917 ns, period 3.834 ns (261 MHz); first divider stage setup slack 2.5858 ns, hold slack 1.0625 ns; stages 2-8 worst setup 6.3068 ns, hold 1.0709 ns; clock-to-Q rise/fall 0.7318/0.6708 ns
+- ss NAND ring: loop delay 2.814 ns, period 5.628 ns (178 MHz); first divider stage setup slack 4.3972 ns, hold slack 1.0325 ns; stages 2-8 worst setup 9.8991 ns, hold 1.0559 ns; clock-to-Q rise/fall 0.7091/0.6577 ns
 - ss minimum pulse width: met
 
 ## Oscillators in ngspice (Magic RC extraction of the routed block) against OpenSTA
@@ -109,17 +109,17 @@ nets equals the plain C extraction's (Magic's own extresist writing fails this: 
 
 | corner | ring | ngspice period | ngspice MHz | OpenSTA period | OpenSTA MHz | OpenSTA vs ngspice | q0 / ring | q1 / ring | ngspice run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inverter | 2.503 ns | 400 | 2.670 ns | 375 | +6.7 % | 2.000 | 3.999 | 36 s, 25.1 ns |
-| tt | NAND | 3.631 ns | 275 | 3.857 ns | 259 | +6.2 % | 2.000 | 4.000 | 36 s, 25.1 ns |
-| ss | inverter | 3.604 ns | 277 | 3.841 ns | 260 | +6.6 % | 2.001 | 4.001 | 44 s, 36.3 ns |
-| ss | NAND | 5.478 ns | 183 | 5.716 ns | 175 | +4.4 % | 2.000 | 4.000 | 44 s, 36.3 ns |
+| tt | inverter | 2.494 ns | 401 | 2.665 ns | 375 | +6.9 % | 2.000 | 3.998 | 71 s, 24.8 ns |
+| tt | NAND | 3.633 ns | 275 | 3.797 ns | 263 | +4.5 % | 2.000 | 3.999 | 71 s, 24.8 ns |
+| ss | inverter | 3.592 ns | 278 | 3.834 ns | 261 | +6.7 % | 2.000 | 3.999 | 91 s, 35.8 ns |
+| ss | NAND | 5.477 ns | 183 | 5.628 ns | 178 | +2.7 % | 2.000 | 3.999 | 91 s, 35.8 ns |
 
 Damaged cases: OpenSTA's periods scaled as for rings 6 stages longer (37/31) and shorter (25/31) must fail
 osc_tt (case_osc_sta_long, case_osc_sta_short); the planted-fault block (dfrtp_1 D <-> RESET_B) simulated the
 same way must fail div_tt (case_div_swap).
-In that fault block the rings run (inverter 2.4974 ns) and the divider stages measure, in ring periods: di_q0 0.999, di_q1 0.999, dn_q0 1.000, dn_q1 1.005.
+In that fault block the rings run (inverter 2.4981 ns) and the divider stages measure, in ring periods: di_q0 1.000, di_q1 1.000, dn_q0 1.002, dn_q1 1.001.
 
-OpenSTA's period is longer than ngspice's on 4 of 4 rings; OpenSTA vs ngspice +4.4 to +6.7 %.
+OpenSTA's period is longer than ngspice's on 4 of 4 rings; OpenSTA vs ngspice +2.7 to +6.9 %.
 OpenSTA's wires are a fraction of a percent of each loop (sta_*.log), so the gap is the cells' NLDM arcs
 against the transistors of the same extraction: each of the 62 arcs a loop is read from a 7x7 table at a
 ramp input between grid points, and the error has the same sign on every stage.
@@ -132,38 +132,38 @@ of one make run in parallel on a machine shared with other jobs: where wall exce
 | step | wall s | CPU s |
 |---|---|---|
 | verilog | 0.0 | 0.0 |
-| route | 19.5 | 19.1 |
+| route | 25.0 | 24.9 |
 | merge | 2.1 | 2.1 |
 | schematic | 0.1 | 0.1 |
+| drc_klayout | 6.6 | 6.4 |
 | sim | 0.1 | 0.1 |
-| sta | 0.2 | 0.2 |
-| drc_klayout | 5.0 | 4.8 |
-| rc | 4.0 | 4.0 |
-| extract | 1.1 | 1.1 |
-| rc_check | 0.4 | 0.4 |
-| lvs | 0.1 | 0.1 |
-| drc_magic | 2.1 | 2.0 |
-| spice_tt | 36.0 | 36.0 |
+| sta | 0.3 | 0.3 |
+| rc | 5.3 | 5.3 |
+| extract | 1.4 | 1.3 |
+| rc_check | 0.5 | 0.5 |
+| drc_magic | 2.6 | 2.6 |
+| lvs | 0.2 | 0.2 |
+| spice_tt | 71.2 | 71.0 |
 | osc_tt | 0.0 | 0.0 |
 | div_tt | 0.0 | 0.0 |
-| spice_ss | 44.0 | 43.8 |
+| spice_ss | 90.6 | 90.3 |
 | osc_ss | 0.0 | 0.0 |
 | div_ss | 0.0 | 0.0 |
-| all steps, one after another | 114.7 | 113.8 |
+| all steps, one after another | 206.0 | 205.1 |
 
 Inside route (OpenROAD):
 
 | stage | seconds |
 |---|---|
-| read | 0.021 |
-| floorplan | 0.005 |
-| ring_placement | 0.023 |
-| pdn | 0.007 |
-| global_place | 0.019 |
-| resize | 0.035 |
-| detail_place | 0.003 |
-| fill | 0.007 |
-| global_route | 0.052 |
-| detail_route | 18.654 |
-| write | 0.009 |
-| parasitics | 0.045 |
+| read | 0.022 |
+| floorplan | 0.006 |
+| ring_placement | 0.027 |
+| pdn | 0.01 |
+| global_place | 0.024 |
+| resize | 0.046 |
+| detail_place | 0.004 |
+| fill | 0.008 |
+| global_route | 0.061 |
+| detail_route | 24.452 |
+| write | 0.012 |
+| parasitics | 0.023 |
