@@ -368,14 +368,3 @@ proc edge_param {t50 sparam v0 v1} {
     join $p " "
 }
 
-# `verdict ?-damaged? OUTDIR NAME`: print OUTDIR/NAME.txt; exit 0 only on PASS (-damaged: exit 1 only on FAIL)
-proc verdict {args} {
-    set damaged [expr {[lindex $args 0] eq "-damaged"}]
-    lassign [lrange $args $damaged end] dir c
-    if {$c eq ""} { die "usage: verdict ?-damaged? OUTDIR NAME" }
-    set f $dir/$c.txt
-    if {![file exists $f]} { puts "error: no result for $c in $dir"; exit [expr {!$damaged}] }
-    set t [slurp $f]
-    puts -nonewline $t
-    exit [expr {$damaged ? [string match "FAIL *" $t] : ![string match "PASS *" $t]}]
-}
