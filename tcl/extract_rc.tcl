@@ -10,31 +10,6 @@ proc has_devices {ext} {
     set f [open $ext]; set t [read $f]; close $f
     regexp -line {^device } $t
 }
-# Magic writes the coupling capacitors in the order of a hash table keyed by memory addresses, which change with
-# the build folder's path: the same cell built in two folders gave the same capacitors in another order, and
-# ngspice, whose matrix is built in element order, then differed in the 7th digit (Liberty not reproducible).
-# Canonical form: in each subckt the R and C elements, each with its two nodes in sorted order, sorted by
-# (nodes, value) and renumbered, after the devices (whose order Magic keeps stable).
-proc canonical_rc {file} {
-    set f [open $file]; set lines [split [read $f] \n]; close $f
-    set out {}; set rc {R {} C {}}
-    foreach line $lines {
-        if {[regexp {^([RC])\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> k a b v]} {
-            dict lappend rc $k [list {*}[lsort [list $a $b]] $v]
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            foreach k {R C} {
-                set n 0
-                foreach e [lsort -dictionary [dict get $rc $k]] { lappend out "$k$n [join $e { }]"; incr n }
-            }
-            set rc {R {} C {}}
-        }
-        lappend out $line
-    }
-    set f [open $file.tmp w]; puts -nonewline $f [join $out \n]; close $f
-    file rename -force $file.tmp $file
-}
 foreach v {CELL DIR} { if {![info exists ::env($v)]} { die "extract_rc.tcl needs env $v" } }
 set name [expr {[info exists ::env(LIB)] ? $::env(LIB) : "sky130_lp_sc_12t"}]__$::env(CELL)
 set dir [file normalize $::env(DIR)]
@@ -86,6 +61,6 @@ if {[has_devices $name.ext]} {
     puts [format "rc capacitance: %.3f fF extracted, %.3f fF placed on %d capacitors, %.3f fF on wires touching no device" $total $placed $nc $lost]
 } else {
     ext2spice -o $out
+    canonical_rc $out
 }
-canonical_rc $out
 quit -noprompt

@@ -40,13 +40,89 @@ proc rc_closest {ra rb} {
     }
     return $best
 }
+# Magic's extresist names a network's nodes (<net>.t<k> at device terminals, <net>.n<k> inside) in an order
+# that changes from run to run, and places an inner node where its traversal happened to cut the wire (two
+# builds of the chains block in one folder: the same resistors and node capacitances, the names permuted,
+# inner nodes moved; every choice below that went by name or place moved capacitance, 9 mV on a stage output
+# in ngspice).  So each node is renamed canonically: a terminal node by its place (within its net, in the
+# order of its RESEXT location x, y, then its capacitance weight), an inner node by its place in the resistor
+# tree (labels refined from its neighbours' names and the resistances to them, then its weight).  RLINES: the
+# R lines of the extresist writing.  Returns the old -> new map; fills the weights W and the locations
+# ::rc_xy (terminal nodes only: an inner node's location is not reproducible) under the new names.
+proc rc_canon_names {resext rlines wvar} {
+    upvar 1 $wvar w
+    set fh [open $resext]
+    set recs [dict create]
+    while {[gets $fh l] >= 0} {
+        if {[lindex $l 0] eq "rnode"} { dict set recs [lindex $l 1] [lrange $l 3 5] }
+    }
+    close $fh
+    # terminal nodes by place
+    set groups [dict create]
+    dict for {n r} $recs { if {[regexp {^(.*)\.t\d+$} $n -> base]} { dict lappend groups $base [list $n {*}$r] } }
+    set map [dict create]
+    dict for {base rs} $groups {
+        set i 0
+        foreach r [lsort -command rc_place $rs] { dict set map [lindex $r 0] $base.t$i; incr i }
+    }
+    # inner nodes by their place in the tree: a label from the names and resistances around them, refined
+    set adj [dict create]
+    foreach l $rlines {
+        lassign $l - a b v
+        dict lappend adj $a [list $b $v]; dict lappend adj $b [list $a $v]
+    }
+    set lab [dict create]
+    dict for {n -} $adj {
+        set c [expr {[dict exists $recs $n] ? [lindex [dict get $recs $n] 0] : 0}]
+        dict set lab $n [expr {[dict exists $map $n] ? [dict get $map $n] : [regexp {\.n\d+$} $n] ? "[regsub {\.n\d+$} $n {}]:$c" : $n}]
+    }
+    set ndist 0
+    while 1 {
+        set sig [dict map {n nbs} $adj { list [dict get $lab $n] [lsort [lmap x $nbs { list [dict get $lab [lindex $x 0]] [lindex $x 1] }]] }]
+        set ids [dict create]; set k 0
+        foreach s [lsort -unique [dict values $sig]] { dict set ids $s $k; incr k }
+        if {$k == $ndist} break
+        set ndist $k
+        set lab [dict map {n s} $sig { dict get $ids $s }]
+    }
+    set inner [dict create]
+    dict for {n l} $lab {
+        if {[regexp {^(.*)\.n\d+$} $n -> base]} { dict lappend inner $base [list $l [lindex [dict get $recs $n] 0] $n] }
+    }
+    dict for {base ns} $inner {
+        set i 0
+        foreach x [lsort -index 0 -integer [lsort -index 1 -real $ns]] { dict set map [lindex $x 2] $base.n$i; incr i }
+    }
+    dict for {n r} $recs {
+        set m [expr {[dict exists $map $n] ? [dict get $map $n] : $n}]
+        set w($m) [lindex $r 0]
+        if {![regexp {\.n\d+$} $n]} { set ::rc_xy($m) [lrange $r 1 2] }
+    }
+    return $map
+}
+proc rc_place {a b} {
+    foreach k {2 3 1} { set d [expr {[lindex $a $k] - [lindex $b $k]}]; if {$d != 0} { return [expr {$d < 0 ? -1 : 1}] } }
+    string compare [lindex $a 0] [lindex $b 0]
+}
+# the tokens FROM..TO of a netlist line LINE through the name map MAP
+proc rc_rename {line map from to} {
+    set l $line
+    for {set i $from} {$i <= $to} {incr i} {
+        set n [lindex $l $i]
+        if {[dict exists $map $n]} { lset l $i [dict get $map $n] }
+    }
+    join $l " "
+}
 proc rc_assemble {rfile cfile resext out} {
     array unset ::rc_up; array unset ::rc_xy
     set head {}; set devs {}; set res {}; set cdevs {}; set ccaps {}
-    foreach l [rc_read $rfile] {
+    set rlines [rc_read $rfile]
+    set map [rc_canon_names $resext [lsearch -all -inline -glob $rlines R*] w]
+    foreach l $rlines {
         switch -glob -- $l {
-            X* { lappend devs $l }
-            R* { lappend res $l
+            X* { lappend devs [rc_rename $l $map 1 4] }
+            R* { set l [rc_rename $l $map 1 2]
+                 lappend res $l
                  foreach n [lrange $l 1 2] { if {![info exists ::rc_up($n)]} { set ::rc_up($n) $n } }
                  set a [rc_find [lindex $l 1]]; set b [rc_find [lindex $l 2]]
                  if {$a ne $b} { set ::rc_up($b) $a } }
@@ -69,12 +145,6 @@ proc rc_assemble {rfile cfile resext out} {
             set net($m) $r
         }
     }
-    # each network's nodes and their weights (extresist's rnode capacitance)
-    set fh [open $resext]
-    while {[gets $fh l] >= 0} {
-        if {[lindex $l 0] eq "rnode"} { set w([lindex $l 1]) [lindex $l 3]; set ::rc_xy([lindex $l 1]) [lrange $l 4 5] }
-    }
-    close $fh
     # Magic writes elements in hash-table order, which moves with the build folder's path: every choice below
     # (a network's nodes, the tap, the nearest pair on a tie, the order capacitors are summed) goes by sorted
     # names, so the netlist is the same in any folder
@@ -95,7 +165,7 @@ proc rc_assemble {rfile cfile resext out} {
     # pair of nodes (where the wires run side by side).  An end on no device's net and no resistor node (a
     # wire touching no device: a port cut off its gates, a floating piece, as in a damaged cell) stays the
     # extraction's own node; its capacitance is returned as "floating", for the caller to judge
-    set lost 0; set total 0
+    set lost 0; set total 0; set placed {}
     foreach c [lsort -dictionary $ccaps] {
         lassign $c a b v
         set v [rc_fF $v]
@@ -115,12 +185,14 @@ proc rc_assemble {rfile cfile resext out} {
         } else {
             set pairs [list [list [list $ra $rb] $v]]
         }
-        foreach p $pairs {
-            lassign $p k x
-            set k [lsort $k]
-            if {![info exists cap($k)]} { set cap($k) 0 }
-            set cap($k) [expr {$cap($k) + $x}]
-        }
+        foreach p $pairs { lappend placed [list [lsort [lindex $p 0]] [lindex $p 1]] }
+    }
+    # summed in the order of the RC netlist's own names (the plain writing names some nets differently from
+    # run to run), so that the sums come out the same
+    foreach p [lsort -index 1 -real [lsort -index 0 $placed]] {
+        lassign $p k x
+        if {![info exists cap($k)]} { set cap($k) 0 }
+        set cap($k) [expr {$cap($k) + $x}]
     }
     set fh [open $out w]
     puts $fh [join $head \n]
@@ -135,5 +207,33 @@ proc rc_assemble {rfile cfile resext out} {
     }
     puts $fh ".ends"
     close $fh
+    canonical_rc $out
     return [list $i $total $sum $lost]
 }
+
+# Magic writes the coupling capacitors in the order of a hash table keyed by memory addresses, which change with
+# the build folder's path: the same cell built in two folders gave the same capacitors in another order, and
+# ngspice, whose matrix is built in element order, then differed in the 7th digit (Liberty not reproducible).
+# Canonical form: in each subckt the R and C elements, each with its two nodes in sorted order, sorted by
+# (nodes, value) and renumbered, after the devices (whose order Magic keeps stable).
+proc canonical_rc {file} {
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set out {}; set rc {R {} C {}}
+    foreach line $lines {
+        if {[regexp {^([RC])\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> k a b v]} {
+            dict lappend rc $k [list {*}[lsort [list $a $b]] $v]
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            foreach k {R C} {
+                set n 0
+                foreach e [lsort -dictionary [dict get $rc $k]] { lappend out "$k$n [join $e { }]"; incr n }
+            }
+            set rc {R {} C {}}
+        }
+        lappend out $line
+    }
+    set f [open $file.tmp w]; puts -nonewline $f [join $out \n]; close $f
+    file rename -force $file.tmp $file
+}
+
