@@ -47,69 +47,69 @@ Written by `make report-flops` (char/flops.tcl, char/flops.mk); every figure bel
 
 | cell | quantity | unit | ours | kit | ours / kit | aim | verdict |
 |---|---|---|---:|---:|---:|---|---|
-| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 412.1 | 384.0 | 1.07 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 401.8 | 429.5 | 0.94 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 537.3 | 508.8 | 1.06 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 467.2 | 501.5 | 0.93 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 411.3 | 383.0 | 1.07 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 401.3 | 430.3 | 0.93 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 537.1 | 508.2 | 1.06 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 467.1 | 502.9 | 0.93 | <= 1.10 x kit | meets |
 | dfrtp_1 | setup, D rising | ps | 297 | 86 | 3.44 | <= kit + 10 % of kit | misses |
 | dfrtp_1 | setup, D falling | ps | 165 | 123 | 1.35 | <= kit + 10 % of kit | misses |
-| dfrtp_1 | hold, D rising | ps | -275 | -45 | - |  |  |
-| dfrtp_1 | hold, D falling | ps | -132 | -35 | - |  |  |
-| dfrtp_1 | RESET_B to Q (fall) | ps | 174.3 | 228.9 | 0.76 |  |  |
-| dfrtp_1 | energy per cycle, D toggling | fJ | 110.11 | 87.59 | 1.26 |  |  |
-| dfrtp_1 | energy per cycle, D still | fJ | 48.81 | 42.26 | 1.15 |  |  |
-| dfrtp_1 | leakage, Q = 0 | pW | 11.2 | 16.3 | 0.69 |  |  |
-| dfrtp_1 | leakage, Q = 1 | pW | 16.2 | 19.3 | 0.84 |  |  |
-| dfrtp_1 | leakage, mean | pW | 13.7 | 17.8 | 0.77 | < kit | meets |
+| dfrtp_1 | hold, D rising | ps | -277 | -45 | - |  |  |
+| dfrtp_1 | hold, D falling | ps | -132 | -34 | - |  |  |
+| dfrtp_1 | RESET_B to Q (fall) | ps | 174.9 | 228.5 | 0.77 |  |  |
+| dfrtp_1 | energy per cycle, D toggling | fJ | 110.09 | 87.59 | 1.26 |  |  |
+| dfrtp_1 | energy per cycle, D still | fJ | 48.88 | 42.31 | 1.16 |  |  |
+| dfrtp_1 | leakage, Q = 0 | pW | 11.3 | 16.3 | 0.69 |  |  |
+| dfrtp_1 | leakage, Q = 1 | pW | 16.3 | 19.3 | 0.84 |  |  |
+| dfrtp_1 | leakage, mean | pW | 13.8 | 17.8 | 0.77 | < kit | meets |
 | dfrtp_1 | D capacitance | fF | 2.27 | 2.16 | 1.05 |  |  |
 | dfrtp_1 | CLK capacitance | fF | 4.91 | 2.07 | 2.37 |  |  |
-| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 415.2 | 388.0 | 1.07 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 413.4 | 457.2 | 0.90 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 488.7 | 458.6 | 1.07 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 459.1 | 510.1 | 0.90 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 413.9 | 387.5 | 1.07 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 413.5 | 458.3 | 0.90 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 487.9 | 458.4 | 1.06 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 459.7 | 511.7 | 0.90 | <= 1.10 x kit | meets |
 | dfrtp_2 | setup, D rising | ps | 297 | 86 | 3.44 | <= kit + 10 % of kit | misses |
 | dfrtp_2 | setup, D falling | ps | 165 | 123 | 1.35 | <= kit + 10 % of kit | misses |
-| dfrtp_2 | hold, D rising | ps | -275 | -47 | - |  |  |
-| dfrtp_2 | hold, D falling | ps | -132 | -35 | - |  |  |
-| dfrtp_2 | RESET_B to Q (fall) | ps | 184.4 | 254.6 | 0.72 |  |  |
-| dfrtp_2 | energy per cycle, D toggling | fJ | 115.01 | 92.47 | 1.24 |  |  |
-| dfrtp_2 | energy per cycle, D still | fJ | 48.85 | 42.25 | 1.16 |  |  |
-| dfrtp_2 | leakage, Q = 0 | pW | 13.9 | 19.0 | 0.73 |  |  |
-| dfrtp_2 | leakage, Q = 1 | pW | 16.4 | 19.5 | 0.84 |  |  |
-| dfrtp_2 | leakage, mean | pW | 15.1 | 19.2 | 0.79 | < kit | meets |
+| dfrtp_2 | hold, D rising | ps | -277 | -45 | - |  |  |
+| dfrtp_2 | hold, D falling | ps | -132 | -34 | - |  |  |
+| dfrtp_2 | RESET_B to Q (fall) | ps | 185.2 | 254.5 | 0.73 |  |  |
+| dfrtp_2 | energy per cycle, D toggling | fJ | 115.00 | 92.50 | 1.24 |  |  |
+| dfrtp_2 | energy per cycle, D still | fJ | 48.90 | 42.32 | 1.16 |  |  |
+| dfrtp_2 | leakage, Q = 0 | pW | 14.0 | 19.1 | 0.73 |  |  |
+| dfrtp_2 | leakage, Q = 1 | pW | 16.5 | 19.5 | 0.84 |  |  |
+| dfrtp_2 | leakage, mean | pW | 15.2 | 19.3 | 0.79 | < kit | meets |
 | dfrtp_2 | D capacitance | fF | 2.27 | 2.16 | 1.05 |  |  |
 | dfrtp_2 | CLK capacitance | fF | 4.91 | 2.07 | 2.37 |  |  |
-| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 346.6 | 543.6 | 0.64 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 323.3 | 414.8 | 0.78 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 478.2 | 665.7 | 0.72 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 415.5 | 474.3 | 0.88 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 346.8 | 543.4 | 0.64 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 324.2 | 414.9 | 0.78 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 478.3 | 665.9 | 0.72 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 416.8 | 474.5 | 0.88 | <= 1.10 x kit | meets |
 | dfstp_1 | setup, D rising | ps | 91 | 60 | 1.51 | <= kit + 10 % of kit | misses |
-| dfstp_1 | setup, D falling | ps | 262 | 82 | 3.20 | <= kit + 10 % of kit | misses |
+| dfstp_1 | setup, D falling | ps | 264 | 82 | 3.22 | <= kit + 10 % of kit | misses |
 | dfstp_1 | hold, D rising | ps | -53 | -44 | - |  |  |
 | dfstp_1 | hold, D falling | ps | -237 | -10 | - |  |  |
-| dfstp_1 | SET_B to Q (rise) | ps | 307.1 | 344.9 | 0.89 |  |  |
-| dfstp_1 | energy per cycle, D toggling | fJ | 102.89 | 93.11 | 1.11 |  |  |
-| dfstp_1 | energy per cycle, D still | fJ | 49.36 | 41.21 | 1.20 |  |  |
-| dfstp_1 | leakage, Q = 0 | pW | 16.1 | 22.1 | 0.73 |  |  |
-| dfstp_1 | leakage, Q = 1 | pW | 8.6 | 14.9 | 0.58 |  |  |
-| dfstp_1 | leakage, mean | pW | 12.4 | 18.5 | 0.67 | < kit | meets |
+| dfstp_1 | SET_B to Q (rise) | ps | 307.5 | 344.1 | 0.89 |  |  |
+| dfstp_1 | energy per cycle, D toggling | fJ | 102.83 | 93.11 | 1.10 |  |  |
+| dfstp_1 | energy per cycle, D still | fJ | 49.31 | 41.26 | 1.20 |  |  |
+| dfstp_1 | leakage, Q = 0 | pW | 16.2 | 22.1 | 0.73 |  |  |
+| dfstp_1 | leakage, Q = 1 | pW | 8.7 | 14.9 | 0.59 |  |  |
+| dfstp_1 | leakage, mean | pW | 12.5 | 18.5 | 0.67 | < kit | meets |
 | dfstp_1 | D capacitance | fF | 2.39 | 2.49 | 0.96 |  |  |
 | dfstp_1 | CLK capacitance | fF | 4.95 | 2.04 | 2.43 |  |  |
-| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 380.2 | 599.3 | 0.63 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 349.6 | 474.9 | 0.74 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 509.3 | 721.4 | 0.71 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 436.8 | 533.8 | 0.82 | <= 1.10 x kit | meets |
-| dfbbp_1 | setup, D rising | ps | 198 | 73 | 2.70 | <= kit + 10 % of kit | misses |
-| dfbbp_1 | setup, D falling | ps | 277 | 218 | 1.27 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 380.8 | 597.9 | 0.64 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 350.6 | 474.2 | 0.74 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 509.8 | 720.1 | 0.71 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 438.0 | 532.7 | 0.82 | <= 1.10 x kit | meets |
+| dfbbp_1 | setup, D rising | ps | 196 | 73 | 2.68 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | setup, D falling | ps | 277 | 220 | 1.26 | <= kit + 10 % of kit | misses |
 | dfbbp_1 | hold, D rising | ps | -70 | -56 | - |  |  |
-| dfbbp_1 | hold, D falling | ps | -243 | -107 | - |  |  |
-| dfbbp_1 | RESET_B to Q (fall) | ps | 544.3 | 387.9 | 1.40 |  |  |
-| dfbbp_1 | SET_B to Q (rise) | ps | 348.8 | 377.4 | 0.92 |  |  |
-| dfbbp_1 | energy per cycle, D toggling | fJ | 125.03 | 112.88 | 1.11 |  |  |
-| dfbbp_1 | energy per cycle, D still | fJ | 52.39 | 41.88 | 1.25 |  |  |
-| dfbbp_1 | leakage, Q = 0 | pW | 18.9 | 21.6 | 0.87 |  |  |
-| dfbbp_1 | leakage, Q = 1 | pW | 14.1 | 23.8 | 0.59 |  |  |
-| dfbbp_1 | leakage, mean | pW | 16.5 | 22.7 | 0.73 | < kit | meets |
+| dfbbp_1 | hold, D falling | ps | -245 | -108 | - |  |  |
+| dfbbp_1 | RESET_B to Q (fall) | ps | 543.8 | 387.9 | 1.40 |  |  |
+| dfbbp_1 | SET_B to Q (rise) | ps | 349.1 | 376.6 | 0.93 |  |  |
+| dfbbp_1 | energy per cycle, D toggling | fJ | 124.99 | 112.90 | 1.11 |  |  |
+| dfbbp_1 | energy per cycle, D still | fJ | 52.34 | 41.88 | 1.25 |  |  |
+| dfbbp_1 | leakage, Q = 0 | pW | 19.0 | 21.7 | 0.88 |  |  |
+| dfbbp_1 | leakage, Q = 1 | pW | 14.2 | 23.8 | 0.60 |  |  |
+| dfbbp_1 | leakage, mean | pW | 16.6 | 22.7 | 0.73 | < kit | meets |
 | dfbbp_1 | D capacitance | fF | 2.40 | 1.81 | 1.33 |  |  |
 | dfbbp_1 | CLK capacitance | fF | 4.96 | 2.06 | 2.40 |  |  |
 
@@ -117,68 +117,68 @@ Written by `make report-flops` (char/flops.tcl, char/flops.mk); every figure bel
 
 | cell | quantity | unit | ours | kit | ours / kit | aim | verdict |
 |---|---|---|---:|---:|---:|---|---|
-| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 654.8 | 633.1 | 1.03 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 621.7 | 711.5 | 0.87 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 829.6 | 806.0 | 1.03 | <= 1.10 x kit | meets |
-| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 717.5 | 818.9 | 0.88 | <= 1.10 x kit | meets |
-| dfrtp_1 | setup, D rising | ps | 466 | 162 | 2.87 | <= kit + 10 % of kit | misses |
-| dfrtp_1 | setup, D falling | ps | 284 | 218 | 1.30 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | CLK-to-Q rise, 5 fF | ps | 654.8 | 632.7 | 1.04 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 5 fF | ps | 621.2 | 712.4 | 0.87 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q rise, 20 fF | ps | 829.8 | 805.5 | 1.03 | <= 1.10 x kit | meets |
+| dfrtp_1 | CLK-to-Q fall, 20 fF | ps | 717.0 | 819.8 | 0.87 | <= 1.10 x kit | meets |
+| dfrtp_1 | setup, D rising | ps | 467 | 162 | 2.88 | <= kit + 10 % of kit | misses |
+| dfrtp_1 | setup, D falling | ps | 284 | 217 | 1.31 | <= kit + 10 % of kit | misses |
 | dfrtp_1 | hold, D rising | ps | -410 | -88 | - |  |  |
-| dfrtp_1 | hold, D falling | ps | -217 | -48 | - |  |  |
-| dfrtp_1 | RESET_B to Q (fall) | ps | 248.5 | 356.2 | 0.70 |  |  |
-| dfrtp_1 | energy per cycle, D toggling | fJ | 88.41 | 69.68 | 1.27 |  |  |
-| dfrtp_1 | energy per cycle, D still | fJ | 39.36 | 33.78 | 1.17 |  |  |
-| dfrtp_1 | leakage, Q = 0 | pW | 27.0 | 20.8 | 1.30 |  |  |
-| dfrtp_1 | leakage, Q = 1 | pW | 32.8 | 28.7 | 1.14 |  |  |
-| dfrtp_1 | leakage, mean | pW | 29.9 | 24.7 | 1.21 | < kit | misses |
+| dfrtp_1 | hold, D falling | ps | -217 | -47 | - |  |  |
+| dfrtp_1 | RESET_B to Q (fall) | ps | 249.7 | 355.9 | 0.70 |  |  |
+| dfrtp_1 | energy per cycle, D toggling | fJ | 88.40 | 69.69 | 1.27 |  |  |
+| dfrtp_1 | energy per cycle, D still | fJ | 39.37 | 33.78 | 1.17 |  |  |
+| dfrtp_1 | leakage, Q = 0 | pW | 27.1 | 20.8 | 1.30 |  |  |
+| dfrtp_1 | leakage, Q = 1 | pW | 32.9 | 28.7 | 1.15 |  |  |
+| dfrtp_1 | leakage, mean | pW | 30.0 | 24.8 | 1.21 | < kit | misses |
 | dfrtp_1 | D capacitance | fF | 2.22 | 2.10 | 1.05 |  |  |
 | dfrtp_1 | CLK capacitance | fF | 4.85 | 2.03 | 2.39 |  |  |
-| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 666.1 | 646.8 | 1.03 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 640.0 | 759.0 | 0.84 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 772.4 | 748.4 | 1.03 | <= 1.10 x kit | meets |
-| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 705.6 | 838.3 | 0.84 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q rise, 5 fF | ps | 665.3 | 646.6 | 1.03 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 5 fF | ps | 640.1 | 760.3 | 0.84 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q rise, 20 fF | ps | 771.6 | 748.2 | 1.03 | <= 1.10 x kit | meets |
+| dfrtp_2 | CLK-to-Q fall, 20 fF | ps | 705.7 | 839.7 | 0.84 | <= 1.10 x kit | meets |
 | dfrtp_2 | setup, D rising | ps | 466 | 162 | 2.87 | <= kit + 10 % of kit | misses |
-| dfrtp_2 | setup, D falling | ps | 283 | 217 | 1.30 | <= kit + 10 % of kit | misses |
+| dfrtp_2 | setup, D falling | ps | 284 | 215 | 1.32 | <= kit + 10 % of kit | misses |
 | dfrtp_2 | hold, D rising | ps | -410 | -88 | - |  |  |
 | dfrtp_2 | hold, D falling | ps | -217 | -48 | - |  |  |
-| dfrtp_2 | RESET_B to Q (fall) | ps | 264.6 | 401.6 | 0.66 |  |  |
-| dfrtp_2 | energy per cycle, D toggling | fJ | 92.28 | 73.42 | 1.26 |  |  |
-| dfrtp_2 | energy per cycle, D still | fJ | 39.38 | 33.77 | 1.17 |  |  |
-| dfrtp_2 | leakage, Q = 0 | pW | 26.3 | 20.2 | 1.30 |  |  |
-| dfrtp_2 | leakage, Q = 1 | pW | 36.6 | 32.6 | 1.12 |  |  |
-| dfrtp_2 | leakage, mean | pW | 31.5 | 26.4 | 1.19 | < kit | misses |
+| dfrtp_2 | RESET_B to Q (fall) | ps | 265.9 | 401.6 | 0.66 |  |  |
+| dfrtp_2 | energy per cycle, D toggling | fJ | 92.28 | 73.44 | 1.26 |  |  |
+| dfrtp_2 | energy per cycle, D still | fJ | 39.37 | 33.79 | 1.17 |  |  |
+| dfrtp_2 | leakage, Q = 0 | pW | 26.4 | 20.2 | 1.31 |  |  |
+| dfrtp_2 | leakage, Q = 1 | pW | 36.7 | 32.6 | 1.13 |  |  |
+| dfrtp_2 | leakage, mean | pW | 31.6 | 26.4 | 1.19 | < kit | misses |
 | dfrtp_2 | D capacitance | fF | 2.22 | 2.10 | 1.05 |  |  |
 | dfrtp_2 | CLK capacitance | fF | 4.85 | 2.03 | 2.39 |  |  |
-| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 543.1 | 933.9 | 0.58 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 493.8 | 664.7 | 0.74 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 730.1 | 1101.5 | 0.66 | <= 1.10 x kit | meets |
-| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 628.0 | 752.6 | 0.83 | <= 1.10 x kit | meets |
-| dfstp_1 | setup, D rising | ps | 177 | 121 | 1.46 | <= kit + 10 % of kit | misses |
+| dfstp_1 | CLK-to-Q rise, 5 fF | ps | 543.3 | 934.0 | 0.58 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 5 fF | ps | 495.1 | 664.8 | 0.74 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q rise, 20 fF | ps | 730.2 | 1101.7 | 0.66 | <= 1.10 x kit | meets |
+| dfstp_1 | CLK-to-Q fall, 20 fF | ps | 629.6 | 752.8 | 0.84 | <= 1.10 x kit | meets |
+| dfstp_1 | setup, D rising | ps | 179 | 121 | 1.47 | <= kit + 10 % of kit | misses |
 | dfstp_1 | setup, D falling | ps | 409 | 146 | 2.79 | <= kit + 10 % of kit | misses |
 | dfstp_1 | hold, D rising | ps | -101 | -78 | - |  |  |
 | dfstp_1 | hold, D falling | ps | -343 | -1 | - |  |  |
-| dfstp_1 | SET_B to Q (rise) | ps | 484.4 | 551.3 | 0.88 |  |  |
-| dfstp_1 | energy per cycle, D toggling | fJ | 82.59 | 74.22 | 1.11 |  |  |
-| dfstp_1 | energy per cycle, D still | fJ | 39.90 | 33.04 | 1.21 |  |  |
-| dfstp_1 | leakage, Q = 0 | pW | 26.6 | 31.8 | 0.83 |  |  |
-| dfstp_1 | leakage, Q = 1 | pW | 28.0 | 27.5 | 1.02 |  |  |
-| dfstp_1 | leakage, mean | pW | 27.3 | 29.7 | 0.92 | < kit | meets |
+| dfstp_1 | SET_B to Q (rise) | ps | 485.8 | 551.0 | 0.88 |  |  |
+| dfstp_1 | energy per cycle, D toggling | fJ | 82.57 | 74.23 | 1.11 |  |  |
+| dfstp_1 | energy per cycle, D still | fJ | 39.88 | 33.05 | 1.21 |  |  |
+| dfstp_1 | leakage, Q = 0 | pW | 26.6 | 31.9 | 0.84 |  |  |
+| dfstp_1 | leakage, Q = 1 | pW | 28.1 | 27.6 | 1.02 |  |  |
+| dfstp_1 | leakage, mean | pW | 27.4 | 29.7 | 0.92 | < kit | meets |
 | dfstp_1 | D capacitance | fF | 2.34 | 2.43 | 0.96 |  |  |
 | dfstp_1 | CLK capacitance | fF | 4.89 | 1.99 | 2.45 |  |  |
-| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 593.0 | 963.0 | 0.62 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 532.8 | 770.6 | 0.69 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 774.1 | 1130.9 | 0.68 | <= 1.10 x kit | meets |
-| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 660.1 | 857.9 | 0.77 | <= 1.10 x kit | meets |
-| dfbbp_1 | setup, D rising | ps | 347 | 135 | 2.58 | <= kit + 10 % of kit | misses |
-| dfbbp_1 | setup, D falling | ps | 432 | 390 | 1.11 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | CLK-to-Q rise, 5 fF | ps | 593.5 | 961.6 | 0.62 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 5 fF | ps | 534.1 | 769.6 | 0.69 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q rise, 20 fF | ps | 774.6 | 1129.6 | 0.69 | <= 1.10 x kit | meets |
+| dfbbp_1 | CLK-to-Q fall, 20 fF | ps | 661.6 | 857.0 | 0.77 | <= 1.10 x kit | meets |
+| dfbbp_1 | setup, D rising | ps | 346 | 135 | 2.57 | <= kit + 10 % of kit | misses |
+| dfbbp_1 | setup, D falling | ps | 433 | 390 | 1.11 | <= kit + 10 % of kit | misses |
 | dfbbp_1 | hold, D rising | ps | -127 | -105 | - |  |  |
-| dfbbp_1 | hold, D falling | ps | -340 | -179 | - |  |  |
-| dfbbp_1 | RESET_B to Q (fall) | ps | 842.7 | 590.2 | 1.43 |  |  |
-| dfbbp_1 | SET_B to Q (rise) | ps | 545.5 | 609.7 | 0.89 |  |  |
-| dfbbp_1 | energy per cycle, D toggling | fJ | 100.28 | 89.84 | 1.12 |  |  |
-| dfbbp_1 | energy per cycle, D still | fJ | 42.41 | 33.58 | 1.26 |  |  |
-| dfbbp_1 | leakage, Q = 0 | pW | 36.7 | 35.7 | 1.03 |  |  |
-| dfbbp_1 | leakage, Q = 1 | pW | 34.8 | 50.5 | 0.69 |  |  |
+| dfbbp_1 | hold, D falling | ps | -341 | -179 | - |  |  |
+| dfbbp_1 | RESET_B to Q (fall) | ps | 842.2 | 590.4 | 1.43 |  |  |
+| dfbbp_1 | SET_B to Q (rise) | ps | 544.5 | 608.7 | 0.89 |  |  |
+| dfbbp_1 | energy per cycle, D toggling | fJ | 100.26 | 89.84 | 1.12 |  |  |
+| dfbbp_1 | energy per cycle, D still | fJ | 42.41 | 33.59 | 1.26 |  |  |
+| dfbbp_1 | leakage, Q = 0 | pW | 36.8 | 35.7 | 1.03 |  |  |
+| dfbbp_1 | leakage, Q = 1 | pW | 34.9 | 50.5 | 0.69 |  |  |
 | dfbbp_1 | leakage, mean | pW | 35.8 | 43.1 | 0.83 | < kit | meets |
 | dfbbp_1 | D capacitance | fF | 2.35 | 1.75 | 1.34 |  |  |
 | dfbbp_1 | CLK capacitance | fF | 4.89 | 2.02 | 2.42 |  |  |
@@ -192,4 +192,4 @@ Written by `make report-flops` (char/flops.tcl, char/flops.mk); every figure bel
 | dfstp_1 | misses | meets | meets | misses (2 of 2) | misses (2 of 2) | meets | meets |
 | dfbbp_1 | misses | meets | meets | misses (2 of 2) | misses (2 of 2) | meets | meets |
 
-Run time: 376.2 s for the make target (ngspice sessions, run at once: tt 355.5 s, ss 368.2 s); cells already built are not rebuilt.
+Run time: 309.6 s for the make target (ngspice sessions, run at once: tt 265.2 s, ss 294.8 s); cells already built are not rebuilt.
