@@ -19,7 +19,7 @@ CHX     := blocks/chains/chains.sh
 CHAINS_TESTS := $(foreach s,verilog route merge extract schematic drc_magic drc_klayout lvs sim rc rc_check describe tran,$(TC)/$(s).res) \
                 $(TC)/case_ilp_clk_cut_build.res $(TC)/case_ilp_clk_cut_lvs.res $(TC)/case_ilp_clk_cut_tran.res \
                 $(TC)/case_spacing_magic.res $(TC)/case_spacing_klayout.res $(TC)/case_sim_skip.res \
-                $(TC)/case_rc_probe_off.res $(TC)/case_describe_no_dyn.res $(foreach k,$(RC_DAMAGE),$(TC)/case_rc_check_$(k).res) \
+                $(TC)/case_rc_probe_off.res $(TC)/case_describe_no_dyn.res $(TC)/case_describe_cut.res $(foreach k,$(RC_DAMAGE),$(TC)/case_rc_check_$(k).res) \
                 $(TC)/case_gen_sel_swap_sim.res $(TC)/case_describe_gen_driver.res \
                 $(TC)/library_used.res $(TC)/case_library_unused.res
 TESTS += $(CHAINS_TESTS)
@@ -67,13 +67,15 @@ $(TC)/tran.res: $(TC)/describe.res $(MODELS)/tt.spice
 
 # planted fault: the block merged with the ilp_inv_1 whose NAND-to-CLK poly is cut (tests/cases/ilp_clk_cut.tcl)
 # on the same route; its LVS against the unchanged netlist must fail, and its ILP chain must fail in ngspice
+# (described alone: the Domino chain's cut keeps the ILP stages' clocked parts, which the cut wire changed, so it
+# no longer matches the schematic's, as a damaged block must not)
 CHF := $(CHB)/case_ilp_clk_cut
 $(TC)/case_ilp_clk_cut_build.res: $(TC)/route.res $(B)/cases/ilp_clk_cut/done tests/cases/cut_cell_gds.tcl
 	@rm -rf $(CHF); mkdir -p $(CHF); ln -s $(CHD)/route $(CHF)/route
 	@$(R) chains/case_ilp_clk_cut_build bash -c 'MAG=$(B)/cases/ilp_clk_cut/$(LIB)__ilp_inv_1.mag OUT=$(CHF)/cells \
 	  $(MAGIC) tests/cases/cut_cell_gds.tcl | grep -E "^(error|wrote)" && test -s $(CHF)/cells/$(LIB)__ilp_inv_1.gds && \
 	  for s in merge extract schematic; do env $(CH_ENV) GDS_OVERRIDE=$(CHF)/cells $(CHS) $$s $(CHF) || exit 1; done && \
-	  for s in rc describe; do env $(CH_ENV) $(CHX) $$s $(CHF) || exit 1; done'
+	  for s in rc describe; do env $(CH_ENV) DESCRIBE_FAMILIES=ilp $(CHX) $$s $(CHF) || exit 1; done'
 $(TC)/case_ilp_clk_cut_lvs.res: $(TC)/case_ilp_clk_cut_build.res $(TC)/lvs.res
 	@$(R) --expect-fail chains/case_ilp_clk_cut_lvs $(GUARD) pass:$(TC)/lvs.res $(CHF)/mag/chains.spice $(CHF)/chains_sch.spice -- \
 	  tests/lvs.sh $(CHF)/mag/chains.spice $(CHF)/chains_sch.spice chains
@@ -113,6 +115,16 @@ $(TC)/case_rc_probe_off.res: $(TC)/rc.res
 	  blocks/expect_rule.sh '^error: label dom_o5 names no node' env $(CH_ENV) $(CHX) rc $(CHP)
 
 # the block descriptions from an RC netlist that lost the ILP chain's stage-7 DYN name
+# the RC netlist without one transistor on the Domino chain's stage-3 DYN (a device the extraction lost): the
+# chain cut must no longer match the same cut of the schematic
+CHK := $(CHB)/case_describe_cut
+$(TC)/case_describe_cut.res: $(TC)/describe.res
+	@rm -rf $(CHK); mkdir -p $(CHK)/rc; ln -s $(CHD)/chains_sch.spice $(CHK)/chains_sch.spice
+	@awk '!done && /^X/ && / dom_dyn3[ .]/ { done = 1; next } { print }' $(CHD)/rc/chains_rc.spice > $(CHK)/rc/chains_rc.spice
+	@cmp -s $(CHD)/rc/chains_rc.spice $(CHK)/rc/chains_rc.spice && rm $(CHK)/rc/chains_rc.spice || true
+	@$(R) --expect-fail chains/case_describe_cut $(GUARD) pass:$(TC)/describe.res $(CHK)/rc/chains_rc.spice -- \
+	  blocks/expect_rule.sh '^error: the dom chain cut' env $(CH_ENV) $(CHX) describe $(CHK)
+
 CHN := $(CHB)/case_describe_no_dyn
 $(TC)/case_describe_no_dyn.res: $(TC)/describe.res
 	@rm -rf $(CHN); mkdir -p $(CHN)/rc; ln -s $(CHD)/chains_sch.spice $(CHN)/chains_sch.spice

@@ -8,7 +8,7 @@
 #             nets lumped), with the flow's probes (stage nets as ports, each stage's DYN as a named node):
 #             DIR/rc/chains_rc.spice
 #   describe  the block descriptions pipeline/chain.tcl chain_block reads: DIR/chains_dom.tcl, chains_ilp.tcl
-#             (with the clock generator on DIR/rc/chains_rc_ideal.spice, the generator cut off)
+#             (each chain cut out of DIR/rc/chains_rc_ideal.spice, the generator cut off; only DESCRIBE_FAMILIES)
 #   tran      ngspice at tt on the RC netlist through those descriptions (blocks/chains/tran.tcl), each chain
 #             (or only TRAN_FAMILIES) in its own process
 # env: CELLDIR CELLS (as block.sh), MODELS (folder with tt.spice: the trimmed models, tests/sim.mk).
@@ -55,9 +55,10 @@ rc)
     need "$dir/rc/chains_rc.spice" ;;
 describe)
     need "$dir/rc/chains_rc.spice" "$dir/chains_sch.spice"
-    tclsh "$here/describe.tcl" "$dir/rc/chains_rc.spice" "$dir" || exit 1 ;;
+    tclsh "$here/describe.tcl" "$dir/rc/chains_rc.spice" "$dir" ${DESCRIBE_FAMILIES:-} || exit 1 ;;
 tran)
-    need "$dir/chains_dom.tcl" "$dir/chains_ilp.tcl" "${MODELS:?}/tt.spice"
+    for f in ${TRAN_FAMILIES:-dom ilp}; do need "$dir/chains_$f.tcl"; done
+    need "${MODELS:?}/tt.spice"
     tclsh "$here/tran.tcl" "$dir" "$MODELS" ${TRAN_FAMILIES:-} || exit 1 ;;
 *) die "unknown step '$step'" ;;
 esac

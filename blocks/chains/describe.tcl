@@ -1,40 +1,64 @@
-# tclsh blocks/chains/describe.tcl RC_NETLIST DIR : the block descriptions pipeline/chain.tcl chain_block reads,
-# one per family, DIR/chains_<fam>.tcl: file, subckt, portmap (chain_cells' roles -> the RC netlist's ports),
-# tie (ports held at 0 or 1: the other chain's), dynmap (each stage's DYN node inside the subckt, labelled by
+# tclsh blocks/chains/describe.tcl RC_NETLIST DIR ?FAMILY...? : the block descriptions pipeline/chain.tcl
+# chain_block reads, one per family (default every family), DIR/chains_<fam>.tcl: file, subckt, portmap
+# (chain_cells' roles -> the RC netlist's ports), tie (ports held at 0 or 1: the other chain's), dynmap (each stage's DYN node inside the subckt, labelled by
 # the flow's inner probes) and variants (ideal: the chain without its flops; whole: the whole block).  Every
 # port and node named must exist in the netlist.
 # With the clock generator (config.tcl CLKGEN 1) the RC netlist first loses the generator's transistors
 # (DIR/rc/<top>_rc_ideal.spice), so that the harness's ideal sources drive CLK1 and CLK2 at the generator's
 # output pins alone (proc cut_generator says how and what it checks; the generator's ports are then tied low).
 # Each chain is then cut out of it alone (proc cut_chain): DIR/rc/<top>_rc_<fam>_chain.spice, and without its
-# flops <top>_rc_<fam>_noflops.spice.  DIR/<top>_sch.spice (the LVS schematic) gives the transistor counts.
+# flops <top>_rc_<fam>_noflops.spice.  DIR/<top>_sch.spice (the LVS schematic) checks both cuts.
 source [file join [file dirname [info script]] config.tcl]
 proc die {m} { puts "error: $m"; exit 1 }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
-if {[llength $argv] != 2} { die "usage: describe.tcl RC_NETLIST DIR" }
+if {[llength $argv] < 2} { die "usage: describe.tcl RC_NETLIST DIR ?FAMILY...?" }
+set fams [lrange $argv 2 end]
 lassign $argv rc dir
+if {![llength $fams]} { set fams [dict get $::BLOCK families] }
+foreach f $fams { if {$f ni [dict get $::BLOCK families]} { die "unknown family '$f' (know [dict get $::BLOCK families])" } }
 set rc [file normalize $rc]
 set top [dict get $::BLOCK top]
 set sub ${top}_rc
 if {[catch {ch_subckt $rc $sub} r]} { die $r }
 lassign $r ports body
 
-# the schematic's transistors in instances named PREFIX*: each cell subckt's X lines times its instances
-proc sch_devices {sch prefix} {
-    set per {}; set cur ""; set n 0
-    foreach line [split [slurp $sch] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cur]} { dict set per $cur 0; continue }
+# The schematic's transistors in the instances named PREFIX* (a list of prefixes), flattened: {graph keys}, graph
+# as net_graph's (the instance's pins on the block's nets, its inner nets named <instance>/<net>) and keys:
+# index -> the transistor's model, W and L (dev_key)
+proc sch_flat {sch prefixes} {
+    set subs [dict create]; set cur ""
+    set lines [split [slurp $sch] \n]
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cur pins]} { dict set subs $cur [list $pins {}]; continue }
         if {[regexp -nocase {^\.ends} $line]} { set cur ""; continue }
-        if {$cur ne "" && [regexp {^X} $line]} { dict incr per $cur }
+        if {$cur ne "" && [regexp {^X} $line]} { dict set subs $cur [list [lindex [dict get $subs $cur] 0] [concat [lindex [dict get $subs $cur] 1] [list $line]]] }
     }
-    foreach line [split [slurp $sch] \n] {
-        if {[regexp "^X$prefix\\S*\\s.*\\s(\\S+)\$" $line -> cell]} {
-            if {![dict exists $per $cell]} { die "$sch: no subckt $cell" }
-            incr n [dict get $per $cell]
+    set tnets {}; set bynet {}; set keys {}
+    foreach line $lines {
+        if {![regexp {^X(\S+)\s+(.*)\s(\S+)$} $line -> inst nets cell] || ![dict exists $subs $cell]} continue
+        if {![llength [lmap p $prefixes {expr {[string match $p* $inst] ? 1 : [continue]}}]]} continue
+        lassign [dict get $subs $cell] pins devs
+        set map [dict create]
+        foreach p $pins n $nets { dict set map $p $n }
+        foreach d $devs {
+            set ns [lmap n [lrange $d 1 3] {expr {[dict exists $map $n] ? [dict get $map $n] : "$inst/$n"}}]
+            set i [dict size $tnets]
+            dict set tnets $i $ns
+            foreach n $ns { dict lappend bynet $n $i }
+            dict set keys $i [dev_key $d]
         }
     }
-    return $n
+    list [list $tnets $bynet] $keys
+}
+# a transistor's model, W and L, from a schematic line (W=) or an extracted one (w=)
+proc dev_key {line} {
+    set k [lsearch -inline -regexp [lrange $line 4 end] {^sky130_}]
+    foreach p {w l} {
+        set v [lsearch -inline -regexp -nocase [lrange $line 4 end] "^$p="]
+        lappend k [format %.3f [string range $v 2 end]]
+    }
+    return $k
 }
 
 # The RC netlist BODY (a list of lines) as a graph: transistor index -> the nets of its drain, gate and source
@@ -107,42 +131,58 @@ proc cut_generator {body sch} {
             }
         }
     }
-    set want [sch_devices $sch [dict get $::GEN prefix]]
+    set want [dict size [lindex [sch_flat $sch [dict get $::GEN prefix]] 0 0]]
     if {$cut != $want} { die "the generator cut took $cut transistors out of the RC netlist, its instances hold $want" }
     puts "generator cut: $cut transistors out ([dict size $gone] nets); CLK1 and CLK2 left on gates only"
     return $out
 }
 
-# One chain of the block alone, for the sweep harness: BODY without the other chains' transistors (reached
-# from their roles' nets, never through CLK1, CLK2 or the supplies) and without the decaps (inert between the
-# ideal supplies); with NOFLOPS also without the chain's launch and capture flops (reached from their clock,
-# data and set/reset nets and the launch flop's Q_N, never through stage 1's input, stage 10's output or the
-# tie cell's HI on the capture flop's SET_B and RESET_B), for the ideal launch and capture of the
-# frequency-limit scan.  A point then solves one chain: 12-17 s at tt, 0.8 GHz, against 56-57 s in the whole
-# block (measured).  What the cut changes (the other chain's gates off the clock wires) make sweep measures
-# (reports/robustness.md, netlist).  Checks: the transistors left are exactly those of the schematic's
-# instances of this chain (its flops excepted with NOFLOPS).
+# One chain of the block alone, for the sweep harness: BODY without the other chains (their transistors reached
+# from their roles' nets, never through CLK1, CLK2 or the supplies) but for their clocked parts, and without the
+# decaps (inert between the ideal supplies).  The clocked parts stay because they load the clock wires: every
+# transistor of another chain gated by CLK1 or CLK2 keeps the nets it switches, and with them every transistor
+# whose nets are all kept (a precharge pfet and its floating DYN, a footer, an ILP gate's NAND and keeper);
+# cutting them off moved stage crossings by up to 7 ps against the whole block.  With NOFLOPS the chain's own
+# launch and capture flops go too (reached from their clock, data and set/reset nets and the launch flop's Q_N,
+# never through stage 1's input, stage 10's output or the tie cell's HI on the capture flop's SET_B and
+# RESET_B), for the ideal launch and capture of the frequency-limit scan.  A point then solves one chain and a
+# few clock loads: 12-17 s at tt, 0.8 GHz, against 56-57 s in the whole block (measured); make sweep measures
+# what the cut changes (reports/robustness.md, netlist).  Check: the same cut of the LVS schematic, flattened,
+# keeps the same transistors (model, W, L).
 proc cut_chain {body sch fam noflops} {
-    set graph [net_graph [split $body \n]]
+    set gone [cut_gone [net_graph [split $body \n]] $fam $noflops]
+    lassign [cut_nets $body $gone 1] out cut
+    # the schematic's chains (decaps and the generator are not in it: both are cut from BODY already)
+    lassign [sch_flat $sch [lmap f [dict get $::BLOCK families] {chain_inst $f ""}]] sgraph skeys
+    set sgone [cut_gone $sgraph $fam $noflops]
+    set want {}
+    dict for {i ns} [lindex $sgraph 0] {
+        if {![llength [lmap n $ns {expr {[dict exists $sgone $n] ? 1 : [continue]}}]]} { lappend want [dict get $skeys $i] }
+    }
+    set got [lmap l [split $out \n] { expr {[regexp {^X} $l] ? [dev_key $l] : [continue]} }]
+    if {[lsort $got] ne [lsort $want]} {
+        die "the $fam chain cut (noflops $noflops) left [llength $got] transistors, the same cut of the schematic [llength $want]"
+    }
+    puts "the $fam chain cut (noflops $noflops): [llength $got] transistors, as the schematic's"
+    return $out
+}
+# the nets of GRAPH whose transistors go when FAM is cut out alone (see cut_chain)
+proc cut_gone {graph fam noflops} {
     set seeds {}
     foreach other [dict get $::BLOCK families] {
-        if {$other eq $fam} continue
-        foreach r [chain_roles] { lappend seeds [chain_net $other $r] }
-        for {set k 1} {$k <= $::NSTAGE} {incr k} { lappend seeds ${other}_dyn$k }
+        if {$other ne $fam} { foreach r [chain_roles] { lappend seeds [chain_net $other $r] } }
     }
     set stop {CLK1 CLK2 VPWR VGND}
     set gone [reach $graph $seeds $stop]
+    dict for {i ns} [lindex $graph 0] {
+        lassign $ns d g s
+        if {$g in {CLK1 CLK2}} { dict unset gone $d; dict unset gone $s }
+    }
     if {$noflops} {
         set fseeds [concat [lmap r {CLK1B CLKC D Q SB0 RB0} {chain_net $fam $r}] ${fam}_qn0]
-        if {![dict exists [lindex $graph 1] ${fam}_qn0]} { die "no node ${fam}_qn0 (the probe of the launch flop's Q_N)" }
         set gone [dict merge $gone [reach $graph $fseeds [concat $stop [lmap r {IN O10 HI} {chain_net $fam $r}]]]]
     }
-    lassign [cut_nets $body $gone 1] out cut
-    set want [sch_devices $sch [chain_inst $fam ""]]
-    if {$noflops} { incr want -[sch_devices $sch [chain_inst $fam F]] }
-    set left [transistors $out]
-    if {$left != $want} { die "the $fam chain cut (noflops $noflops) left $left transistors, its instances hold $want" }
-    return $out
+    return $gone
 }
 # the roles with a block port: the clocks, stage 1's input (the launch flop's Q), the flops' pins, the outputs
 proc chain_roles {} {
@@ -178,7 +218,7 @@ if {$::CLKGEN} {
 set IDLE {CLK1B 0 CLKC 0 D 0 SB0 1 RB0 1}
 # each chain three ways: alone with its flops (the harness's netlist), alone without them (ideal launch and
 # capture: the frequency-limit scan), and the whole block beside the other chain (make sweep measures the cut)
-foreach fam [dict get $::BLOCK families] {
+foreach fam $fams {
     set pm [dict create VPWR VPWR VGND VGND]
     foreach r [chain_roles] { dict set pm $r [chain_net $fam $r] }
     dict for {r p} $pm { if {$p ni $ports} { die "$rc: subckt $sub has no port $p (role $r of $fam)" } }
