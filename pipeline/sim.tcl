@@ -52,8 +52,9 @@ set NRETRY 0
 #          period less DHOLD is left for its setup
 #   QREAD  the capture flop's Q is read QREAD after its edge: its measured CLK-to-Q (90 %) plus 30 ps
 #   FLOPH  CLKL and CLKC are high FLOPH of the chain's period, whatever the duty of CLK1/CLK2: the flop's
-#          master (open while its clock is low) is the slow half at ss (measured with flop_fmax: at
-#          0.87 GHz it needs 40 % high, 60 % low), so the low phase is the longer one.
+#          master (open while its clock is low) is the slow half at ss (char/resolve.tcl, dfbbp_1 alone at ss:
+#          every bit decided up to 1.02 GHz with its clock 40 % high, 0.90 GHz with 60 %), so the low phase is
+#          the longer one.
 set P [dict create SLEW 30e-12 TSTEP 20e-12 HI 0.80 LO 0.25 PRE 0.90 LATENCY 5 TCQ 50e-12 \
     LTCQ 0 CAPD {dom 0 ilp 0} CUT {dom {} ilp {}} CAPD0 100e-12 CAPRES 20e-12 DHOLD 100e-12 QREAD 0 FLOPH 0.4 MARGIN 50e-12]
 # data: WARMUP zeros (simulated, not judged: the chains start from the DC operating point, where the complex

@@ -44,7 +44,7 @@ the chain, measured at the start of each sweep (`calibrate`, reported in the tab
   its own).  The report's edge table shows
   the class beyond each edge, so a flop-limited edge would show.
 
-The flop's own highest frequency (alone, `flop_fmax`: 0.85 GHz at ss) sets the test frequency: the chains
+The flop's own highest frequency (alone, `flop_fmax`, reported in reports/robustness.md) bounds the test frequency: the chains
 themselves go faster (the frequency-limit scan runs them with the ideal launch/capture for that reason).
 
 ## Block source (the default)
