@@ -74,8 +74,9 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
 - The dynamic gates (char/dyn.tcl) over every ordered pair of input vectors at tt and ss: the dynamic node
   keeps 0.8 x VDD when it must stay high and precharges to 0.9 x VDD.
 - The robustness harness (pipeline/, pipeline/README.md): at each corner, both sides of every duty and skew
-  edge in reports/robustness.md re-simulated on the RC-extracted chains with their dfbbp_1 launch and capture
-  (each must come out as reported); the Domino chain beyond its maximum duty reported as a sliding failure;
+  edge in reports/robustness.md re-simulated on the routed chains block's RC extraction (each chain cut out
+  with its wiring, its own dfbbp_1 launch and capture and the other chain's clocked parts on the clock wires:
+  `chains/describe` checks the cut against the same cut of the schematic) (each must come out as reported); the Domino chain beyond its maximum duty reported as a sliding failure;
   the ILP chain built with the cut NAND-to-CLK gate failing where the sound chain passes; two damaged claims
   (an edge stated one step off, sliding claimed at a passing point) rejected.
 - Each cell's RC netlist (rc_cell) and each block's (rc_check): connectivity equal to the schematic, each net's
