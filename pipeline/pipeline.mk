@@ -13,7 +13,7 @@
 # Netlist: the routed chains block's RC extraction (blocks/chains, make chains), each chain alone (describe.tcl);
 # PIPE_SOURCE=cells joins the cells' own RC netlists without wiring instead.
 PIPE_LAUNCH ?= dfbbp
-PIPE_SOURCE ?= cells
+PIPE_SOURCE ?= block
 export PIPE_LAUNCH PIPE_SOURCE
 export PIPE_BLOCK_DOM := $(CHD)/chains_dom.tcl
 export PIPE_BLOCK_ILP := $(CHD)/chains_ilp.tcl

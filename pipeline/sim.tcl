@@ -699,6 +699,8 @@ proc flop_point {corner T} {
             set lv [expr {$b ? $vdd - $tol : $tol}]
             set j [idx $tl [expr {($i + 1) * $T}]]
             while {$j < [llength $tl] && ($b ? [lindex $vl $j] < $lv : [lindex $vl $j] > $lv)} { incr j }
+            # (never arrived before the next edge: the check at that edge has said so)
+            if {$j >= [llength $tl] || [lindex $tl $j] >= ($i + 2) * $T} { incr i; continue }
             lassign [window $tl $vl [lindex $tl $j] [expr {($i + 3) * $T - 5e-12}] [expr {$vdd / 2}]] mx mn
             set off [expr {$b ? $vdd - $mn : $mx}]
             if {$off > $tol} { lappend bad [format "bit %d: Q %.2f V off its rail while captured again" $i $off] }
