@@ -13,6 +13,27 @@ set ::BUILD [expr {[info exists ::env(BUILD)] ? [file normalize $::env(BUILD)] :
 set ::MODELS [expr {[info exists ::env(MODELS)] ? [file normalize $::env(MODELS)] : [file join $::BUILD models]}]
 source [file join $::ROOT tcl circuit.tcl]
 
+# Leakage, the same way in every bench (flops.tcl, the characterizer and its re-simulation check): a transient
+# to T with Gear integration and steps up to T/10, VDD x supply current at T, accepted when the sample at T/2
+# agrees within SETTLED and the outputs are at their rails.  Why so long: 15 ns after the last edge our dfrtp_1's
+# supply current was still falling (13 nA at 17 ns, 2.3 nA at 27 ns: floating stack nodes settle in
+# microseconds); the Liberty's flop leakage, a mean over 5-6 ns, was 13.9 nW where the settled value is 14 pW.
+# Why gmin 1e-15 S: at the default 1e-12 S the gmin currents (about 20 pA a cell) swamp the device leakage of
+# the hvt flops; 1e-17 S moved the result by under 0.5 %.  FLOOR (W): ten steps of the Liberty's last digit
+# (1e-7 nW); two samples closer than that agree, however small (a tie cell's 0.1 fW of numerical noise).
+# LEAK_OPT sets them, LEAK_UNDO puts back ngspice's defaults (an option holds until it is set again).
+set ::LEAK [dict create T 2e-3 GMIN 1e-15 SETTLED 0.02 FLOOR 1e-15]
+set ::LEAK_OPT "method=gear gmin=[dict get $::LEAK GMIN]"
+set ::LEAK_UNDO "method=trap gmin=1e-12"
+proc leak {k} { dict get $::LEAK $k }
+# VDD x current (W) from two samples of the supply current (A, into the supply's + node) at T/2 and T, or ""
+# when they differ by more than SETTLED and FLOOR
+proc leak_settled {ia ib vdd} {
+    if {$ia eq "" || $ib eq ""} { return "" }
+    if {abs($ia - $ib) > [leak SETTLED] * abs($ib) && abs($ia - $ib) * $vdd > [leak FLOOR]} { return "" }
+    expr {-$ib * $vdd}
+}
+
 proc die {msg} { puts stderr "error: $msg"; exit 1 }
 proc p {k} { dict get $::P $k }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }

@@ -10,7 +10,7 @@ LIBNAME_tt    := tt_025C_1v80
 LIBNAME_ss    := ss_100C_1v60
 LIBERTY       := $(foreach k,$(LIB_CORNERS),$(B)/views/$(LIB)__$(LIBNAME_$(k)).lib)
 CHAR_SRC      := char/liberty.tcl char/bench.tcl char/lib_common.tcl char/lib_cells.tcl char/lib_seq.tcl tcl/circuit.tcl char/edge.tcl
-LIBCHECK_SRC  := char/lib_check.tcl char/lib_seq_check.tcl char/lib_parse.tcl char/bench.tcl char/lib_common.tcl char/lib_cells.tcl \
+LIBCHECK_SRC  := char/lib_check.tcl char/lib_seq_check.tcl char/lib_leak_check.tcl char/lib_parse.tcl char/bench.tcl char/lib_common.tcl char/lib_cells.tcl \
                  tcl/circuit.tcl
 # position of a cell in CELLS (for "cell n of N" progress lines)
 pos_of = $(strip $(foreach i,$(shell seq $(words $(CELLS))),$(if $(filter $(1),$(word $(i),$(CELLS))),$(i))))
@@ -89,6 +89,8 @@ views-lib: $(LIBERTY)
 LIB_CASE_CELL := inv_1
 # a cell with a static pin (conditional arcs): its conditions swapped must fail the re-simulation
 LIB_WHEN_CELL := dlyinv_1
+# a flop whose checked leakage state is scaled 1000 x must fail the re-simulation (char/lib_leak_check.tcl)
+LIB_LEAK_CELL := dfrtp_1
 LEF_OUT := $(B)/views/$(LIB).lef
 LIB_TESTS := $(foreach k,$(LIB_CORNERS),$(T)/lib/committed_$(k).res $(T)/lib/sta_$(k).res $(T)/lib/func_$(k).res \
                  $(T)/lib/sane_$(k).res $(T)/lib/lef_pins_$(k).res $(foreach c,$(CELLS),$(T)/lib_resim_$(k)/$(c).res)) \
@@ -96,7 +98,8 @@ LIB_TESTS := $(foreach k,$(LIB_CORNERS),$(T)/lib/committed_$(k).res $(T)/lib/sta
              $(T)/lib/case_sta_row_short.res $(T)/lib/case_func_changed.res \
              $(T)/lib/case_transition_negative.res $(T)/lib/case_transition_falling.res \
              $(T)/lib_resim_tt/case_$(LIB_CASE_CELL)_halved.res \
-             $(if $(filter $(LIB_WHEN_CELL),$(CELLS)),$(T)/lib_resim_tt/case_$(LIB_WHEN_CELL)_when_swapped.res)
+             $(if $(filter $(LIB_WHEN_CELL),$(CELLS)),$(T)/lib_resim_tt/case_$(LIB_WHEN_CELL)_when_swapped.res) \
+             $(T)/lib_resim_tt/case_$(LIB_LEAK_CELL)_leak_scaled.res
 tests-run: $(LIB_TESTS)
 .PHONY: lib-committed
 lib-committed: $(LIB_CORNERS:%=$(T)/lib/committed_%.res)
@@ -167,6 +170,7 @@ $(T)/lib_resim_tt/$(3).res: $(B)/char/resim_case_$(1)/$(2).txt
 endef
 $(eval $(call LIB_RESIM_CASE,delay_halved,$(LIB_CASE_CELL),case_$(LIB_CASE_CELL)_halved))
 $(eval $(call LIB_RESIM_CASE,when_swapped,$(LIB_WHEN_CELL),case_$(LIB_WHEN_CELL)_when_swapped))
+$(eval $(call LIB_RESIM_CASE,leak_scaled,$(LIB_LEAK_CELL),case_$(LIB_LEAK_CELL)_leak_scaled))
 
 # reports/views.md: the re-simulated arcs and a comparison with the kit's tables (make lib-report; the
 # committed copy in reports/ is made from it like views/)

@@ -41,19 +41,14 @@
 #        bench reports n/a; then BISECT (10) halvings of the 1.5 ns bracket (1.5 ps) give the smallest
 #        passing constraint.
 #  leakage  the setup benches at their loose bound end with CLK low and D = Q (1 for D rising, 0 for D
-#        falling); a last transient to TLEAK = 2 ms with Gear integration, steps up to 0.2 ms and gmin 1e-15 S
-#        settles every node to its DC state: VDD x supply current at 2 ms, accepted when it agrees with the
-#        1 ms sample within SETTLED (2 %, against about 1 % of numerical scatter seen between 1 and 5 ms) and
-#        Q is at its rail (TLEAK was 1 ms, with the samples at 0.5 and 1 ms, dfrtp_1 at ss with Q = 0 still moved 2.3 %
-#        once its master had 0.70 pfets).  Why not `op`: the slave latch is bistable and a .nodeset on Q did not pick the
-#        state.  Why not a short transient: 15 ns after the last edge our dfrtp_1's supply current was
-#        still falling (13 nA at 17 ns, 2.3 nA at 27 ns: floating stack nodes settle in microseconds).  Why
-#        gmin 1e-15: at the default 1e-12 S the gmin currents (about 20 pA a cell) swamp the device
-#        leakage; 1e-17 S moved the result by under 0.5 %.
+#        falling); a last transient settles every node to its DC state (char/bench.tcl LEAK: 2 ms, Gear, gmin
+#        1e-15 S; the 1 and 2 ms samples agree within 2 %, against about 1 % of numerical scatter seen between
+#        1 and 5 ms) and Q must be at its rail.  Why not `op`: the slave latch is bistable and a .nodeset on Q did
+#        not pick the state.
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 set P [dict create SLEW 0.1e-9 STEP 20e-12 STEP_BIS 20e-12 TMAIN 18e-9 TBIS 4.5e-9 TC 2.5e-9 TINIT 0.2e-9 \
-    THIGH 1e-9 TFIN 4.4e-9 TLEAK 2e-3 BISECT 10 PUSH 1.10 SU_LO -0.4e-9 SU_HI 1.1e-9 HO_LO -0.75e-9 HO_HI 0.75e-9 \
-    HO_D 1.3e-9 GMIN_LEAK 1e-15 SETTLED 0.02 \
+    THIGH 1e-9 TFIN 4.4e-9 TLEAK [leak T] BISECT 10 PUSH 1.10 SU_LO -0.4e-9 SU_HI 1.1e-9 HO_LO -0.75e-9 HO_HI 0.75e-9 \
+    HO_D 1.3e-9 GMIN_LEAK [leak GMIN] SETTLED [leak SETTLED] \
     FULL 0.10 QN_LOAD 5e-15 AREA_AIM 1.5 CQ_AIM 1.10 SU_AIM 0.10]
 # ------------------------------------------------------------------ cells
 # (char/bench.tcl: circuit_of, subckt_name and netlist of ours and the kit's cell, lef_read, kit_lef)
@@ -272,7 +267,7 @@ proc deck {corner cells B} {
     # TLEAK with Gear integration and steps up to TLEAK/10, settling every node to its DC state
     foreach id $bids { append ctl "let ${id}_x = ${id}_hi\n" }
     foreach id $bids { if {[string match su_* [lindex [dict get $B $id] 3]]} { append ctl "let ${id}_x = [p SU_HI]\n" } }
-    append ctl "echo flops: leakage\n$bis" "option method=gear gmin=[p GMIN_LEAK]\ntran [p STEP] [p TLEAK] 0 [expr {[p TLEAK]/10}]\n$leak"
+    append ctl "echo flops: leakage\n$bis" "option $::LEAK_OPT\ntran [p STEP] [p TLEAK] 0 [expr {[p TLEAK]/10}]\n$leak"
     set pr {}
     foreach line [split $leak \n] { if {[regexp {^meas tran (\S+)} $line -> n]} { lappend pr $n } }
     append ctl [print_lines $pr]
@@ -360,8 +355,9 @@ proc load_results {dir corner} {
             # leakage state: Q = the captured value; settled when the two samples agree within SETTLED
             set q [captured $bk]
             set la [g $v la]; set lb [g $v lb]
-            set good [expr {$la ne "" && $lb ne "" && abs($la - $lb) <= [p SETTLED] * abs($lb) && [level [g $v ql] $q $vdd]}]
-            dict set R $side $c lk$q [expr {$good ? [neg_p $lb $vdd] : ""}]
+            set lk [leak_settled $la $lb $vdd]
+            set good [expr {$lk ne "" && [level [g $v ql] $q $vdd]}]
+            dict set R $side $c lk$q [expr {$good ? $lk : ""}]
             dict set R $side $c lk${q}_why [expr {$good ? "" : "not settled or Q not at its rail"}]
         }
     }
@@ -375,7 +371,6 @@ proc load_results {dir corner} {
 }
 proc g {v k} { expr {[dict exists $v $k] ? [dict get $v $k] : ""} }
 proc neg_e {q vdd} { expr {$q eq "" ? "" : -$q * $vdd / 2} }
-proc neg_p {i vdd} { expr {$i eq "" ? "" : -$i * $vdd} }
 proc cin {a b vdd} { expr {$a eq "" || $b eq "" ? "" : (abs($a) + abs($b)) / (2 * $vdd)} }
 proc level {v want vdd} {
     if {$v eq ""} { return 0 }

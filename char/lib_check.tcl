@@ -1,5 +1,6 @@
-# Re-simulation check of a Liberty file: one arc of every cell, in a fresh bench written here (not by the
-# characterizer), on the same RC-extracted netlist, within TOL of the table.
+# Re-simulation check of a Liberty file: one arc and one leakage state of every cell (char/lib_leak_check.tcl),
+# in a fresh bench written here (not by the characterizer), on the same RC-extracted netlist, within TOL of the
+# table.
 #   tclsh char/lib_check.tcl run CORNER LIBFILE OUTDIR CELL...
 #       one ngspice session for all cells; writes OUTDIR/<cell>.txt (first line PASS or FAIL ...)
 #   tclsh char/lib_check.tcl verdict ?-damaged? OUTDIR CELL     print one result; exit 0 only on PASS
@@ -14,6 +15,8 @@
 source [file join [file dirname [file normalize [info script]]] lib_common.tcl]
 source [file join $::HERE lib_cells.tcl]
 source [file join $::HERE lib_parse.tcl]
+source [file join $::HERE lib_seq_check.tcl]
+source [file join $::HERE lib_leak_check.tcl]
 set TOL 0.10
 
 # ------------------------------------------------------------------ what to simulate for a cell
@@ -104,10 +107,7 @@ proc when_levels {w pins} {
 }
 
 # flop arcs: the ff group says which inputs set the state; see plan_seq in char/lib_seq_check.tcl
-proc plan_seq {i g p outup} {
-    if {[info commands plan_seq_arc] eq ""} { source [file join $::HERE lib_seq_check.tcl] }
-    plan_seq_arc $i $g $p $outup
-}
+proc plan_seq {i g p outup} { plan_seq_arc $i $g $p $outup }
 
 # ------------------------------------------------------------------ the bench
 proc run {corner libfile dir args} {
@@ -125,19 +125,21 @@ proc run {corner libfile dir args} {
         set g [lib_groups $lib cell [dict get $i name]]
         if {[llength $g] != 1} { result $dir $c [list "no Liberty cell [dict get $i name]"] {}; set failed 1; continue }
         if {[catch {plans $i [lindex $g 0]} ps]} { result $dir $c [list "cannot plan: $ps"] {}; set failed 1; continue }
+        set bad {}; set lines {}; set k 0
         if {$ps eq ""} {
             if {[llength [dict get $i inputs]] && [llength [dict get $i outputs]]} {
-                result $dir $c [list "the Liberty has no timing arc for a cell with inputs and outputs"] {}; set failed 1
+                lappend bad "the Liberty has no timing arc for a cell with inputs and outputs"
             } else {
-                result $dir $c {} [list "no timing arcs (no [expr {[llength [dict get $i inputs]] ? "outputs" : "inputs"}])"]
+                lappend lines "no timing arcs (no [expr {[llength [dict get $i inputs]] ? "outputs" : "inputs"}])"
             }
-            continue
         }
-        set bad {}; set lines {}; set k 0
         foreach p $ps {
             lassign [check_arc $corner $dir $i $p $vdd $temp [incr k]] b l
             lappend bad {*}$b; lappend lines {*}$l
         }
+        if {[catch {check_leak $corner $dir $i [lindex $g 0] $vdd} bl]} { set bl [list [list "leakage: $bl"] {}] }
+        lassign $bl b l
+        lappend bad {*}$b; lappend lines {*}$l
         result $dir $c $bad $lines
         if {[llength $bad]} { set failed 1 }
     }

@@ -31,7 +31,8 @@ set ::TABLE_OPT {trtol=1 reltol=1e-3 chgtol=1e-17}
 set ::SPICEOPT {.options klu}
 
 # fixed number formatting for everything written to Liberty (byte-for-byte reproducible)
-proc fmt {x} { format %.7f $x }
+# (a value that rounds to zero is written 0.0000000, never -0.0000000)
+proc fmt {x} { set s [format %.7f $x]; if {$s == 0} { return 0.0000000 }; return $s }
 proc geom {lo hi n} {
     set r {}
     for {set k 0} {$k < $n} {incr k} { lappend r [fmt [expr {$lo * pow($hi / $lo, double($k) / ($n - 1))}]] }

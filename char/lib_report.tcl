@@ -1,5 +1,6 @@
 # tclsh char/lib_report.tcl OUT.md TTLIB RESIMDIR_TT RESIMDIR_SS CELL... : reports/views.md
-#   per cell: the arc the re-simulation check took and its errors at tt and ss (char/lib_check.tcl results);
+#   per cell: the arc and leakage state the re-simulation check took and their errors at tt and ss
+#   (char/lib_check.tcl results); every cell's leakage against the kit's;
 #   at tt, our table against the kit's sky130_fd_sc_hd tt_025C_1v80 table of the namesake (same function and
 #   drive), both interpolated at 0.1 ns input slew and 5 fF load, for every arc the two cells share
 #   (cell_rise and cell_fall).  The kit's tables come from its own characterization, not from the netlist
@@ -52,19 +53,22 @@ set ours [slurp $ttlib]
 set kit [slurp $kitlib]
 set md "# Liberty views: re-simulation and comparison with the kit\n\n"
 append md "Written by \`char/lib_report.tcl\` from \`[file tail $ttlib]\` and the re-simulation check (\`char/lib_check.tcl\`).\n\n"
-append md "## Re-simulated arc per cell (fresh bench, same RC netlist; limit 10 %)\n\n"
-append md "| cell | corner | arc | result | worst error |\n|---|---|---|---|---|\n"
+append md "## Re-simulated arc and leakage state per cell (fresh bench, same RC netlist; limit 10 %)\n\n"
+append md "| cell | corner | arc | result | worst error | leakage state | table (nW) | simulated (nW) |\n|---|---|---|---|---|---|---|---|\n"
 foreach c $cells {
     foreach {corner dir} [list tt $rtt ss $rss] {
         set lines [first_lines [file join $dir $c.txt] 20]
         set head [lindex $lines 0]
-        set arc "-"; set worst ""
+        set arc "-"; set worst ""; set lk {- - -}
         foreach l $lines {
             if {[regexp {^arc: (.*)$} $l -> a]} { set arc $a }
-            if {[regexp {error ([-+][0-9.]+) %} $l -> e]} { if {$worst eq "" || abs($e) > abs($worst)} { set worst $e } }
+            if {[regexp {^slew .*error ([-+][0-9.]+) %} $l -> e]} { if {$worst eq "" || abs($e) > abs($worst)} { set worst $e } }
+            if {[regexp {^leakage when "([^"]*)": table (\S+) nW, simulated (\S+) nW} $l -> w tv sv]} {
+                set lk [list [expr {$w eq "" ? "(one)" : $w}] $tv $sv]
+            }
         }
         set res [expr {[string match "PASS*" $head] ? "PASS" : [string range $head 0 60]}]
-        append md "| $c | $corner | $arc | $res | [expr {$worst eq "" ? "-" : "$worst %"}] |\n"
+        append md "| $c | $corner | $arc | $res | [expr {$worst eq "" ? "-" : "$worst %"}] | [join $lk " | "] |\n"
     }
 }
 append md "\n## Against the kit's tt_025C_1v80 table at 0.1 ns slew, 5 fF (delay, ns)\n\n"
@@ -82,6 +86,19 @@ foreach c $cells {
         set kv [dict get $b $key]
         append md [format "| %s | sky130_fd_sc_hd__%s | %s -> %s %s | %.4f | %.4f | %.2f |\n" $c $c $rel $o $tn $v $kv [expr {$v / $kv}]]
     }
+}
+# leakage: the kit's own characterization used other models and settings (a rough reference, as the delays)
+append md "\n## Cell leakage against the kit's tt_025C_1v80 (cell_leakage_power, mean over the states, pW)\n\n"
+append md "| cell | ours | kit | ours / kit |\n|---|---|---|---|\n"
+foreach c $cells {
+    set g [cell_of $ours ${::LIB}__$c]
+    if {$g eq "" || [set v [lib_attr $g cell_leakage_power]] eq ""} continue
+    set k [cell_of $kit sky130_fd_sc_hd__$c]
+    set kv [expr {$k eq "" ? "" : [lib_attr $k cell_leakage_power]}]
+    if {$kv eq ""} { append md [format "| %s | %.2f | - | - |\n" $c [expr {$v * 1e3}]]; continue }
+    set ratio "-"
+    if {$kv > 0} { set ratio [format %.2f [expr {$v / $kv}]] }
+    append md [format "| %s | %.2f | %.2f | %s |\n" $c [expr {$v * 1e3}] [expr {$kv * 1e3}] $ratio]
 }
 # the characterization time (make lib-time) and each cell's time in that run (its characterization logs)
 append md "\n## Characterization time\n\n"

@@ -30,10 +30,10 @@
 # CTMAX, COPT: of the searches (the searches compare delays of the same bench, their transitions are not
 # used).  On 80 runs of the dfrtp_1 tt setup/hold searches, against 2 ps steps with trtol=1 chgtol=1e-17:
 # chgtol=1e-16 and 200 ps steps gave the CLK -> Q delays within 2.2 % (mean 0.38 %) with 18 % fewer time
-# points and 12 % less time than chgtol=1e-14 and 40 ps steps (3.2 %, mean 0.74 %); 400 ps steps 5.5 %.  LOPT: of the leakage runs (as before; their mean current over 1 ns moved with
-# the options).  Every set names all three options: ngspice keeps an option until it is set again.
+# points and 12 % less time than chgtol=1e-14 and 40 ps steps (3.2 %, mean 0.74 %); 400 ps steps 5.5 %.  LOPT: of the leakage runs
+# (char/bench.tcl LEAK).  Every set names all five options: ngspice keeps an option until it is set again.
 # The deck itself asks for KLU (SPICEOPT).
-set ::SEQ [dict create TTMAX 100e-12 CTMAX 200e-12 TOPT {trtol=2 reltol=1e-3 chgtol=1e-17} COPT {trtol=7 reltol=1e-3 chgtol=1e-16} LOPT {trtol=7 reltol=1e-3 chgtol=1e-14} DSLEW 0.05 DEGRADE 0.10 CLOAD_INDEX 0 SEARCH_ITER 12 BISECT_ITER 10 SEARCH_TOL 5e-12 GUESS_SPAN 0.04e-9 PLANE_SPAN 0.015e-9 FIXLOAD 0.0017]
+set ::SEQ [dict create TTMAX 100e-12 CTMAX 200e-12 TOPT "trtol=2 reltol=1e-3 chgtol=1e-17 $::LEAK_UNDO" COPT "trtol=7 reltol=1e-3 chgtol=1e-16 $::LEAK_UNDO" LOPT "trtol=7 reltol=1e-3 chgtol=1e-14 $::LEAK_OPT" DSLEW 0.05 DEGRADE 0.10 CLOAD_INDEX 0 SEARCH_ITER 12 BISECT_ITER 10 SEARCH_TOL 5e-12 GUESS_SPAN 0.04e-9 PLANE_SPAN 0.015e-9 FIXLOAD 0.0017]
 
 # ------------------------------------------------------------------ the interactive session
 proc sp_open {dir deck} {
@@ -62,8 +62,11 @@ proc sp_close {} {
     close $::SPLOG
 }
 # one simulation: WAVES {pin wave}, LOADS {pin farad}, TSTOP, TMAX, MEAS {name text}; returns name -> value
+# TMAX: the largest time step, or {TMAX TSTEP} (TSTEP: TMAX / 2 unless given)
 proc sim {waves loads tstop tmax meas {opts ""}} {
     if {$opts eq ""} { set opts [dict get $::SEQ TOPT] }
+    lassign $tmax tmax tstep
+    if {$tstep eq ""} { set tstep [expr {$tmax / 2}] }
     set c "option $opts\n"
     # a wave from pwl, or PWL points (a level: {0 V})
     dict for {p w} $waves {
@@ -71,7 +74,7 @@ proc sim {waves loads tstop tmax meas {opts ""}} {
         append c [wave_alters [string tolower $p] [lindex $w 1] [lindex $w 2] $::VDD] \n
     }
     dict for {p v} $loads { append c [format "alter cl_%s = %.6g\n" [string tolower $p] $v] }
-    append c [format "tran %.4g %.6g 0 %.4g\n" [expr {$tmax / 2}] $tstop $tmax]
+    append c [format "tran %.4g %.6g 0 %.4g\n" $tstep $tstop $tmax]
     foreach {n m} $meas { append c "meas tran $n $m\n" }
     append c "destroy all"
     incr ::SPN
@@ -601,10 +604,14 @@ proc seq_leakage {i pins vdd} {
             }
             set loads [dict create]
             foreach o [dict keys [dict get $pins outputs]] { dict set loads $o [expr {$::LOAD_MIN * 1e-12}] }
-            set x [sim $w $loads 6e-9 20e-12 [list lk "avg i(vdd) from=5e-9 to=6e-9" lq "find v([string tolower $q]) at=6e-9"] [dict get $::SEQ LOPT]]
-            if {![dict exists $x lk] || ![dict exists $x lq]} { error "leakage run failed for [when_of $e] Q=$qv" }
+            set t [leak T]
+            set x [sim $w $loads $t [list [expr {$t / 10}] 20e-12] [list la "find i(vdd) at=[expr {$t / 2}]" \
+                lb "find i(vdd) at=$t" lq "find v([string tolower $q]) at=$t"] [dict get $::SEQ LOPT]]
+            if {![dict exists $x la] || ![dict exists $x lb] || ![dict exists $x lq]} { error "leakage run failed for [when_of $e] Q=$qv" }
             if {abs([dict get $x lq] - [lvl $qv $vdd]) > 0.1 * $vdd} { error "leakage state [when_of $e] did not hold $q=$qv" }
-            lappend r "[when_of $e]&[expr {$qv ? $q : "!$q"}]" [fmt [expr {-[dict get $x lk] * $vdd * 1e9}]]
+            set lk [leak_settled [dict get $x la] [dict get $x lb] $vdd]
+            if {$lk eq ""} { error "leakage state [when_of $e] Q=$qv did not settle: [dict get $x la] A at [expr {$t / 2}] s, [dict get $x lb] A at $t s" }
+            lappend r "[when_of $e]&[expr {$qv ? $q : "!$q"}]" [fmt [expr {$lk * 1e9}]]
         }
     }
     return $r

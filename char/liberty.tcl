@@ -18,7 +18,8 @@
 #         the pin from its edge's start to the next edge's / VDD, at slew index 3 and load index 3 (rise and fall
 #         separately; capacitance is their mean).  It holds the receiving gate's whole Miller charge, so it is
 #         pessimistic: inv_1 A 2.63 fF at tt, where a driving inv_1 in a chain is delayed as by 2.1-2.2 fF.
-#         Leakage: DC power from VPWR+VPB in every input state; cell_leakage_power is their mean.
+#         Leakage: DC power from VPWR+VPB in every input state, gmin 1e-15 S (a dynamic gate's from a settled
+#         transient, char/bench.tcl LEAK); cell_leakage_power is their mean.
 #   tie   function and leakage.   phys  area and pg_pins only.
 #   seq   flops: see char/lib_seq.tcl.
 source [file join [file dirname [file normalize [info script]]] lib_common.tcl]
@@ -191,27 +192,29 @@ proc point_ok {r k vdd} {
     expr {abs([dict get $r [list {*}$k s]] - [dict get $::EXPECT $k]) < 0.01 * $vdd}
 }
 
+# the supply current of every input state (char/bench.tcl LEAK: gmin 1e-15 S; ngspice's defaults again after)
 proc leakage_states {i corner {ck ""}} {
     lassign [corner $corner] vdd
     set states [assignments [dict get $i inputs]]
+    ctl "option $::LEAK_OPT"
     foreach e $states {
+        set id [meas_id [list leak [when_of $e]]]
         if {$ck eq ""} {
             dict for {p v} $e { const_src [string tolower $p] [expr {$v * $vdd}] }
-            ctl "op"
-            set id [meas_id [list leak [when_of $e]]]
-            ctl "let $id = -i(vdd) * $vdd\nprint $id\ndestroy all"
+            ctl "op\nlet $id = i(vdd)\nprint $id\ndestroy all"
         } else {
-            # a dynamic gate: precharge first (its clock low at t = 0), then the state; mean current 2-3 ns
+            # a dynamic gate: precharge first (its clock low at t = 0), then the state, settled as a flop's
             dict for {p v} $e {
                 if {$p eq $ck} {
                     src_pwl [string tolower $p] [list 0 0 0.1e-9 0 0.11e-9 [expr {$v * $vdd}]]
                 } else { const_src [string tolower $p] [expr {$v * $vdd}] }
             }
-            ctl "tran 10p 3n"
-            set id [meas_id [list leak [when_of $e]]]
-            ctl "meas tran $id avg i(vdd) from=2n to=3n\nlet $id = -$id * $vdd\nprint $id\ndestroy all"
+            set t [leak T]
+            set ia [meas_id [list leak_a [when_of $e]]]
+            ctl "tran 10p $t 0 [expr {$t / 10}]\nmeas tran $ia find i(vdd) at=[expr {$t / 2}]\nmeas tran $id find i(vdd) at=$t\ndestroy all"
         }
     }
+    ctl "option $::LEAK_UNDO"
     return $states
 }
 # the precharge clock of a dynamic gate ("" for other cells)
@@ -242,7 +245,7 @@ proc char_comb {i corner dir} {
             set states [leakage_states $i $corner [dyn_clock $i]]
             foreach p [dict get $i static] { static_cap_point $i $p $vdd }
         }
-        # the table points' time-step control (after the leakage runs, which keep ngspice's defaults)
+        # the table points' time-step control (after the leakage runs)
         ctl "option $::TABLE_OPT"
         foreach t $todo {
             lassign $t a si lj
@@ -255,7 +258,7 @@ proc char_comb {i corner dir} {
         set todo $left; set scale [expr {$scale * 4}]
     }
     # tables (a pin whose falling edge is not measured gets its rising-edge capacitance for both)
-    set d [dict create cell [dict get $i cell] corner $corner leakage [leak_of $r $states] pins [dict create] arcs {}]
+    set d [dict create cell [dict get $i cell] corner $corner leakage [leak_of $r $states $vdd] pins [dict create] arcs {}]
     set sl [slews]
     for {set a 0} {$a < [llength $arcs]} {incr a} {
         set arc [lindex $arcs $a]
@@ -302,22 +305,29 @@ proc char_comb {i corner dir} {
     return $d
 }
 
-proc leak_of {r states} {
+# {when nW ...} from the supply currents (a dynamic gate's two samples must agree, char/bench.tcl leak_settled)
+proc leak_of {r states vdd} {
     set l {}
     foreach e $states {
         set w [when_of $e]
         if {![dict exists $r [list leak $w]]} { error "no leakage result for state '$w'" }
-        lappend l $w [fmt [expr {[dict get $r [list leak $w]] * 1e9}]]
+        set ib [dict get $r [list leak $w]]
+        if {[dict exists $r [list leak_a $w]]} {
+            set p [leak_settled [dict get $r [list leak_a $w]] $ib $vdd]
+            if {$p eq ""} { error "leakage state '$w' did not settle: [dict get $r [list leak_a $w]] A, then $ib A" }
+        } else { set p [expr {-$ib * $vdd}] }
+        lappend l $w [fmt [expr {$p * 1e9}]]
     }
     return $l
 }
 
 proc char_tie {i corner dir} {
+    lassign [corner $corner] vdd
     set net [bench_head $i $corner]
     bench_reset
     set states [leakage_states $i $corner]
     set r [results [run_session $dir [dict get $i cell]_1 $net]]
-    dict create cell [dict get $i cell] corner $corner leakage [leak_of $r $states] pins {} arcs {}
+    dict create cell [dict get $i cell] corner $corner leakage [leak_of $r $states $vdd] pins {} arcs {}
 }
 
 proc char_cell {corner cell dir {part ""}} {

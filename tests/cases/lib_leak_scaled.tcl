@@ -1,0 +1,27 @@
+# tclsh tests/cases/lib_leak_scaled.tcl IN.lib OUT.lib CELL : the damaged Liberty case "a leakage value 1000 x".
+# Multiplies by 1000 the leakage_power value of CELL that the re-simulation check (char/lib_leak_check.tcl)
+# reads, as the characterizer did before its leakage transient was settled (dfrtp_1: 12.4 nW where the
+# settled value is 16 pW).  The check must reject it.
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname [file dirname $here]] char lib_parse.tcl]
+source [file join [file dirname [file dirname $here]] char lib_leak_check.tcl]
+proc die {m} { puts "error: $m"; exit 1 }
+lassign $argv in out cell
+if {$cell eq ""} { die "usage: lib_leak_scaled.tcl IN.lib OUT.lib CELL" }
+set name sky130_lp_sc_12t__$cell
+if {[catch {lib_read $in} lib]} { die "$in: $lib" }
+set g [lib_groups $lib cell $name]
+if {[llength $g] != 1} { die "no cell $name in $in" }
+set pick [leak_pick [lindex $g 0] $name]
+if {$pick eq ""} { die "$name has no leakage_power state" }
+lassign $pick when old
+set f [open $in]; set text [read $f]; close $f
+set k [string first "cell (\"$name\") \{" $text]
+set k [string first "when : \"$when\";" $text $k]
+set k [string first "value : " $text $k]
+set e [string first ";" $text $k]
+if {$k < 0 || $e < 0} { die "cannot find the leakage_power value of $name when $when in $in" }
+set new [format %.7f [expr {$old * 1000}]]
+set text [string replace $text [expr {$k + 8}] [expr {$e - 1}] $new]
+set f [open $out w]; puts -nonewline $f $text; close $f
+puts "scaled $name leakage when \"$when\": $old -> $new"

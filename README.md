@@ -121,24 +121,24 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
   C elements sorted (canonical netlist); a clone built in another folder then gave identical .dat files for
   every cell at both corners, so the 7 printed digits are stable and the committed Liberty is compared byte
   for byte in `make test`.
+- Leakage: VDD x supply current in every input state (and, for a flop, each stored Q) with gmin 1e-15 S; a
+  flop or dynamic gate after a 2 ms Gear transient whose 1 ms and 2 ms samples must agree within 2 %
+  (`char/bench.tcl` LEAK, the same settings as `make report-flops`). Until this stop the flops' leakage was the
+  mean current 3-4 ns after the last edge, still falling through floating stack nodes: 13.1-21.2 nW, where
+  the settled values are 11-15 pW (the kit's: 10-14 pW); the combinational cells moved by under 3 % (gmin
+  1e-12 had added about 3 pW). The re-simulation check now also re-simulates one leakage state of every
+  cell in its own bench (`char/lib_leak_check.tcl`, within 10 %; measured within 0.2 %), and a Liberty with
+  dfrtp_1's checked state 1000 x (what the old characterizer wrote) must fail it. Our combinational cells
+  leak 47-374 x the kit's at tt (`reports/views.md`): their pull-ups are pfet_01v8, the kit's pfet_01v8_hvt.
 - Time: `make lib-time` characterizes every cell at both corners from an empty `build/char` on two cores
   (taskset -c 0,1 or LIB_TIME_CORES=..., make -j2; cells already built) and `make lib-report` puts the time into
-  `reports/views.md`: 423 s (7.0 min) wall, 823 s CPU; the flops are 86 % of it (sum of the cells' times); 566 s
-  wall, 1128 s CPU after the flops' resolution fix (on cores 6,7 with the machine's load average near 8). Since the
-  inputs became a measured inv_1-chain edge (1255 s, most of it flops), three changes brought it back: each
-  flop is characterized in five parts (CLK arcs, async arcs, setup/hold, recovery/removal, pulse widths),
-  each its own job and ngspice session, started longest first (`char/char.mk` CHAR_ORDER), so both cores
-  finish together; an input edge is a behavioural source reading a PWL "phase" through the edge table
-  (`char/lib_common.tcl` input_sources) instead of a 15-corner PWL whose breakpoints each cut the time step;
-  and hold tables guessed from setup (their sum is smooth), removal from recovery, with the reference runs
-  shared across D slews. Earlier: the KLU solver (half the time per Newton iteration, same results) and a
+  `reports/views.md`: 484 s (8.1 min) wall, 944 s CPU (the other six cores running `make sweep`). Each flop is
+  characterized in five parts (CLK arcs, async arcs, setup/hold, recovery/removal, pulse widths), each its own
+  job and ngspice session, started longest first (`char/char.mk` CHAR_ORDER), so both cores finish together;
+  an input edge is a behavioural source reading a PWL "phase" through the edge table (`char/lib_common.tcl`
+  input_sources); hold tables are guessed from setup (their sum is smooth), removal from recovery; KLU and a
   time-step control that follows the output edges (chgtol=1e-17). `char/lib_common.tcl` and
-  `char/lib_seq.tcl` give the accuracy measured for each setting. Against the previous views the
-  combinational tables moved by at most 1.7 %, flop delays by under 5 ps, constraints by up to 17 ps at tt
-  and 68 ps at ss (dfbbp_1's recovery at a 1.5 ns pin slew: the capture run now gives the clock a full low
-  phase before the measured edge, which a run placed by its own search value had shortened), flop leakage by
-  up to 27 % (dfbbp_1 at ss: its leakage method is still unsettled); and dfbbp_1's RESET_B -> Q fall transition at ss, which the old views gave as
-  -3.1 and -4.2 ns at its two slowest input slews (a broken measurement window), now reads 0.095 ns.
+  `char/lib_seq.tcl` give the accuracy measured for each setting.
 
 ## Reports
 
