@@ -46,6 +46,8 @@ foreach f [lsort [glob -nocomplain $tdir/*.res]] {
     set l [string trim [slurp $f]]
     regexp {^(PASS|FAIL) block/([^\s:]+):?(.*)$} $l -> v name rest
     regsub { \(log [^)]*\)$} $rest {} rest
+    # paths from the checkout, not from the machine it ran on
+    set rest [string map [list "[file dirname [file dirname [file normalize [info script]]]]/" ""] $rest]
     puts "| $name | $v[string map {| /} $rest] |"
 }
 set kl [regexp -all -inline -line {^  ro_div: \d+ x \S+$} [slurp $tdir/drc_klayout.log]]

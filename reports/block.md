@@ -61,10 +61,10 @@ Sources: `blocks/` (platform in `blocks/platform/`, block in `blocks/ro_div/`, s
 | case_osc_sta_long | PASS (rejected: error: tt inverter ring: OpenSTA's period is +27.6 % off ngspice's (allowed -5 .. +15 %)) |
 | case_osc_sta_short | PASS (rejected: error: tt inverter ring: OpenSTA's period is -13.8 % off ngspice's (allowed -5 .. +15 %)) |
 | case_rc_check_magic | PASS (rejected: error: net a_10013_4176#: 0.000 fF to nets in the RC netlist, 0.103 fF extracted) |
-| case_rc_check_open | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-flopfix/build/block/case_rc_check_open/rc_check.log)) |
-| case_rc_check_short | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (/work/wt-flopfix/build/block/case_rc_check_short/rc_check.log)) |
+| case_rc_check_open | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (build/block/case_rc_check_open/rc_check.log)) |
+| case_rc_check_short | PASS (rejected: error: the RC netlist's connectivity differs from the schematic (build/block/case_rc_check_short/rc_check.log)) |
 | case_sim_swap | PASS (rejected: FAIL dividers cleared by reset at 5000) |
-| case_spacing_klayout | PASS (rejected: error: ro_div has 3 KLayout DRC errors (report /work/wt-flopfix/build/block/case_spacing/drc_klayout.lyrdb)) |
+| case_spacing_klayout | PASS (rejected: error: ro_div has 3 KLayout DRC errors (report build/block/case_spacing/drc_klayout.lyrdb)) |
 | case_spacing_magic | PASS (rejected: error: ro_div has 11 Magic DRC errors) |
 | case_sta_fast | PASS (rejected: error: tt minimum pulse width violated:) |
 | div_ss | PASS |
@@ -90,11 +90,11 @@ Simulation (iverilog, routed netlist, cells/*/model.v): out_inv period 2560 ns (
 
 ## Timing (OpenSTA, our Liberty, OpenRCX parasitics of the route)
 
-- tt inverter ring: loop delay 1.333 ns, period 2.665 ns (375 MHz); first divider stage setup slack 1.8741 ns, hold slack 0.6583 ns; stages 2-8 worst setup 4.4588 ns, hold 0.6683 ns; clock-to-Q rise/fall 0.4590/0.4272 ns
-- tt NAND ring: loop delay 1.898 ns, period 3.797 ns (263 MHz); first divider stage setup slack 3.0177 ns, hold slack 0.6389 ns; stages 2-8 worst setup 6.7261 ns, hold 0.6587 ns; clock-to-Q rise/fall 0.4430/0.4182 ns
+- tt inverter ring: loop delay 1.333 ns, period 2.665 ns (375 MHz); first divider stage setup slack 1.8732 ns, hold slack 0.6582 ns; stages 2-8 worst setup 4.4575 ns, hold 0.6678 ns; clock-to-Q rise/fall 0.4591/0.4269 ns
+- tt NAND ring: loop delay 1.899 ns, period 3.797 ns (263 MHz); first divider stage setup slack 3.0174 ns, hold slack 0.6387 ns; stages 2-8 worst setup 6.7259 ns, hold 0.6582 ns; clock-to-Q rise/fall 0.4431/0.4179 ns
 - tt minimum pulse width: met
-- ss inverter ring: loop delay 1.917 ns, period 3.834 ns (261 MHz); first divider stage setup slack 2.5858 ns, hold slack 1.0625 ns; stages 2-8 worst setup 6.3068 ns, hold 1.0709 ns; clock-to-Q rise/fall 0.7318/0.6708 ns
-- ss NAND ring: loop delay 2.814 ns, period 5.628 ns (178 MHz); first divider stage setup slack 4.3972 ns, hold slack 1.0325 ns; stages 2-8 worst setup 9.8991 ns, hold 1.0559 ns; clock-to-Q rise/fall 0.7091/0.6577 ns
+- ss inverter ring: loop delay 1.917 ns, period 3.835 ns (261 MHz); first divider stage setup slack 2.5840 ns, hold slack 1.0626 ns; stages 2-8 worst setup 6.3061 ns, hold 1.0710 ns; clock-to-Q rise/fall 0.7318/0.6703 ns
+- ss NAND ring: loop delay 2.815 ns, period 5.631 ns (178 MHz); first divider stage setup slack 4.3983 ns, hold slack 1.0326 ns; stages 2-8 worst setup 9.9043 ns, hold 1.0560 ns; clock-to-Q rise/fall 0.7091/0.6572 ns
 - ss minimum pulse width: met
 
 ## Oscillators in ngspice (Magic RC extraction of the routed block) against OpenSTA
@@ -109,17 +109,17 @@ nets equals the plain C extraction's (Magic's own extresist writing fails this: 
 
 | corner | ring | ngspice period | ngspice MHz | OpenSTA period | OpenSTA MHz | OpenSTA vs ngspice | q0 / ring | q1 / ring | ngspice run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inverter | 2.494 ns | 401 | 2.665 ns | 375 | +6.9 % | 2.000 | 3.998 | 71 s, 24.8 ns |
-| tt | NAND | 3.633 ns | 275 | 3.797 ns | 263 | +4.5 % | 2.000 | 3.999 | 71 s, 24.8 ns |
-| ss | inverter | 3.592 ns | 278 | 3.834 ns | 261 | +6.7 % | 2.000 | 3.999 | 91 s, 35.8 ns |
-| ss | NAND | 5.477 ns | 183 | 5.628 ns | 178 | +2.7 % | 2.000 | 3.999 | 91 s, 35.8 ns |
+| tt | inverter | 2.494 ns | 401 | 2.665 ns | 375 | +6.9 % | 2.000 | 3.998 | 63 s, 24.8 ns |
+| tt | NAND | 3.633 ns | 275 | 3.797 ns | 263 | +4.5 % | 2.000 | 3.999 | 63 s, 24.8 ns |
+| ss | inverter | 3.592 ns | 278 | 3.835 ns | 261 | +6.8 % | 2.000 | 3.999 | 81 s, 35.8 ns |
+| ss | NAND | 5.477 ns | 183 | 5.631 ns | 178 | +2.8 % | 2.000 | 3.999 | 81 s, 35.8 ns |
 
 Damaged cases: OpenSTA's periods scaled as for rings 6 stages longer (37/31) and shorter (25/31) must fail
 osc_tt (case_osc_sta_long, case_osc_sta_short); the planted-fault block (dfrtp_1 D <-> RESET_B) simulated the
 same way must fail div_tt (case_div_swap).
-In that fault block the rings run (inverter 2.4981 ns) and the divider stages measure, in ring periods: di_q0 1.000, di_q1 1.000, dn_q0 1.002, dn_q1 1.001.
+In that fault block the rings run (inverter 2.4978 ns) and the divider stages measure, in ring periods: di_q0 1.000, di_q1 1.000, dn_q0 1.002, dn_q1 1.001.
 
-OpenSTA's period is longer than ngspice's on 4 of 4 rings; OpenSTA vs ngspice +2.7 to +6.9 %.
+OpenSTA's period is longer than ngspice's on 4 of 4 rings; OpenSTA vs ngspice +2.8 to +6.9 %.
 OpenSTA's wires are a fraction of a percent of each loop (sta_*.log), so the gap is the cells' NLDM arcs
 against the transistors of the same extraction: each of the 62 arcs a loop is read from a 7x7 table at a
 ramp input between grid points, and the error has the same sign on every stage.
@@ -132,38 +132,38 @@ of one make run in parallel on a machine shared with other jobs: where wall exce
 | step | wall s | CPU s |
 |---|---|---|
 | verilog | 0.0 | 0.0 |
-| route | 25.0 | 24.9 |
-| merge | 2.1 | 2.1 |
-| schematic | 0.1 | 0.1 |
-| drc_klayout | 6.6 | 6.4 |
+| route | 13.1 | 13.1 |
+| merge | 1.5 | 1.5 |
+| schematic | 0.0 | 0.0 |
 | sim | 0.1 | 0.1 |
-| sta | 0.3 | 0.3 |
-| rc | 5.3 | 5.3 |
-| extract | 1.4 | 1.3 |
-| rc_check | 0.5 | 0.5 |
-| drc_magic | 2.6 | 2.6 |
+| sta | 0.1 | 0.1 |
+| drc_klayout | 3.6 | 3.5 |
+| rc | 2.9 | 2.9 |
+| extract | 0.8 | 0.7 |
+| rc_check | 0.3 | 0.3 |
 | lvs | 0.2 | 0.2 |
-| spice_tt | 71.2 | 71.0 |
+| drc_magic | 2.3 | 2.3 |
+| spice_tt | 63.3 | 63.2 |
 | osc_tt | 0.0 | 0.0 |
 | div_tt | 0.0 | 0.0 |
-| spice_ss | 90.6 | 90.3 |
+| spice_ss | 81.5 | 81.4 |
 | osc_ss | 0.0 | 0.0 |
 | div_ss | 0.0 | 0.0 |
-| all steps, one after another | 206.0 | 205.1 |
+| all steps, one after another | 169.7 | 169.3 |
 
 Inside route (OpenROAD):
 
 | stage | seconds |
 |---|---|
-| read | 0.022 |
-| floorplan | 0.006 |
-| ring_placement | 0.027 |
-| pdn | 0.01 |
-| global_place | 0.024 |
-| resize | 0.046 |
-| detail_place | 0.004 |
-| fill | 0.008 |
-| global_route | 0.061 |
-| detail_route | 24.452 |
-| write | 0.012 |
-| parasitics | 0.023 |
+| read | 0.012 |
+| floorplan | 0.003 |
+| ring_placement | 0.013 |
+| pdn | 0.005 |
+| global_place | 0.012 |
+| resize | 0.026 |
+| detail_place | 0.002 |
+| fill | 0.004 |
+| global_route | 0.039 |
+| detail_route | 12.81 |
+| write | 0.006 |
+| parasitics | 0.011 |
