@@ -55,9 +55,12 @@ written by blocks/chains/describe.tcl) is a Tcl dict: `file` (the extracted netl
 roles CLK1 CLK2 IN O1..O10 VPWR VGND VPB VNB, and with the block's own flops CLK1B D Q CLKC SB0 RB0 -> its port
 names), `tie` (other ports held at 0 or 1), `dynmap` (O1..O10 -> each stage's dynamic node inside it) and
 `variants`: `ideal`, the chain without its flops (the frequency-limit scan drives stage 1 and reads stage 10
-directly), and `whole`, the chain in the whole block.  `file` holds the chain alone: describe.tcl cuts the
-other chain, the clock generator and the decaps out of the block's netlist (one chain solves 3-4x faster than
-the whole block); `make sweep` measures the cut (`cut_check`: each family's best-duty point and both sides of
+directly), and `whole`, the chain in the whole block.  `file` holds the chain and what its clocks see:
+describe.tcl cuts the clock generator, the decaps and the other chain out of the block's netlist but keeps
+the other chain's clocked parts (its clock-gated transistors, the nets they switch and whatever hangs only on
+those), which load CLK1 and CLK2 as on the chip: the bare cut moved crossings by up to 6.9 ps, this one by
+0.3-0.6 ps, at 11-14 s a point against 27-34 s for the whole block; the cut is checked against the same cut
+of the flattened schematic (model, W, L of every transistor).  `make sweep` measures the cut (`cut_check`: each family's best-duty point and both sides of
 its edges again in the whole block) and the report states it.  The harness drives CLK1 and CLK2 at the
 generator's output pins, CLK1B and CLKC at the flops' clock pins.  The planted-fault case takes the ILP chain
 of the block merged with the cut ilp_inv_1 (blocks/chains/chains.mk case_ilp_clk_cut_build).
