@@ -150,7 +150,8 @@ kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the C
 - `make block-report` writes `reports/block.md`: the ro_div block (rings, dividers, every row cell).
 - `make sweep` writes `reports/robustness.md`: the Domino and ILP chains' duty-cycle and skew windows at tt
   and ss at two frequencies beside the paper's figures, failure classes, each chain's frequency limit, the
-  stage-by-stage loss of a one, and the run time (one ngspice session per corner, the corners in parallel; 85 min on this machine, 129 min at a higher load).
+  stage-by-stage loss of a one, and the run time (one ngspice session per corner, the corners in parallel;
+  on the routed block's extraction 145 min on this machine: tt 394 points, ss 473).
   `make block` builds and checks the block alone (the same checks as in `make test`): OpenROAD place and
   route, merge, both DRC engines, LVS, iverilog, OpenSTA at tt and ss, and ngspice on the Magic RC
   extraction of the whole routed block (KLU solver, supplies ideal) with the ring periods checked against
@@ -170,9 +171,10 @@ dfbbp_1, hand-placed one chain per row and routed on our platform; both DRC engi
 iverilog on the routed netlist, and the RC extraction the sweep harness simulates (`make sweep` and the
 pipeline checks of `make test`): `build/chains/block/chains_dom.tcl` and `chains_ilp.tcl` are the block
 descriptions (`PIPE_BLOCK_DOM`, `PIPE_BLOCK_ILP`; pipeline/pipeline.mk sets them). Each chain is simulated
-alone, cut out of the block's RC netlist with its wiring and its own launch and capture dfbbp_1 (and, for the
-frequency-limit scan, once more without the flops); `describe` checks each cut against the schematic's
-transistor count, and `make sweep` measures what the cut changes against the whole block. A tt ngspice run
+alone, cut out of the block's RC netlist with its wiring, its own launch and capture dfbbp_1 and the other
+chain's clocked parts, which load CLK1 and CLK2 (and, for the frequency-limit scan, once more without the
+flops); `describe` checks each cut against the same cut of the flattened schematic (model, W and L of every
+transistor), and `make sweep` measures what the cut changes against the whole block (0.6 ps at most). A tt ngspice run
 through those descriptions carries a 1 through all ten stages of each chain.
 
 The two-phase clock generator (`pipeline/gen.v`, `blocks/chains/config.tcl` CLKGEN 1) sits in the same block:
@@ -195,4 +197,7 @@ delay lines; NAND set/reset latches and pulse shapers make each phase.  `make ge
 every duty code at the skew code nearest zero and every skew code at a fixed duty code, at tt and ss, in
 ngspice on the cells' RC extractions (one session per corner), into `pipeline/gen_taps.md`;
 `make gen-stepcheck` checks its time step.  `make test` re-runs it (gen/taps) and must reject a copy with
-select bits 0 and 2 swapped in every line (gen/case_sel_swap).
+select bits 0 and 2 swapped in every line (gen/case_sel_swap).  Its range is short of what the chip must
+measure: at tt, 1 GHz it spans duty 50-73 % and skew -118..+106 ps in 32 ps steps, while `make sweep` finds
+ILP's windows at 0.8 GHz reaching 89 % and +/-505 ps, resolved to 1 % and 5 ps (issue 6 stays open for a
+finer, wider generator; changing it moves the chains block, so `make sweep` must be run again with it).
