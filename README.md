@@ -11,7 +11,8 @@ shuttle test chip that compares inverting ILP dynamic gates with Domino in a two
     make test   # every check; ends with "N passed, N failed"
 
 Both run in parallel on every core. From a clean clone on two cores (taskset -c 0,1, `.ci/run`), `make test`
-took 1224 s and 1520 s in two runs (20-25 min, the machine shared) for 295 checks; `make sweep` (not part of it) 85-130 min. Needed on PATH: magic, netgen, klayout,
+took 1650 s (27.5 min) for 303 checks, the other six cores idle; `make sweep` (not part of it) 145 min.
+Needed on PATH: magic, netgen, klayout,
 ngspice, iverilog, tclsh, with `PDK_ROOT` holding sky130A. No Python package is installed: layout scripts
 run in KLayout's own Python. `make views` copies the built LEF (and Liberty) into `views/`.
 

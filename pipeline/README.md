@@ -74,3 +74,10 @@ sliding (and at the maximum, which must pass); `pipeline/case_ilp_clk_cut` takes
 NAND-to-CLK ilp_inv_1 and must see it fail where the sound chain passes.  Damaged claims that must be rejected
 (`case -damaged`): `case_edge_swapped` (Domino's maximum duty stated one step too high) and
 `case_sliding_inside` (sliding claimed at a passing point).
+
+Time: on two free cores (taskset -c 0,1, make -j2, everything else built) these checks took 13.5 min: 32
+points a corner, 750 s (tt) and 724 s (ss) of ngspice on the block's extraction, the 0.4 GHz points about
+twice as long as the 0.8 GHz ones.  That is over issue 7's 10 minutes.  Most of a point is flat: the time
+step is capped at the 20 ps print step even where no edge moves, so a step cap left to the truncation-error
+control and the sources' breakpoints would cut it, but every verdict must then be measured again (a new
+`make sweep`, its time-step check included).
