@@ -77,7 +77,8 @@ NAND-to-CLK ilp_inv_1 and must see it fail where the sound chain passes.  Damage
 
 Time: on two free cores (taskset -c 0,1, make -j2, everything else built) these checks took 13.5 min: 32
 points a corner, 750 s (tt) and 724 s (ss) of ngspice on the block's extraction, the 0.4 GHz points about
-twice as long as the 0.8 GHz ones.  That is over issue 7's 10 minutes.  Most of a point is flat: the time
-step is capped at the 20 ps print step even where no edge moves, so a step cap left to the truncation-error
-control and the sources' breakpoints would cut it, but every verdict must then be measured again (a new
-`make sweep`, its time-step check included).
+twice as long as the 0.8 GHz ones.  That is over issue 7's 10 minutes.  The time step is capped at the 20 ps
+print step even where no edge moves; a probe with the cap at 100 ps (ngspice's default truncation-error
+control otherwise) ran a 0.4 GHz point in 12.5 s instead of 23.5 s but moved crossings by 15-27 ps, so the cap
+is what holds the accuracy: a cheaper point needs a tighter truncation control with a looser cap, or a shorter
+judged sequence, and every verdict measured again (a new `make sweep`, its time-step check included).
