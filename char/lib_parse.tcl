@@ -79,6 +79,13 @@ proc lib_statement {} {
     return [dict create kind complex name $name args $args]
 }
 # child groups of NODE of TYPE (optionally with first argument ARG)
+# the cell group of sky130_lp_sc_12t__CELL in the Liberty file IN (the damaged cases of tests/cases), or an error
+proc lib_cell_group {in cell} {
+    set name sky130_lp_sc_12t__$cell
+    set g [lib_groups [lib_read $in] cell $name]
+    if {[llength $g] != 1} { error "no cell $name in $in" }
+    lindex $g 0
+}
 proc lib_groups {node type {arg ""}} {
     set r {}
     foreach g [dict get $node groups] {

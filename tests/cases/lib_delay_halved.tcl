@@ -6,10 +6,8 @@ proc die {m} { puts "error: $m"; exit 1 }
 lassign $argv in out cell
 if {$cell eq ""} { die "usage: lib_delay_halved.tcl IN.lib OUT.lib CELL" }
 set name sky130_lp_sc_12t__$cell
-if {[catch {lib_read $in} lib]} { die "$in: $lib" }
-set g [lib_groups $lib cell $name]
-if {[llength $g] != 1} { die "no cell $name in $in" }
-set cands [resim_candidates [lindex $g 0]]
+if {[catch {lib_cell_group $in $cell} g]} { die $g }
+set cands [resim_candidates $g]
 if {![llength $cands]} { die "$name has no delay table" }
 lassign [lindex $cands [resim_pick $name [llength $cands]]] pin t tn
 lassign $::RESIM_SQUARE row col

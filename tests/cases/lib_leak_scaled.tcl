@@ -9,10 +9,8 @@ proc die {m} { puts "error: $m"; exit 1 }
 lassign $argv in out cell
 if {$cell eq ""} { die "usage: lib_leak_scaled.tcl IN.lib OUT.lib CELL" }
 set name sky130_lp_sc_12t__$cell
-if {[catch {lib_read $in} lib]} { die "$in: $lib" }
-set g [lib_groups $lib cell $name]
-if {[llength $g] != 1} { die "no cell $name in $in" }
-set pick [leak_pick [lindex $g 0] $name]
+if {[catch {lib_cell_group $in $cell} g]} { die $g }
+set pick [leak_pick $g $name]
 if {$pick eq ""} { die "$name has no leakage_power state" }
 lassign $pick when old
 set f [open $in]; set text [read $f]; close $f
