@@ -52,7 +52,7 @@ run in KLayout's own Python. `make views` copies the built LEF (and Liberty) int
 | dfbbp_1 | D flip-flop with RESET_B and SET_B; Q and Q_N (the chains' launch and capture flop) | as dfrtp_1 |
 
 All pull-ups of the row cells are pfet_01v8 (the kit's hd cells use pfet_01v8_hvt: ours are faster and leak
-more; `reports/cells.md` compares them). The flip-flops use pfet_01v8_hvt pull-ups (`reports/flops.md`).
+47-374 x more at tt, `reports/views.md`; `reports/cells.md` compares delays). The flip-flops use pfet_01v8_hvt pull-ups (`reports/flops.md`).
 
 Each cell function has a folder `cells/<function>/` with `layout.tcl` (the layout for all its drives, on the
 kit in `tcl/kit.tcl`), `circuit.tcl` (the hand-written circuit that writes the CDL) and `model.v`.
