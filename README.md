@@ -11,7 +11,9 @@ shuttle test chip that compares inverting ILP dynamic gates with Domino in a two
     make test   # every check; ends with "N passed, N failed"
 
 Both run in parallel on every core. From a clean clone on two cores (taskset -c 0,1, `.ci/run`), `make test`
-took 1650 s (27.5 min) for 303 checks, the other six cores idle; `make sweep` (not part of it) 145 min.
+took 1650 s (27.5 min) for 303 checks, the other six cores idle; a second run an hour later took 3645 s with
+the same result, the host then running everything about 2.5x slower (one chain point 41 s instead of 16 s);
+`make sweep` (not part of it) 145 min.
 Needed on PATH: magic, netgen, klayout,
 ngspice, iverilog, tclsh, with `PDK_ROOT` holding sky130A. No Python package is installed: layout scripts
 run in KLayout's own Python. `make views` copies the built LEF (and Liberty) into `views/`.
