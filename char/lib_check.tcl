@@ -200,13 +200,11 @@ proc result {dir c bad lines} {
     puts $head
 }
 
-# the cell's instance, its sources and load.  Nets r_<cell>_<pin>; params s_<cell> (slew), c_<cell> (load)
-proc cell_bench {i p vdd} {
+# the cell's RC subckt and its instance X_<cell>: supplies on vsup and 0, every other pin on r_<cell>_<pin>
+proc cell_instance {i} {
     set c [string tolower [dict get $i cell]]
     set name [dict get $i name]
     lassign [read_subckt [dict get $i netlist] $name] ports body
-    set t ".subckt $name $ports\n$body.ends\n"
-    append t ".param s_$c = 0.1n c_$c = 5f\n"
     set conn {}
     foreach x $ports {
         switch -- $x {
@@ -215,7 +213,13 @@ proc cell_bench {i p vdd} {
             default    { lappend conn r_${c}_[string tolower $x] }
         }
     }
-    append t "X_$c $conn $name\n"
+    return ".subckt $name $ports\n$body.ends\nX_$c $conn $name\n"
+}
+# the cell's instance, its sources and load.  Nets r_<cell>_<pin>; params s_<cell> (slew), c_<cell> (load)
+proc cell_bench {i p vdd} {
+    set c [string tolower [dict get $i cell]]
+    set t [cell_instance $i]
+    append t ".param s_$c = 0.1n c_$c = 5f\n"
     if {[string match combinational* [dict get $p type]]} {
         set rel [dict get $p rel]
         set t0 [format %.4g [expr {[dict get $p t0] * 1e9}]]

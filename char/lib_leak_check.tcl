@@ -3,8 +3,9 @@
 # group's `when`, the pins' roles from the Liberty: a `clock : true` pin of a gate without an ff group is low
 # first (the dynamic node precharges); a flop stores its state through next_state with a first clock edge
 # (0.3 ns), then CLK (1.5 ns: a second edge stores the same state), D (2 ns) and the asynchronous pins (2.5 ns)
-# take the state's levels.  The
-# supply current is read after the settled transient of char/bench.tcl LEAK; the Liberty's value must be
+# take the state's levels.  The cell is instantiated as the arcs' bench does (char/lib_check.tcl
+# cell_instance).  The supply current is read after the settled transient of char/bench.tcl LEAK; the
+# Liberty's value must be
 # within TOL of VDD x current, or within char/bench.tcl's LEAK FLOOR (1 fW, ten steps of the Liberty's last
 # digit) for a value that small, e.g. a tie cell's.
 
@@ -74,14 +75,8 @@ proc check_leak {corner dir i g vdd} {
     }
     lassign $pick when tv
     set levels [when_levels $when [concat [dict get $i inputs] [dict get $i outputs]]]
-    lassign [read_subckt [dict get $i netlist] $name] ports body
     set net [deck_head "leakage check of $c at $corner: char/lib_leak_check.tcl" $corner]
-    append net "Vsup vsup 0 DC $vdd\n.subckt $name $ports\n$body.ends\n"
-    set conn {}
-    foreach x $ports {
-        switch -- $x { VPWR - VPB { lappend conn vsup } VGND - VNB { lappend conn 0 } default { lappend conn r_${l}_[string tolower $x] } }
-    }
-    append net "X_$l $conn $name\n" [leak_sources $i $g $l $levels $vdd]
+    append net "Vsup vsup 0 DC $vdd\n" [cell_instance $i] [leak_sources $i $g $l $levels $vdd]
     foreach o [dict get $i outputs] { append net "C_${l}_[string tolower $o] r_${l}_[string tolower $o] 0 1f\n" }
     set t [leak T]
     set ctl "option $::LEAK_OPT\ntran 10p $t 0 [expr {$t / 10}]\n"

@@ -13,12 +13,17 @@ if {[catch {lib_cell_group $in $cell} g]} { die $g }
 set pick [leak_pick $g $name]
 if {$pick eq ""} { die "$name has no leakage_power state" }
 lassign $pick when old
+if {$when eq ""} { die "$name's leakage_power has no when: pick a cell with input states" }
 set f [open $in]; set text [read $f]; close $f
-set k [string first "cell (\"$name\") \{" $text]
-set k [string first "when : \"$when\";" $text $k]
-set k [string first "value : " $text $k]
+# each step must find its text after the last, inside this cell (before the next cell begins)
+set k 0
+foreach s [list "cell (\"$name\") \{" "when : \"$when\";" "value : "] {
+    set k [string first $s $text $k]
+    if {$k < 0} { die "cannot find '$s' of $name's leakage_power in $in" }
+}
 set e [string first ";" $text $k]
-if {$k < 0 || $e < 0} { die "cannot find the leakage_power value of $name when $when in $in" }
+set next [string first "\n    cell (" $text $k]
+if {$next >= 0 && $next < $e} { die "the leakage_power value of $name when $when is not in its cell in $in" }
 set new [format %.7f [expr {$old * 1000}]]
 set text [string replace $text [expr {$k + 8}] [expr {$e - 1}] $new]
 set f [open $out w]; puts -nonewline $f $text; close $f
